@@ -1,0 +1,29 @@
+# Pinqo
+
+CONFIG := signoff/pinqo.toml
+SIGNOFF_LOG := build/signoff.log
+
+.PHONY: sim test test-tcl signoff pending clean
+
+# main job: the whole chain at typical
+sim:
+	signoff sim $(CONFIG) chain --corner tt --samples 0
+
+# what CI runs
+test: test-tcl signoff pending
+
+test-tcl:
+	tclsh tests/test_iq_phase.tcl
+
+# whole sign-off; only SIGNOFF PASS is signed off, SIGNOFF OPEN leaves the pending list open
+signoff:
+	@mkdir -p build
+	signoff run $(CONFIG) 2>&1 | tee $(SIGNOFF_LOG)
+	@tail -n 1 $(SIGNOFF_LOG) | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "make: sign-off verdict is neither PASS nor OPEN"; exit 1; }
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

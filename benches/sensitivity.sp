@@ -1,0 +1,171 @@
+* sensitivity: least input for correct division from a 50 ohm source
+
+.param fin=4.2e9 vtop=0.4 emf=0.44
+.csparam fin={fin}
+.csparam vtop={vtop}
+
+* supplies, split as at the top level
+vddvco vddvco 0 {vdd}
+vdddiv vdddiv 0 {vdd}
+vddbuf vddbuf 0 {vdd}
+vddref vddref 0 {vdd}
+
+* 100 uA reference with its source resistance
+iref vddref ibias 100u
+rrefsource vddref ibias 1meg
+
+* bias with every reference loaded
+xbias vddvco 0 ibias rvco rdiv rbufi rbufq pinqo_bias
+xvcoref rvco rvco 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* 50 ohm differential generator
+* emf is the open-circuit peak differential voltage, set by the bisection below.
+vsourcep sourcep 0 dc 0 ac 0.5 sin(0 {emf/2} {fin} 0 0 0)
+vsourcen sourcen 0 dc 0 ac 0.5 180 sin(0 {emf/2} {fin} 0 0 180)
+rsourcep sourcep ckp 50
+rsourcen sourcen ckn 50
+
+* divider core and buffers
+xdiv vdddiv 0 ckp ckn rdiv ip in qp qn pinqo_div
+xbufi vddbuf 0 ip in loip loin rbufi pinqo_buf
+xbufq vddbuf 0 qp qn loqp loqn rbufq pinqo_buf
+
+* mixer switch gates
+xloadip loip 0 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xloadin loin 0 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xloadqp loqp 0 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xloadqn loqn 0 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+
+* wire estimates between blocks, as at the top level
+Cw_ip ip 0 6f
+Cw_in in 0 6f
+Cw_qp qp 0 6f
+Cw_qn qn 0 6f
+Cw_rvco rvco 0 12f
+Cw_rdiv rdiv 0 12f
+Cw_rbufi rbufi 0 12f
+Cw_rbufq rbufq 0 12f
+Cw_loip loip 0 10f
+Cw_loin loin 0 10f
+Cw_loqp loqp 0 10f
+Cw_loqn loqn 0 10f
+
+* defined start of both latches
+.ic v(ip)={vdd-0.1} v(in)={vdd-0.4} v(qp)={vdd-0.1} v(qn)={vdd-0.4}
+
+.save v(ckp) v(ckn) v(loip) v(loin) v(loqp) v(loqn)
+
+.control
+set num_threads=1
+
+* generator gain to the pins, for the top of the bracket
+ac lin 1 $&fin $&fin
+let gain = mag(v(ckp)-v(ckn))
+let emftop = vtop/gain
+set emfhigh = "$&emftop"
+set emflow = 0
+set vpinhigh = -1
+set topdivides = -1
+set zerodivides = -1
+
+* cases: 0 is the top of the bracket, 1 is zero input, 2 to 8 bisect
+let step = 0
+set step = 0
+while $step < 9
+  if $step = 0
+    set emfcase = $emfhigh
+  end
+  if $step = 1
+    set emfcase = 0
+  end
+  if $step > 1
+    let emfmid = ($emflow + $emfhigh)/2
+    set emfcase = "$&emfmid"
+  end
+  alterparam emf = $emfcase
+  reset
+
+  * run the case from a defined start, judge the last 20 LO periods
+  let tend = 4e-9 + 40/fin
+  tran 2p $&tend 0 2p
+  let vi = v(loip)-v(loin)
+  let vq = v(loqp)-v(loqn)
+
+  * correct division: each of vi and vq crosses zero rising once per LO period,
+  * at a fixed phase of the generator, at fin/2 within 0.5 %, with 100 mV or more
+  let divides = 0
+  let tlo = 2/fin
+  let tw = vecmax(time) - 20*tlo
+  let np = length(time)
+  let ta = time[0,np-2]
+  let tb = time[1,np-1]
+  let inwin = ta ge tw
+  let vwin = time ge tw
+  let twopi = 2*pi
+  let divides = 1
+  foreach signal vi vq
+    let sig = $signal
+    let sa = sig[0,np-2]
+    let sb = sig[1,np-1]
+    let rise = inwin and (sa lt 0) and (sb ge 0)
+    let count = mean(rise)*length(rise)
+    let tcross = ta - sa*(tb-ta)/(rise*(sb-sa) + 1 - rise)
+    let cycles = fin*tcross
+    let center = ph(mean(rise*cos(twopi*cycles)) + j(mean(rise*sin(twopi*cycles))))/twopi
+    let offset = cycles - center
+    let offset = offset - nint(offset)
+    let spread = vecmax(rise*offset) - vecmin(rise*offset)
+    let tfirst = vecmin(rise*tcross + 1 - rise)
+    let tlast = vecmax(rise*tcross)
+    let ratio = fin*(tlast - tfirst + (count lt 2))/(count - 1 + (count lt 2))
+    let swing = (vecmax(vwin*sig - 10*(1 - vwin)) - vecmin(vwin*sig + 10*(1 - vwin)))/2
+    if count < 19 or count > 21 or spread >= 0.05 or abs(ratio - 2) >= 0.01 or swing < 0.1
+      let divides = 0
+    end
+  end
+
+  * input at the pins
+  let vpin = -1
+  let vpins = v(ckp)-v(ckn)
+  let vpin = 500*(vecmax(vwin*vpins - 10*(1 - vwin)) - vecmin(vwin*vpins + 10*(1 - vwin)))
+  let emfmv = 1000*$emfcase
+  echo "sensitivity: step $step, generator $&emfmv mV, pins $&vpin mV, divides $&divides"
+
+  * keep the bracket: the high end always divides
+  if $step = 0
+    set topdivides = "$&divides"
+    set vpinhigh = "$&vpin"
+  end
+  if $step = 1
+    set zerodivides = "$&divides"
+  end
+  if $step > 1
+    if divides > 0.5
+      set emfhigh = $emfcase
+      set vpinhigh = "$&vpin"
+    else
+      set emflow = $emfcase
+    end
+  end
+
+  * stop after the bracket check when it fails
+  if $step = 1
+    if $topdivides < 0.5 or $zerodivides > 0.5
+      echo "sensitivity: bracket check failed (top divides $topdivides, zero input divides $zerodivides); run failed, no vin_min_mv"
+      set step = 10
+    end
+  end
+  let step = $step + 1
+  set step = "$&step"
+end
+
+* least input that divides
+if $topdivides > 0.5 and $zerodivides < 0.5
+  let vin_min_mv = $vpinhigh
+  let vsrc_min_mv = 1000*$emfhigh
+  echo "vin_min_mv = $&vin_min_mv"
+  echo "vsrc_min_mv = $&vsrc_min_mv"
+end
+.endc
+
+.end

@@ -1,0 +1,280 @@
+# test_iq_phase: tests of the I/Q phase measurement
+
+package require tcltest 2
+tcltest::configure -verbose {start pass fail skip error}
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set measure [file join $root meas iq_phase.tcl]
+set cases [file join $root tests cases]
+set generator [file join $cases make_iq_cases.tcl]
+
+# A test that fails but is listed as a known miss carries this constraint; it still runs and is reported,
+# but does not fail the suite.
+tcltest::testConstraint knownMiss 1
+
+# run the measurement and keep its exit code and both streams
+proc runMeasure {args} {
+    set outputFile [tcltest::makeFile {} measure.out]
+    set errorFile [tcltest::makeFile {} measure.err]
+    set exitCode 0
+    if {[catch {exec [info nameofexecutable] $::measure {*}$args > $outputFile 2> $errorFile} message options]} {
+        set errorCode [dict get $options -errorcode]
+        if {[lindex $errorCode 0] eq "CHILDSTATUS"} {
+            set exitCode [lindex $errorCode 2]
+        } else {
+            error "cannot run the measurement: $message"
+        }
+    }
+    set channel [open $outputFile]
+    set output [read $channel]
+    close $channel
+    set channel [open $errorFile]
+    set errors [string trim [read $channel]]
+    close $channel
+    return [dict create exit $exitCode stdout $output stderr $errors]
+}
+
+proc caseFile {name} {
+    return [file join $::cases $name]
+}
+
+# the figures printed as 'name = number', in order
+proc figures {result} {
+    set found {}
+    foreach line [split [dict get $result stdout] "\n"] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            lappend found $name $value
+        }
+    }
+    return $found
+}
+
+proc figure {result name} {
+    if {[dict get $result exit] != 0} {
+        return "exit [dict get $result exit]: [dict get $result stderr]"
+    }
+    set values [figures $result]
+    if {![dict exists $values $name]} {
+        return "no figure $name"
+    }
+    return [dict get $values $name]
+}
+
+# 'ok' when the figure is within the tolerance of the expected value, else what was found
+proc near {result name expected tolerance} {
+    set value [figure $result $name]
+    if {![string is double -strict $value]} {
+        return $value
+    }
+    if {abs($value - $expected) <= $tolerance} {
+        return ok
+    }
+    return "$name = $value, expected $expected +- $tolerance"
+}
+
+# 'ok' when the run failed with no figures and one error line matching the pattern
+proc failsWith {result pattern} {
+    if {[dict get $result exit] == 0} {
+        return "passed with [figures $result]"
+    }
+    if {[llength [figures $result]] > 0} {
+        return "failed but printed figures [figures $result]"
+    }
+    set messages [lsearch -all -inline [split [dict get $result stderr] "\n"] "iq_phase: error: *"]
+    if {[llength $messages] != 1} {
+        return "expected one error line, found: [dict get $result stderr]"
+    }
+    if {![regexp -- $pattern [lindex $messages 0]]} {
+        return "message '[lindex $messages 0]' does not match '$pattern'"
+    }
+    return ok
+}
+
+# record the failures of every test, known misses apart
+set failedTests {}
+set missedTests {}
+proc check {name description args} {
+    set failedBefore $tcltest::numTests(Failed)
+    uplevel 1 [list tcltest::test $name $description {*}$args]
+    if {$tcltest::numTests(Failed) > $failedBefore} {
+        set constraints {}
+        if {[dict exists $args -constraints]} {
+            set constraints [dict get $args -constraints]
+        }
+        if {"knownMiss" in $constraints} {
+            lappend ::missedTests $name
+        } else {
+            lappend ::failedTests $name
+        }
+    }
+}
+
+# known skews
+check lag92-phase "Q lagging I by 92 degrees reads +2" -body {
+    near [runMeasure [caseFile iq_lag92.txt]] phase_err_deg 2.0 0.05
+} -result ok
+
+check lag92-frequency "f_lo of the 2.0 GHz record" -body {
+    near [runMeasure [caseFile iq_lag92.txt]] f_lo_ghz 2.0 0.002
+} -result ok
+
+check lag88-phase "Q lagging I by 88 degrees reads -2" -body {
+    near [runMeasure [caseFile iq_lag88.txt]] phase_err_deg -2.0 0.05
+} -result ok
+
+check figures-only-two "stdout holds exactly the two figure lines" -body {
+    set result [runMeasure [caseFile iq_lag92.txt]]
+    set lines [split [string trim [dict get $result stdout]] "\n"]
+    list [llength $lines] [dict keys [figures $result]]
+} -result {2 {phase_err_deg f_lo_ghz}}
+
+check duty-rising-edges "Q with 40 % duty still reads +2 from rising edges" -body {
+    near [runMeasure [caseFile iq_duty.txt]] phase_err_deg 2.0 0.05
+} -result ok
+
+# I and Q swapped
+# Q then lags I by 270 degrees, an error of 180, which the wrap into (-180, 180] prints as +180. Either sign
+# is the same phase, so rounding to -179.99... is accepted. The record alternates +-1 degree per period,
+# so the per-period errors straddle +-180 and a plain mean would read near 0.
+check swapped-phase "I and Q swapped read 180" -body {
+    set value [figure [runMeasure [caseFile iq_swapped.txt]] phase_err_deg]
+    expr {[string is double -strict $value] && abs(abs($value) - 180.0) <= 0.05 ? "ok" : $value}
+} -result ok
+
+check swapped-lag92 "swapped, Q lagging I by 268 degrees, reads +178" -body {
+    near [runMeasure [caseFile iq_swapped_lag92.txt]] phase_err_deg 178.0 0.05
+} -result ok
+
+check swapped-lag88 "swapped, Q lagging I by 272 degrees, reads -178" -body {
+    near [runMeasure [caseFile iq_swapped_lag88.txt]] phase_err_deg -178.0 0.05
+} -result ok
+
+# uneven steps and the window
+check nonuniform-phase "uneven time steps at 2.1 GHz read +2" -body {
+    near [runMeasure [caseFile iq_nonuniform.txt]] phase_err_deg 2.0 0.05
+} -result ok
+
+check nonuniform-frequency "f_lo with uneven time steps" -body {
+    near [runMeasure [caseFile iq_nonuniform.txt]] f_lo_ghz 2.1 0.002
+} -result ok
+
+check settling-window "only the last 20 periods count" -body {
+    near [runMeasure [caseFile iq_settling.txt]] phase_err_deg 2.0 0.05
+} -result ok
+
+check periods-argument "PERIODS 10 measures a 15-period record" -body {
+    near [runMeasure [caseFile iq_short.txt] 10] phase_err_deg 2.0 0.05
+} -result ok
+
+# too few crossings, of either signal
+check short-record "a 15-period record fails at the default 20" -body {
+    failsWith [runMeasure [caseFile iq_short.txt]] {too few rising crossings of I: 15, need 21}
+} -result ok
+
+check i-stalled "I stalled after 10 cycles fails on I" -body {
+    failsWith [runMeasure [caseFile iq_i_stalled.txt]] {too few rising crossings of I: 11}
+} -result ok
+
+check q-stalled "Q stalled after 10 cycles fails on Q" -body {
+    failsWith [runMeasure [caseFile iq_q_stalled.txt]] {too few rising crossings of Q: 11}
+} -result ok
+
+# unequal periods, each way round
+check q-fast "Q 1 % faster than I fails" -body {
+    failsWith [runMeasure [caseFile iq_q_fast.txt]] {I and Q periods differ by 0\.99}
+} -result ok
+
+check i-fast "I 1 % faster than Q fails" -body {
+    failsWith [runMeasure [caseFile iq_i_fast.txt]] {I and Q periods differ by 1\.00}
+} -result ok
+
+check q-near "Q 0.2 % faster: f_lo is I's 2.000 GHz" -body {
+    near [runMeasure [caseFile iq_q_near.txt]] f_lo_ghz 2.000 0.0005
+} -result ok
+
+check i-near "I 0.2 % faster: f_lo is I's 2.004 GHz" -body {
+    near [runMeasure [caseFile iq_i_near.txt]] f_lo_ghz 2.004 0.0005
+} -result ok
+
+# missing and garbled input
+check missing-file "a missing file fails" -body {
+    set name [caseFile iq_missing.txt]
+    list [file exists $name] [failsWith [runMeasure $name] {cannot read .*iq_missing\.txt}]
+} -result {0 ok}
+
+check garbled-columns "a short row fails and names its line" -body {
+    failsWith [runMeasure [caseFile iq_garbled_columns.txt]] {line 57: expected 3 columns, found 2}
+} -result ok
+
+check garbled-number "a row with a non-number fails and names its line" -body {
+    failsWith [runMeasure [caseFile iq_garbled_number.txt]] {line 120: '-2\.5000000e-0l' is not a number}
+} -result ok
+
+check garbled-nan "a row with nan fails and names its line" -body {
+    failsWith [runMeasure [caseFile iq_garbled_nan.txt]] {line 150: '-nan' is not a number}
+} -result ok
+
+check time-back "time going back fails and names its line" -body {
+    failsWith [runMeasure [caseFile iq_time_back.txt]] {line 200: time goes back}
+} -result ok
+
+check no-header "a record without a header fails on line 1" -body {
+    set name [tcltest::makeFile " 0.0 -0.4 0.4\n 1.0e-11 0.4 -0.4" noheader.txt]
+    failsWith [runMeasure $name] {line 1: expected a header}
+} -result ok
+
+# arguments
+check usage "no file is a usage error" -body {
+    set result [runMeasure]
+    list [dict get $result exit] [string match "usage:*" [dict get $result stderr]]
+} -result {2 1}
+
+check bad-periods "PERIODS must be a positive integer" -body {
+    set zero [runMeasure [caseFile iq_lag92.txt] 0]
+    set text [runMeasure [caseFile iq_lag92.txt] many]
+    list [dict get $zero exit] [dict get $text exit]
+} -result {2 2}
+
+# committed records match their generator
+check cases-current "the committed records are what the generator writes" -body {
+    set directory [file join [tcltest::temporaryDirectory] generated_cases]
+    file delete -force $directory
+    file mkdir $directory
+    exec [info nameofexecutable] $generator $directory
+    set differences {}
+    foreach path [lsort [glob -directory $directory *.txt]] {
+        set name [file tail $path]
+        set channel [open $path]
+        set generated [read $channel]
+        close $channel
+        if {![file exists [caseFile $name]]} {
+            lappend differences "$name not committed"
+            continue
+        }
+        set channel [open [caseFile $name]]
+        set committed [read $channel]
+        close $channel
+        if {$generated ne $committed} {
+            lappend differences "$name differs"
+        }
+    }
+    file delete -force $directory
+    expr {[llength $differences] == 0 ? "ok" : $differences}
+} -result ok
+
+# summary
+set total $tcltest::numTests(Total)
+set passed $tcltest::numTests(Passed)
+tcltest::cleanupTests
+foreach name $missedTests {
+    puts "test_iq_phase: known miss: $name"
+}
+puts "test_iq_phase: $passed of $total passed, [llength $failedTests] failed, [llength $missedTests] known misses"
+if {[llength $failedTests] > 0} {
+    puts "test_iq_phase: failed: [join $failedTests {, }]"
+    exit 1
+}
+if {$total == 0} {
+    puts "test_iq_phase: no test ran"
+    exit 1
+}
