@@ -3,7 +3,7 @@
 CONFIG := signoff/pinqo.toml
 SIGNOFF_LOG := build/signoff.log
 
-.PHONY: sim test test-tcl signoff pending clean
+.PHONY: sim test test-tcl signoff pending crossings clean
 
 # main job: the whole chain at typical
 sim:
@@ -24,6 +24,13 @@ signoff:
 pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+
+# each block's shortest bench at the crossings of the specification's ranges (outside CI; docs/crossings.md)
+CROSSINGS := ff_hot_lowv tt_passives_high tt_passives_low ss_passives_low ff_passives_high
+crossings:
+	@for corner in $(CROSSINGS); do for bench in vco drive startup; do \
+	  signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 --out build/crossings/$$bench.$$corner || exit 1; \
+	done; done
 
 clean:
 	rm -rf build

@@ -122,7 +122,9 @@ let iref = abs(@m.xbias.xpc2.msky130_fd_pr__pfet_01v8_lvt[id])
 let iref_ua = 1e6*mean(width*(iref[0,np-2] + iref[1,np-1])/2)/mean(width)
 let vpins = v(ckp)-v(ckn)
 let vin_mv = 500*(vecmax(vwin*vpins - 10*(1 - vwin)) - vecmin(vwin*vpins + 10*(1 - vwin)))
-echo "drive: reference $&iref_ua uA, pins $&vin_mv mV peak differential"
+echo "drive: pins $&vin_mv mV peak differential"
+* the divider's reference from the real bias block (plan: within 5 % of 50 uA at every corner)
+echo "ref_div_ua = $&iref_ua"
 echo "icore_ma = $&icore_ma"
 .endc
 

@@ -14,7 +14,7 @@ xcp TP sp sky130_fd_pr__cap_mim_m3_1 w=10.3 l=10.3
 xcn TN sn sky130_fd_pr__cap_mim_m3_1 w=10.3 l=10.3
 
 * switch
-* 30 um: about 15 ohm on, a switched-capacitor Q near 35 at 3.5 GHz
+* 76 um in 16 fingers: a few ohms on, so the switched capacitor's Q stays well above the tank's
 xsw sp B sn VSS sky130_fd_pr__nfet_01v8 w=76 l=0.15 nf=16 ad=11.02 as=12.4 pd=80.64 ps=90.72
 
 * switch node pulls

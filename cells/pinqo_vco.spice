@@ -2,19 +2,20 @@
 
 .subckt pinqo_vco VDD VSS VTUNE B1 B0 RREF TP TN
 
-* stack at ss_cold, 1.71 V: V_SG,p 0.78 + V_GS,n 0.76 + V_DS,tail 0.17
+* stack at ss_cold, 1.71 V, means over the swing (vco bench, band 1, VTUNE 0.2 V):
+* V_SG,p 0.74 + V_GS,n 0.59 + V_DS,tail 0.38; the plan's floor for V_DS,tail is 0.15 V
 * cross-coupled PMOS pair
-* lvt, W = 160 um: V_SG 0.78 V at 1.1 mA (ss_cold), gm 8 mS
+* lvt at L = 0.35 um, 120 um in 24 fingers: moderate inversion at half the tail, V_SG inside the ss_cold stack
 xmp1 TP TN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=24 ad=17.4 as=18.85 pd=127 ps=137.5
 xmp2 TN TP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=24 ad=17.4 as=18.85 pd=127 ps=137.5
 
 * cross-coupled NMOS pair
-* lvt, W = 80 um: V_GS 0.76 V at 1.1 mA (ss_cold), gm 18 mS
+* lvt at L = 0.18 um, 190 um in 38 fingers: the larger gm of the two pairs, V_GS inside the ss_cold stack
 xmn1 TP TN tail VSS sky130_fd_pr__nfet_01v8_lvt w=190 l=0.18 nf=38 ad=27.55 as=29 pd=201 ps=211.6
 xmn2 TN TP tail VSS sky130_fd_pr__nfet_01v8_lvt w=190 l=0.18 nf=38 ad=27.55 as=29 pd=201 ps=211.6
 
 * tail mirror
-* 44 units against one: 2.2 mA from the 50 uA reference, weak inversion for a small V_DS,sat
+* 49 units against one: about 2.4 mA from the 50 uA reference, a small V_DS,sat at L = 0.5 um
 xref RREF RREF VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xtail tail RREF VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=49 ad=1.45 as=1.45 pd=10.58 ps=10.58
 

@@ -66,3 +66,47 @@ column names the test or run that covers it. Results of those runs are in the re
      - The model bench loads the VCO with the divider core only, all points in one session, sized from
        the timing table.
      - timing table in docs/ci-time.md
+
+A second reading of the plan and the specification, again before any simulation, found four more cases.
+Each held for the plan as written; the fix and the test or run that covers each are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - C1
+     - Six rows are specified on the extracted divider core (lo_low, lo_high, band_overlap, sensitivity,
+       iq_nominal, divider_current), but the benches instantiate the schematic and kind models does not
+       ask for extraction. Layout capacitance at the latch outputs can raise the needed input swing past
+       the limit while the configuration still prints the schematic's passing figure.
+     - High
+     - Once the core is drawn, the benches of these six rows include the pinqo_div netlist extracted in
+       the same CI run and fail without it; until then the rows are listed as judged on the schematic.
+     - signoff/pending, key extracted_divider; the rule in signoff/pinqo.toml
+   * - C2
+     - Drive and sensitivity benches fed by ideal reference currents judge buffer swing and core current
+       without the bias block, so a mirror that loses its cascode's saturation at a corner goes unseen.
+     - High
+     - Both benches include pinqo_bias fed with 100 uA at IBIAS, every reference loaded by its block's
+       diode, and the drive bench prints the divider's reference.
+     - drive and sensitivity at every corner; project row bias_reference (50 uA within 5 %)
+   * - C3
+     - Start-up shown only in a high band passes a VCO whose loop gain falls below one in band 3, where
+       the tank's parallel resistance is lowest; a kicked oscillation in the chain bench can hide it, and
+       a 3.4 GHz window can reject band 3 at a slow corner.
+     - High
+     - The start-up bench runs in band 3 at VTUNE = 1.6 V at every corner, prints the small-signal loop
+       gain, and accepts 3.0-4.8 GHz as the settled frequency.
+     - startup at every corner (vco_startup, vco_starts); loop_gain printed beside t90_ns
+   * - C4
+     - A model bench that evaluates its own copy of the fitted equation passes a SystemVerilog model that
+       swaps the band bits or codes the varactor curve differently.
+     - High
+     - The model bench runs pinqo_lo.sv in Icarus with the fitted parameters, driving VTUNE, B1 and B0,
+       and compares its LO frequency with ngspice at the check points in every band.
+     - model bench (not built yet; listed in signoff/pending under model)

@@ -1,0 +1,339 @@
+* chain: the whole top level tuned to f_LO = 2.000 GHz, division, gate swing and power
+
+* The iq_nominal row is specified with the divider core extracted. Once the core is drawn, this deck will
+* include the pinqo_div netlist extracted in the same CI run. Until then it judges the schematic, and the
+* row stays on the pending list.
+
+.param band0=1 band1=0 vtune=0.9 cm0=1.1
+
+.include cells/pinqo.spice
+
+* supplies, split as at the top level, and the reference's own supply
+vddvco vddvco 0 {vdd}
+vdddiv vdddiv 0 {vdd}
+vddbuf vddbuf 0 {vdd}
+vddref vddref 0 {vdd}
+
+* 100 uA reference with its source resistance
+iref vddref ibias 100u
+rrefsource vddref ibias 1meg
+
+* tuning voltage and band bits through 1 kohm
+vtune vtsource 0 {vtune}
+rtune vtsource vtune 1k
+vb1 b1source 0 {band1*vdd}
+rb1 b1source b1 1k
+vb0 b0source 0 {band0*vdd}
+rb0 b0source b0 1k
+
+* device under test
+xtop vddvco vdddiv vddbuf 0 ibias vtune b1 b0 loip loin loqp loqn pinqo
+
+* mixer switch gates, 100 fF per side
+xloadip loip 0 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xloadin loin 0 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xloadqp loqp 0 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xloadqn loqn 0 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+
+* start-up kick on the tank, defined start of both latches
+.ic v(xtop.tp)={cm0+0.025} v(xtop.tn)={cm0-0.025}
+.ic v(xtop.ip)={vdd-0.1} v(xtop.in)={vdd-0.4} v(xtop.qp)={vdd-0.1} v(xtop.qn)={vdd-0.4}
+
+.save v(xtop.tp) v(xtop.tn) v(loip) v(loin) v(loqp) v(loqn)
+.save v(xtop.xdiv.ckpg) v(xtop.xdiv.ckng)
+.save i(vddvco) i(vdddiv) i(vddbuf) i(vddref) v(vddvco) v(vdddiv) v(vddbuf) v(vddref)
+
+.control
+set num_threads=1
+let ftarget = 4e9
+
+* VCO frequency of the tank over the last 4 ns of a 12 ns run, -1 when it does not oscillate
+* Frequency falls as VTUNE rises. Each band's edges are read first, then a counted search
+* (interpolation kept inside the bracket) runs at most 8 steps and stops within 0.1 %.
+*
+* The kick starts the tank at cm0. The varactor gates are AC-coupled and held through about 23 kohm
+* (a time constant of some 100 ns, longer with the gate-bias node): a start away from the oscillating
+* common mode passes the step to the varactor gates and the frequency then drifts for hundreds of ns
+* (1.8 % from a 0.975 V start in band 1 at tt). So each run starts at the common mode that the tank
+* showed in an earlier run near the same point, and a run whose common mode lands more than 20 mV
+* from its start is run once more from the measured one.
+let band = 1
+let found = 0
+let vfound = -1
+let cmfound = -1
+let tried = vector(4)
+let tried = 0*tried
+let runs = 0
+* Vectors made during an analysis go with its plot; what the search keeps is made here first.
+let fstep = -1
+let cmstep = -1
+let cmguess = 1.1
+let cmside = vector(2)
+let cmside = 0*cmside + 1.1
+let cmedge = vector(2)
+let fedge = vector(2)
+let attempt = 0
+while found = 0 and runs < 3
+  let tried[band] = 1
+  let b1 = floor(band/2)
+  let b0 = band - 2*b1
+  let fedge = 0*fedge - 1
+  let side = 0
+  while side < 2
+    let vt = 0.2 + 1.4*side
+    let cmguess = cmside[side]
+    let attempt = 0
+    while attempt < 2
+      alterparam band0 = $&b0
+      alterparam band1 = $&b1
+      alterparam vtune = $&vt
+      alterparam cm0 = $&cmguess
+      reset
+      tran 2p 12n 0 2p
+      let vd = v(xtop.tp) - v(xtop.tn)
+      let vc = (v(xtop.tp) + v(xtop.tn))/2
+      let np = length(time)
+      let ta = time[0,np-2]
+      let tb = time[1,np-1]
+      let sa = vd[0,np-2]
+      let sb = vd[1,np-1]
+      let rise = (ta ge 8n) and (sa lt 0) and (sb ge 0)
+      let count = mean(rise)*length(rise)
+      let tcross = ta - sa*(tb-ta)/(rise*(sb-sa) + 1 - rise)
+      let tfirst = vecmin(rise*tcross + 1 - rise)
+      let tlast = vecmax(rise*tcross)
+      let fcase = -1
+      if count >= 8
+        let fcase = (count - 1)/(tlast - tfirst)
+      end
+      let width = (ta ge 8n)*(tb - ta)
+      let fstep = fcase
+      let cmstep = mean(width*(vc[0,np-2] + vc[1,np-1])/2)/mean(width)
+      let fghz = fcase/1e9
+      echo "chain: band $&band VTUNE $&vt V, f_VCO $&fghz GHz, tank CM $&cmstep V from $&cmguess V"
+      destroy all
+      if fstep < 0 or abs(cmstep - cmguess) < 0.02
+        let attempt = 2
+      else
+        let cmguess = cmstep
+        let attempt = attempt + 1
+      end
+    end
+    let fedge[side] = fstep
+    let cmedge[side] = cmstep
+    if fstep > 0
+      let cmside[side] = cmstep
+    end
+    let side = side + 1
+  end
+  let fhigh = fedge[0]
+  let flow = fedge[1]
+  let next = -1
+  if fhigh < 0 or flow < 0
+    echo "chain: band $&band does not oscillate at an edge"
+  else
+    if flow > ftarget
+      let next = band + 1
+    end
+    if fhigh < ftarget
+      let next = band - 1
+    end
+  end
+  if next = -1 and fhigh > 0 and flow > 0
+    * the target lies inside this band: counted search
+    let va = 0.2
+    let fa = fhigh
+    let vb = 1.6
+    let fb = flow
+    let step = 0
+    while step < 8 and found = 0
+      let vt = va + (fa - ftarget)*(vb - va)/(fa - fb)
+      let vt = max(vt, va + 0.1*(vb - va))
+      let vt = min(vt, vb - 0.1*(vb - va))
+      let cmguess = cmedge[0] + (cmedge[1] - cmedge[0])*(vt - 0.2)/1.4
+      let attempt = 0
+      while attempt < 2
+        alterparam vtune = $&vt
+        alterparam cm0 = $&cmguess
+        reset
+        tran 2p 12n 0 2p
+        let vd = v(xtop.tp) - v(xtop.tn)
+        let vc = (v(xtop.tp) + v(xtop.tn))/2
+        let np = length(time)
+        let ta = time[0,np-2]
+        let tb = time[1,np-1]
+        let sa = vd[0,np-2]
+        let sb = vd[1,np-1]
+        let rise = (ta ge 8n) and (sa lt 0) and (sb ge 0)
+        let count = mean(rise)*length(rise)
+        let tcross = ta - sa*(tb-ta)/(rise*(sb-sa) + 1 - rise)
+        let tfirst = vecmin(rise*tcross + 1 - rise)
+        let tlast = vecmax(rise*tcross)
+        let fcase = -1
+        if count >= 8
+          let fcase = (count - 1)/(tlast - tfirst)
+        end
+        let width = (ta ge 8n)*(tb - ta)
+        let fstep = fcase
+        let cmstep = mean(width*(vc[0,np-2] + vc[1,np-1])/2)/mean(width)
+        let fghz = fcase/1e9
+        echo "chain: search step $&step, VTUNE $&vt V, f_VCO $&fghz GHz, tank CM $&cmstep V from $&cmguess V"
+        destroy all
+        if fstep < 0 or abs(cmstep - cmguess) < 0.02
+          let attempt = 2
+        else
+          let cmguess = cmstep
+          let attempt = attempt + 1
+        end
+      end
+      if fstep < 0
+        let step = 8
+      else
+        if abs(fstep/ftarget - 1) < 0.001
+          let found = 1
+          let vfound = vt
+          let cmfound = cmstep
+        else
+          if fstep > ftarget
+            let va = vt
+            let fa = fstep
+          else
+            let vb = vt
+            let fb = fstep
+          end
+        end
+      end
+      let step = step + 1
+    end
+    if found = 0
+      echo "chain: the search in band $&band ended outside 0.1 %"
+      let next = -2
+    end
+  end
+  if next >= 0 and next <= 3
+    if tried[next] = 1
+      echo "chain: band $&next was tried already"
+      let runs = 3
+    end
+    let band = next
+  else
+    let runs = 3
+  end
+  let runs = runs + 1
+end
+
+* final run at the VTUNE found: settle 14 ns, judge the last 20 LO periods
+let div_ratio = 0
+let vgate_mv = 0
+let power_mw = 0
+let divides = 0
+if found = 1
+  let b1 = floor(band/2)
+  let b0 = band - 2*b1
+  alterparam band0 = $&b0
+  alterparam band1 = $&b1
+  alterparam vtune = $&vfound
+  alterparam cm0 = $&cmfound
+  reset
+  tran 2p 24n 0 2p
+
+  let vd = v(xtop.tp) - v(xtop.tn)
+  let vi = v(loip) - v(loin)
+  let vq = v(loqp) - v(loqn)
+  let vg = v(xtop.xdiv.ckpg) - v(xtop.xdiv.ckng)
+  let np = length(time)
+  let tend = vecmax(time)
+  let ta = time[0,np-2]
+  let tb = time[1,np-1]
+
+  * input frequency and phase from the tank's own rising crossings over the last 20 LO periods
+  let tw = tend - 40/ftarget
+  let inwin = ta ge tw
+  let vwin = time ge tw
+  let sa = vd[0,np-2]
+  let sb = vd[1,np-1]
+  let rise = inwin and (sa lt 0) and (sb ge 0)
+  let tankcount = mean(rise)*length(rise)
+  let tcross = ta - sa*(tb-ta)/(rise*(sb-sa) + 1 - rise)
+  let tfirst = vecmin(rise*tcross + 1 - rise)
+  let tlast = vecmax(rise*tcross)
+  let fin = -1
+  if tankcount >= 30
+    let fin = (tankcount - 1)/(tlast - tfirst)
+  end
+  let tank0 = tfirst
+  let tankswing = (vecmax(vwin*vd - 10*(1 - vwin)) - vecmin(vwin*vd + 10*(1 - vwin)))/2
+  let vgate_mv = 1000*vecmax(vwin*abs(vg))
+
+  * correct division: each of vi and vq crosses zero rising once per LO period,
+  * at a fixed phase of the tank, at fin/2 within 0.5 %, with 100 mV or more
+  let twopi = 2*pi
+  let divides = 1
+  let worst = 2
+  if fin < 0
+    let divides = 0
+    echo "chain: the tank does not oscillate in the final run"
+  end
+  foreach signal vi vq
+    let sig = $signal
+    let sa = sig[0,np-2]
+    let sb = sig[1,np-1]
+    let rise = inwin and (sa lt 0) and (sb ge 0)
+    let count = mean(rise)*length(rise)
+    let tcross = ta - sa*(tb-ta)/(rise*(sb-sa) + 1 - rise)
+    let cycles = fin*(tcross - tank0)
+    let center = ph(mean(rise*cos(twopi*cycles)) + j(mean(rise*sin(twopi*cycles))))/twopi
+    let offset = cycles - center
+    let offset = offset - nint(offset)
+    let spread = vecmax(rise*offset) - vecmin(rise*offset)
+    let tfirst = vecmin(rise*tcross + 1 - rise)
+    let tlast = vecmax(rise*tcross)
+    let ratio = fin*(tlast - tfirst + (count lt 2))/(count - 1 + (count lt 2))
+    let swing = (vecmax(vwin*sig - 10*(1 - vwin)) - vecmin(vwin*sig + 10*(1 - vwin)))/2
+    echo "chain: $signal crossings $&count spread $&spread ratio $&ratio swing $&swing V"
+    if count < 19 or count > 21 or spread >= 0.05 or abs(ratio - 2) >= 0.01 or swing < 0.1
+      let divides = 0
+    end
+    if abs(ratio - 2) > abs(worst - 2)
+      let worst = ratio
+    end
+  end
+  let fvco_ghz = fin/1e9
+  let flo_check = fin/2/1e9
+  if abs(flo_check/2 - 1) >= 0.005
+    echo "chain: f_LO $&flo_check GHz is outside 2.000 GHz +- 0.5 %"
+    let divides = 0
+  end
+  let div_ratio = worst*divides
+
+  * power from the four supplies, the reference's included, over the window
+  let width = inwin*(tb - ta)
+  let ptotal = -(v(vddvco)*i(vddvco) + v(vdddiv)*i(vdddiv) + v(vddbuf)*i(vddbuf) + v(vddref)*i(vddref))
+  let power_mw = 1000*mean(width*(ptotal[0,np-2] + ptotal[1,np-1])/2)/mean(width)
+  let ivco = -i(vddvco)
+  let idiv = -i(vdddiv)
+  let ibuf = -i(vddbuf)
+  let ivco_ma = 1000*mean(width*(ivco[0,np-2] + ivco[1,np-1])/2)/mean(width)
+  let idiv_ma = 1000*mean(width*(idiv[0,np-2] + idiv[1,np-1])/2)/mean(width)
+  let ibuf_ma = 1000*mean(width*(ibuf[0,np-2] + ibuf[1,np-1])/2)/mean(width)
+  echo "chain: band $&band, VTUNE $&vfound V, f_VCO $&fvco_ghz GHz, tank $&tankswing V peak differential"
+  echo "chain: VDD_VCO $&ivco_ma mA, VDD_DIV $&idiv_ma mA, VDD_BUF $&ibuf_ma mA"
+  echo "chain: divides $&divides"
+
+  * I and Q over the window for the phase measurement (meas/iq_phase.tcl)
+  * The whole record is written; the script takes its last 20 periods.
+  set wr_singlescale
+  set wr_vecnames
+  wrdata iq.txt vi vq
+  echo "vgate_mv = $&vgate_mv"
+  echo "band = $&band"
+  echo "vtune_v = $&vfound"
+  echo "f_vco_ghz = $&fvco_ghz"
+  echo "power_mw = $&power_mw"
+else
+  echo "chain: no VTUNE brings f_LO to 2.000 GHz within 0.1 %, the run fails"
+end
+echo "div_ratio = $&div_ratio"
+.endc
+
+.end

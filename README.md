@@ -1,0 +1,72 @@
+# Pinqo
+
+Pinqo is the quadrature LO generator of a direct-conversion receiver's PLL, on SKY130 at 1.8 V
+(1.71–1.89 V, −40 to 85 C). A 3.4–4.6 GHz LC VCO with a two-bit capacitor bank and MOS varactors drives a
+static CML divide-by-two; each of its two latches carries a clock-driven control pair in the tail, so the
+hold pair runs on less current than the sample pair while the supply current stays constant. Two CML buffers
+deliver I and Q at 1.90–2.10 GHz (Q lagging I by 90°) into 100 fF per side of mixer gates.
+
+```
+ IBIAS ─► pinqo_bias ──refs──┬──────────────┬──────────────┬────────────┐
+                             ▼              ▼              ▼            ▼
+ VTUNE ─► ┌───────────┐ TP  ┌─────────────────────────┐ I ┌────────┐ ┌────────┐
+ B1 B0 ─► │ pinqo_vco │────►│ pinqo_div               │──►│buf I   │►│LOI P/N │ 100 fF/side
+          │ pinqo_band│ TN  │ AC coupling, VCK, NB     │ Q ├────────┤ ├────────┤
+          │ pinqo_ind │────►│ master latch ◄► slave    │──►│buf Q   │►│LOQ P/N │ 100 fF/side
+          └───────────┘     └─────────────────────────┘   └────────┘ └────────┘
+```
+
+Cells (cells/, one block a file, hand-written SPICE): pinqo_bias, pinqo_ind (the specification's lumped
+2 nH with the series R for Q = 10 at 4.0 GHz; the kit has no inductor), pinqo_vco, pinqo_band, pinqo_latch,
+pinqo_div, pinqo_buf, and pinqo (top level, wiring and estimated wire loads between blocks).
+
+## Results
+
+Every row of the specification (signoff/pinqo.limits.toml, locked) and the project's own rows. All figures
+come from the hand-written schematics (junction areas and estimated wire loads) simulated in ngspice; no
+block is drawn yet, so nothing is extracted. Each figure is the worst over the corners the row names, from
+`signoff sim signoff/pinqo.toml BENCH --corner C --samples 0` (`--samples 30` for iq_mismatch) on
+2026-12-24 on this machine, the same benches and cells that CI runs (docs/ci-time.md names the CI run).
+
+| Row | Limit | Worst figure | Corner | Netlist | Status |
+|---|---|---|---|---|---|
+| main_typical | div_ratio 1.99–2.01 | 2.0000 | tt | schematic | met |
+| main | div_ratio 1.99–2.01 | 2.0000 | every corner | schematic | met |
+| lo_low | ≤ 1.90 GHz | 1.761 GHz | ff_cold | schematic; specified extracted | met on the schematic, listed (extracted_divider) |
+| lo_high | ≥ 2.10 GHz | 2.234 GHz | ss_hot | schematic; specified extracted | met on the schematic, listed (extracted_divider) |
+| band_overlap | ≥ 0 MHz | 110.7 MHz | ss_cold | schematic; specified extracted | met on the schematic, listed (extracted_divider) |
+| sensitivity | ≤ 200 mV | 112.1 mV at 3.8 GHz | tt | schematic; specified extracted | met on the schematic, listed (extracted_divider) |
+| iq_mismatch | −3 to 3 deg, mean ± 3σ of 30 | −1.86 to 2.16 deg | tt | schematic | met |
+| iq_nominal | −1 to 1 deg | 0.080 deg | ff_cold | schematic; specified extracted | met on the schematic, listed (extracted_divider) |
+| buffer_swing | ≥ 300 mV | 574.8 mV | ff_cold | schematic | met |
+| vco_startup | ≤ 50 ns | 13.8 ns | ss_cold | schematic | met |
+| vco_starts | ≤ 50 ns | 17.8 ns | ss_hot | schematic | met |
+| divider_current | ≤ 2.5 mA | 1.544 mA | ff_cold | schematic; specified extracted | met on the schematic, listed (extracted_divider) |
+| power | ≤ 30 mW | 15.05 mW | tt | schematic | met |
+| model_tuning | ≤ 2 % | none: the model is not built | – | model | pending |
+| phase_noise (stretch) | ≤ −110 dBc/Hz | −115.4 dBc/Hz (Leeson estimate from .noise) | tt | schematic | met at tt; stretch, gates nothing |
+| bias_reference (project) | 47.5–52.5 uA | 51.45 uA | ff_cold | schematic | met |
+| startup_loop_gain (project) | ≥ 3 | 3.19 | ss_hot | schematic | met |
+
+Open items are in signoff/pending, which CI prints: the model and its row, the drawn divider core with its
+configuration and layout fault, the extracted-divider rule for the six rows above, and the datasheet.
+Design notes (failures met, with cause and fix): docs/design-notes.md. Review findings and the runs that
+cover them: doc/design_review.rst and docs/review.md. Crossings of the ranges: docs/crossings.md.
+
+## Commands
+
+    make sim      # the main job: the whole chain at typical (tuned to f_LO = 2.000 GHz), its figures and table
+    .ci/run       # what CI runs: installs what it uses, then `make test` (Tcl tests, the whole sign-off, open items)
+
+`make test` is the test command: the Tcl tests of meas/iq_phase.tcl, then `signoff run signoff/pinqo.toml`
+whole (every bench at tt, ss_cold, ss_hot and ff_cold, 30 mismatch samples, both planted faults), then the
+pending list. `make crossings` runs the shortest benches at the crossings of the ranges, outside CI.
+
+Benches (benches/, plain ngspice decks): chain, tuning, startup, sensitivity, drive, vco and noise run in the
+sign-off; div and buf are block benches for design work and are not run by CI.
+
+## Needs
+
+Pinqo needs `signoff` (the project's sign-off command), ngspice, tclsh with tcllib, and the SKY130 kit under
+$PDK_ROOT. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that all that
+failed is on the pending list, and CI accepts it as a landing, not as a sign-off.

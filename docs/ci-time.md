@@ -1,0 +1,25 @@
+# CI time
+
+Wall time of one run of each bench at tt on this machine (8 cores, one ngspice thread a run), from
+`signoff sim signoff/pinqo.toml BENCH --corner tt --samples 0` on 2026-12-24, schematic netlists. Other runs
+shared the cores during most of these, so they are upper figures for a bench alone.
+
+| Bench | What one run does | Wall time at tt |
+|---|---|---|
+| chain | band-edge runs and a counted VTUNE search of 12 ns runs (at most 8 steps), then 24 ns judged; Tcl phase post | 26 s (19 s with the machine idle) |
+| chain, 30 mismatch samples | the row iq_mismatch, samples side by side | 132 s for all 30 |
+| tuning | 8 band-edge cases of 30 ns (a case runs again when the tank common mode misses its start by 20 mV), 15 tuning points of 15 ns | 92 s (121–127 s at the other corners with six runs side by side) |
+| startup | three AC runs, one .noise, 100 ns from the bias step | 33 s |
+| noise | AC, .noise and a short kicked transient | 5 s |
+| sensitivity | counted amplitude bisection at 3.8 and 4.2 GHz (two runs) | 24 s for both |
+| drive | AC set-up and one 13.5 ns run at 4.2 GHz | 4 s |
+| vco | 8 band-edge cases of 30 ns | 28 s |
+
+The heaviest single bench (tuning) stays under the 5-minute cap at every corner. The model bench (review
+finding R8) is not built yet; it is to be sized from this table: the VCO loaded by the divider core only, all
+points in one session.
+
+## Whole CI run
+
+`.ci/run` on a clean clone of main (Tcl tests, the whole `signoff run signoff/pinqo.toml` with both planted
+faults, the pending list): see the figure below, from the run named there.
