@@ -31,7 +31,7 @@ block is drawn yet, so nothing is extracted. Each figure is the worst over the c
 | Row | Limit | Worst figure | Corner | Netlist | Status |
 |---|---|---|---|---|---|
 | main_typical | div_ratio 1.99–2.01 | 2.0000 | tt | schematic | met |
-| main | div_ratio 1.99–2.01 | 2.0000 | every corner | schematic | met |
+| main | div_ratio 1.99–2.01 | 2.0000 (1.99998) | ss_hot | schematic | met |
 | lo_low | ≤ 1.90 GHz | 1.761 GHz | ff_cold | schematic; specified extracted | met on the schematic, listed (extracted_divider) |
 | lo_high | ≥ 2.10 GHz | 2.234 GHz | ss_hot | schematic; specified extracted | met on the schematic, listed (extracted_divider) |
 | band_overlap | ≥ 0 MHz | 110.7 MHz | ss_cold | schematic; specified extracted | met on the schematic, listed (extracted_divider) |
@@ -39,17 +39,25 @@ block is drawn yet, so nothing is extracted. Each figure is the worst over the c
 | iq_mismatch | −3 to 3 deg, mean ± 3σ of 30 | −1.86 to 2.16 deg | tt | schematic | met |
 | iq_nominal | −1 to 1 deg | 0.080 deg | ff_cold | schematic; specified extracted | met on the schematic, listed (extracted_divider) |
 | buffer_swing | ≥ 300 mV | 574.8 mV | ff_cold | schematic | met |
+| buffer_swing_target (project, the plan's target) | ≥ 450 mV | 574.8 mV | ff_cold | schematic | met |
 | vco_startup | ≤ 50 ns | 13.8 ns | ss_cold | schematic | met |
 | vco_starts | ≤ 50 ns | 17.8 ns | ss_hot | schematic | met |
 | divider_current | ≤ 2.5 mA | 1.544 mA | ff_cold | schematic; specified extracted | met on the schematic, listed (extracted_divider) |
 | power | ≤ 30 mW | 15.05 mW | tt | schematic | met |
 | model_tuning | ≤ 2 % | none: the model is not built | – | model | pending |
-| phase_noise (stretch) | ≤ −110 dBc/Hz | −115.4 dBc/Hz (Leeson estimate from .noise) | tt | schematic | met at tt; stretch, gates nothing |
+| phase_noise (stretch) | ≤ −110 dBc/Hz | −115.4 dBc/Hz (Leeson estimate from .noise) | tt | schematic | met; stretch, gates nothing |
 | bias_reference (project) | 47.5–52.5 uA | 51.45 uA | ff_cold | schematic | met |
 | startup_loop_gain (project) | ≥ 3 | 3.19 | ss_hot | schematic | met |
 
+Planted faults (tests/faults/, each a patch applied to a copy by the sign-off): the VCO tail mirror's gate
+tied to VSS fails vco_starts (t90 reads the 100 ns run length). The latch control pair's clock gates swapped
+does not fail buffer_swing: the divider still divides and the weaker buffer swing falls to 317–492 mV over
+the corners, above the 300 mV row; it fails the plan's 450 mV target instead, and the miss stands in the
+pending list.
+
 Open items are in signoff/pending, which CI prints: the model and its row, the drawn divider core with its
-configuration and layout fault, the extracted-divider rule for the six rows above, and the datasheet.
+configuration and layout fault, the extracted-divider rule for the six rows above, the datasheet, and the
+control-pair fault that buffer_swing does not catch.
 Design notes (failures met, with cause and fix): docs/design-notes.md. Review findings and the runs that
 cover them: doc/design_review.rst and docs/review.md. Crossings of the ranges: docs/crossings.md.
 
@@ -62,8 +70,9 @@ cover them: doc/design_review.rst and docs/review.md. Crossings of the ranges: d
 whole (every bench at tt, ss_cold, ss_hot and ff_cold, 30 mismatch samples, both planted faults), then the
 pending list. `make crossings` runs the shortest benches at the crossings of the ranges, outside CI.
 
-Benches (benches/, plain ngspice decks): chain, tuning, startup, sensitivity, drive, vco and noise run in the
-sign-off; div and buf are block benches for design work and are not run by CI.
+Benches (benches/, plain ngspice decks): chain, tuning, startup, sensitivity, drive and noise run in the
+sign-off; vco, div and buf are block benches for design work (vco also in `make crossings`) and are not run
+by CI.
 
 ## Needs
 

@@ -92,3 +92,16 @@ ss_cold, 1.25 V at ss_hot and 1.45 V at ff_cold, and the worst |V_GS| is 1.80 V.
 peak-to-peak at tt (signoff sim div, tt) against a core current of 1.52 mA, although the control pair keeps
 the tail currents constant; the ripple is presumably the capacitive current of the loads and gates at the
 input frequency. No row covers it; it is not analysed yet.
+
+## Planted faults
+
+**The control-pair fault does not fail buffer_swing.** Symptom: the first CI run of the whole sign-off
+(clean clone, 2026-12-24 22:38 UTC) reported "no item of spec:buffer_swing went from pass to fail" for the
+patch that swaps the control pair's clock gates. Cause: with I_X = I_M/2 the swap puts 2 I_X = I_M into the
+holding latch's sample pair against the I_M of its hold pair; the hold is weakened, not lost, so the divider
+still divides and only the swing falls (drive bench on a patched copy: 650.8 to 428.9 mV at tt, 574.8 to
+317.2 mV at ff_cold, 485.1 and 492.1 mV at the ss corners; with 1.2 V at the pins 444.6 and 375.2 mV at tt
+and ff_cold). The 300 mV row has room for a third of the swing to go. Not fixed: the design is not weakened
+for the fault. The same patch is a second [[fault]] entry against the plan's 450 mV buffer target (project
+row buffer_swing_target), which it fails at tt and ff_cold; the miss against buffer_swing is listed in
+signoff/pending.
