@@ -25,8 +25,9 @@ pinqo_div, pinqo_buf, and pinqo (top level, wiring and estimated wire loads betw
 Every row of the specification (signoff/pinqo.limits.toml, locked) and the project's own rows. All figures
 come from the hand-written schematics (junction areas and estimated wire loads) simulated in ngspice; no
 block is drawn yet, so nothing is extracted. Each figure is the worst over the corners the row names, from
-`signoff sim signoff/pinqo.toml BENCH --corner C --samples 0` (`--samples 30` for iq_mismatch) on
-2026-12-24 on this machine, the same benches and cells that CI runs (docs/ci-time.md names the CI run).
+the CI run `.ci/run` on a clean clone of commit 3b09421, 2026-12-24 22:48 UTC, on this machine
+(build/signoff/pinqo/spec/table.md of that run; verdict SIGNOFF OPEN). The same figures came from
+`signoff sim signoff/pinqo.toml BENCH --corner C` runs of each bench before it.
 
 | Row | Limit | Worst figure | Corner | Netlist | Status |
 |---|---|---|---|---|---|

@@ -21,5 +21,8 @@ points in one session.
 
 ## Whole CI run
 
-`.ci/run` on a clean clone of main (Tcl tests, the whole `signoff run signoff/pinqo.toml` with both planted
-faults, the pending list): see the figure below, from the run named there.
+`.ci/run` on a clean clone of commit 3b09421 with an empty HOME, 2026-12-24 22:48 UTC, machine otherwise
+idle: 267 s wall in all, exit 0, verdict SIGNOFF OPEN. Of that, the spec check (every bench at the four
+corners and the 30 mismatch samples) took 206 s and the faults check (three planted-fault entries, each
+rerunning its row at every corner on a patched copy) 61 s. The first clean-clone run, of commit ea83db9 at
+22:38 UTC, took 229 s and failed on the uncaught control-pair fault (docs/design-notes.md).
