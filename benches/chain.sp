@@ -48,8 +48,10 @@ set num_threads=1
 let ftarget = 4e9
 
 * VCO frequency of the tank over the last 4 ns of a 12 ns run, -1 when it does not oscillate
-* Frequency falls as VTUNE rises. Each band's edges are read first, then a counted search
-* (interpolation kept inside the bracket) runs at most 8 steps and stops within 0.1 %.
+* Frequency falls as VTUNE rises. Each band's edges are read first (phases 0 and 1: VTUNE 0.2 and 1.6 V);
+* if 4 GHz lies outside, the next band is read (at most three bands, none twice); inside, a counted search
+* (phase 2: interpolation kept inside the bracket) runs at most 8 steps and stops within 0.1 %. Phase -1:
+* no VTUNE found.
 *
 * The kick starts the tank at cm0. The varactor gates are AC-coupled and held through about 23 kohm
 * (a time constant of some 100 ns, longer with the gate-bias node): a start away from the oscillating
@@ -57,169 +59,156 @@ let ftarget = 4e9
 * (1.8 % from a 0.975 V start in band 1 at tt). So each run starts at the common mode that the tank
 * showed in an earlier run near the same point, and a run whose common mode lands more than 20 mV
 * from its start is run once more from the measured one.
+* Vectors made during an analysis go with its plot; what the search keeps is made here first.
 let band = 1
+let bands = 1
+let tried = vector(4)
+let tried = 0*tried
+let tried[band] = 1
+let phase = 0
+let step = 0
 let found = 0
 let vfound = -1
 let cmfound = -1
-let tried = vector(4)
-let tried = 0*tried
-let runs = 0
-* Vectors made during an analysis go with its plot; what the search keeps is made here first.
 let fstep = -1
 let cmstep = -1
+let vt = 0.2
 let cmguess = 1.1
 let cmside = vector(2)
 let cmside = 0*cmside + 1.1
 let cmedge = vector(2)
 let fedge = vector(2)
+let fedge = 0*fedge - 1
+let va = 0.2
+let fa = -1
+let vb = 1.6
+let fb = -1
+let next = -1
 let attempt = 0
-while found = 0 and runs < 3
-  let tried[band] = 1
+while found = 0 and phase ge 0
   let b1 = floor(band/2)
   let b0 = band - 2*b1
-  let fedge = 0*fedge - 1
-  let side = 0
-  while side < 2
-    let vt = 0.2 + 1.4*side
-    let cmguess = cmside[side]
-    let attempt = 0
-    while attempt < 2
-      alterparam band0 = $&b0
-      alterparam band1 = $&b1
-      alterparam vtune = $&vt
-      alterparam cm0 = $&cmguess
-      reset
-      tran 2p 12n 0 2p
-      let vd = v(xtop.tp) - v(xtop.tn)
-      let vc = (v(xtop.tp) + v(xtop.tn))/2
-      let np = length(time)
-      let ta = time[0,np-2]
-      let tb = time[1,np-1]
-      let sa = vd[0,np-2]
-      let sb = vd[1,np-1]
-      let rise = (ta ge 8n) and (sa lt 0) and (sb ge 0)
-      let count = mean(rise)*length(rise)
-      let tcross = ta - sa*(tb-ta)/(rise*(sb-sa) + 1 - rise)
-      let tfirst = vecmin(rise*tcross + 1 - rise)
-      let tlast = vecmax(rise*tcross)
-      let fcase = -1
-      if count >= 8
-        let fcase = (count - 1)/(tlast - tfirst)
-      end
-      let width = (ta ge 8n)*(tb - ta)
-      let fstep = fcase
-      let cmstep = mean(width*(vc[0,np-2] + vc[1,np-1])/2)/mean(width)
-      let fghz = fcase/1e9
+  if phase lt 2
+    let vt = 0.2 + 1.4*phase
+    let cmguess = cmside[phase]
+  else
+    let vt = va + (fa - ftarget)*(vb - va)/(fa - fb)
+    let vt = max(vt, va + 0.1*(vb - va))
+    let vt = min(vt, vb - 0.1*(vb - va))
+    let cmguess = cmedge[0] + (cmedge[1] - cmedge[0])*(vt - 0.2)/1.4
+  end
+  let attempt = 0
+  while attempt < 2
+    alterparam band0 = $&b0
+    alterparam band1 = $&b1
+    alterparam vtune = $&vt
+    alterparam cm0 = $&cmguess
+    reset
+    tran 2p 12n 0 2p
+    let vd = v(xtop.tp) - v(xtop.tn)
+    let vc = (v(xtop.tp) + v(xtop.tn))/2
+    let np = length(time)
+    let ta = time[0,np-2]
+    let tb = time[1,np-1]
+    let sa = vd[0,np-2]
+    let sb = vd[1,np-1]
+    let rise = (ta ge 8n) and (sa lt 0) and (sb ge 0)
+    let count = mean(rise)*length(rise)
+    let tcross = ta - sa*(tb-ta)/(rise*(sb-sa) + 1 - rise)
+    let tfirst = vecmin(rise*tcross + 1 - rise)
+    let tlast = vecmax(rise*tcross)
+    let fcase = -1
+    if count >= 8
+      let fcase = (count - 1)/(tlast - tfirst)
+    end
+    let width = (ta ge 8n)*(tb - ta)
+    let fstep = fcase
+    let cmstep = mean(width*(vc[0,np-2] + vc[1,np-1])/2)/mean(width)
+    let fghz = fcase/1e9
+    if phase lt 2
       echo "chain: band $&band VTUNE $&vt V, f_VCO $&fghz GHz, tank CM $&cmstep V from $&cmguess V"
-      destroy all
-      if fstep < 0 or abs(cmstep - cmguess) < 0.02
-        let attempt = 2
-      else
-        let cmguess = cmstep
-        let attempt = attempt + 1
-      end
+    else
+      echo "chain: search step $&step, VTUNE $&vt V, f_VCO $&fghz GHz, tank CM $&cmstep V from $&cmguess V"
     end
-    let fedge[side] = fstep
-    let cmedge[side] = cmstep
+    destroy all
+    if fstep < 0 or abs(cmstep - cmguess) < 0.02
+      let attempt = 2
+    else
+      let cmguess = cmstep
+      let attempt = attempt + 1
+    end
+  end
+  if phase lt 2
+    let fedge[phase] = fstep
+    let cmedge[phase] = cmstep
     if fstep > 0
-      let cmside[side] = cmstep
+      let cmside[phase] = cmstep
     end
-    let side = side + 1
-  end
-  let fhigh = fedge[0]
-  let flow = fedge[1]
-  let next = -1
-  if fhigh < 0 or flow < 0
-    echo "chain: band $&band does not oscillate at an edge"
+    let phase = phase + 1
   else
-    if flow > ftarget
-      let next = band + 1
-    end
-    if fhigh < ftarget
-      let next = band - 1
-    end
-  end
-  if next = -1 and fhigh > 0 and flow > 0
-    * the target lies inside this band: counted search
-    let va = 0.2
-    let fa = fhigh
-    let vb = 1.6
-    let fb = flow
-    let step = 0
-    while step < 8 and found = 0
-      let vt = va + (fa - ftarget)*(vb - va)/(fa - fb)
-      let vt = max(vt, va + 0.1*(vb - va))
-      let vt = min(vt, vb - 0.1*(vb - va))
-      let cmguess = cmedge[0] + (cmedge[1] - cmedge[0])*(vt - 0.2)/1.4
-      let attempt = 0
-      while attempt < 2
-        alterparam vtune = $&vt
-        alterparam cm0 = $&cmguess
-        reset
-        tran 2p 12n 0 2p
-        let vd = v(xtop.tp) - v(xtop.tn)
-        let vc = (v(xtop.tp) + v(xtop.tn))/2
-        let np = length(time)
-        let ta = time[0,np-2]
-        let tb = time[1,np-1]
-        let sa = vd[0,np-2]
-        let sb = vd[1,np-1]
-        let rise = (ta ge 8n) and (sa lt 0) and (sb ge 0)
-        let count = mean(rise)*length(rise)
-        let tcross = ta - sa*(tb-ta)/(rise*(sb-sa) + 1 - rise)
-        let tfirst = vecmin(rise*tcross + 1 - rise)
-        let tlast = vecmax(rise*tcross)
-        let fcase = -1
-        if count >= 8
-          let fcase = (count - 1)/(tlast - tfirst)
-        end
-        let width = (ta ge 8n)*(tb - ta)
-        let fstep = fcase
-        let cmstep = mean(width*(vc[0,np-2] + vc[1,np-1])/2)/mean(width)
-        let fghz = fcase/1e9
-        echo "chain: search step $&step, VTUNE $&vt V, f_VCO $&fghz GHz, tank CM $&cmstep V from $&cmguess V"
-        destroy all
-        if fstep < 0 or abs(cmstep - cmguess) < 0.02
-          let attempt = 2
-        else
-          let cmguess = cmstep
-          let attempt = attempt + 1
-        end
-      end
-      if fstep < 0
-        let step = 8
+    if fstep < 0
+      echo "chain: the tank stopped in the search in band $&band"
+      let phase = -1
+    else
+      if abs(fstep/ftarget - 1) < 0.001
+        let found = 1
+        let vfound = vt
+        let cmfound = cmstep
       else
-        if abs(fstep/ftarget - 1) < 0.001
-          let found = 1
-          let vfound = vt
-          let cmfound = cmstep
+        if fstep > ftarget
+          let va = vt
+          let fa = fstep
         else
-          if fstep > ftarget
-            let va = vt
-            let fa = fstep
-          else
-            let vb = vt
-            let fb = fstep
-          end
+          let vb = vt
+          let fb = fstep
         end
       end
-      let step = step + 1
     end
-    if found = 0
+    let step = step + 1
+    if found = 0 and phase = 2 and step ge 8
       echo "chain: the search in band $&band ended outside 0.1 %"
-      let next = -2
+      let phase = -1
     end
   end
-  if next >= 0 and next <= 3
-    if tried[next] = 1
-      echo "chain: band $&next was tried already"
-      let runs = 3
+
+  * both edges read: search in this band, or read the next one
+  if phase = 2 and step = 0
+    let next = band
+    if fedge[0] < 0 or fedge[1] < 0
+      echo "chain: band $&band does not oscillate at an edge"
+      let phase = -1
+    else
+      if fedge[1] > ftarget
+        let next = band + 1
+      end
+      if fedge[0] < ftarget
+        let next = band - 1
+      end
     end
-    let band = next
-  else
-    let runs = 3
+    if phase = 2 and next = band
+      let va = 0.2
+      let fa = fedge[0]
+      let vb = 1.6
+      let fb = fedge[1]
+    end
+    if phase = 2 and next ne band
+      if next lt 0 or next gt 3 or bands ge 3
+        echo "chain: 4 GHz lies outside band $&band and no further band is read"
+        let phase = -1
+      else
+        if tried[next] = 1
+          echo "chain: band $&next was tried already"
+          let phase = -1
+        else
+          let band = next
+          let tried[band] = 1
+          let bands = bands + 1
+          let fedge = 0*fedge - 1
+          let phase = 0
+        end
+      end
+    end
   end
-  let runs = runs + 1
 end
 
 * final run at the VTUNE found: settle 14 ns, judge the last 20 LO periods
