@@ -25,7 +25,7 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-# each block's shortest bench at the crossings of the specification's ranges (outside CI; docs/crossings.md)
+# each block's shortest bench at the crossings of the specification's ranges (outside CI; doc/crossings.md)
 CROSSINGS := ff_hot_lowv tt_passives_high tt_passives_low ss_passives_low ff_passives_high
 crossings:
 	@for corner in $(CROSSINGS); do for bench in vco drive startup; do \

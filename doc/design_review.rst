@@ -4,7 +4,7 @@ Design review
 The plan of Pinqo was reviewed before any circuit existed, by working concrete cases through it at the
 worst corner. Each case below failed the plan as first written. The plan now carries the fix, and the last
 column names the test or run that covers it. Results of those runs are in the review table of the project
-(docs/review.md).
+(doc/review.md).
 
 .. list-table::
    :header-rows: 1
@@ -65,7 +65,7 @@ column names the test or run that covers it. Results of those runs are in the re
      - Medium
      - The model bench loads the VCO with the divider core only, all points in one session, sized from
        the timing table.
-     - timing table in docs/ci-time.md
+     - timing table in doc/ci-time.md
 
 A second reading of the plan and the specification, again before any simulation, found four more cases.
 Each held for the plan as written; the fix and the test or run that covers each are below.

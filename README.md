@@ -59,8 +59,8 @@ pending list.
 Open items are in signoff/pending, which CI prints: the model and its row, the drawn divider core with its
 configuration and layout fault, the extracted-divider rule for the six rows above, the datasheet, and the
 control-pair fault that buffer_swing does not catch.
-Design notes (failures met, with cause and fix): docs/design-notes.md. Review findings and the runs that
-cover them: doc/design_review.rst and docs/review.md. Crossings of the ranges: docs/crossings.md.
+Design notes (failures met, with cause and fix): doc/design-notes.md. Review findings and the runs that
+cover them: doc/design_review.rst and doc/review.md. Crossings of the ranges: doc/crossings.md.
 
 ## Commands
 

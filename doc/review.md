@@ -8,13 +8,13 @@ machine on 2026-12-24 (the same benches and cells as the CI run), unless a line 
 | # | Finding | Test or run | Result now |
 |---|---|---|---|
 | R1 | VCO stack does not fit 1.71 V | startup and chain at ss_cold in CI; vco block bench (tail V_DS, tank CM), run by hand at tt and ss_cold and at the crossings | Met at ss_cold: startup t90 13.8 ns, loop gain 4.03; chain divides (ratio 2.0000, band 1, VTUNE 1.322 V); vco bench: mean tail V_DS 0.35–0.44 V, tank CM 0.96–0.99 V, swing 1.10–1.39 V peak differential over the 8 band edges. Stack written beside the devices. |
-| R2 | Varactor C–V step outside 0.2–1.6 V | tuning prints vtune_steep_v and vgs_var_max_v at every corner | Steepest 0.1 V step at VTUNE 1.35 V (tt), 1.45 V (ss_cold), 1.25 V (ss_hot), 1.45 V (ff_cold): inside the range but above the plan's 0.9–1.3 V; worst varactor \|V_GS\| 1.80 V (ss_cold, ss_hot) against the plan's 1.95 V. Every band edge and overlap row met. The flat curve below 0.9 V is an open observation (docs/design-notes.md). |
-| R3 | Capacitor corners do not move together | tuning at ss_cold and ss_hot; vco bench at the crossings (passives against transistors) | Least overlap 110.7 MHz (ss_cold), 138.2 MHz (ss_hot), 117.4 MHz (ff_cold), 135.5 MHz (tt), in LO frequency. Crossings in docs/crossings.md: every band edge oscillates; coverage and overlap are read there from the VCO bench (not the whole chain). |
+| R2 | Varactor C–V step outside 0.2–1.6 V | tuning prints vtune_steep_v and vgs_var_max_v at every corner | Steepest 0.1 V step at VTUNE 1.35 V (tt), 1.45 V (ss_cold), 1.25 V (ss_hot), 1.45 V (ff_cold): inside the range but above the plan's 0.9–1.3 V; worst varactor \|V_GS\| 1.80 V (ss_cold, ss_hot) against the plan's 1.95 V. Every band edge and overlap row met. The flat curve below 0.9 V is an open observation (doc/design-notes.md). |
+| R3 | Capacitor corners do not move together | tuning at ss_cold and ss_hot; vco bench at the crossings (passives against transistors) | Least overlap 110.7 MHz (ss_cold), 138.2 MHz (ss_hot), 117.4 MHz (ff_cold), 135.5 MHz (tt), in LO frequency. Crossings in doc/crossings.md: every band edge oscillates; coverage and overlap are read there from the VCO bench (not the whole chain). |
 | R4 | Start-up bench passes a dead VCO | planted fault vco_tail_gate_vss must fail vco_starts | The startup bench with the patch applied to a copy, at tt: t90_ns reads the run length (100 ns), swing 0.14 mV, three reasons echoed; without the patch 15.5 ns. The fault is also a [[fault]] entry of signoff/pinqo.toml, run by CI. |
 | R5 | Drive bench passes a stalled divider | planted fault latch_control_swap must fail buffer_swing | Not caught, listed in signoff/pending: with the gates swapped the divider does not stall; it still divides and the weaker buffer swing falls from 650.8 to 428.9 mV (tt) and from 574.8 to 317.2 mV (ff_cold), above 300 mV (drive bench on a patched copy). The same patch fails the project row buffer_swing_target (the plan's 450 mV) at tt and ff_cold: fault latch_control_swap_target. The stalled-divider case itself is covered by the deck: swing_mv is 0 unless I and Q pass the counted, fixed-phase division test. |
 | R6 | Sensitivity bisection reads stale values | the sensitivity deck's own bracket check (top divides, 0 mV does not) | Bracket checked at every run; least input for division 112.1 mV at 3.8 GHz (tt, worst of four corners) against 200 mV. |
 | R7 | Phase error not measured at 2.0 GHz | chain prints f_lo_ghz beside phase_err_deg, after a counted VTUNE search | f_LO 2.0028 (tt), 2.0013 (ss_cold), 2.0015 (ss_hot), 2.0013 (ff_cold) GHz, after 3 to 5 search steps of 12 ns (and 3 or 4 band-edge runs). Each run starts the tank at the common mode seen before (see design notes): from a fixed 0.975 V start the frequency drifted 1.8 % over 500 ns. |
-| R8 | CI time at risk from the model bench | timing table docs/ci-time.md | Every bench timed at tt; the model bench is not built yet. |
+| R8 | CI time at risk from the model bench | timing table doc/ci-time.md | Every bench timed at tt; the model bench is not built yet. |
 | C1 | Rows locked to the extracted divider can pass on its schematic | signoff/pending key extracted_divider; rule written in signoff/pinqo.toml | Not built yet: the core is not drawn; the six rows are judged on the schematic and listed. |
 | C2 | Buffer swing, core current and sensitivity judged without pinqo_bias | drive and sensitivity include pinqo_bias fed 100 uA with every reference loaded; project row bias_reference | Divider reference 49.5–51.4 uA over the four corners and 49.8–51.6 uA at the crossings (drive bench). |
 | C3 | Start-up not tested in the weakest band | startup in band 3 at VTUNE 1.6 V at every corner, window 3.0–4.8 GHz; project row startup_loop_gain (at least 3) | t90 15.5 / 13.8 / 17.8 / 13.0 ns and loop gain 3.93 / 4.03 / 3.19 / 4.91 at tt / ss_cold / ss_hot / ff_cold. Band 3 settles at 3.29 GHz at ss_hot and 3.36 GHz at tt: a 3.4 GHz floor would have rejected it. |

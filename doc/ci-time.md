@@ -25,4 +25,4 @@ points in one session.
 idle: 267 s wall in all, exit 0, verdict SIGNOFF OPEN. Of that, the spec check (every bench at the four
 corners and the 30 mismatch samples) took 206 s and the faults check (three planted-fault entries, each
 rerunning its row at every corner on a patched copy) 61 s. The first clean-clone run, of commit ea83db9 at
-22:38 UTC, took 229 s and failed on the uncaught control-pair fault (docs/design-notes.md).
+22:38 UTC, took 229 s and failed on the uncaught control-pair fault (doc/design-notes.md).
