@@ -14,9 +14,9 @@ XMNB IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 
 XCNB IBIAS VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pF holds NB against the tails' drain ripple at 2 f_LO
 
 * clock common mode
-* VCK is one clock-pair finger at its crossing density stacked on R_T, so the tails keep V_DS = V(tr).
+* VCK is a replica of the clock pair at its crossing density, stacked on R_T, so the tails keep V_DS = V(tr).
 XRK VDD vck VSS sky130_fd_pr__res_high_po w=0.69 l=26 ; 62.5 uA with R_T
-XMK vck vck tr VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; clock finger at 25 uA/um
+XMK vck vck tr VSS sky130_fd_pr__nfet_01v8 w=7 l=0.15 nf=2 ad=1.015 as=2.03 pd=8.58 ps=17.16 ; two clock fingers at the clock pair's crossing density
 XRT tr VSS VSS sky130_fd_pr__res_high_po w=0.69 l=9 ; tail V_DS near 0.3 V at tt
 
 * master samples on CKP
@@ -24,18 +24,5 @@ Xmaster VDD VSS ckpg ckng QN QP IP IN IBIAS sxm sxs pinqo_latch
 
 * slave samples on CKN
 Xslave VDD VSS ckng ckpg IP IN QP QN IBIAS sxs sxm pinqo_latch
-
-* wire estimates
-Cw_ckp CKP VSS 8f ; wire estimate, bottom plate and feed
-Cw_ckn CKN VSS 8f ; wire estimate, bottom plate and feed
-Cw_ckpg ckpg VSS 6f ; wire estimate, 50 um of metal 2 to both latches
-Cw_ckng ckng VSS 6f ; wire estimate, 50 um of metal 2 to both latches
-Cw_sxm sxm VSS 3f ; wire estimate, control pair crossing
-Cw_sxs sxs VSS 3f ; wire estimate, control pair crossing
-Cw_ip IP VSS 3f ; wire estimate, master to slave
-Cw_in IN VSS 3f ; wire estimate, master to slave
-Cw_qp QP VSS 3f ; wire estimate, slave to master
-Cw_qn QN VSS 3f ; wire estimate, slave to master
-Cw_vck vck VSS 3f ; wire estimate
 
 .ends pinqo_div

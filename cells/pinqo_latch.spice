@@ -3,35 +3,27 @@
 .subckt pinqo_latch VDD VSS CKP CKN DP DN QP QN NB SX XO
 
 * loads
-XRLP VDD QP VSS sky130_fd_pr__res_high_po w=2.85 l=5.2 ; 740 ohm: I_M*R_L near 300 mV at ff_cold, 1 mA*R_L under V_th at ss_cold
-XRLN VDD QN VSS sky130_fd_pr__res_high_po w=2.85 l=5.2 ; 740 ohm: I_M*R_L near 300 mV at ff_cold, 1 mA*R_L under V_th at ss_cold
+XRLP VDD QP VSS sky130_fd_pr__res_high_po w=2.85 l=12.5 ; about 1.57 kohm: sets the free-running frequency x 2 near 4.5 GHz at tt
+XRLN VDD QN VSS sky130_fd_pr__res_high_po w=2.85 l=12.5 ; about 1.57 kohm: sets the free-running frequency x 2 near 4.5 GHz at tt
 
 * sample pair
-XMSP QN DP SX VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 ; switches 1 mA fully on a 250 mV hold swing
-XMSN QP DN SX VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 ; switches 1 mA fully on a 250 mV hold swing
+XMSP QN DP SX VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 ; gain for tracking at 4.6 GHz, ss_hot
+XMSN QP DN SX VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 ; gain for tracking at 4.6 GHz, ss_hot
 
 * hold pair
-XMHP QN QP SH VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 ; gm*R_L above 1 at the clock crossing, for a 150 mV input
-XMHN QP QN SH VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 ; gm*R_L above 1 at the clock crossing, for a 150 mV input
+XMHP QN QP SH VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 ; regeneration on I_M alone; narrower raises the low edge of the band
+XMHN QP QN SH VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 ; regeneration on I_M alone; narrower raises the low edge of the band
 
 * clock pair on the main tail
-XMCP SX CKP TM VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74 ; 25 uA/um at the crossing, copied by the VCK replica
-XMCN SH CKN TM VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74 ; 25 uA/um at the crossing, copied by the VCK replica
+XMCP SX CKP TM VSS sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=4 ad=2.03 as=3.045 pd=15.16 ps=22.74 ; steers I_M on a small clock, 9 uA/um at the crossing as the VCK replica
+XMCN SH CKN TM VSS sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=4 ad=2.03 as=3.045 pd=15.16 ps=22.74 ; steers I_M on a small clock, 9 uA/um at the crossing as the VCK replica
 
 * control pair
-XMXP SX CKP TX VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 ; half the clock pair for half its current, same tail V_DS
-XMXN XO CKN TX VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 ; half the clock pair for half its current, same tail V_DS
+XMXP SX CKP TX VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 ; near the clock pair's density, so its tail sees the same V_DS
+XMXN XO CKN TX VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 ; near the clock pair's density, so its tail sees the same V_DS
 
 * tails
-XMTM TM NB VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48 ; I_M = 0.5 mA, ten 50 uA reference fingers
-XMTX TX NB VSS VSS sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74 ; I_X = 0.25 mA, five reference fingers
-
-* wire estimates
-Cw_qp QP VSS 5f ; wire estimate, 40 um of metal 1 and 2 to the load head
-Cw_qn QN VSS 5f ; wire estimate, 40 um of metal 1 and 2 to the load head
-Cw_sx SX VSS 3f ; wire estimate
-Cw_sh SH VSS 2f ; wire estimate
-Cw_tm TM VSS 3f ; wire estimate
-Cw_tx TX VSS 2f ; wire estimate
+XMTM TM NB VSS VSS sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74 ; I_M = 0.25 mA, five 50 uA reference fingers: 0.39 V of hold swing at tt
+XMTX TX NB VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 ; I_X = 0.2 mA, four fingers: the sample pair runs on 0.65 mA
 
 .ends pinqo_latch

@@ -76,6 +76,65 @@ source resistance feeds about 1.3 uA into IBIAS with the source at 0 A, the pair
 cancel part of the tank loss, so the tank-loss run read the loss low. Fix: the tank-loss run switches the
 reference's supply off as well.
 
+## Divider retuned for the band
+
+**The first-cut divider was sized for 5 to 7 GHz.** Symptom: free-running output x 2 at 5.80 GHz (tt),
+4.99 (ss_hot) and 6.68 (ff_cold); every sensitivity curve fell across the VCO's band, worst in-band point
+3.4 GHz (127.7 mV at tt, 171.6 mV at ff_hot_lowv), and the core drew 1.52 mA at tt. Cause: I_M = 0.5 mA and
+I_X = 0.25 mA into 740 ohm loads gave a latch delay near 86 ps, for a band that needs about 125 ps. Fix: the
+latch was resized in the attempts below, each run on the schematic through a scratch configuration (the
+locked corners plus the ff_hot_lowv crossing) with a free-running deck (the divider, the bias block, both
+buffers and their loads, the 50 ohm generator at zero amplitude, 20 ns from a defined start) and the
+sensitivity deck at the frequencies named, on 2026-12-25. The first eight attempts still held the wire
+estimates of pinqo_div; from O on, and in the final cell, neither the latch nor the core carries any (the
+layout's extraction replaces them). Tails count 50 uA reference fingers; the hold pair runs on I_M and the
+sample pair on I_M + 2 I_X in every attempt.
+
+| Attempt | R_L length (um, w 2.85) | sample / hold / clock / control pair (um, 4 fingers) | I_M / I_X (fingers) | free-running x 2 at tt (GHz) | ss_hot at 4.6 GHz (mV) | ff_hot_lowv at 3.4 GHz (mV) | ff_cold at 3.4 GHz (mV) |
+|---|---|---|---|---|---|---|---|
+| A | 8.7 | 12 / 20 / 10 / 5 (2) | 6 / 3 | 4.21 | 140.7 | 71.8 | 62.1 |
+| D | 10.5 | 12 / 20 / 10 / 8 | 5 / 4 | 4.54 | 87.6 | 84.2 | 71.3 |
+| E | 10.5 | 12 / 12 / 10 / 8 | 5 / 4 | 5.60 | 24.9 | not run | 99.3 |
+| J | 13 | 12 / 20 / 8 / 8 | 4 / 4 | 4.32 | 181.3 | 71.7 | 65.1 |
+| K | 10.5 | 20 / 20 / 10 / 8 | 5 / 4 | 4.93 | 34.6 | 90.3 | 71.1 |
+| N | 12 | 20 / 20 / 10 / 8 | 5 / 4 | 4.59 | 65.9 | 71.5 | 61.7 |
+| O | 12 | 20 / 20 / 5 (2) / 4 (2) | 5 / 4 | 4.55 | 118.9 | 84.2 | 68.4 |
+| Q | 12 | 20 / 20 / 14 / 12 | 5 / 4 | 4.62 | 50.4 | 71.3 | 58.3 |
+| Q, final | 12.5 | 20 / 20 / 14 / 12 | 5 / 4 | 4.61 | 53.5 | 68.2 | 55.1 |
+
+What the attempts show. The two ends of the band trade against each other through the free-running
+frequency: at ss_hot it sits about 14 % below tt and at ff_cold 25 % above, so a slower latch loses the
+4.6 GHz point at ss_hot and a faster one the 3.4 GHz point at ff_cold and ff_hot_lowv. A narrower hold pair
+(E) speeds the latch but weakens regeneration; a lower current (A, J) slows it. What widens the curve is
+gain and steering: a wider sample pair (K against D) and a wider clock and control pair (Q against N, O and
+P). A hold current of 5 fingers against 13 in the sample pair (hold/sample 0.38) kept 0.27 to 0.30 V of hold
+swing at 4.2 GHz at every corner (div bench), above the plan's 0.25 V. The VCK replica was widened with the
+clock pair (two 3.5 um fingers) so that it still copies the clock pair's density at the crossing; the least
+tail V_DS is 228 mV at ss_cold.
+
+The final cell on the schematic (free-running and sensitivity decks at 3.4, 3.8, 4.2 and 4.6 GHz): the
+least input over the band is at most 68.2 mV at every locked corner and at ff_hot_lowv, against 171.6 mV
+before; free-running x 2 is 4.61 GHz (tt), 3.96 (ss_hot), 4.45 (ss_cold), 5.76 (ff_cold); the core takes
+0.93 to 0.99 mA in the drive bench (1.52 to 1.54 mA before), and the weaker buffer still swings 537 to
+612 mV there. The free-running frequency at tt sits just above 4.6 GHz on the schematic; the layout's
+wiring adds capacitance, and R_L's length is set last on the extracted core.
+
+**The D2 case met in the retune.** Symptom: with the final cell the sensitivity deck at tt, 4.6 GHz printed
+no figure: its bracket check found that the zero-input case divides. Cause: the divider free-runs at
+4.606 GHz / 2, within 0.2 % of the input's half, and the old lock test (ratio and spread over 20 periods)
+accepts it. Fix: the lock test of the divider decks now asks the output to follow a step of the input's
+phase (section on the benches).
+
+**The control-pair fault no longer moves the buffer swing.** Symptom: with the control pair's clock gates
+swapped (tests/faults/latch_control_swap.patch on a copy) the retuned divider still divides in the drive
+bench, and the weaker buffer swings 488 mV (tt), 474 (ff_cold), 455 (ss_hot) and 531 (ss_cold), above both
+the 300 mV row and the plan's 450 mV target, so neither catches it. Cause: with the gates swapped the
+holding latch's sample pair gets 2 I_X = 0.4 mA against its hold pair's 0.25 mA; at 0.6 V of input the
+clock still forces each state, and the buffers limit. What the slip does break is the held state at small
+inputs: the least input for division rises to 313 mV at 3.8 GHz and no input up to the bracket's top
+divides at 3.4 GHz at ff_cold (sensitivity deck on the patched copy; 178 mV at 3.4 GHz at tt). Fix: the
+fault entry names the sensitivity row, which it fails at ff_cold.
+
 ## Open observations (no row missed)
 
 **Tuning curve steep only at the top of VTUNE.** In band 1 at tt the VCO moves 29 MHz from VTUNE 0.2 V to
