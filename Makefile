@@ -3,17 +3,24 @@
 CONFIG := signoff/pinqo.toml
 SIGNOFF_LOG := build/signoff.log
 
-.PHONY: sim test test-tcl signoff pending crossings clean
+.PHONY: sim test test-tcl test-division signoff pending crossings clean
 
 # main job: the whole chain at typical
 sim:
 	signoff sim $(CONFIG) chain --corner tt --samples 0
 
 # what CI runs
-test: test-tcl signoff pending
+test: test-tcl test-division signoff pending
 
 test-tcl:
 	tclsh tests/test_iq_phase.tcl
+
+# the benches' division test and tank phase against signals with known answers
+test-division:
+	@mkdir -p build
+	ngspice -b tests/test_division.sp > build/test_division.log 2>&1 || { cat build/test_division.log; exit 1; }
+	@grep '^test_division:' build/test_division.log
+	@grep -q '^test_division: all [0-9]* cases as expected' build/test_division.log
 
 # whole sign-off; only SIGNOFF PASS is signed off, SIGNOFF OPEN leaves the pending list open
 signoff:

@@ -51,15 +51,15 @@ let ftarget = 4e9
 * Frequency falls as VTUNE rises. Each band's edges are read first (phases 0 and 1: VTUNE 0.2 and 1.6 V);
 * if 4 GHz lies outside, the next band is read (at most three bands, none twice); inside, a counted search
 * (phase 2: interpolation kept inside the bracket) runs at most 8 steps and stops within 0.1 %. Phase -1:
-* no VTUNE found.
-*
-* The kick starts the tank at cm0. The varactor gates are AC-coupled and held through about 23 kohm
-* (a time constant of some 100 ns, longer with the gate-bias node): a start away from the oscillating
-* common mode passes the step to the varactor gates and the frequency then drifts for hundreds of ns
-* (1.8 % from a 0.975 V start in band 1 at tt). So each run starts at the common mode that the tank
-* showed in an earlier run near the same point, and a run whose common mode lands more than 20 mV
-* from its start is run once more from the measured one.
+* no VTUNE found. Each run starts the tank at the common mode that it showed in an earlier run near the
+* same point (benches/control/tank_restart.ctl).
 * Vectors made during an analysis go with its plot; what the search keeps is made here first.
+set tankp = xtop.tp
+set tankn = xtop.tn
+let tstop = 12n
+let tcm = 8n
+let attempt = 0
+let cmnow = 1.1
 let band = 1
 let bands = 1
 let tried = vector(4)
@@ -97,47 +97,31 @@ while found = 0 and phase ge 0
     let vt = min(vt, vb - 0.1*(vb - va))
     let cmguess = cmedge[0] + (cmedge[1] - cmedge[0])*(vt - 0.2)/1.4
   end
-  let attempt = 0
-  while attempt < 2
-    alterparam band0 = $&b0
-    alterparam band1 = $&b1
-    alterparam vtune = $&vt
-    alterparam cm0 = $&cmguess
-    reset
-    tran 2p 12n 0 2p
-    let vd = v(xtop.tp) - v(xtop.tn)
-    let vc = (v(xtop.tp) + v(xtop.tn))/2
-    let np = length(time)
-    let ta = time[0,np-2]
-    let tb = time[1,np-1]
-    let sa = vd[0,np-2]
-    let sb = vd[1,np-1]
-    let rise = (ta ge 8n) and (sa lt 0) and (sb ge 0)
-    let count = mean(rise)*length(rise)
-    let tcross = ta - sa*(tb-ta)/(rise*(sb-sa) + 1 - rise)
-    let tfirst = vecmin(rise*tcross + 1 - rise)
-    let tlast = vecmax(rise*tcross)
-    let fcase = -1
-    if count >= 8
-      let fcase = (count - 1)/(tlast - tfirst)
-    end
-    let width = (ta ge 8n)*(tb - ta)
-    let fstep = fcase
-    let cmstep = mean(width*(vc[0,np-2] + vc[1,np-1])/2)/mean(width)
-    let fghz = fcase/1e9
-    if phase lt 2
-      echo "chain: band $&band VTUNE $&vt V, f_VCO $&fghz GHz, tank CM $&cmstep V from $&cmguess V"
-    else
-      echo "chain: search step $&step, VTUNE $&vt V, f_VCO $&fghz GHz, tank CM $&cmstep V from $&cmguess V"
-    end
-    destroy all
-    if fstep < 0 or abs(cmstep - cmguess) < 0.02
-      let attempt = 2
-    else
-      let cmguess = cmstep
-      let attempt = attempt + 1
-    end
+  .include benches/control/tank_restart.ctl
+  let vd = v(xtop.tp) - v(xtop.tn)
+  let np = length(time)
+  let ta = time[0,np-2]
+  let tb = time[1,np-1]
+  let sa = vd[0,np-2]
+  let sb = vd[1,np-1]
+  let rise = (ta ge 8n) and (sa lt 0) and (sb ge 0)
+  let count = mean(rise)*length(rise)
+  let tcross = ta - sa*(tb-ta)/(rise*(sb-sa) + 1 - rise)
+  let tfirst = vecmin(rise*tcross + 1 - rise)
+  let tlast = vecmax(rise*tcross)
+  let fcase = -1
+  if count >= 8
+    let fcase = (count - 1)/(tlast - tfirst)
   end
+  let fstep = fcase
+  let cmstep = cmnow
+  let fghz = fcase/1e9
+  if phase lt 2
+    echo "chain: band $&band VTUNE $&vt V, f_VCO $&fghz GHz, tank CM $&cmstep V from $&cmguess V"
+  else
+    echo "chain: search step $&step, VTUNE $&vt V, f_VCO $&fghz GHz, tank CM $&cmstep V from $&cmguess V"
+  end
+  destroy all
   if phase lt 2
     let fedge[phase] = fstep
     let cmedge[phase] = cmstep
@@ -235,7 +219,7 @@ if found = 1
   let ta = time[0,np-2]
   let tb = time[1,np-1]
 
-  * input frequency and phase from the tank's own rising crossings over the last 20 LO periods
+  * input frequency from the tank's own rising crossings over the last 20 LO periods
   let tw = tend - 40/ftarget
   let inwin = ta ge tw
   let vwin = time ge tw
@@ -250,42 +234,22 @@ if found = 1
   if tankcount >= 30
     let fin = (tankcount - 1)/(tlast - tfirst)
   end
-  let tank0 = tfirst
   let tankswing = (vecmax(vwin*vd - 10*(1 - vwin)) - vecmin(vwin*vd + 10*(1 - vwin)))/2
   let vgate_mv = 1000*vecmax(vwin*abs(vg))
 
-  * correct division: each of vi and vq crosses zero rising once per LO period,
-  * at a fixed phase of the tank, at fin/2 within 0.5 %, with 100 mV or more
-  let twopi = 2*pi
-  let divides = 1
-  let worst = 2
+  * correct division against the tank's own phase, with no drift between the window's halves
+  let divides = 0
+  .include benches/control/tank_phase.ctl
+  let tlo = 2/ftarget
+  let drift = 1
+  .include benches/control/division.ctl
   if fin < 0
     let divides = 0
     echo "chain: the tank does not oscillate in the final run"
   end
-  foreach signal vi vq
-    let sig = $signal
-    let sa = sig[0,np-2]
-    let sb = sig[1,np-1]
-    let rise = inwin and (sa lt 0) and (sb ge 0)
-    let count = mean(rise)*length(rise)
-    let tcross = ta - sa*(tb-ta)/(rise*(sb-sa) + 1 - rise)
-    let cycles = fin*(tcross - tank0)
-    let center = ph(mean(rise*cos(twopi*cycles)) + j(mean(rise*sin(twopi*cycles))))/twopi
-    let offset = cycles - center
-    let offset = offset - nint(offset)
-    let spread = vecmax(rise*offset) - vecmin(rise*offset)
-    let tfirst = vecmin(rise*tcross + 1 - rise)
-    let tlast = vecmax(rise*tcross)
-    let ratio = fin*(tlast - tfirst + (count lt 2))/(count - 1 + (count lt 2))
-    let swing = (vecmax(vwin*sig - 10*(1 - vwin)) - vecmin(vwin*sig + 10*(1 - vwin)))/2
-    echo "chain: $signal crossings $&count spread $&spread ratio $&ratio swing $&swing V"
-    if count < 19 or count > 21 or spread >= 0.05 or abs(ratio - 2) >= 0.01 or swing < 0.1
-      let divides = 0
-    end
-    if abs(ratio - 2) > abs(worst - 2)
-      let worst = ratio
-    end
+  let worst = ratios[0]
+  if abs(ratios[1] - 2) > abs(worst - 2)
+    let worst = ratios[1]
   end
   let fvco_ghz = fin/1e9
   let flo_check = fin/2/1e9

@@ -16,10 +16,18 @@ rrefbufq vddbuf rbufq 1meg
 
 * 50 ohm differential generator
 * emf is the open-circuit peak differential voltage; the control section sets it for vin at the pins.
-vsourcep sourcep 0 dc 0 ac 0.5 sin(0 {emf/2} {fin} 0 0 0)
-vsourcen sourcen 0 dc 0 ac 0.5 180 sin(0 {emf/2} {fin} 0 0 180)
-rsourcep sourcep ckp 50
-rsourcen sourcen ckn 50
+* The generator's phase steps by a quarter input cycle inside the judged window, ramped as a raised cosine
+* over twenty input cycles (node genstep, in cycles), so that the division test tells a divider that follows
+* its input from one that runs free. The ramp is slow because each output crossing comes a delay after its
+* input edge and is judged against the phase at its own time. The V sources carry the AC stimulus only.
+.param stepcycles=0.25 stepstart={4n + 10/fin} steplength={20/fin}
+bgenstep genstep 0 v = {stepcycles}*(0.5 - 0.5*cos({pi}*min(max((time - {stepstart})/{steplength}, 0), 1)))
+vsourcep sourcep 0 dc 0 ac 0.5
+vsourcen sourcen 0 dc 0 ac 0.5 180
+bemfp emfp sourcep v = {emf/2}*sin(2*{pi}*({fin}*time + v(genstep)))
+bemfn emfn sourcen v = -{emf/2}*sin(2*{pi}*({fin}*time + v(genstep)))
+rsourcep emfp ckp 50
+rsourcen emfn ckn 50
 
 * device under test
 xdiv vdd 0 ckp ckn rdiv ip in qp qn pinqo_div
@@ -38,7 +46,7 @@ xloadqn loqn 0 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 .csparam fin={fin}
 .csparam vin={vin}
 
-.save v(ckp) v(ckn) v(ip) v(in) v(qp) v(qn) v(xdiv.ckpg) v(xdiv.ckng) v(xdiv.vck)
+.save v(ckp) v(ckn) v(ip) v(in) v(qp) v(qn) v(genstep) v(xdiv.ckpg) v(xdiv.ckng) v(xdiv.vck)
 .save v(xdiv.xmaster.tm) v(xdiv.xmaster.tx) v(xdiv.xslave.tm) v(xdiv.xslave.tx) i(vdd)
 
 .control
@@ -58,50 +66,17 @@ tran 2p $&tend 0 2p
 let vi = v(ip)-v(in)
 let vq = v(qp)-v(qn)
 
-* correct division of vi and vq against the generator at fin
+* correct division against the generator's phase, with its step
+let divides = 0
+let refcycles = fin*time + v(genstep)
 let tlo = 2/fin
-let tw = vecmax(time) - 20*tlo
-let np = length(time)
-let ta = time[0,np-2]
-let tb = time[1,np-1]
-let inwin = ta ge tw
-let vwin = time ge tw
-let twopi = 2*pi
-let divides = 1
-let lag = 0
-let sense = -1
-foreach signal vi vq
-  let sig = $signal
-  let sa = sig[0,np-2]
-  let sb = sig[1,np-1]
-  let rise = inwin and (sa lt 0) and (sb ge 0)
-  let count = mean(rise)*length(rise)
-  let tcross = ta - sa*(tb-ta)/(rise*(sb-sa) + 1 - rise)
-  let cycles = fin*tcross
-  let cphase = mean(rise*cos(twopi*cycles))
-  let sphase = mean(rise*sin(twopi*cycles))
-  let center = ph(cphase + j(sphase))/twopi
-  let offset = cycles - center
-  let offset = offset - nint(offset)
-  let spread = vecmax(rise*offset) - vecmin(rise*offset)
-  let tfirst = vecmin(rise*tcross + 1 - rise)
-  let tlast = vecmax(rise*tcross)
-  let flo = (count - 1)/(tlast - tfirst + (count lt 2))
-  let ratio = fin/flo
-  let vhigh = vecmax(vwin*sig - 10*(1 - vwin))
-  let vlow = vecmin(vwin*sig + 10*(1 - vwin))
-  let swing = (vhigh - vlow)/2
-  echo "div: $signal crossings $&count spread $&spread ratio $&ratio swing $&swing V"
-  if count < 19 or count > 21 or spread >= 0.05 or abs(ratio - 2) >= 0.01 or swing < 0.1
-    let divides = 0
-  end
-  let lag = lag + sense*ph(mean(rise*cos(pi*cycles)) + j(mean(rise*sin(pi*cycles))))
-  let sense = 1
-end
+let drift = 0
+.include benches/control/division.ctl
 echo "divides = $&divides"
 
 * quadrature: Q lags I by 90 degrees
-let lag = lag/twopi
+let twopi = 2*pi
+let lag = (phases[1] - phases[0])/twopi
 let lag = 360*(lag - nint(lag))
 echo "iq_lag_deg = $&lag"
 

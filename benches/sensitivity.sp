@@ -20,10 +20,18 @@ xvcoref rvco rvco 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58
 
 * 50 ohm differential generator
 * emf is the open-circuit peak differential voltage, set by the bisection below.
-vsourcep sourcep 0 dc 0 ac 0.5 sin(0 {emf/2} {fin} 0 0 0)
-vsourcen sourcen 0 dc 0 ac 0.5 180 sin(0 {emf/2} {fin} 0 0 180)
-rsourcep sourcep ckp 50
-rsourcen sourcen ckn 50
+* The generator's phase steps by a quarter input cycle inside the judged window, ramped as a raised cosine
+* over twenty input cycles (node genstep, in cycles), so that the division test tells a divider that follows
+* its input from one that runs free. The ramp is slow because each output crossing comes a delay after its
+* input edge and is judged against the phase at its own time. The V sources carry the AC stimulus only.
+.param stepcycles=0.25 stepstart={4n + 10/fin} steplength={20/fin}
+bgenstep genstep 0 v = {stepcycles}*(0.5 - 0.5*cos({pi}*min(max((time - {stepstart})/{steplength}, 0), 1)))
+vsourcep sourcep 0 dc 0 ac 0.5
+vsourcen sourcen 0 dc 0 ac 0.5 180
+bemfp emfp sourcep v = {emf/2}*sin(2*{pi}*({fin}*time + v(genstep)))
+bemfn emfn sourcen v = -{emf/2}*sin(2*{pi}*({fin}*time + v(genstep)))
+rsourcep emfp ckp 50
+rsourcen emfn ckn 50
 
 * divider core and buffers
 xdiv vdddiv 0 ckp ckn rdiv ip in qp qn pinqo_div
@@ -53,7 +61,7 @@ Cw_loqn loqn 0 10f
 * defined start of both latches
 .ic v(ip)={vdd-0.1} v(in)={vdd-0.4} v(qp)={vdd-0.1} v(qn)={vdd-0.4}
 
-.save v(ckp) v(ckn) v(loip) v(loin) v(loqp) v(loqn)
+.save v(ckp) v(ckn) v(loip) v(loin) v(loqp) v(loqn) v(genstep)
 
 .control
 set num_threads=1
@@ -91,38 +99,12 @@ while $step < 9
   let vi = v(loip)-v(loin)
   let vq = v(loqp)-v(loqn)
 
-  * correct division: each of vi and vq crosses zero rising once per LO period,
-  * at a fixed phase of the generator, at fin/2 within 0.5 %, with 100 mV or more
+  * correct division against the generator's phase, with its step
   let divides = 0
+  let refcycles = fin*time + v(genstep)
   let tlo = 2/fin
-  let tw = vecmax(time) - 20*tlo
-  let np = length(time)
-  let ta = time[0,np-2]
-  let tb = time[1,np-1]
-  let inwin = ta ge tw
-  let vwin = time ge tw
-  let twopi = 2*pi
-  let divides = 1
-  foreach signal vi vq
-    let sig = $signal
-    let sa = sig[0,np-2]
-    let sb = sig[1,np-1]
-    let rise = inwin and (sa lt 0) and (sb ge 0)
-    let count = mean(rise)*length(rise)
-    let tcross = ta - sa*(tb-ta)/(rise*(sb-sa) + 1 - rise)
-    let cycles = fin*tcross
-    let center = ph(mean(rise*cos(twopi*cycles)) + j(mean(rise*sin(twopi*cycles))))/twopi
-    let offset = cycles - center
-    let offset = offset - nint(offset)
-    let spread = vecmax(rise*offset) - vecmin(rise*offset)
-    let tfirst = vecmin(rise*tcross + 1 - rise)
-    let tlast = vecmax(rise*tcross)
-    let ratio = fin*(tlast - tfirst + (count lt 2))/(count - 1 + (count lt 2))
-    let swing = (vecmax(vwin*sig - 10*(1 - vwin)) - vecmin(vwin*sig + 10*(1 - vwin)))/2
-    if count < 19 or count > 21 or spread >= 0.05 or abs(ratio - 2) >= 0.01 or swing < 0.1
-      let divides = 0
-    end
-  end
+  let drift = 0
+  .include benches/control/division.ctl
 
   * input at the pins
   let vpin = -1

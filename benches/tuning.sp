@@ -45,20 +45,19 @@ xloadqn loqn 0 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 set num_threads=1
 
 * band edges, judged for correct division
-* The kick starts the tank at cm0. The varactor gates are AC-coupled and held through about 23 kohm
-* (a time constant of some 100 ns, longer with the gate-bias node): a start away from the oscillating
-* common mode passes the step to the varactor gates and the frequency then drifts for hundreds of ns
-* (1.8 % from a 0.975 V start in band 1 at tt). So each case starts at the common mode that the tank
-* showed in the case before it on the same side of the band, and a case whose common mode lands 20 mV
-* or more from its start is run once more from the measured one.
+* Each case starts the tank at the common mode that it showed in the case before it on the same side of
+* the band (benches/control/tank_restart.ctl).
 * Vectors made during an analysis go with its plot; what the cases keep is made here first.
+set tankp = xtop.tp
+set tankn = xtop.tn
 let cmside = vector(2)
 let cmside = 0*cmside + 1.1
 let cmnow = 1.1
 let cmguess = 1.1
 let attempt = 0
-* Cases are ordered band 0 high, band 0 low, band 1 high, ... Band 0 is the highest frequency.
 let tstop = 30n
+let tcm = tstop - 8n
+* Cases are ordered band 0 high, band 0 low, band 1 high, ... Band 0 is the highest frequency.
 let flo = vector(8)
 let flo = 0*flo - 1
 let vgsworst = 0
@@ -78,27 +77,7 @@ while k < 4
       let vt = 1.6
     end
     let cmguess = cmside[side]
-    let attempt = 0
-    while attempt < 2
-      alterparam band0 = $&b0
-      alterparam band1 = $&b1
-      alterparam vtune = $&vt
-      alterparam cm0 = $&cmguess
-      reset
-      tran 2p $&tstop 0 2p
-      let vc = (v(xtop.tp) + v(xtop.tn))/2
-      let np = length(time)
-      let width = (time[0,np-2] ge vecmax(time) - 8n)*(time[1,np-1] - time[0,np-2])
-      let cmnow = mean(width*(vc[0,np-2] + vc[1,np-1])/2)/mean(width)
-      if attempt = 0 and abs(cmnow - cmguess) ge 0.02
-        echo "tuning: band $band $edge tank CM $&cmnow V from $&cmguess V, run again from it"
-        let cmguess = cmnow
-        destroy all
-        let attempt = 1
-      else
-        let attempt = 2
-      end
-    end
+    .include benches/control/tank_restart.ctl
     let cmside[side] = cmnow
 
     let vd = v(xtop.tp) - v(xtop.tn)
@@ -132,14 +111,7 @@ while k < 4
       let inwin = ta ge tw
       let vwin = time ge tw
 
-      * input frequency and phase from the tank's own rising crossings
-      let rise = inwin and (sa lt 0) and (sb ge 0)
-      let tankcount = mean(rise)*length(rise)
-      let tcross = ta - sa*(tb-ta)/(rise*(sb-sa) + 1 - rise)
-      let tfirst = vecmin(rise*tcross + 1 - rise)
-      let tlast = vecmax(rise*tcross)
-      let fin = (tankcount - 1)/(tlast - tfirst)
-      let tank0 = tfirst
+      * tank swing
       let tankswing = (vecmax(vwin*vd - 10*(1 - vwin)) - vecmin(vwin*vd + 10*(1 - vwin)))/2
 
       * worst varactor gate-source voltage, either side
@@ -147,36 +119,12 @@ while k < 4
       let vgsn = vecmax(vwin*abs(v(xtop.xvco.gn) - v(vtune)))
       let vgscase = max(vgsp, vgsn)
 
-      * correct division: each of vi and vq crosses zero rising once per LO period,
-      * at a fixed phase of the tank, at fin/2 within 0.5 %, with 100 mV or more
-      let twopi = 2*pi
-      let divides = 1
-      let ratios = vector(2)
-      let index = 0
-      foreach signal vi vq
-        let sig = $signal
-        let sa = sig[0,np-2]
-        let sb = sig[1,np-1]
-        let rise = inwin and (sa lt 0) and (sb ge 0)
-        let count = mean(rise)*length(rise)
-        let tcross = ta - sa*(tb-ta)/(rise*(sb-sa) + 1 - rise)
-        let cycles = fin*(tcross - tank0)
-        let center = ph(mean(rise*cos(twopi*cycles)) + j(mean(rise*sin(twopi*cycles))))/twopi
-        let offset = cycles - center
-        let offset = offset - nint(offset)
-        let spread = vecmax(rise*offset) - vecmin(rise*offset)
-        let tfirst = vecmin(rise*tcross + 1 - rise)
-        let tlast = vecmax(rise*tcross)
-        let ratio = fin*(tlast - tfirst + (count lt 2))/(count - 1 + (count lt 2))
-        let swing = (vecmax(vwin*sig - 10*(1 - vwin)) - vecmin(vwin*sig + 10*(1 - vwin)))/2
-        echo "tuning: band $band $edge $signal crossings $&count spread $&spread ratio $&ratio swing $&swing V"
-        if count < 19 or count > 21 or spread >= 0.05 or abs(ratio - 2) >= 0.01 or swing < 0.1
-          let divides = 0
-        end
-        let ratios[index] = ratio
-        let index = index + 1
-      end
-      let flocase = fin/ratios[0]
+      * correct division against the tank's own phase, with no drift between the window's halves
+      .include benches/control/tank_phase.ctl
+      let tlo = 2/fvco
+      let drift = 1
+      .include benches/control/division.ctl
+      let flocase = flos[0]
     else
       let tankdead = 1
     end
@@ -243,6 +191,8 @@ echo "vgs_var_max_v = $&vgsworst"
 * tuning curve of band 1, VTUNE 0.2 to 1.6 V in 0.1 V steps, each started from the common mode before it
 let cmnow = cmside[0]
 * Only the tank is read, so 15 ns runs with the frequency over the last 5 ns are enough.
+let tstop = 15n
+let tcm = tstop - 5n
 let steps = 15
 let fsweep = vector(steps)
 let fsweep = 0*fsweep - 1
@@ -250,26 +200,9 @@ let m = 0
 while m < steps
   let vt = 0.2 + 0.1*m
   let cmguess = cmnow
-  let attempt = 0
-  while attempt < 2
-    alterparam band0 = 1
-    alterparam band1 = 0
-    alterparam vtune = $&vt
-    alterparam cm0 = $&cmguess
-    reset
-    tran 2p 15n 0 2p
-    let vc = (v(xtop.tp) + v(xtop.tn))/2
-    let np = length(time)
-    let width = (time[0,np-2] ge vecmax(time) - 5n)*(time[1,np-1] - time[0,np-2])
-    let cmnow = mean(width*(vc[0,np-2] + vc[1,np-1])/2)/mean(width)
-    if attempt = 0 and abs(cmnow - cmguess) ge 0.02
-      let cmguess = cmnow
-      destroy all
-      let attempt = 1
-    else
-      let attempt = 2
-    end
-  end
+  let b1 = 0
+  let b0 = 1
+  .include benches/control/tank_restart.ctl
   let vd = v(xtop.tp) - v(xtop.tn)
   let np = length(time)
   let tend = vecmax(time)

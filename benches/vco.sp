@@ -34,9 +34,8 @@ xlbufi rbufi rbufi 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.5
 xlbufq rbufq rbufq 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * start-up kick on the tank at cm0
-* The varactor gates are AC-coupled and held through about 23 kohm: a start away from the oscillating
-* common mode makes the frequency drift for hundreds of ns. Each case starts from the common mode of the
-* case before it on the same side of the band, and runs again from its own when that misses by 20 mV.
+* Each case starts from the common mode of the case before it on the same side of the band
+* (benches/control/tank_restart.ctl).
 .ic v(tp)={cm0+0.025} v(tn)={cm0-0.025}
 
 .save v(tp) v(tn) v(xvco.tail) v(xvco.vgate)
@@ -44,12 +43,15 @@ xlbufq rbufq rbufq 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.5
 .control
 set num_threads=1
 * made before the first analysis, so that no plot takes them away
+set tankp = tp
+set tankn = tn
 let cmside = vector(2)
 let cmside = 0*cmside + 1.1
 let cmnow = 1.1
 let cmguess = 1.1
 let attempt = 0
 let tstop = 30n
+let tcm = 22n
 let k = 0
 while k < 4
   let b1 = floor(k/2)
@@ -65,27 +67,7 @@ while k < 4
       let vt = 1.6
     end
     let cmguess = cmside[j]
-    let attempt = 0
-    while attempt < 2
-      alterparam band0 = $&b0
-      alterparam band1 = $&b1
-      alterparam vtune = $&vt
-      alterparam cm0 = $&cmguess
-      reset
-      tran 2p 30n 0 2p
-      let cmp = -1
-      let cmn = -1
-      meas tran cmp avg v(tp) from=22n to=30n > /dev/null
-      meas tran cmn avg v(tn) from=22n to=30n > /dev/null
-      let cmnow = (cmp + cmn)/2
-      if attempt = 0 and abs(cmnow - cmguess) ge 0.02
-        let cmguess = cmnow
-        destroy all
-        let attempt = 1
-      else
-        let attempt = 2
-      end
-    end
+    .include benches/control/tank_restart.ctl
     let cmside[j] = cmnow
     let vd = v(tp) - v(tn)
     let vcm = (v(tp) + v(tn))/2
