@@ -27,7 +27,10 @@ come from the hand-written schematics (junction areas and estimated wire loads) 
 block is drawn yet, so nothing is extracted. Each figure is the worst over the corners the row names, from
 the CI run `.ci/run` on a clean clone of commit 3b09421, 2026-12-24 22:48 UTC, on this machine
 (build/signoff/pinqo/spec/table.md of that run; verdict SIGNOFF OPEN). The same figures came from
-`signoff sim signoff/pinqo.toml BENCH --corner C` runs of each bench before it.
+`signoff sim signoff/pinqo.toml BENCH --corner C` runs of each bench before it. The three project rows
+divider_free_running, lock_test_free_runner and sensitivity_band_edges came later; their figures are from
+`signoff sim` runs of the freerun and sensitivity benches at tt and ff_cold on 2026-12-25 (the other corners
+not run yet).
 
 | Row | Limit | Worst figure | Corner | Netlist | Status |
 |---|---|---|---|---|---|
@@ -46,6 +49,9 @@ the CI run `.ci/run` on a clean clone of commit 3b09421, 2026-12-24 22:48 UTC, o
 | divider_current | ≤ 2.5 mA | 1.544 mA | ff_cold | schematic; specified extracted | met on the schematic, listed (extracted_divider) |
 | power | ≤ 30 mW | 15.05 mW | tt | schematic | met |
 | model_tuning | ≤ 2 % | none: the model is not built | – | model | pending |
+| divider_free_running (project, tt) | 3.4–4.6 GHz | 5.802 GHz | tt | schematic | missed, listed: the divider is not yet retuned (review D1) |
+| lock_test_free_runner (project) | zero_input_divides ≤ 0 | 0 | tt, ff_cold | schematic | met at the two corners run |
+| sensitivity_band_edges (project) | ≤ 200 mV at 3.4 and 4.6 GHz | 127.7 mV at 3.4 GHz | tt | schematic; later extracted | met at the two corners run (tt, ff_cold) |
 | phase_noise (stretch) | ≤ −110 dBc/Hz | −115.4 dBc/Hz (Leeson estimate from .noise) | tt | schematic | met; stretch, gates nothing |
 | bias_reference (project) | 47.5–52.5 uA | 51.45 uA | ff_cold | schematic | met |
 | startup_loop_gain (project) | ≥ 3 | 3.19 | ss_hot | schematic | met |
@@ -56,7 +62,8 @@ does not fail buffer_swing: the divider still divides and the weaker buffer swin
 the corners, above the 300 mV row; it fails the plan's 450 mV target instead, and the miss stands in the
 pending list.
 
-Open items are in signoff/pending, which CI prints: the model and its row, the drawn divider core with its
+Open items are in signoff/pending, which CI prints: the divider's free-running frequency (until the latch
+is retuned), the model and its row, the drawn divider core with its
 configuration and layout fault, the extracted-divider rule for the six rows above, the datasheet, and the
 control-pair fault that buffer_swing does not catch.
 Design notes (failures met, with cause and fix): doc/design-notes.md. Review findings and the runs that
@@ -67,13 +74,17 @@ cover them: doc/design_review.rst and doc/review.md. Crossings of the ranges: do
     make sim      # the main job: the whole chain at typical (tuned to f_LO = 2.000 GHz), its figures and table
     .ci/run       # what CI runs: installs what it uses, then `make test` (Tcl tests, the whole sign-off, open items)
 
-`make test` is the test command: the Tcl tests of meas/iq_phase.tcl, then `signoff run signoff/pinqo.toml`
-whole (every bench at tt, ss_cold, ss_hot and ff_cold, 30 mismatch samples, both planted faults), then the
-pending list. `make crossings` runs the shortest benches at the crossings of the ranges, outside CI.
+`make test` is the test command: the Tcl tests of meas/iq_phase.tcl, the tests of the division fragment
+(tests/test_division.sp), then `signoff run signoff/pinqo.toml` whole (every bench at tt, ss_cold, ss_hot
+and ff_cold, 30 mismatch samples, both planted faults), then the pending list. `make crossings` runs the shortest benches at the crossings of the ranges, outside CI.
 
-Benches (benches/, plain ngspice decks): chain, tuning, startup, sensitivity, drive and noise run in the
-sign-off; vco, div and buf are block benches for design work (vco also in `make crossings`) and are not run
-by CI.
+Benches (benches/, plain ngspice decks): chain, tuning, startup, sensitivity, drive, freerun and noise run in
+the sign-off; core is the drawn divider core's own bench (configuration signoff/pinqo_div.toml, which comes
+with its layout); vco, div and buf are block benches for design work (vco also in `make crossings`) and are
+not run by CI. The benches share three control fragments in benches/control/: the division test
+(division.ctl), the tank's own phase (tank_phase.ctl) and the tank's common-mode restart (tank_restart.ctl).
+Generator-driven benches step the generator's phase by a quarter input cycle inside the judged window, so
+that a divider running free near fin/2 fails the division test (doc/design-notes.md).
 
 ## Needs
 

@@ -76,6 +76,90 @@ source resistance feeds about 1.3 uA into IBIAS with the source at 0 A, the pair
 cancel part of the tank loss, so the tank-loss run read the loss low. Fix: the tank-loss run switches the
 reference's supply off as well.
 
+**The division test accepted a free-running divider (review D2).** Symptom: at tt, fin = 5.8 GHz and zero
+input, the divider runs free at 2.9012 GHz and the old test read it as dividing (spread 0.0012 input cycles,
+ratio 2.00002; a scratch copy of benches/freerun.sp without the phase step, `signoff sim` at tt). Cause:
+each crossing was judged against the phase fin × t, which never moves, so an output within about 0.13 %
+of fin/2 cannot be told from a divider in 20 LO periods. Fix: in the benches driven by the 50 ohm
+generator (sensitivity, drive, div, core, freerun) the generator's phase steps by a quarter input cycle
+inside the judged window, and benches/control/division.ctl judges each output crossing against the
+generator's phase at its own time. The same zero-input case now reads not dividing (spread 0.2509, ratio
+2.0132; freerun bench at tt). The ratio is counted in input cycles of that phase, so the step does not
+move it for a divider that follows.
+
+**A fast phase step failed a divider that divides.** Symptom: with the step ramped over ten input
+cycles, the drive bench's spread rose from 0.0002 to 0.0143 input cycles and the sensitivity bench's
+crossings near the least input reached 0.0335 (3.8 GHz, 112 mV, tt) against the 0.05 allowed. Cause: each
+output crossing comes a delay after its input edge (about 100 ps through divider and buffer, some 0.4
+input cycles) and is judged against the phase at its own time, so during the ramp it reads off by the
+ramp's slope times that delay; a ramp over one or two cycles puts almost the whole quarter cycle on one
+crossing. Fix: a raised-cosine ramp over twenty input cycles, from 10 to 30 cycles into the 40-cycle
+window. Spread at the least input that divides, tt: 0.025 at 3.4 GHz, 0.020 at 3.8, 0.027 at 4.2, 0.031
+at 4.6 GHz (sensitivity bench). A free runner still shows the step: tests/test_division.sp holds one at
+exactly fin/2 and one 0.66 % above it, whose drift makes up the step in the ratio, and both fail.
+
+**Tuning bench crashed after the shared division test.** Symptom: ngspice ended with exit code -11 at tt
+(signoff sim tuning), and in a run under gdb at another band edge; one run printed a band edge with spread
+0.33 first. Cause: the fragment's working vector `flo` replaced the deck's eight-element `flo`, made before
+the first analysis, by one element, and the deck then wrote band edges past its end (valgrind on a copy of
+the tuning control section with a behavioural stand-in circuit showed an invalid write of 8 bytes). Fix:
+the fragment's vector is `fout`; the fragment's comment says that its vectors replace a deck's of the same
+name, and valgrind shows no error on the same copy.
+
+**Tank phase held flat after the last crossing.** Symptom: band 2 at VTUNE 0.2 V read "does not divide"
+(I spread 0.3265, ratio 1.9828; Q correct) at tt. Cause: the count of tank crossings, taken as mean times
+length, came out a hair above the integer, so the loop in benches/control/tank_phase.ctl ran once more
+against no crossing and held the phase flat after the last tank crossing, where the last I crossing lay.
+Fix: the count is rounded (nint).
+
+## Shared control fragments
+
+The decks share three pieces of control code, each written once in benches/control/ and included inside
+`.control` (signoff inlines it into each run's run.sp; a missing fragment stops the run with SIGNOFF ERROR,
+exit code 2, seen with a scratch deck that named a fragment that does not exist):
+
+| Fragment | What it does | Included by |
+|---|---|---|
+| division.ctl | lock test of I and Q over the last 20 LO periods | chain, tuning, drive, sensitivity, div, core, freerun |
+| tank_phase.ctl | the tank's own phase, linear between its rising crossings | chain, tuning |
+| tank_restart.ctl | kicked run from the common mode seen before, again from its own when 20 mV off | chain, tuning, vco |
+
+tests/test_division.sp (`make test-division`) checks division.ctl and tank_phase.ctl against signals with
+known answers: a locked pair 100 ps late through the step, Q lagging and with its sign swapped, free
+runners at fin/2 and 0.66 % above it, a third, the whole input, a 40 mV and a flat output, the drift test
+at 0.1, 0.03 and 0.02 % off, a missing reference, the phase of a tank with a third harmonic, and a dead
+tank. Changing the spread limit to 0.5, halving the ratio, widening the drift limit to 0.05 or turning the
+sign of the LO phase each made cases fail.
+
+**Lock test of the VCO decks.** The chain and tuning benches have no generator whose phase could step, so
+each output crossing is judged against the tank's own phase, and the mean phase of the window's second
+half must lie within 0.005 input cycles of the first half's. The halves' centres are 20 input cycles
+apart, so the drift test rejects a free-running output more than 0.025 % from half the input frequency
+(0.5 MHz at a 2 GHz LO); the spread test alone rejects only beyond about 0.13 %. It cannot tell a closer
+free runner from a divider. Dividing cases drift by 1.5e-4 (chain) and at most 7.7e-5 (tuning's eight
+band edges) at tt. On the real divider running free at zero input (scratch copy of the freerun bench at tt,
+judged as the VCO decks judge): at exactly twice its free-running frequency it reads dividing with and
+without the drift test; 0.05 % and 0.1 % above it the old test reads dividing (spread 0.019 and 0.038) and
+the drift test rejects it (drift 0.0101 and 0.0201). A real step of the tank's phase was not tried.
+
+**Figures before and after, tt.** Each deck was run with `signoff sim signoff/pinqo.toml BENCH --corner tt
+--samples 0` (div and vco, which are not in the sign-off, through a scratch configuration listing them)
+before the change, on commit 9dcce6b, and after it, on 2026-12-25. Schematic netlists. Every figure not
+listed here printed the same to all printed digits.
+
+| Bench | Figure | Before | After | Why it moved |
+|---|---|---|---|---|
+| chain | div_ratio | 1.99999 | 1.99998 | ratio counted in tank cycles between the first and last crossing, not mean frequency times time |
+| tuning | all 14 figures | | unchanged | |
+| vco | all 32 figures | | unchanged | |
+| drive | icore_ma | 1.51669 | 1.51688 | the window holds a quarter input cycle more with the phase step |
+| drive | swing_mv, ref_div_ua | 650.834, 50.9162 | unchanged | |
+| sensitivity | vin_min_mv at 3.8 GHz | 112.058 | 112.058 | same bisection steps |
+| sensitivity | vin_min_mv at 4.2 GHz | 93.3694 | 93.3682 | same bisection steps; the pin amplitude is read over a window with the step |
+| div | iq_lag_deg | 89.9148 | 89.9165 | phase step inside the window |
+| div | hold_mv, sample_mv | 335.00, 350.53 | 334.89, 347.98 | the sample phase ends earlier while the input period shortens by up to 2 % |
+| div | tail_vds_mv, vin_mv, vgate_mv, icore_ma, iripple_ua | 245.523, 600.664, 542.879, 1.51772, 401.495 | 245.504, 600.666, 542.843, 1.51791, 401.487 | phase step inside the window |
+
 ## Open observations (no row missed)
 
 **Tuning curve steep only at the top of VTUNE.** In band 1 at tt the VCO moves 29 MHz from VTUNE 0.2 V to

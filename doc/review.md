@@ -1,7 +1,7 @@
 # Pinqo review table
 
-The findings of the plan's design review (doc/design_review.rst, R1–R8 and C1–C4), the test or run that
-covers each, and its result now. Figures are from the schematic (hand-written cells with junction areas and
+The findings of the plan's design review (doc/design_review.rst, R1–R8 and C1–C4) and of the review of the
+first cut (D2, D8), the test or run that covers each, and its result now. Figures are from the schematic (hand-written cells with junction areas and
 estimated wire loads); the runs are `signoff sim signoff/pinqo.toml BENCH --corner C --samples 0` on this
 machine on 2026-12-24 (the same benches and cells as the CI run), unless a line says otherwise.
 
@@ -19,3 +19,5 @@ machine on 2026-12-24 (the same benches and cells as the CI run), unless a line 
 | C2 | Buffer swing, core current and sensitivity judged without pinqo_bias | drive and sensitivity include pinqo_bias fed 100 uA with every reference loaded; project row bias_reference | Divider reference 49.5–51.4 uA over the four corners and 49.8–51.6 uA at the crossings (drive bench). |
 | C3 | Start-up not tested in the weakest band | startup in band 3 at VTUNE 1.6 V at every corner, window 3.0–4.8 GHz; project row startup_loop_gain (at least 3) | t90 15.5 / 13.8 / 17.8 / 13.0 ns and loop gain 3.93 / 4.03 / 3.19 / 4.91 at tt / ss_cold / ss_hot / ff_cold. Band 3 settles at 3.29 GHz at ss_hot and 3.36 GHz at tt: a 3.4 GHz floor would have rejected it. |
 | C4 | The model row can pass without running the SystemVerilog model | the model bench (not built yet) | Not built yet: the rule is in signoff/pending under `model`. |
+| D2 | The division test accepted a free-running divider close to fin/2 | freerun bench in the sign-off: free-running frequency, then zero input at twice it with the generator's phase step (project rows divider_free_running, tt only, and lock_test_free_runner); the phase step in every generator-driven bench; the VCO benches' drift test; tests/test_division.sp | Zero input at 5.8024 GHz (tt) and 6.6779 GHz (ff_cold) reads not dividing (spread 0.2509 and 0.2505 input cycles); without the step the same tt case reads dividing (scratch copy, spread 0.0012). The drift test of chain and tuning rejects a free runner more than 0.025 % from fin/2 and cannot tell a closer one (doc/design-notes.md, shared control fragments). divider_free_running misses (5.80 GHz at tt against 3.4–4.6 GHz) until the latch is retuned, and is listed in signoff/pending. |
+| D8 | The decks repeated their control code | benches/control/division.ctl, tank_phase.ctl and tank_restart.ctl, included by every deck that uses them; before and after runs of each deck at tt | Same figures at tt except where the new lock test moves them: chain div_ratio 1.99999 to 1.99998, drive icore_ma 1.51669 to 1.51688, sensitivity at 4.2 GHz 93.3694 to 93.3682 mV, and the div block bench's window figures (table in doc/design-notes.md). A missing fragment stops the run (SIGNOFF ERROR). One documentation folder, doc/. |
