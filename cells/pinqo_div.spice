@@ -25,17 +25,4 @@ Xmaster VDD VSS ckpg ckng QN QP IP IN IBIAS sxm sxs pinqo_latch
 * slave samples on CKN
 Xslave VDD VSS ckng ckpg IP IN QP QN IBIAS sxs sxm pinqo_latch
 
-* wire estimates
-Cw_ckp CKP VSS 8f ; wire estimate, bottom plate and feed
-Cw_ckn CKN VSS 8f ; wire estimate, bottom plate and feed
-Cw_ckpg ckpg VSS 6f ; wire estimate, 50 um of metal 2 to both latches
-Cw_ckng ckng VSS 6f ; wire estimate, 50 um of metal 2 to both latches
-Cw_sxm sxm VSS 3f ; wire estimate, control pair crossing
-Cw_sxs sxs VSS 3f ; wire estimate, control pair crossing
-Cw_ip IP VSS 3f ; wire estimate, master to slave
-Cw_in IN VSS 3f ; wire estimate, master to slave
-Cw_qp QP VSS 3f ; wire estimate, slave to master
-Cw_qn QN VSS 3f ; wire estimate, slave to master
-Cw_vck vck VSS 3f ; wire estimate
-
 .ends pinqo_div

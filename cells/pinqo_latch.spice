@@ -26,12 +26,4 @@ XMXN XO CKN TX VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5
 XMTM TM NB VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48 ; I_M = 0.5 mA, ten 50 uA reference fingers
 XMTX TX NB VSS VSS sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74 ; I_X = 0.25 mA, five reference fingers
 
-* wire estimates
-Cw_qp QP VSS 5f ; wire estimate, 40 um of metal 1 and 2 to the load head
-Cw_qn QN VSS 5f ; wire estimate, 40 um of metal 1 and 2 to the load head
-Cw_sx SX VSS 3f ; wire estimate
-Cw_sh SH VSS 2f ; wire estimate
-Cw_tm TM VSS 3f ; wire estimate
-Cw_tx TX VSS 2f ; wire estimate
-
 .ends pinqo_latch

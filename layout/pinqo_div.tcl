@@ -1,0 +1,674 @@
+# Pinqo divider core layout
+
+# Device sizes, as in cells/pinqo_latch.spice and cells/pinqo_div.spice.
+# MOSFET: total width, length and fingers (the schematic's w, l, nf).
+set sample    {12 0.15 4}
+set hold      {20 0.15 4}
+set clock     {10 0.15 4}
+set control   {5 0.15 2}
+set tail_main {50 0.5 10}
+set tail_ctrl {25 0.5 5}
+set reference {5 0.5 1}
+set replica   {2.5 0.15 1}
+# res_high_po: width and length
+set load_res    {2.85 5.2}
+set bias_res    {0.69 20}
+set replica_res {0.69 26}
+set tail_res    {0.69 9}
+# MIM capacitors: width and length
+set coupling_cap {14 14}
+set nb_cap       {22 22}
+# dummy fingers at each row end
+set dummy_fingers 2
+
+# routing grid (um)
+set track_width 0.3
+set track_pitch 0.6
+set trunk_width 0.4
+set trunk_pitch 0.7
+set link_width  0.4
+set link_pitch  0.8
+set row_space   0.4
+set ring_width  0.6
+set ring_space  1.5
+
+set out build/layout/pinqo_div.gds
+set rules $sky130::ruleset
+# diffusion beyond a contact centre, and poly pad centre inside the device box
+set contact_edge [expr {[dict get $rules contact_size] / 2.0 + [dict get $rules diff_surround]}]
+set pad_inset [expr {[dict get $rules contact_size] / 2.0 + [dict get $rules poly_surround]}]
+set diff_space [dict get $rules diff_spacing]
+# the generator alternates gate contacts top and bottom below this length
+set alternate_below 0.26
+
+units microns
+drc off
+snap internal
+
+# geometry helpers
+proc gr {v} { expr {round($v * 200.0) / 200.0} }
+proc rect {layer x1 y1 x2 y2} {
+  box values [gr [expr {min($x1,$x2)}]] [gr [expr {min($y1,$y2)}]] \
+    [gr [expr {max($x1,$x2)}]] [gr [expr {max($y1,$y2)}]]
+  paint $layer
+}
+proc via1 {x y {dir v}} {
+  rect via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
+  if {$dir eq "v"} {
+    rect m1 [expr {$x-0.13}] [expr {$y-0.16}] [expr {$x+0.13}] [expr {$y+0.16}]
+  } else {
+    rect m1 [expr {$x-0.16}] [expr {$y-0.13}] [expr {$x+0.16}] [expr {$y+0.13}]
+  }
+  rect m2 [expr {$x-0.16}] [expr {$y-0.13}] [expr {$x+0.16}] [expr {$y+0.13}]
+}
+proc via2 {x y} {
+  rect via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
+  rect m2 [expr {$x-0.19}] [expr {$y-0.14}] [expr {$x+0.19}] [expr {$y+0.14}]
+  rect m3 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
+}
+proc via3 {x y} {
+  rect via3 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
+  rect m3 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
+  rect m4 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
+}
+# m1 pad with vias up to metal 3
+proc stack12 {x y} { via1 $x $y; via2 $x $y }
+proc hwire {layer x1 x2 y width} {
+  rect $layer $x1 [expr {$y-$width/2.0}] $x2 [expr {$y+$width/2.0}]
+}
+proc vwire {layer x y1 y2 width} {
+  rect $layer [expr {$x-$width/2.0}] $y1 [expr {$x+$width/2.0}] $y2
+}
+
+# place a kit generator cell with its box's lower left at x y
+proc place {name device x y args} {
+  set orient ""
+  if {[dict exists $args orient]} {
+    set orient [dict get $args orient]
+    dict unset args orient
+  }
+  box values 0 0 0 0
+  magic::gencell sky130::$device $name {*}$args guard 0
+  select cell $name
+  foreach step $orient { {*}$step }
+  box values {*}[select bbox]
+  move to [gr $x] [gr $y]
+  set bb [select bbox]
+  select clear
+  return $bb
+}
+
+proc res_device {width} {
+  return sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $width]]
+}
+
+# A row of MOSFET units in one diffusion line. Each unit is {device fingers gate drain source},
+# one generator cell with its fingers; units abut on a shared end contact where the nets agree.
+# Returns the contacts {x net}, the gate pads {x side net} and the row's y extents.
+proc mos_row {prefix w l units x0 y0} {
+  global contact_edge pad_inset diff_space alternate_below
+  set alternate [expr {$l < $alternate_below}]
+  set contacts {}
+  set pads {}
+  set right ""
+  set previous 0
+  set xr $x0
+  set index 0
+  foreach unit $units {
+    lassign $unit device nf gate drain source
+    set abut 0
+    if {$right ne "" && (!$alternate || ($previous % 2 == 0 && $nf % 2 == 0))} {
+      if {$right eq $source} {
+        set left $source
+        set abut 1
+      } elseif {$right eq $drain} {
+        set left $drain
+        set abut 1
+      }
+    }
+    if {$abut} {
+      set xl [expr {$xr - 2 * $contact_edge}]
+    } else {
+      set left [expr {$nf % 2 ? $drain : $source}]
+      set xl [expr {$right eq "" ? $xr : $xr + $diff_space}]
+    }
+    set other [expr {$left eq $source ? $drain : $source}]
+    set bb [place ${prefix}_$index sky130_fd_pr__nfet_01v8 $xl $y0 w $w l $l nf $nf]
+    lassign $bb bx1 by1 bx2 by2
+    set pitch [expr {($bx2 - $bx1 - 2 * $contact_edge) / $nf}]
+    for {set j 0} {$j <= $nf} {incr j} {
+      set net [expr {$j % 2 ? $other : $left}]
+      lappend contacts [list [expr {$bx1 + $contact_edge + $j * $pitch}] $net]
+    }
+    for {set k 0} {$k < $nf} {incr k} {
+      set x [expr {$bx1 + $contact_edge + ($k + 0.5) * $pitch}]
+      if {$alternate && $nf > 1} {
+        lappend pads [list $x [expr {$k % 2 ? "top" : "bottom"}] $gate]
+      } else {
+        lappend pads [list $x top $gate] [list $x bottom $gate]
+      }
+    }
+    set right $net
+    set previous $nf
+    set xr $bx2
+    incr index
+  }
+  set height [expr {$by2 - $by1}]
+  return [dict create count $index contacts $contacts pads $pads x1 $x0 x2 $xr \
+    y1 $by1 y2 $by2 dy1 [expr {$by1 + ($height - $w) / 2.0}] dy2 [expr {$by2 - ($height - $w) / 2.0}] \
+    pad_top [expr {$by2 - $pad_inset}] pad_bottom [expr {$by1 + $pad_inset}]]
+}
+
+proc span {spans net x1 x2} {
+  if {[dict exists $spans $net]} { return [dict get $spans $net] }
+  return [list $x1 $x2]
+}
+
+proc unique {list} {
+  set seen {}
+  foreach item $list { if {$item ni $seen} { lappend seen $item } }
+  return $seen
+}
+
+# Tracks of a row: source and drain nets on metal 2 over the diffusion, gate nets on metal 2
+# above and below; each contact and pad gets a via to its net's track.
+# Returns the track y of each net as {net {y ...}} and the row's outer extents.
+proc route_row {row x1 x2 sides {spans {}}} {
+  global track_width track_pitch
+  set tracks [dict create]
+  set nets [unique [lmap c [dict get $row contacts] {lindex $c 1}]]
+  set n [llength $nets]
+  set mid [expr {([dict get $row dy1] + [dict get $row dy2]) / 2.0}]
+  set room [expr {[dict get $row dy2] - [dict get $row dy1] - $track_width - 0.3}]
+  set pitch [expr {$n > 1 ? min($track_pitch, $room / ($n - 1)) : 0}]
+  if {$n > 1 && $pitch < $track_width + 0.14} { error "row too narrow for $n tracks" }
+  set i 0
+  foreach net $nets {
+    set y [expr {$mid + ($i - ($n - 1) / 2.0) * $pitch}]
+    hwire m2 {*}[span $spans $net $x1 $x2] $y $track_width
+    dict lappend tracks $net $y
+    foreach c [dict get $row contacts] {
+      if {[lindex $c 1] eq $net} { via1 [lindex $c 0] $y v }
+    }
+    incr i
+  }
+  set top [dict get $row y2]
+  set bottom [dict get $row y1]
+  foreach side $sides {
+    set sign [expr {$side eq "top" ? 1 : -1}]
+    set ypad [dict get $row pad_$side]
+    set gates [unique [lmap p [dict get $row pads] {
+      if {[lindex $p 1] ne $side} continue
+      lindex $p 2
+    }]]
+    set i 0
+    foreach net $gates {
+      set y [expr {$ypad + $sign * $i * $track_pitch}]
+      hwire m2 {*}[span $spans $net $x1 $x2] $y $track_width
+      dict lappend tracks $net $y
+      foreach p [dict get $row pads] {
+        lassign $p x s g
+        if {$s ne $side || $g ne $net} continue
+        if {$i == 0} {
+          via1 $x $y h
+        } else {
+          vwire m1 $x $ypad [expr {$y + $sign * 0.16}] 0.26
+          via1 $x $y v
+        }
+      }
+      incr i
+    }
+    set edge [expr {$ypad + $sign * (($i - 1) * $track_pitch + $track_width / 2.0 + 0.05)}]
+    if {$side eq "top"} { set top [expr {max($top, $edge)}] } else { set bottom [expr {min($bottom, $edge)}] }
+  }
+  return [dict create tracks $tracks top $top bottom $bottom]
+}
+
+# Units of a matched pair with a common source: two-finger units in the order A B B A A B B A ...,
+# an odd finger of each device at the row ends, dummies outside.
+proc pair_units {nf a b source} {
+  global dummy_fingers
+  lassign $a name_a gate_a drain_a
+  lassign $b name_b gate_b drain_b
+  set pattern {}
+  for {set k 0} {$k < 2 * ($nf / 2)} {incr k} {
+    if {$k % 4 == 0 || $k % 4 == 3} {
+      lappend pattern [list $name_a 2 $gate_a $drain_a $source]
+    } else {
+      lappend pattern [list $name_b 2 $gate_b $drain_b $source]
+    }
+  }
+  if {$nf % 2} {
+    set pattern [concat [list [list $name_a 1 $gate_a $drain_a $source]] $pattern \
+      [list [list $name_b 1 $gate_b $drain_b $source]]]
+  }
+  # dummies with every terminal on the source, which LVS drops
+  set dummy [list dummy $dummy_fingers $source $source $source]
+  return [concat [list $dummy] $pattern [list $dummy]]
+}
+
+# move a placed row sideways
+proc shift_row {prefix row dx} {
+  for {set index 0} {$index < [dict get $row count]} {incr index} {
+    select cell ${prefix}_$index
+    move e [gr $dx]
+    select clear
+  }
+  dict set row contacts [lmap c [dict get $row contacts] { list [expr {[lindex $c 0] + $dx}] [lindex $c 1] }]
+  dict set row pads [lmap p [dict get $row pads] { list [expr {[lindex $p 0] + $dx}] {*}[lrange $p 1 end] }]
+  dict set row x1 [expr {[dict get $row x1] + $dx}]
+  dict set row x2 [expr {[dict get $row x2] + $dx}]
+  return $row
+}
+
+proc finger {size} {
+  lassign $size wtotal l nf
+  return [list [expr {double($wtotal) / $nf}] $l $nf]
+}
+
+# a resistor terminal's centre: bottom or top end of a vertical cell, left or right of a turned one
+proc terminal {bb length end} {
+  lassign $bb x1 y1 x2 y2
+  set xc [expr {($x1 + $x2) / 2.0}]
+  set yc [expr {($y1 + $y2) / 2.0}]
+  switch $end {
+    bottom { return [list $xc [expr {($y1 + $yc - $length / 2.0) / 2.0}]] }
+    top    { return [list $xc [expr {($y2 + $yc + $length / 2.0) / 2.0}]] }
+    left   { return [list [expr {($x1 + $xc - $length / 2.0) / 2.0}] $yc] }
+    right  { return [list [expr {($x2 + $xc + $length / 2.0) / 2.0}] $yc] }
+  }
+}
+
+# ---------------------------------------------------------------------------------------------
+# One latch, drawn with its inner edge at x = 0; the master is its mirror image.
+load pinqo_div_latch
+set rows {
+  control {MXP CKP SX MXN CKN XO TX}
+  clock   {MCP CKP SX MCN CKN SH TM}
+  sample  {MSP DP QN MSN DN QP SX}
+  hold    {MHP QP QN MHN QN QP SH}
+}
+
+# rows from the bottom, each above the gate tracks it needs below
+set y $row_space
+set latch_rows [dict create]
+set widest 0
+foreach {kind spec} $rows {
+  lassign $spec name_a gate_a drain_a name_b gate_b drain_b source
+  lassign [finger [set $kind]] w l nf
+  set units [pair_units $nf [list $name_a $gate_a $drain_a] [list $name_b $gate_b $drain_b] $source]
+  set gates [llength [unique [lmap u $units {lindex $u 2}]]]
+  set reach [expr {($gates - 1) * $track_pitch + $track_width / 2.0 + 0.05 - $pad_inset}]
+  set row [mos_row $kind $w $l $units 0 [expr {$y + $reach}]]
+  dict set latch_rows $kind $row
+  set widest [expr {max($widest, [dict get $row x2])}]
+  set y [expr {[dict get $row y2] + $reach + $row_space}]
+}
+
+# loads from the inner edge: RLN, RLP, then a dummy
+lassign $load_res load_w load_l
+set load_space 0.48
+set x 0.3
+set loads {}
+foreach name {RLN RLP RLD} {
+  set bb [place $name [res_device $load_w] $x [expr {$y + 0.5}] l $load_l]
+  lappend loads $name $bb
+  set x [expr {[lindex $bb 2] + $load_space}]
+}
+set loads_end [lindex $bb 2]
+
+# trunks on metal 3, from the inner edge outward; CKP sits two pitches outside CKN so that the
+# clock feed can join each clock line at its midpoint, clear of the VCK line on the axis
+set trunk_nets {CKN SX CKP XO TX TM SH DN DP QN QP}
+set trunk_x0 0.8
+set i 0
+foreach net $trunk_nets {
+  dict set trunk_at $net [expr {$trunk_x0 + $i * $trunk_pitch}]
+  incr i
+}
+set column [expr {max($widest + 0.6, $trunk_x0 + $i * $trunk_pitch, $loads_end + 0.3)}]
+
+# centre the rows and route them over the column
+set connect [dict create]
+foreach {kind spec} $rows {
+  set row [dict get $latch_rows $kind]
+  set row [shift_row $kind $row [expr {($column - [dict get $row x2]) / 2.0}]]
+  dict set latch_rows $kind $row
+  set routed [route_row $row 0 $column {top bottom}]
+  dict for {net ys} [dict get $routed tracks] {
+    foreach yy $ys { dict lappend connect $net $yy }
+  }
+}
+
+# load terminals: bottom ends to QN and QP, top ends to the supply rail drawn at the top level
+set load_top {}
+foreach {name bb} $loads {
+  lassign [terminal $bb $load_l bottom] xb yb
+  lassign [terminal $bb $load_l top] xt yt
+  set load_top $yt
+  switch $name {
+    RLN { set net QN; set yj [expr {$yb - 0.4}] }
+    RLP { set net QP; set yj [expr {$yb + 0.4}] }
+    RLD {
+      # dummy: both ends on the supply
+      rect m1 [expr {[lindex $bb 0] + 0.1}] $yb [expr {[lindex $bb 2] - 0.1}] $yt
+      continue
+    }
+  }
+  via1 $xb $yj v
+  hwire m2 $xb [dict get $trunk_at $net] $yj $track_width
+  dict lappend connect $net $yj
+}
+
+# cross-latch links on metal 4, at the rows they serve
+proc row_mid {row} { expr {([dict get $row dy1] + [dict get $row dy2]) / 2.0} }
+set yc [row_mid [dict get $latch_rows control]]
+set link_y [dict create ckpg [expr {$yc - $link_pitch / 2}] ckng [expr {$yc + $link_pitch / 2}]]
+set yc [row_mid [dict get $latch_rows clock]]
+dict set link_y sxm [expr {$yc - $link_pitch / 2}]
+dict set link_y sxs [expr {$yc + $link_pitch / 2}]
+set yc [row_mid [dict get $latch_rows sample]]
+dict set link_y IP [expr {$yc - 1.5 * $link_pitch}]
+dict set link_y IN [expr {$yc - 0.5 * $link_pitch}]
+dict set link_y QP [expr {$yc + 0.5 * $link_pitch}]
+dict set link_y QN [expr {$yc + 1.5 * $link_pitch}]
+# each link: net, master trunk, slave trunk
+set links {
+  ckpg CKP CKN
+  ckng CKN CKP
+  sxm  SX  XO
+  sxs  XO  SX
+  IP   QP  DP
+  IN   QN  DN
+  QP   DN  QP
+  QN   DP  QN
+}
+set reach [dict create]
+foreach {link master slave} $links {
+  dict lappend reach $master [dict get $link_y $link]
+  dict lappend reach $slave [dict get $link_y $link]
+}
+
+# trunks: from their lowest to their highest connection; tail and ground trunks run to the bottom edge
+foreach net $trunk_nets {
+  set ys [dict get $connect $net]
+  if {[dict exists $reach $net]} { set ys [concat $ys [dict get $reach $net]] }
+  if {$net in {TM TX}} { lappend ys 0 }
+  set x [dict get $trunk_at $net]
+  vwire m3 $x [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}] $trunk_width
+  foreach yy [dict get $connect $net] { via2 $x $yy }
+}
+select top cell
+set latch_box [box values]
+
+# ---------------------------------------------------------------------------------------------
+# Top level, symmetric about x = 0: clock coupling and bias resistors at the bottom, the shared
+# tail row, the two latches (master left, mirrored), the clock-common-mode replica at the top.
+load pinqo_div
+set channel 0.6
+set feed [expr {([dict get $trunk_at CKP] - [dict get $trunk_at CKN]) / 2.0}]
+lassign $latch_box lbx1 lby1 lbx2 lby2
+
+proc place_at {name device x y anchor args} {
+  set bb [place $name $device 0 0 {*}$args]
+  lassign $bb x1 y1 x2 y2
+  switch $anchor {
+    ll { set px $x; set py $y }
+    lr { set px [expr {$x - ($x2 - $x1)}]; set py $y }
+  }
+  select cell $name
+  box values {*}[select bbox]
+  move to [gr $px] [gr $py]
+  set bb [select bbox]
+  select clear
+  return $bb
+}
+
+# coupling capacitors turned so that the pin plate's contact faces the bottom edge; bias
+# resistors between them, on the clock feed lines
+lassign $coupling_cap cw cl
+lassign $bias_res bw bl
+# metal 3 keeps 1.34 um from a MIM's top plate (capm.11)
+set mim_clear 1.6
+set ccp [place_at XCCP sky130_fd_pr__cap_mim_m3_1 [expr {-$feed - $mim_clear}] 0 lr w $cw l $cl orient {{rotate 90}}]
+set ccn [place_at XCCN sky130_fd_pr__cap_mim_m3_1 [expr {$feed + $mim_clear}] 0 ll w $cw l $cl orient {{rotate 90}}]
+set rbp [place_at XRBP [res_device $bw] [expr {-$feed - $bw / 2.0}] 0 ll l $bl]
+set rbn [place_at XRBN [res_device $bw] [expr {$feed - $bw / 2.0}] 0 ll l $bl]
+lassign $nb_cap nw nl
+set cnb [place_at XCNB sky130_fd_pr__cap_mim_m3_1 [expr {[lindex $ccn 2] + 2.0}] 0 ll w $nw l $nl]
+set band_top [tcl::mathfunc::max [lindex $ccp 3] [lindex $rbp 3] [lindex $cnb 3]]
+
+# tail row: one mirror row, common-centroid, reference finger in the middle
+lassign [finger $tail_main] tw tl tm_nf
+lassign [finger $tail_ctrl] xw xl tx_nf
+lassign [finger $reference] rw rl ref_nf
+if {$tw != $xw || $tw != $rw || $tl != $xl || $tl != $rl} { error "the mirror row needs equal fingers" }
+proc groups {name nf drain} {
+  set items {}
+  for {set k 0} {$k < $nf / 2} {incr k} { lappend items [list $name 2 NB $drain VSS] }
+  if {$nf % 2} { lappend items [list $name 1 NB $drain VSS] }
+  return $items
+}
+set left {}
+set centre_master {}
+set centre_slave {}
+set sides [dict create]
+foreach {name nf drain} [list MTM $tm_nf tm_m MTX $tx_nf tx_m STM $tm_nf tm_s STX $tx_nf tx_s] {
+  set items [groups $name $nf $drain]
+  set pairs [lsearch -all -inline -index 1 $items 2]
+  set half [expr {[llength $pairs] / 2}]
+  dict set sides $name [lrange $pairs 0 $half-1]
+  set rest [concat [lrange $pairs [expr {2 * $half}] end] [lsearch -all -inline -index 1 $items 1]]
+  if {[string index $name 0] eq "M"} {
+    set centre_master [concat $centre_master $rest]
+  } else {
+    set centre_slave [concat [lreverse $rest] $centre_slave]
+  }
+}
+# left half: the four devices in turn
+set more 1
+for {set k 0} {$more} {incr k} {
+  set more 0
+  foreach name {MTM STM MTX STX} {
+    set items [dict get $sides $name]
+    if {$k < [llength $items]} { lappend left [lindex $items $k]; set more 1 }
+  }
+}
+set dummy [list dummy $dummy_fingers VSS VSS VSS]
+set tail_units [concat [list $dummy] $left $centre_master [groups REF $ref_nf NB] $centre_slave \
+  [lreverse $left] [list $dummy]]
+set tail_y [expr {$band_top + 1.2}]
+set tail [mos_row tail $tw $tl $tail_units 0 $tail_y]
+set tail [shift_row tail $tail [expr {-([dict get $tail x1] + [dict get $tail x2]) / 2.0}]]
+
+# latches above the tail row's gate tracks and a tap strap (LU.2: n-diffusion within 15 um of a tap)
+set strap_y [expr {[dict get $tail y2] + 2 * $track_pitch + 0.5}]
+set latch_y [expr {$strap_y + $ring_width + 0.5 - $lby1}]
+box values 0 0 0 0
+getcell pinqo_div_latch
+identify latch_slave
+box values {*}[select bbox]
+move to [gr [expr {$channel + $lbx1}]] [gr [expr {$latch_y + $lby1}]]
+select clear
+box values 0 0 0 0
+getcell pinqo_div_latch
+identify latch_master
+sideways
+box values {*}[select bbox]
+move to [gr [expr {-$channel - $lbx2}]] [gr [expr {$latch_y + $lby1}]]
+select clear
+proc at {side net} {
+  global channel trunk_at
+  set x [expr {$channel + [dict get $trunk_at $net]}]
+  return [expr {$side eq "master" ? -$x : $x}]
+}
+set latch_top [expr {$latch_y + $lby2}]
+
+# clock-common-mode replica above the loads: R_T, the clock finger, R_K
+lassign [finger $replica] kw kl knf
+lassign $replica_res kw_res kl_res
+lassign $tail_res tw_res tl_res
+set band_y [expr {$latch_top + 1.5}]
+set mk [place_at XMK sky130_fd_pr__nfet_01v8 $contact_edge $band_y lr w $kw l $kl nf $knf]
+set mk_mid [expr {([lindex $mk 1] + [lindex $mk 3]) / 2.0}]
+set rk [place_at XRK [res_device $kw_res] [expr {[lindex $mk 2] + 0.8}] 0 ll l $kl_res orient {{rotate 90}}]
+set rt [place_at XRT [res_device $tw_res] [expr {[lindex $mk 0] - 0.8}] 0 lr l $tl_res orient {{rotate 90}}]
+foreach {name bb} [list XRK $rk XRT $rt] {
+  select cell $name
+  move n [gr [expr {$mk_mid - ([lindex $bb 1] + [lindex $bb 3]) / 2.0}]]
+  select clear
+}
+set rk [list [lindex $rk 0] [expr {$mk_mid - $kw_res / 2.0}] [lindex $rk 2] [expr {$mk_mid + $kw_res / 2.0}]]
+set rt [list [lindex $rt 0] [expr {$mk_mid - $tw_res / 2.0}] [lindex $rt 2] [expr {$mk_mid + $tw_res / 2.0}]]
+
+# the ring: one substrate tap around everything
+select top cell
+lassign [box values] ax1 ay1 ax2 ay2
+set rx1 [expr {$ax1 - $ring_space - $ring_width}]
+set ry1 [expr {$ay1 - $ring_space - $ring_width}]
+set rx2 [expr {$ax2 + $ring_space + $ring_width}]
+set ry2 [expr {$ay2 + $ring_space + $ring_width}]
+proc ring_side {x1 y1 x2 y2} {
+  global ring_width
+  set h [expr {abs($x2 - $x1) > abs($y2 - $y1)}]
+  rect psd $x1 $y1 $x2 $y2
+  if {$h} {
+    set yc [expr {($y1 + $y2) / 2.0}]
+    rect psc [expr {$x1 + 0.2}] [expr {$yc - 0.085}] [expr {$x2 - 0.2}] [expr {$yc + 0.085}]
+    rect li [expr {$x1 + 0.12}] [expr {$yc - 0.085}] [expr {$x2 - 0.12}] [expr {$yc + 0.085}]
+    rect mcon [expr {$x1 + 0.2}] [expr {$yc - 0.085}] [expr {$x2 - 0.2}] [expr {$yc + 0.085}]
+  } else {
+    set xc [expr {($x1 + $x2) / 2.0}]
+    rect psc [expr {$xc - 0.085}] [expr {$y1 + 0.2}] [expr {$xc + 0.085}] [expr {$y2 - 0.2}]
+    rect li [expr {$xc - 0.085}] [expr {$y1 + 0.12}] [expr {$xc + 0.085}] [expr {$y2 - 0.12}]
+    rect mcon [expr {$xc - 0.085}] [expr {$y1 + 0.2}] [expr {$xc + 0.085}] [expr {$y2 - 0.2}]
+  }
+  rect m1 $x1 $y1 $x2 $y2
+}
+set rw2 $ring_width
+ring_side $rx1 $ry1 $rx2 [expr {$ry1 + $rw2}]
+ring_side $rx1 [expr {$ry2 - $rw2}] $rx2 $ry2
+ring_side $rx1 [expr {$ry1 + $rw2}] [expr {$rx1 + $rw2}] [expr {$ry2 - $rw2}]
+ring_side [expr {$rx2 - $rw2}] [expr {$ry1 + $rw2}] $rx2 [expr {$ry2 - $rw2}]
+# straps: across above the tail row, and up the channel between the latches
+ring_side $rx1 $strap_y $rx2 [expr {$strap_y + $rw2}]
+set hold_top [expr {$latch_y + [dict get [dict get $latch_rows hold] y2]}]
+ring_side [expr {-$rw2 / 2.0}] [expr {$strap_y + $rw2}] [expr {$rw2 / 2.0}] $hold_top
+set ring_left [expr {$rx1 + $rw2 / 2.0}]
+set ring_right [expr {$rx2 - $rw2 / 2.0}]
+
+# tail tracks: to both trunks, NB to the reference capacitor, ground to the ring
+set nb_x [expr {[lindex $cnb 0] + 2.0}]
+set gnd_x [expr {[lindex $cnb 2] - 0.24}]
+set wide [expr {$channel + $column}]
+set tx1 [expr {min([dict get $tail x1], -$wide)}]
+set tx2 [expr {max([dict get $tail x2], $wide)}]
+set routed [route_row $tail $tx1 $tx2 {top} [dict create NB [list $tx1 [expr {$nb_x + 0.2}]] \
+  VSS [list $ring_left $ring_right]]]
+set tail_tracks [dict get $routed tracks]
+foreach y [dict get $tail_tracks VSS] {
+  via1 $ring_left $y v
+  via1 $ring_right $y v
+}
+# NB: reference drain track, gate track and the capacitor's top plate
+set nb_ys [dict get $tail_tracks NB]
+foreach y $nb_ys { via2 $nb_x $y }
+vwire m3 $nb_x [expr {[tcl::mathfunc::min {*}$nb_ys] - 0.2}] [expr {[tcl::mathfunc::max {*}$nb_ys] + 0.2}] $trunk_width
+set nb_low [tcl::mathfunc::min {*}$nb_ys]
+via3 $nb_x $nb_low
+vwire m4 $nb_x [expr {[lindex $cnb 3] - 2.0}] $nb_low $link_width
+# reference capacitor's bottom plate to ground
+set gnd_y [lindex [dict get $tail_tracks VSS] 0]
+via2 $gnd_x $gnd_y
+via3 $gnd_x $gnd_y
+vwire m3 $gnd_x [expr {$gnd_y - 0.35}] [expr {$gnd_y + 0.35}] $trunk_width
+vwire m4 $gnd_x [expr {[lindex $cnb 3] - 2.0}] $gnd_y $link_width
+
+# latch trunks down to the tail tracks
+foreach side {master slave} suffix {m s} {
+  foreach {net tail_net} [list TM tm_$suffix TX tx_$suffix] {
+    set x [at $side $net]
+    set y [lindex [dict get $tail_tracks $tail_net] end]
+    vwire m3 $x [expr {$y - 0.2}] [expr {$latch_y + 0.2}] $trunk_width
+    via2 $x $y
+  }
+}
+
+# cross-latch links on metal 4; outputs run on to the edges
+foreach {link master slave} $links {
+  set y [expr {$latch_y + [dict get $link_y $link]}]
+  set x1 [at master $master]
+  set x2 [at slave $slave]
+  via3 $x1 $y
+  via3 $x2 $y
+  if {$link in {IP IN}} { set x1 $rx1 }
+  if {$link in {QP QN}} { set x2 $rx2 }
+  hwire m4 $x1 $x2 $y $link_width
+}
+
+# clock feeds: each coupling capacitor's top plate up to its clock line's midpoint, past the bias
+# resistor's clock end
+foreach {cap res link sign} [list $ccp $rbp ckpg -1 $ccn $rbn ckng 1] {
+  set xf [expr {$sign * $feed}]
+  set xt [expr {$sign > 0 ? [lindex $cap 0] + 0.8 : [lindex $cap 2] - 0.8}]
+  set yj [expr {[lindex $cap 3] + $mim_clear}]
+  vwire m4 $xt [expr {[lindex $cap 3] - 1.5}] [expr {$yj + 0.2}] $link_width
+  via3 $xt $yj
+  hwire m3 $xt $xf $yj $trunk_width
+  set yl [expr {$latch_y + [dict get $link_y $link]}]
+  vwire m3 $xf [expr {$yj - 0.2}] [expr {$yl + 0.2}] $trunk_width
+  via3 $xf $yl
+  lassign [terminal $res $bl top] xr yr
+  stack12 $xf $yr
+}
+
+# VCK: bias resistors' lower ends, up the axis to the replica
+lassign [terminal $rbp $bl bottom] xr yv
+hwire m1 [expr {-$feed}] $feed $yv 0.3
+stack12 0 $yv
+set drain_x 0.0
+stack12 $drain_x $mk_mid
+vwire m3 0 [expr {$yv - 0.2}] [expr {$mk_mid + 0.2}] $trunk_width
+# clock finger: gate to drain, source to R_T; R_K from VCK to the supply; R_T to ground
+# the generator's gate pads sit 0.05 to 0.28 um inside the device box
+rect m1 [expr {$drain_x - 0.115}] [expr {[lindex $mk 3] - 0.6}] [expr {$drain_x + 0.115}] [expr {[lindex $mk 3] - 0.05}]
+set gate_x [expr {([lindex $mk 0] + [lindex $mk 2]) / 2.0}]
+rect m1 [expr {$gate_x - 0.19}] [expr {[lindex $mk 1] + 0.05}] [expr {$gate_x + 0.19}] [expr {[lindex $mk 1] + 0.28}]
+lassign [terminal $rk $kl_res left] xk yk
+hwire m1 $drain_x $xk $yk 0.3
+lassign [terminal $rt $tl_res right] xs ys
+hwire m1 $xs [expr {[lindex $mk 0] + $contact_edge}] $ys 0.3
+lassign [terminal $rt $tl_res left] xg yg
+vwire m1 $xg $yg $ry2 0.3
+lassign [terminal $rk $kl_res right] xv yv2
+set rail_y [expr {$latch_y + $load_top}]
+vwire m1 $xv $rail_y $yv2 0.3
+
+# supply rail over the loads' upper ends
+set rail_x1 [expr {-$channel - $lbx2}]
+set rail_x2 [expr {max($channel + $lbx2, $xv + 0.15)}]
+hwire m1 $rail_x1 $rail_x2 $rail_y 1.0
+
+# ports
+proc port_label {name layer x y} {
+  box values [gr [expr {$x - 0.1}]] [gr [expr {$y - 0.1}]] [gr [expr {$x + 0.1}]] [gr [expr {$y + 0.1}]]
+  label $name c $layer
+  port make
+}
+port_label VDD m1 [expr {$rail_x2 - 0.5}] $rail_y
+port_label VSS m1 [expr {($rx1 + $rx2) / 2.0}] [expr {$ry1 + $rw2 / 2.0}]
+port_label CKP m4 [expr {([lindex $ccp 0] + [lindex $ccp 2]) / 2.0}] [expr {[lindex $ccp 1] + 0.24}]
+port_label CKN m4 [expr {([lindex $ccn 0] + [lindex $ccn 2]) / 2.0}] [expr {[lindex $ccn 1] + 0.24}]
+port_label IBIAS m4 [expr {([lindex $cnb 0] + [lindex $cnb 2]) / 2.0 - 1.0}] [expr {([lindex $cnb 1] + [lindex $cnb 3]) / 2.0}]
+foreach net {IP IN} { port_label $net m4 [expr {$rx1 + 0.3}] [expr {$latch_y + [dict get $link_y $net]}] }
+foreach net {QP QN} { port_label $net m4 [expr {$rx2 - 0.3}] [expr {$latch_y + [dict get $link_y $net]}] }
+
+# Magic's own count, then the GDS
+select top cell
+drc on
+drc check
+drc catchup
+puts "magic drc count: [drc list count total]"
+file mkdir [file dirname $out]
+gds write $out
+quit -noprompt
