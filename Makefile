@@ -3,7 +3,10 @@
 CONFIG := signoff/pinqo.toml
 SIGNOFF_LOG := build/signoff.log
 
-.PHONY: sim test test-tcl signoff pending crossings clean
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT := build/layout/pinqo_div.gds
+
+.PHONY: sim test test-tcl signoff pending crossings layout plots clean
 
 # main job: the whole chain at typical
 sim:
@@ -31,6 +34,18 @@ crossings:
 	@for corner in $(CROSSINGS); do for bench in vco drive startup; do \
 	  signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 --out build/crossings/$$bench.$$corner || exit 1; \
 	done; done
+
+# the drawn divider core; the script prints Magic's own DRC count
+layout:
+	@mkdir -p build/layout
+	rm -f $(LAYOUT)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pinqo_div.tcl < /dev/null
+	@test -s $(LAYOUT) || { echo "make: layout/pinqo_div.tcl wrote no $(LAYOUT)"; exit 1; }
+
+# the committed layout plot, from the layout just built
+plots: layout
+	@mkdir -p doc/plots
+	$(PYTHON_EXE) layout/plot_layout.py $(LAYOUT) doc/plots/pinqo_div_layout.png
 
 clean:
 	rm -rf build

@@ -20,6 +20,8 @@ set coupling_cap {14 14}
 set nb_cap       {22 22}
 # dummy fingers at each row end
 set dummy_fingers 2
+# series segments of each clock bias resistor
+set bias_segments 2
 
 # routing grid (um)
 set track_width 0.3
@@ -159,11 +161,6 @@ proc mos_row {prefix w l units x0 y0} {
     pad_top [expr {$by2 - $pad_inset}] pad_bottom [expr {$by1 + $pad_inset}]]
 }
 
-proc span {spans net x1 x2} {
-  if {[dict exists $spans $net]} { return [dict get $spans $net] }
-  return [list $x1 $x2]
-}
-
 proc unique {list} {
   set seen {}
   foreach item $list { if {$item ni $seen} { lappend seen $item } }
@@ -171,9 +168,10 @@ proc unique {list} {
 }
 
 # Tracks of a row: source and drain nets on metal 2 over the diffusion, gate nets on metal 2
-# above and below; each contact and pad gets a via to its net's track.
+# above and below; each contact and pad gets a via to its net's track. A track runs from its
+# first to its last via and on to the x's that ends gives for its net (trunks, taps).
 # Returns the track y of each net as {net {y ...}} and the row's outer extents.
-proc route_row {row x1 x2 sides {spans {}}} {
+proc route_row {row sides ends} {
   global track_width track_pitch
   set tracks [dict create]
   set nets [unique [lmap c [dict get $row contacts] {lindex $c 1}]]
@@ -185,11 +183,12 @@ proc route_row {row x1 x2 sides {spans {}}} {
   set i 0
   foreach net $nets {
     set y [expr {$mid + ($i - ($n - 1) / 2.0) * $pitch}]
-    hwire m2 {*}[span $spans $net $x1 $x2] $y $track_width
-    dict lappend tracks $net $y
+    set xs [track_ends $ends $net]
     foreach c [dict get $row contacts] {
-      if {[lindex $c 1] eq $net} { via1 [lindex $c 0] $y v }
+      if {[lindex $c 1] eq $net} { via1 [lindex $c 0] $y v; lappend xs [lindex $c 0] }
     }
+    hwire m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] $y $track_width
+    dict lappend tracks $net $y
     incr i
   }
   set top [dict get $row y2]
@@ -204,8 +203,7 @@ proc route_row {row x1 x2 sides {spans {}}} {
     set i 0
     foreach net $gates {
       set y [expr {$ypad + $sign * $i * $track_pitch}]
-      hwire m2 {*}[span $spans $net $x1 $x2] $y $track_width
-      dict lappend tracks $net $y
+      set xs [track_ends $ends $net]
       foreach p [dict get $row pads] {
         lassign $p x s g
         if {$s ne $side || $g ne $net} continue
@@ -215,13 +213,21 @@ proc route_row {row x1 x2 sides {spans {}}} {
           vwire m1 $x $ypad [expr {$y + $sign * 0.16}] 0.26
           via1 $x $y v
         }
+        lappend xs $x
       }
+      hwire m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] $y $track_width
+      dict lappend tracks $net $y
       incr i
     }
     set edge [expr {$ypad + $sign * (($i - 1) * $track_pitch + $track_width / 2.0 + 0.05)}]
     if {$side eq "top"} { set top [expr {max($top, $edge)}] } else { set bottom [expr {min($bottom, $edge)}] }
   }
   return [dict create tracks $tracks top $top bottom $bottom]
+}
+
+proc track_ends {ends net} {
+  if {[dict exists $ends $net]} { return [dict get $ends $net] }
+  return {}
 }
 
 # Units of a matched pair with a common source: two-finger units in the order A B B A A B B A ...,
@@ -334,7 +340,7 @@ foreach {kind spec} $rows {
   set row [dict get $latch_rows $kind]
   set row [shift_row $kind $row [expr {($column - [dict get $row x2]) / 2.0}]]
   dict set latch_rows $kind $row
-  set routed [route_row $row 0 $column {top bottom}]
+  set routed [route_row $row {top bottom} $trunk_at]
   dict for {net ys} [dict get $routed tracks] {
     foreach yy $ys { dict lappend connect $net $yy }
   }
@@ -403,11 +409,13 @@ set latch_box [box values]
 
 # ---------------------------------------------------------------------------------------------
 # Top level, symmetric about x = 0: clock coupling and bias resistors at the bottom, the shared
-# tail row, the two latches (master left, mirrored), the clock-common-mode replica at the top.
+# tail row, the two latches (master left, mirrored), the clock-common-mode replica at the top,
+# the reference capacitor beside the slave.
 load pinqo_div
 set channel 0.6
 set feed [expr {([dict get $trunk_at CKP] - [dict get $trunk_at CKN]) / 2.0}]
 lassign $latch_box lbx1 lby1 lbx2 lby2
+set latch_outer [expr {$channel + $lbx2}]
 
 proc place_at {name device x y anchor args} {
   set bb [place $name $device 0 0 {*}$args]
@@ -424,19 +432,36 @@ proc place_at {name device x y anchor args} {
   return $bb
 }
 
-# coupling capacitors turned so that the pin plate's contact faces the bottom edge; bias
-# resistors between them, on the clock feed lines
-lassign $coupling_cap cw cl
+# bias resistors in series segments from the axis outward, the first one's top end on the clock
+# feed line; the last one's free end is VCK
 lassign $bias_res bw bl
-# metal 3 keeps 1.34 um from a MIM's top plate (capm.11)
+set segment [expr {double($bl) / $bias_segments}]
+set segment_pitch [expr {$bw + 0.48}]
+set bias [dict create]
+foreach {side sign} {P -1 N 1} {
+  for {set k 0} {$k < $bias_segments} {incr k} {
+    set xc [expr {$sign * ($feed + $k * $segment_pitch)}]
+    dict set bias $side $k [place_at XRB$side$k [res_device $bw] [expr {$xc - $bw / 2.0}] 0 ll l $segment]
+  }
+  for {set k 0} {$k < $bias_segments - 1} {incr k} {
+    set end [expr {$k % 2 ? "top" : "bottom"}]
+    lassign [terminal [dict get $bias $side $k] $segment $end] xa ya
+    lassign [terminal [dict get $bias $side [expr {$k + 1}]] $segment $end] xb yb
+    hwire m1 $xa $xb $ya 0.4
+  }
+}
+set vck_end [expr {$bias_segments % 2 ? "bottom" : "top"}]
+
+# coupling capacitors turned so that their pin plates' contacts face the bottom edge; metal 3
+# keeps 1.34 um from a MIM's top plate (capm.11)
+lassign $coupling_cap cw cl
 set mim_clear 1.6
-set ccp [place_at XCCP sky130_fd_pr__cap_mim_m3_1 [expr {-$feed - $mim_clear}] 0 lr w $cw l $cl orient {{rotate 90}}]
-set ccn [place_at XCCN sky130_fd_pr__cap_mim_m3_1 [expr {$feed + $mim_clear}] 0 ll w $cw l $cl orient {{rotate 90}}]
-set rbp [place_at XRBP [res_device $bw] [expr {-$feed - $bw / 2.0}] 0 ll l $bl]
-set rbn [place_at XRBN [res_device $bw] [expr {$feed - $bw / 2.0}] 0 ll l $bl]
-lassign $nb_cap nw nl
-set cnb [place_at XCNB sky130_fd_pr__cap_mim_m3_1 [expr {[lindex $ccn 2] + 2.0}] 0 ll w $nw l $nl]
-set band_top [tcl::mathfunc::max [lindex $ccp 3] [lindex $rbp 3] [lindex $cnb 3]]
+set outer_segment [dict get $bias N [expr {$bias_segments - 1}]]
+set ccn_x [expr {[lindex $outer_segment 2] + 0.6}]
+set ccp [place_at XCCP sky130_fd_pr__cap_mim_m3_1 [expr {-$ccn_x}] 0 lr w $cw l $cl orient {{rotate 90}}]
+set ccn [place_at XCCN sky130_fd_pr__cap_mim_m3_1 $ccn_x 0 ll w $cw l $cl orient {{rotate 90}}]
+set jog_y [expr {[lindex $ccp 3] + $mim_clear}]
+set band_top [expr {max($jog_y + 0.2, [lindex $outer_segment 3])}]
 
 # tail row: one mirror row, common-centroid, reference finger in the middle
 lassign [finger $tail_main] tw tl tm_nf
@@ -465,7 +490,7 @@ foreach {name nf drain} [list MTM $tm_nf tm_m MTX $tx_nf tx_m STM $tm_nf tm_s ST
     set centre_slave [concat [lreverse $rest] $centre_slave]
   }
 }
-# left half: the four devices in turn
+# left half: the four devices in turn; the right half mirrors it
 set more 1
 for {set k 0} {$more} {incr k} {
   set more 0
@@ -477,7 +502,7 @@ for {set k 0} {$more} {incr k} {
 set dummy [list dummy $dummy_fingers VSS VSS VSS]
 set tail_units [concat [list $dummy] $left $centre_master [groups REF $ref_nf NB] $centre_slave \
   [lreverse $left] [list $dummy]]
-set tail_y [expr {$band_top + 1.2}]
+set tail_y [expr {$band_top + 1.0}]
 set tail [mos_row tail $tw $tl $tail_units 0 $tail_y]
 set tail [shift_row tail $tail [expr {-([dict get $tail x1] + [dict get $tail x2]) / 2.0}]]
 
@@ -503,6 +528,10 @@ proc at {side net} {
   return [expr {$side eq "master" ? -$x : $x}]
 }
 set latch_top [expr {$latch_y + $lby2}]
+
+# reference capacitor beside the slave, above the strap
+lassign $nb_cap nw nl
+set cnb [place_at XCNB sky130_fd_pr__cap_mim_m3_1 [expr {$latch_outer + 1.5}] [expr {$strap_y + $ring_width + 1.0}] ll w $nw l $nl]
 
 # clock-common-mode replica above the loads: R_T, the clock finger, R_K
 lassign [finger $replica] kw kl knf
@@ -557,14 +586,15 @@ ring_side [expr {-$rw2 / 2.0}] [expr {$strap_y + $rw2}] [expr {$rw2 / 2.0}] $hol
 set ring_left [expr {$rx1 + $rw2 / 2.0}]
 set ring_right [expr {$rx2 - $rw2 / 2.0}]
 
-# tail tracks: to both trunks, NB to the reference capacitor, ground to the ring
+# tail tracks: to both latches' trunks, NB to the reference capacitor, ground to the ring
 set nb_x [expr {[lindex $cnb 0] + 2.0}]
 set gnd_x [expr {[lindex $cnb 2] - 0.24}]
-set wide [expr {$channel + $column}]
-set tx1 [expr {min([dict get $tail x1], -$wide)}]
-set tx2 [expr {max([dict get $tail x2], $wide)}]
-set routed [route_row $tail $tx1 $tx2 {top} [dict create NB [list $tx1 [expr {$nb_x + 0.2}]] \
-  VSS [list $ring_left $ring_right]]]
+set ends [dict create NB $nb_x VSS [list $ring_left $ring_right]]
+foreach side {master slave} suffix {m s} {
+  dict lappend ends tm_$suffix [at $side TM]
+  dict lappend ends tx_$suffix [at $side TX]
+}
+set routed [route_row $tail {top} $ends]
 set tail_tracks [dict get $routed tracks]
 foreach y [dict get $tail_tracks VSS] {
   via1 $ring_left $y v
@@ -574,15 +604,15 @@ foreach y [dict get $tail_tracks VSS] {
 set nb_ys [dict get $tail_tracks NB]
 foreach y $nb_ys { via2 $nb_x $y }
 vwire m3 $nb_x [expr {[tcl::mathfunc::min {*}$nb_ys] - 0.2}] [expr {[tcl::mathfunc::max {*}$nb_ys] + 0.2}] $trunk_width
-set nb_low [tcl::mathfunc::min {*}$nb_ys]
-via3 $nb_x $nb_low
-vwire m4 $nb_x [expr {[lindex $cnb 3] - 2.0}] $nb_low $link_width
+set nb_high [tcl::mathfunc::max {*}$nb_ys]
+via3 $nb_x $nb_high
+vwire m4 $nb_x $nb_high [expr {[lindex $cnb 1] + 2.0}] $link_width
 # reference capacitor's bottom plate to ground
-set gnd_y [lindex [dict get $tail_tracks VSS] 0]
+set gnd_y [lindex [dict get $tail_tracks VSS] end]
 via2 $gnd_x $gnd_y
 via3 $gnd_x $gnd_y
 vwire m3 $gnd_x [expr {$gnd_y - 0.35}] [expr {$gnd_y + 0.35}] $trunk_width
-vwire m4 $gnd_x [expr {[lindex $cnb 3] - 2.0}] $gnd_y $link_width
+vwire m4 $gnd_x $gnd_y [expr {[lindex $cnb 1] + 2.0}] $link_width
 
 # latch trunks down to the tail tracks
 foreach side {master slave} suffix {m s} {
@@ -601,31 +631,35 @@ foreach {link master slave} $links {
   set x2 [at slave $slave]
   via3 $x1 $y
   via3 $x2 $y
-  if {$link in {IP IN}} { set x1 $rx1 }
-  if {$link in {QP QN}} { set x2 $rx2 }
+  if {$link in {IP IN}} { set x1 [expr {-$latch_outer}] }
+  if {$link in {QP QN}} { set x2 $latch_outer }
   hwire m4 $x1 $x2 $y $link_width
 }
 
 # clock feeds: each coupling capacitor's top plate up to its clock line's midpoint, past the bias
 # resistor's clock end
-foreach {cap res link sign} [list $ccp $rbp ckpg -1 $ccn $rbn ckng 1] {
+foreach {cap side link sign} [list $ccp P ckpg -1 $ccn N ckng 1] {
   set xf [expr {$sign * $feed}]
   set xt [expr {$sign > 0 ? [lindex $cap 0] + 0.8 : [lindex $cap 2] - 0.8}]
-  set yj [expr {[lindex $cap 3] + $mim_clear}]
-  vwire m4 $xt [expr {[lindex $cap 3] - 1.5}] [expr {$yj + 0.2}] $link_width
-  via3 $xt $yj
-  hwire m3 $xt $xf $yj $trunk_width
-  set yl [expr {$latch_y + [dict get $link_y $link]}]
-  vwire m3 $xf [expr {$yj - 0.2}] [expr {$yl + 0.2}] $trunk_width
-  via3 $xf $yl
-  lassign [terminal $res $bl top] xr yr
+  vwire m4 $xt [expr {[lindex $cap 3] - 1.5}] [expr {$jog_y + 0.2}] $link_width
+  via3 $xt $jog_y
+  hwire m3 $xt $xf $jog_y $trunk_width
+  lassign [terminal [dict get $bias $side 0] $segment top] xr yr
   stack12 $xf $yr
+  set yl [expr {$latch_y + [dict get $link_y $link]}]
+  vwire m3 $xf [expr {$yr - 0.2}] [expr {$yl + 0.2}] $trunk_width
+  via3 $xf $yl
 }
 
-# VCK: bias resistors' lower ends, up the axis to the replica
-lassign [terminal $rbp $bl bottom] xr yv
-hwire m1 [expr {-$feed}] $feed $yv 0.3
-stack12 0 $yv
+# VCK: the bias resistors' free ends joined across the axis, up the axis to the replica
+set last [expr {$bias_segments - 1}]
+lassign [terminal [dict get $bias P $last] $segment $vck_end] xv1 yv
+lassign [terminal [dict get $bias N $last] $segment $vck_end] xv2 yv
+if {$vck_end eq "top"} { set yv [expr {$yv + 0.6}] }
+via1 $xv1 $yv v
+via1 $xv2 $yv v
+hwire m2 $xv1 $xv2 $yv $track_width
+via2 0 $yv
 set drain_x 0.0
 stack12 $drain_x $mk_mid
 vwire m3 0 [expr {$yv - 0.2}] [expr {$mk_mid + 0.2}] $trunk_width
@@ -660,8 +694,8 @@ port_label VSS m1 [expr {($rx1 + $rx2) / 2.0}] [expr {$ry1 + $rw2 / 2.0}]
 port_label CKP m4 [expr {([lindex $ccp 0] + [lindex $ccp 2]) / 2.0}] [expr {[lindex $ccp 1] + 0.24}]
 port_label CKN m4 [expr {([lindex $ccn 0] + [lindex $ccn 2]) / 2.0}] [expr {[lindex $ccn 1] + 0.24}]
 port_label IBIAS m4 [expr {([lindex $cnb 0] + [lindex $cnb 2]) / 2.0 - 1.0}] [expr {([lindex $cnb 1] + [lindex $cnb 3]) / 2.0}]
-foreach net {IP IN} { port_label $net m4 [expr {$rx1 + 0.3}] [expr {$latch_y + [dict get $link_y $net]}] }
-foreach net {QP QN} { port_label $net m4 [expr {$rx2 - 0.3}] [expr {$latch_y + [dict get $link_y $net]}] }
+foreach net {IP IN} { port_label $net m4 [expr {0.3 - $latch_outer}] [expr {$latch_y + [dict get $link_y $net]}] }
+foreach net {QP QN} { port_label $net m4 [expr {$latch_outer - 0.3}] [expr {$latch_y + [dict get $link_y $net]}] }
 
 # Magic's own count, then the GDS
 select top cell
