@@ -2,18 +2,20 @@
 
 CONFIG := signoff/pinqo.toml
 SIGNOFF_LOG := build/signoff.log
+DIV_CONFIG := signoff/pinqo_div.toml
+DIV_LOG := build/signoff_div.log
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout/pinqo_div.gds
 
-.PHONY: sim test test-tcl signoff pending crossings layout plots clean
+.PHONY: sim test test-tcl signoff signoff-div pending crossings layout plots clean
 
 # main job: the whole chain at typical
 sim:
 	signoff sim $(CONFIG) chain --corner tt --samples 0
 
-# what CI runs
-test: test-tcl signoff pending
+# what CI runs, after make layout
+test: test-tcl signoff-div signoff pending
 
 test-tcl:
 	tclsh tests/test_iq_phase.tcl
@@ -23,6 +25,12 @@ signoff:
 	@mkdir -p build
 	signoff run $(CONFIG) 2>&1 | tee $(SIGNOFF_LOG)
 	@tail -n 1 $(SIGNOFF_LOG) | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "make: sign-off verdict is neither PASS nor OPEN"; exit 1; }
+
+# the drawn divider core alone: DRC, LVS, extraction, its row and its layout fault
+signoff-div:
+	@mkdir -p build
+	signoff run $(DIV_CONFIG) 2>&1 | tee $(DIV_LOG)
+	@tail -n 1 $(DIV_LOG) | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "make: the core's sign-off verdict is neither PASS nor OPEN"; exit 1; }
 
 pending:
 	@echo "Open items (signoff/pending):"

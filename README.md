@@ -18,16 +18,20 @@ deliver I and Q at 1.90–2.10 GHz (Q lagging I by 90°) into 100 fF per side of
 
 Cells (cells/, one block a file, hand-written SPICE): pinqo_bias, pinqo_ind (the specification's lumped
 2 nH with the series R for Q = 10 at 4.0 GHz; the kit has no inductor), pinqo_vco, pinqo_band, pinqo_latch,
-pinqo_div, pinqo_buf, and pinqo (top level, wiring and estimated wire loads between blocks).
+pinqo_div, pinqo_buf, and pinqo (top level, wiring and estimated wire loads between blocks). The divider
+core pinqo_div is drawn (see Layout); the other blocks are schematics.
 
 ## Results
 
-Every row of the specification (signoff/pinqo.limits.toml, locked) and the project's own rows. All figures
-come from the hand-written schematics (junction areas and estimated wire loads) simulated in ngspice; no
-block is drawn yet, so nothing is extracted. Each figure is the worst over the corners the row names, from
-the CI run `.ci/run` on a clean clone of commit 3b09421, 2026-12-24 22:48 UTC, on this machine
-(build/signoff/pinqo/spec/table.md of that run; verdict SIGNOFF OPEN). The same figures came from
-`signoff sim signoff/pinqo.toml BENCH --corner C` runs of each bench before it.
+Every row of the specification (signoff/pinqo.limits.toml, locked) and the project's own rows. The table
+is from the CI run `.ci/run` on a clean clone of commit 3b09421, 2026-12-24 22:48 UTC, on this machine
+(build/signoff/pinqo/spec/table.md of that run; verdict SIGNOFF OPEN), before the divider core was drawn:
+all its figures come from the hand-written schematics (junction areas and estimated wire loads) simulated
+in ngspice, and the six rows specified on the extracted core were then judged on its schematic under the
+pending key extracted_divider. The core is now drawn, that key is gone, and the sign-off simulates the
+core's extracted netlist in every bench; the table is renewed by the next CI run. Each figure is the worst
+over the corners the row names. The same figures came from `signoff sim signoff/pinqo.toml BENCH --corner C`
+runs of each bench before it.
 
 | Row | Limit | Worst figure | Corner | Netlist | Status |
 |---|---|---|---|---|---|
@@ -52,24 +56,62 @@ the CI run `.ci/run` on a clean clone of commit 3b09421, 2026-12-24 22:48 UTC, o
 
 Planted faults (tests/faults/, each a patch applied to a copy by the sign-off): the VCO tail mirror's gate
 tied to VSS fails vco_starts (t90 reads the 100 ns run length). The latch control pair's clock gates swapped
-does not fail buffer_swing: the divider still divides and the weaker buffer swing falls to 317–492 mV over
-the corners, above the 300 mV row; it fails the plan's 450 mV target instead, and the miss stands in the
-pending list.
+(in the schematic and the layout script alike) does not fail buffer_swing: the divider still divides and
+the weaker buffer swing falls to 396–512 mV over the corners on the extracted core, above the 300 mV row; it
+fails the plan's 450 mV target at ff_cold instead, and the miss stands in the pending list. One finger of the
+sample pair dropped in the layout script fails LVS (signoff/pinqo_div.toml).
 
-Open items are in signoff/pending, which CI prints: the model and its row, the drawn divider core with its
-configuration and layout fault, the extracted-divider rule for the six rows above, the datasheet, and the
-control-pair fault that buffer_swing does not catch.
+Open items are in signoff/pending, which CI prints: the model and its row, the core's own current row
+(its bench benches/core.sp is not in the tree yet), the datasheet, and the control-pair fault that
+buffer_swing does not catch.
 Design notes (failures met, with cause and fix): doc/design-notes.md. Review findings and the runs that
 cover them: doc/design_review.rst and doc/review.md. Crossings of the ranges: doc/crossings.md.
+
+## Layout
+
+The divider core (both latches with their control pairs, the shared tail mirror row, the clock coupling
+capacitors and their bias resistors, the VCK replica and the NB capacitor) is drawn by layout/pinqo_div.tcl,
+a Magic script that places the kit's device generators and draws the wires itself. Every device size and
+finger count is a variable at its top, as in cells/pinqo_latch.spice and cells/pinqo_div.spice; placement
+follows from the generated cells' boxes and finger pitch. The master latch is the mirror image of the
+slave about the core's axis; each pair is interdigitated (A B B A) with dummies at the row ends; the tails
+of both latches and the reference finger share one mirror row, mirrored about the reference in the middle
+(each device's centroid within about a finger pitch of it, the odd fingers beside the reference); the
+clock feeds join each clock line at its midpoint, so both latches see equal paths; the loads stand side by
+side with a dummy at each end; one substrate ring, with tap straps above the tail row and between the
+latches, surrounds the core.
+
+![Divider core layout](doc/plots/pinqo_div_layout.png)
+
+| Item | Result (signoff run signoff/pinqo_div.toml --only drc,lvs,pex, 2026-12-25 00:07 UTC) |
+|---|---|
+| Size | 57.44 um x 75.13 um (GDS bounding box), pinqo_div.area_um2 = 4315.1 um² |
+| DRC | Magic full rules: no errors; KLayout deck sky130A_mr.drc: 0 items |
+| LVS | 33 devices and 9 ports match |
+| Extraction | capacitance only, 320.4 fF of wiring (pinqo_div.wiring_fF) |
+
+Figures at tt on the extracted core against the schematic, from `signoff sim signoff/pinqo.toml BENCH
+--corner tt --samples 0` (with `--schematic` for the schematic column), 2026-12-25. The schematic column has
+no wire estimates inside the core, as the cells now stand.
+
+| Figure | Schematic | Extracted core |
+|---|---|---|
+| drive.swing_mv | 657.0 | 616.3 |
+| drive.icore_ma | 1.518 | 1.515 |
+| sensitivity.vin_min_mv at 3.8 GHz | 121.4 | 81.0 |
+| sensitivity.vin_min_mv at 4.2 GHz | 105.8 | 56.1 |
 
 ## Commands
 
     make sim      # the main job: the whole chain at typical (tuned to f_LO = 2.000 GHz), its figures and table
-    .ci/run       # what CI runs: installs what it uses, then `make test` (Tcl tests, the whole sign-off, open items)
+    make layout   # the divider core: build/layout/pinqo_div.gds from layout/pinqo_div.tcl
+    make plots    # doc/plots/pinqo_div_layout.png from that layout
+    .ci/run       # what CI runs: installs what it uses, make layout, then `make test`
 
-`make test` is the test command: the Tcl tests of meas/iq_phase.tcl, then `signoff run signoff/pinqo.toml`
-whole (every bench at tt, ss_cold, ss_hot and ff_cold, 30 mismatch samples, both planted faults), then the
-pending list. `make crossings` runs the shortest benches at the crossings of the ranges, outside CI.
+`make test` is the test command (after `make layout`): the Tcl tests of meas/iq_phase.tcl, then
+`signoff run signoff/pinqo_div.toml` (the drawn core's DRC, LVS, extraction, its current row and its layout
+fault), then `signoff run signoff/pinqo.toml` whole (every bench at tt, ss_cold, ss_hot and ff_cold on the
+extracted core, 30 mismatch samples, the planted faults), then the pending list. `make crossings` runs the shortest benches at the crossings of the ranges, outside CI.
 
 Benches (benches/, plain ngspice decks): chain, tuning, startup, sensitivity, drive and noise run in the
 sign-off; vco, div and buf are block benches for design work (vco also in `make crossings`) and are not run
@@ -77,6 +119,6 @@ by CI.
 
 ## Needs
 
-Pinqo needs `signoff` (the project's sign-off command), ngspice, tclsh with tcllib, and the SKY130 kit under
-$PDK_ROOT. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that all that
+Pinqo needs `signoff` (the project's sign-off command), ngspice, tclsh with tcllib, Magic, and the SKY130 kit
+under $PDK_ROOT; `make plots` needs $PYTHON_EXE with the klayout module. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that all that
 failed is on the pending list, and CI accepts it as a landing, not as a sign-off.

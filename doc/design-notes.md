@@ -76,6 +76,41 @@ source resistance feeds about 1.3 uA into IBIAS with the source at 0 A, the pair
 cancel part of the tank loss, so the tank-loss run read the loss low. Fix: the tank-loss run switches the
 reference's supply off as well.
 
+## Layout
+
+The divider core is drawn by layout/pinqo_div.tcl (make layout). Figures in these notes come from
+`signoff extract signoff/pinqo_div.toml pinqo_div` and `signoff run signoff/pinqo_div.toml --only drc,lvs,pex`
+on the script as it was at each step.
+
+**Dummies counted as devices.** Symptom: "nfet_01v8: 30 in the layout, 22 in the schematic; port VSS also
+has 8 nfet_01v8 body, 8 nfet_01v8 gate". Cause: LVS drops a dummy only when all its terminals are on one net;
+a latch-row dummy shares the row's source contact and had its gate on VSS, so it was a device. Fix: each
+latch-row dummy has gate, drain and source on its row's source net (V_GS = 0, off); the tail-row dummies
+are wholly on VSS.
+
+**Latch-up spacing.** Symptom: Magic's full rules gave 78 of "N-diff distance to P-tap must be < 15.0um
+(LU.2)", in the latch rows. Cause: the one substrate ring is 15 to 20 um from the middle of the latches.
+Fix: a tap strap across the core above the tail row and one up the channel between the latches, both joined
+to the ring.
+
+**Metal 3 near a MIM.** Symptom: "MiM cap spacing to unrelated metal3 < 1.34 (capm.11)" at the clock
+feed's jog above each coupling capacitor. Fix: the jog and the feed lines keep 1.6 um from the capacitors'
+top plates.
+
+**Unused gate pad too small.** Symptom: "Metal1 minimum area < 0.083 (met1.6)" at the VCK replica finger's
+lower gate pad, which the generator draws and nothing connects. Fix: the pad's metal 1 is widened.
+
+**Output labels off their metal.** Symptom: after the tracks and the output links were cut to length, LVS
+found 25 nets against 21, each output port lacking its own latch ("port IP lacks 2 nfet_01v8 gate, 2
+nfet_01v8 source/drain, 1 res_high_po end"). Cause: the output labels still stood at the old ends of the
+links, on no metal 4. Fix: the labels sit at the links' ends, taken from the same variable.
+
+**A schematic-only fault no longer reached the benches.** Symptom: with the core's layout key in
+signoff/pinqo.toml, the control-pair patch left the drive bench at 616.25 mV at tt (signoff sim drive, tt, on
+a patched copy), as without it. Cause: the benches simulate the extracted core, which the patch to
+cells/pinqo_latch.spice does not touch, and kind models runs no LVS. Fix: the patch swaps the same two gates
+in layout/pinqo_div.tcl as well, and both fault entries rebuild the layout (build = "make layout").
+
 ## Open observations (no row missed)
 
 **Tuning curve steep only at the top of VTUNE.** In band 1 at tt the VCO moves 29 MHz from VTUNE 0.2 V to
@@ -104,4 +139,7 @@ still divides and only the swing falls (drive bench on a patched copy: 650.8 to 
 and ff_cold). The 300 mV row has room for a third of the swing to go. Not fixed: the design is not weakened
 for the fault. The same patch is a second [[fault]] entry against the plan's 450 mV buffer target (project
 row buffer_swing_target), which it fails at tt and ff_cold; the miss against buffer_swing is listed in
-signoff/pending.
+signoff/pending. Since the core is drawn, the patch swaps the gates in the layout script as
+well; on the extracted core the swing falls from 616.3 to 453.1 mV at tt and from 576.0 to 395.8 mV at
+ff_cold (drive bench on the extracted core of a patched copy), so the 450 mV entry is now failed at ff_cold
+only.
