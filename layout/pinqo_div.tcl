@@ -395,7 +395,7 @@ foreach {link master slave} $links {
   dict lappend reach $slave [dict get $link_y $link]
 }
 
-# trunks: from their lowest to their highest connection; tail and ground trunks run to the bottom edge
+# trunks: from their lowest to their highest connection; the tail trunks run on to the bottom edge
 foreach net $trunk_nets {
   set ys [dict get $connect $net]
   if {[dict exists $reach $net]} { set ys [concat $ys [dict get $reach $net]] }
@@ -558,7 +558,6 @@ set ry1 [expr {$ay1 - $ring_space - $ring_width}]
 set rx2 [expr {$ax2 + $ring_space + $ring_width}]
 set ry2 [expr {$ay2 + $ring_space + $ring_width}]
 proc ring_side {x1 y1 x2 y2} {
-  global ring_width
   set h [expr {abs($x2 - $x1) > abs($y2 - $y1)}]
   rect psd $x1 $y1 $x2 $y2
   if {$h} {
@@ -624,7 +623,7 @@ foreach side {master slave} suffix {m s} {
   }
 }
 
-# cross-latch links on metal 4; outputs run on to the edges
+# cross-latch links on metal 4; the outputs run on to the latches' outer edges
 foreach {link master slave} $links {
   set y [expr {$latch_y + [dict get $link_y $link]}]
   set x1 [at master $master]

@@ -1,5 +1,4 @@
 # Layout plot of a drawn block
-"""Writes a PNG of a GDS file with KLayout: python3 plot_layout.py LAYOUT.gds PLOT.png [width_px]."""
 import sys
 
 import klayout.db as db
