@@ -2,15 +2,20 @@
 
 CONFIG := signoff/pinqo.toml
 SIGNOFF_LOG := build/signoff.log
+DIV_CONFIG := signoff/pinqo_div.toml
+DIV_LOG := build/signoff_div.log
 
-.PHONY: sim test test-tcl test-division signoff pending crossings clean
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT := build/layout/pinqo_div.gds
+
+.PHONY: sim test test-tcl test-division signoff signoff-div pending crossings layout plots clean
 
 # main job: the whole chain at typical
 sim:
 	signoff sim $(CONFIG) chain --corner tt --samples 0
 
-# what CI runs
-test: test-tcl test-division signoff pending
+# what CI runs, after make layout
+test: test-tcl test-division signoff-div signoff pending
 
 test-tcl:
 	tclsh tests/test_iq_phase.tcl
@@ -28,6 +33,12 @@ signoff:
 	signoff run $(CONFIG) 2>&1 | tee $(SIGNOFF_LOG)
 	@tail -n 1 $(SIGNOFF_LOG) | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "make: sign-off verdict is neither PASS nor OPEN"; exit 1; }
 
+# the drawn divider core alone: DRC, LVS, extraction, its row and its layout fault
+signoff-div:
+	@mkdir -p build
+	signoff run $(DIV_CONFIG) 2>&1 | tee $(DIV_LOG)
+	@tail -n 1 $(DIV_LOG) | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "make: the core's sign-off verdict is neither PASS nor OPEN"; exit 1; }
+
 pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
@@ -38,6 +49,18 @@ crossings:
 	@for corner in $(CROSSINGS); do for bench in vco drive startup; do \
 	  signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 --out build/crossings/$$bench.$$corner || exit 1; \
 	done; done
+
+# the drawn divider core; the script prints Magic's own DRC count
+layout:
+	@mkdir -p build/layout
+	rm -f $(LAYOUT)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pinqo_div.tcl < /dev/null
+	@test -s $(LAYOUT) || { echo "make: layout/pinqo_div.tcl wrote no $(LAYOUT)"; exit 1; }
+
+# the committed layout plot, from the layout just built
+plots: layout
+	@mkdir -p doc/plots
+	$(PYTHON_EXE) layout/plot_layout.py $(LAYOUT) doc/plots/pinqo_div_layout.png
 
 clean:
 	rm -rf build

@@ -16,7 +16,7 @@ XCNB IBIAS VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pF holds NB against the 
 * clock common mode
 * VCK is a replica of the clock pair at its crossing density, stacked on R_T, so the tails keep V_DS = V(tr).
 XRK VDD vck VSS sky130_fd_pr__res_high_po w=0.69 l=26 ; 62.5 uA with R_T
-XMK vck vck tr VSS sky130_fd_pr__nfet_01v8 w=7 l=0.15 nf=2 ad=1.015 as=2.03 pd=8.58 ps=17.16 ; two clock fingers at the clock pair's crossing density
+XMK vck vck tr VSS sky130_fd_pr__nfet_01v8 w=7 l=0.15 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; one finger at the clock pair's crossing density, 9 uA/um
 XRT tr VSS VSS sky130_fd_pr__res_high_po w=0.69 l=9 ; tail V_DS near 0.3 V at tt
 
 * master samples on CKP
