@@ -6,12 +6,12 @@ set sample    {20 0.15 4}
 set hold      {20 0.15 4}
 set clock     {14 0.15 4}
 set control   {12 0.15 4}
-set tail_main {25 0.5 5}
-set tail_ctrl {20 0.5 4}
+set tail_main {35 0.5 7}
+set tail_ctrl {30 0.5 6}
 set reference {5 0.5 1}
 set replica   {7 0.15 1}
 # res_high_po: width and length
-set load_res    {2.85 12.5}
+set load_res    {2.85 11.5}
 set bias_res    {0.69 20}
 set replica_res {0.69 26}
 set tail_res    {0.69 9}
