@@ -10,12 +10,12 @@ LAYOUT := build/layout/pinqo_div.gds
 
 .PHONY: sim test test-tcl test-division signoff signoff-div pending crossings layout plots clean
 
-# main job: the whole chain at typical
-sim:
+# main job: the whole chain at typical, on the extracted core
+sim: layout
 	signoff sim $(CONFIG) chain --corner tt --samples 0
 
-# what CI runs, after make layout
-test: test-tcl test-division signoff-div signoff pending
+# what CI runs
+test: layout test-tcl test-division signoff-div signoff pending
 
 test-tcl:
 	tclsh tests/test_iq_phase.tcl
@@ -43,12 +43,18 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-# each block's shortest bench at the crossings of the specification's ranges (outside CI; doc/crossings.md)
+# each block's shortest bench at the crossings of the specification's ranges, on the extracted core
+# (outside CI; doc/crossings.md)
 CROSSINGS := ff_hot_lowv tt_passives_high tt_passives_low ss_passives_low ff_passives_high
-crossings:
-	@for corner in $(CROSSINGS); do for bench in vco drive startup; do \
-	  signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 --out build/crossings/$$bench.$$corner || exit 1; \
-	done; done
+BAND_POINTS := fin=3.4e9,3.8e9,4.2e9,4.6e9
+crossings: layout
+	@for corner in $(CROSSINGS); do \
+	  for bench in vco drive startup freerun; do \
+	    signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 --out build/crossings/$$bench.$$corner || exit 1; \
+	  done; \
+	  signoff sim benches/crossings.toml sensitivity --corner $$corner --samples 0 --at $(BAND_POINTS) \
+	    --out build/crossings/sensitivity.$$corner || exit 1; \
+	done
 
 # the drawn divider core; the script prints Magic's own DRC count
 layout:
