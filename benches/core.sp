@@ -35,12 +35,20 @@ rsourcen emfn ckn 50
 xdiv vdd 0 ckp ckn rdiv ip in qp qn pinqo_div
 
 * next stage: the I and Q buffers with the mixer gates
+* The buffers are not drawn; this configuration holds the core alone, so the deck takes their schematic.
+.include cells/pinqo_buf.spice
 xbufi vddbuf 0 ip in loip loin rbufi pinqo_buf
 xbufq vddbuf 0 qp qn loqp loqn rbufq pinqo_buf
 xloadip loip 0 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 xloadin loin 0 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 xloadqp loqp 0 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 xloadqn loqn 0 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+
+* wire estimates between the core and the buffers, as at the top level
+Cw_ip ip 0 6f
+Cw_in in 0 6f
+Cw_qp qp 0 6f
+Cw_qn qn 0 6f
 
 * defined start of both latches
 .ic v(ip)={vdd-0.1} v(in)={vdd-0.4} v(qp)={vdd-0.1} v(qn)={vdd-0.4}
