@@ -30,7 +30,9 @@ set trunk_width 0.4
 set trunk_pitch 0.7
 set link_width  0.4
 set link_pitch  0.8
-set row_space   0.4
+set sd_pitch    1.0
+set shield_width 0.3
+set band_pitch  0.8
 set ring_width  0.6
 set ring_space  1.5
 
@@ -167,62 +169,84 @@ proc unique {list} {
   return $seen
 }
 
-# Tracks of a row: source and drain nets on metal 2 over the diffusion, gate nets on metal 2
-# above and below; each contact and pad gets a via to its net's track. A track runs from its
-# first to its last via and on to the x's that ends gives for its net (trunks, taps).
-# Returns the track y of each net as {net {y ...}} and the row's outer extents.
-proc route_row {row sides ends} {
-  global track_width track_pitch
-  set tracks [dict create]
-  set nets [unique [lmap c [dict get $row contacts] {lindex $c 1}]]
-  set n [llength $nets]
+# Tracks of a row on metal 2: source and drain nets over the diffusion in the order given (top
+# first, at most pitch apart), gate nets above and below (inner first); each contact and pad gets
+# a via to its net's track. A track runs over its vias and on to the x's that ends gives for its
+# net (trunks, taps). The data nets' tracks of a row all share one extent, so that both nets of a
+# pair cross the same wires. Returns the track y of each net as {net {y ...}} and the row's outer
+# extents.
+proc route_row {row order ends pitch} {
+  global track_width track_pitch partner
+  lassign $order sd top bottom
   set mid [expr {([dict get $row dy1] + [dict get $row dy2]) / 2.0}]
+  set n [llength $sd]
   set room [expr {[dict get $row dy2] - [dict get $row dy1] - $track_width - 0.3}]
-  set pitch [expr {$n > 1 ? min($track_pitch, $room / ($n - 1)) : 0}]
+  set pitch [expr {$n > 1 ? min($pitch, $room / ($n - 1)) : 0}]
   if {$n > 1 && $pitch < $track_width + 0.14} { error "row too narrow for $n tracks" }
+  # each track: net, y, side, rank from the row
+  set lines {}
   set i 0
-  foreach net $nets {
-    set y [expr {$mid + ($i - ($n - 1) / 2.0) * $pitch}]
-    set xs [track_ends $ends $net]
-    foreach c [dict get $row contacts] {
-      if {[lindex $c 1] eq $net} { via1 [lindex $c 0] $y v; lappend xs [lindex $c 0] }
-    }
-    hwire m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] $y $track_width
-    dict lappend tracks $net $y
+  foreach net $sd {
+    lappend lines [list $net [expr {$mid + (($n - 1) / 2.0 - $i) * $pitch}] sd 0]
     incr i
   }
-  set top [dict get $row y2]
-  set bottom [dict get $row y1]
-  foreach side $sides {
+  set edges [dict create top [dict get $row y2] bottom [dict get $row y1]]
+  foreach side {top bottom} gates [list $top $bottom] {
     set sign [expr {$side eq "top" ? 1 : -1}]
     set ypad [dict get $row pad_$side]
-    set gates [unique [lmap p [dict get $row pads] {
-      if {[lindex $p 1] ne $side} continue
-      lindex $p 2
-    }]]
     set i 0
     foreach net $gates {
-      set y [expr {$ypad + $sign * $i * $track_pitch}]
-      set xs [track_ends $ends $net]
+      lappend lines [list $net [expr {$ypad + $sign * $i * $track_pitch}] $side $i]
+      incr i
+    }
+    if {$i > 0} {
+      dict set edges $side [expr {$ypad + $sign * (($i - 1) * $track_pitch + $track_width / 2.0 + 0.05)}]
+    }
+  }
+  # x's of each track's vias and ends, then the shared extent of the data tracks
+  set spans {}
+  set data_xs {}
+  foreach line $lines {
+    lassign $line net y side rank
+    set xs [track_ends $ends $net]
+    if {$side eq "sd"} {
+      foreach c [dict get $row contacts] {
+        if {[lindex $c 1] eq $net} { lappend xs [lindex $c 0] }
+      }
+    } else {
+      foreach p [dict get $row pads] {
+        if {[lindex $p 1] eq $side && [lindex $p 2] eq $net} { lappend xs [lindex $p 0] }
+      }
+    }
+    lappend spans $xs
+    if {[dict exists $partner $net]} { set data_xs [concat $data_xs $xs] }
+  }
+  set tracks [dict create]
+  foreach line $lines xs $spans {
+    lassign $line net y side rank
+    if {[dict exists $partner $net]} { set xs $data_xs }
+    if {$side eq "sd"} {
+      foreach c [dict get $row contacts] {
+        if {[lindex $c 1] eq $net} { via1 [lindex $c 0] $y v }
+      }
+    } else {
+      set sign [expr {$side eq "top" ? 1 : -1}]
+      set ypad [dict get $row pad_$side]
       foreach p [dict get $row pads] {
         lassign $p x s g
         if {$s ne $side || $g ne $net} continue
-        if {$i == 0} {
+        if {$rank == 0} {
           via1 $x $y h
         } else {
           vwire m1 $x $ypad [expr {$y + $sign * 0.16}] 0.26
           via1 $x $y v
         }
-        lappend xs $x
       }
-      hwire m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] $y $track_width
-      dict lappend tracks $net $y
-      incr i
     }
-    set edge [expr {$ypad + $sign * (($i - 1) * $track_pitch + $track_width / 2.0 + 0.05)}]
-    if {$side eq "top"} { set top [expr {max($top, $edge)}] } else { set bottom [expr {min($bottom, $edge)}] }
+    hwire m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] $y $track_width
+    dict lappend tracks $net $y
   }
-  return [dict create tracks $tracks top $top bottom $bottom]
+  return [dict create tracks $tracks top [dict get $edges top] bottom [dict get $edges bottom]]
 }
 
 proc track_ends {ends net} {
@@ -248,8 +272,8 @@ proc pair_units {nf a b source} {
     set pattern [concat [list [list $name_a 1 $gate_a $drain_a $source]] $pattern \
       [list [list $name_b 1 $gate_b $drain_b $source]]]
   }
-  # dummies with every terminal on the source, which LVS drops
-  set dummy [list dummy $dummy_fingers $source $source $source]
+  # dummies on their own diffusion with every terminal on ground, which LVS drops
+  set dummy [list dummy $dummy_fingers VSS VSS VSS]
   return [concat [list $dummy] $pattern [list $dummy]]
 }
 
@@ -294,90 +318,95 @@ set rows {
   sample  {MSP DP QN MSN DN QP SX}
   hold    {MHP QP QN MHN QN QP SH}
 }
+# each data net and its complement
+set partner [dict create DP DN DN DP QP QN QN QP]
+# the gap below each row, with a ground shield in it; the clock links run in the gap below the
+# clock row, the SX links in the gap below the sample row
+set gaps {control 1.2 clock 2.4 sample 2.4 hold 1.2}
 
-# rows from the bottom, each above the gate tracks it needs below
-set y $row_space
+# rows from the bottom; drains and source over the diffusion, gate A inner above and gate B
+# inner below, so that the two sides of each pair mirror each other
+set y 0
 set latch_rows [dict create]
+set orders [dict create]
+set shield_y [dict create]
 set widest 0
 foreach {kind spec} $rows {
   lassign $spec name_a gate_a drain_a name_b gate_b drain_b source
   lassign [finger [set $kind]] w l nf
   set units [pair_units $nf [list $name_a $gate_a $drain_a] [list $name_b $gate_b $drain_b] $source]
-  set gates [llength [unique [lmap u $units {lindex $u 2}]]]
-  set reach [expr {($gates - 1) * $track_pitch + $track_width / 2.0 + 0.05 - $pad_inset}]
-  set row [mos_row $kind $w $l $units 0 [expr {$y + $reach}]]
+  set reach [expr {$track_pitch + $track_width / 2.0 + 0.05 - $pad_inset}]
+  set gap [dict get $gaps $kind]
+  dict set shield_y $kind [expr {$y + $gap / 2.0}]
+  set row [mos_row $kind $w $l $units 0 [expr {$y + $gap + $reach}]]
   dict set latch_rows $kind $row
+  dict set orders $kind [list [list $drain_a $source $drain_b] [list $gate_a $gate_b] [list $gate_b $gate_a]]
   set widest [expr {max($widest, [dict get $row x2])}]
-  set y [expr {[dict get $row y2] + $reach + $row_space}]
+  set y [expr {[dict get $row y2] + $reach}]
 }
 
-# loads from the inner edge: RLN, RLP, then a dummy
-lassign $load_res load_w load_l
-set load_space 0.48
-set x 0.3
-set loads {}
-foreach name {RLN RLP RLD} {
-  set bb [place $name [res_device $load_w] $x [expr {$y + 0.5}] l $load_l]
-  lappend loads $name $bb
-  set x [expr {[lindex $bb 2] + $load_space}]
-}
-set loads_end [lindex $bb 2]
-
-# trunks on metal 3, from the inner edge outward; CKP sits two pitches outside CKN so that the
-# clock feed can join each clock line at its midpoint, clear of the VCK line on the axis
-set trunk_nets {CKN SX CKP XO TX TM SH DN DP QN QP}
+# trunks on metal 3: the data nets at the inner edge in mirror order between two ground shields,
+# the other nets beyond the rows; CKP sits two pitches outside CKN so that the clock feed can
+# join each clock link at its midpoint, clear of the VCK line on the axis
+set data_trunks {GI QP DP DN QN GO}
+set outer_trunks {SH SX TM TX CKN XO CKP}
 set trunk_x0 0.8
 set i 0
-foreach net $trunk_nets {
+foreach net $data_trunks {
   dict set trunk_at $net [expr {$trunk_x0 + $i * $trunk_pitch}]
   incr i
 }
-set column [expr {max($widest + 0.6, $trunk_x0 + $i * $trunk_pitch, $loads_end + 0.3)}]
+set rows_x1 [expr {$trunk_x0 + ($i - 0.5) * $trunk_pitch + 0.6}]
+set axis [expr {$rows_x1 + $widest / 2.0}]
+set x [expr {$rows_x1 + $widest + 0.6 + $trunk_pitch / 2.0}]
+foreach net $outer_trunks {
+  dict set trunk_at $net $x
+  set x [expr {$x + $trunk_pitch}]
+}
+set trunks_end [expr {$x - $trunk_pitch / 2.0}]
 
-# centre the rows and route them over the column
+# rows on one axis, routed; the dummies' metal joined and taken down to the shield below
 set connect [dict create]
+set zones {}
 foreach {kind spec} $rows {
   set row [dict get $latch_rows $kind]
-  set row [shift_row $kind $row [expr {($column - [dict get $row x2]) / 2.0}]]
-  dict set latch_rows $kind $row
-  set routed [route_row $row {top bottom} $trunk_at]
+  set row [shift_row $kind $row [expr {$axis - ([dict get $row x1] + [dict get $row x2]) / 2.0}]]
+  set routed [route_row $row [dict get $orders $kind] $trunk_at $sd_pitch]
   dict for {net ys} [dict get $routed tracks] {
     foreach yy $ys { dict lappend connect $net $yy }
   }
-}
-
-# load terminals: bottom ends to QN and QP, top ends to the supply rail drawn at the top level
-set load_top {}
-foreach {name bb} $loads {
-  lassign [terminal $bb $load_l bottom] xb yb
-  lassign [terminal $bb $load_l top] xt yt
-  set load_top $yt
-  switch $name {
-    RLN { set net QN; set yj [expr {$yb - 0.4}] }
-    RLP { set net QP; set yj [expr {$yb + 0.4}] }
-    RLD {
-      # dummy: both ends on the supply
-      rect m1 [expr {[lindex $bb 0] + 0.1}] $yb [expr {[lindex $bb 2] - 0.1}] $yt
-      continue
-    }
+  lappend zones [list [dict get $routed bottom] [dict get $routed top]]
+  set ys [dict get $shield_y $kind]
+  foreach index [list 0 [expr {[dict get $row count] - 1}]] {
+    select cell ${kind}_$index
+    lassign [select bbox] dx1 dy1 dx2 dy2
+    select clear
+    rect m1 $dx1 $dy1 $dx2 $dy2
+    set xc [expr {($dx1 + $dx2) / 2.0}]
+    vwire m1 $xc [expr {$ys - 0.16}] $dy1 0.3
+    via1 $xc $ys v
   }
-  via1 $xb $yj v
-  hwire m2 $xb [dict get $trunk_at $net] $yj $track_width
-  dict lappend connect $net $yj
+  hwire m2 [expr {[dict get $trunk_at GI] - 0.2}] [expr {$trunks_end + 0.2}] $ys $shield_width
+  dict lappend connect GI $ys
+  dict lappend connect GO $ys
+  dict set latch_rows $kind $row
 }
 
-# cross-latch links on metal 4, at the rows they serve
-proc row_mid {row} { expr {([dict get $row dy1] + [dict get $row dy2]) / 2.0} }
-set yc [row_mid [dict get $latch_rows control]]
-set link_y [dict create ckpg [expr {$yc - $link_pitch / 2}] ckng [expr {$yc + $link_pitch / 2}]]
-set yc [row_mid [dict get $latch_rows clock]]
+# data links in a band above the rows, each between two ground shields
+set band_y0 [expr {$y + 1.2}]
+set band_top [expr {$band_y0 + 8 * $band_pitch}]
+set link_y [dict create]
+foreach net {IP QP IN QN} k {1 3 5 7} { dict set link_y $net [expr {$band_y0 + $k * $band_pitch}] }
+set band_shields {}
+foreach k {0 2 4 6 8} { lappend band_shields [expr {$band_y0 + $k * $band_pitch}] }
+lappend zones [list [expr {$band_y0 - 0.2}] [expr {$band_top + 0.2}]]
+# clock and SX links beside the shields below the clock and sample rows
+set yc [dict get $shield_y clock]
+dict set link_y ckpg [expr {$yc - $link_pitch / 2}]
+dict set link_y ckng [expr {$yc + $link_pitch / 2}]
+set yc [dict get $shield_y sample]
 dict set link_y sxm [expr {$yc - $link_pitch / 2}]
 dict set link_y sxs [expr {$yc + $link_pitch / 2}]
-set yc [row_mid [dict get $latch_rows sample]]
-dict set link_y IP [expr {$yc - 1.5 * $link_pitch}]
-dict set link_y IN [expr {$yc - 0.5 * $link_pitch}]
-dict set link_y QP [expr {$yc + 0.5 * $link_pitch}]
-dict set link_y QN [expr {$yc + 1.5 * $link_pitch}]
 # each link: net, master trunk, slave trunk
 set links {
   ckpg CKP CKN
@@ -395,13 +424,56 @@ foreach {link master slave} $links {
   dict lappend reach $slave [dict get $link_y $link]
 }
 
-# trunks: from their lowest to their highest connection; the tail trunks run on to the bottom edge
-foreach net $trunk_nets {
+# loads above the band, a dummy at each end: bottom ends to QP and QN on two tracks of one
+# extent, top ends to the supply rail drawn at the top level
+lassign $load_res load_w load_l
+set load_space 0.48
+set x 0.3
+set loads {}
+foreach name {RLDI RLP RLN RLDO} {
+  set bb [place $name [res_device $load_w] $x [expr {$band_top + 1.2}] l $load_l]
+  lappend loads $name $bb
+  set x [expr {[lindex $bb 2] + $load_space}]
+}
+set load_xs [list [dict get $trunk_at QP] [dict get $trunk_at QN]]
+foreach {name bb} $loads {
+  lassign [terminal $bb $load_l bottom] xb yb
+  lassign [terminal $bb $load_l top] xt load_top
+  switch $name {
+    RLP { via1 $xb [expr {$yb + 0.4}] v; lappend load_xs $xb }
+    RLN { via1 $xb [expr {$yb - 0.4}] v; lappend load_xs $xb }
+    default {
+      # dummy: both ends on the supply
+      rect m1 [expr {[lindex $bb 0] + 0.1}] $yb [expr {[lindex $bb 2] - 0.1}] $load_top
+    }
+  }
+}
+set x1 [expr {[tcl::mathfunc::min {*}$load_xs] - 0.2}]
+set x2 [expr {[tcl::mathfunc::max {*}$load_xs] + 0.2}]
+foreach net {QP QN} dy {0.4 -0.4} {
+  hwire m2 $x1 $x2 [expr {$yb + $dy}] $track_width
+  dict lappend connect $net [expr {$yb + $dy}]
+}
+lappend zones [list [expr {$yb - 0.6}] [expr {$yb + 0.6}]]
+
+# trunks: from their lowest to their highest connection, then over each zone they reach into;
+# the tail trunks run on to the bottom edge, the shields from the bottom edge through the band
+foreach net [concat $data_trunks $outer_trunks] {
   set ys [dict get $connect $net]
   if {[dict exists $reach $net]} { set ys [concat $ys [dict get $reach $net]] }
-  if {$net in {TM TX}} { lappend ys 0 }
+  if {$net in {TM TX GI GO}} { lappend ys 0 }
+  if {$net in {GI GO}} { set ys [concat $ys $band_shields] }
+  set lo [expr {[tcl::mathfunc::min {*}$ys] - 0.2}]
+  set hi [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+  foreach zone $zones {
+    lassign $zone z1 z2
+    if {$lo < $z2 && $hi > $z1} {
+      set lo [expr {min($lo, $z1)}]
+      set hi [expr {max($hi, $z2)}]
+    }
+  }
   set x [dict get $trunk_at $net]
-  vwire m3 $x [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}] $trunk_width
+  vwire m3 $x $lo $hi $trunk_width
   foreach yy [dict get $connect $net] { via2 $x $yy }
 }
 select top cell
@@ -580,8 +652,7 @@ ring_side $rx1 [expr {$ry1 + $rw2}] [expr {$rx1 + $rw2}] [expr {$ry2 - $rw2}]
 ring_side [expr {$rx2 - $rw2}] [expr {$ry1 + $rw2}] $rx2 [expr {$ry2 - $rw2}]
 # straps: across above the tail row, and up the channel between the latches
 ring_side $rx1 $strap_y $rx2 [expr {$strap_y + $rw2}]
-set hold_top [expr {$latch_y + [dict get [dict get $latch_rows hold] y2]}]
-ring_side [expr {-$rw2 / 2.0}] [expr {$strap_y + $rw2}] [expr {$rw2 / 2.0}] $hold_top
+ring_side [expr {-$rw2 / 2.0}] [expr {$strap_y + $rw2}] [expr {$rw2 / 2.0}] [expr {$latch_y + $band_top}]
 set ring_left [expr {$rx1 + $rw2 / 2.0}]
 set ring_right [expr {$rx2 - $rw2 / 2.0}]
 
@@ -593,7 +664,9 @@ foreach side {master slave} suffix {m s} {
   dict lappend ends tm_$suffix [at $side TM]
   dict lappend ends tx_$suffix [at $side TX]
 }
-set routed [route_row $tail {top} $ends]
+set tail_order [list [unique [lmap c [dict get $tail contacts] {lindex $c 1}]] \
+  [unique [lmap p [dict get $tail pads] {lindex $p 2}]] {}]
+set routed [route_row $tail $tail_order $ends $track_pitch]
 set tail_tracks [dict get $routed tracks]
 foreach y [dict get $tail_tracks VSS] {
   via1 $ring_left $y v
@@ -623,16 +696,37 @@ foreach side {master slave} suffix {m s} {
   }
 }
 
-# cross-latch links on metal 4; the outputs run on to the latches' outer edges
+# latch shields down to the strap
+foreach side {master slave} {
+  foreach net {GI GO} {
+    set x [at $side $net]
+    stack12 $x [expr {$strap_y + $rw2 / 2.0}]
+    vwire m3 $x [expr {$strap_y + $rw2 / 2.0 - 0.2}] [expr {$latch_y + 0.2}] $trunk_width
+  }
+}
+
+# cross-latch links on metal 4, each pair of one extent: the data links over both data trunk
+# groups, the clock and SX links out to the farther of their trunks
+set data_end [expr {$channel + [dict get $trunk_at QN]}]
 foreach {link master slave} $links {
   set y [expr {$latch_y + [dict get $link_y $link]}]
-  set x1 [at master $master]
-  set x2 [at slave $slave]
-  via3 $x1 $y
-  via3 $x2 $y
-  if {$link in {IP IN}} { set x1 [expr {-$latch_outer}] }
-  if {$link in {QP QN}} { set x2 $latch_outer }
-  hwire m4 $x1 $x2 $y $link_width
+  via3 [at master $master] $y
+  via3 [at slave $slave] $y
+  switch $link {
+    ckpg - ckng { set end [expr {$channel + [dict get $trunk_at CKP]}] }
+    sxm - sxs { set end [expr {$channel + [dict get $trunk_at XO]}] }
+    default { set end $data_end }
+  }
+  hwire m4 [expr {-$end - 0.2}] [expr {$end + 0.2}] $y $link_width
+}
+# band shields, tied to both ground trunks of each latch
+set shield_end [expr {$channel + [dict get $trunk_at GO]}]
+foreach yb $band_shields {
+  set y [expr {$latch_y + $yb}]
+  hwire m4 [expr {-$shield_end - 0.2}] [expr {$shield_end + 0.2}] $y $shield_width
+  foreach side {master slave} {
+    foreach net {GI GO} { via3 [at $side $net] $y }
+  }
 }
 
 # clock feeds: each coupling capacitor's top plate up to its clock line's midpoint, past the bias
@@ -693,8 +787,8 @@ port_label VSS m1 [expr {($rx1 + $rx2) / 2.0}] [expr {$ry1 + $rw2 / 2.0}]
 port_label CKP m4 [expr {([lindex $ccp 0] + [lindex $ccp 2]) / 2.0}] [expr {[lindex $ccp 1] + 0.24}]
 port_label CKN m4 [expr {([lindex $ccn 0] + [lindex $ccn 2]) / 2.0}] [expr {[lindex $ccn 1] + 0.24}]
 port_label IBIAS m4 [expr {([lindex $cnb 0] + [lindex $cnb 2]) / 2.0 - 1.0}] [expr {([lindex $cnb 1] + [lindex $cnb 3]) / 2.0}]
-foreach net {IP IN} { port_label $net m4 [expr {0.3 - $latch_outer}] [expr {$latch_y + [dict get $link_y $net]}] }
-foreach net {QP QN} { port_label $net m4 [expr {$latch_outer - 0.3}] [expr {$latch_y + [dict get $link_y $net]}] }
+foreach net {IP IN} { port_label $net m4 [expr {0.1 - $data_end}] [expr {$latch_y + [dict get $link_y $net]}] }
+foreach net {QP QN} { port_label $net m4 [expr {$data_end - 0.1}] [expr {$latch_y + [dict get $link_y $net]}] }
 
 # Magic's own count, then the GDS
 select top cell
