@@ -20,6 +20,8 @@ set coupling_cap {14 14}
 set nb_cap       {22 22}
 # dummy fingers at each row end
 set dummy_fingers 2
+# share of each latch contact under metal 1: shorter straps couple less to the gates beside them
+set strap_cover 40
 # series segments of each clock bias resistor
 set bias_segments 2
 
@@ -30,7 +32,7 @@ set trunk_width 0.4
 set trunk_pitch 0.7
 set link_width  0.4
 set link_pitch  0.8
-set sd_pitch    1.0
+set sd_pitch    0.6
 set shield_width 0.3
 set band_pitch  0.8
 set ring_width  0.6
@@ -109,7 +111,7 @@ proc res_device {width} {
 # A row of MOSFET units in one diffusion line. Each unit is {device fingers gate drain source},
 # one generator cell with its fingers; units abut on a shared end contact where the nets agree.
 # Returns the contacts {x net}, the gate pads {x side net} and the row's y extents.
-proc mos_row {prefix w l units x0 y0} {
+proc mos_row {prefix w l units x0 y0 {cover 100}} {
   global contact_edge pad_inset diff_space alternate_below
   set alternate [expr {$l < $alternate_below}]
   set contacts {}
@@ -137,7 +139,7 @@ proc mos_row {prefix w l units x0 y0} {
       set xl [expr {$right eq "" ? $xr : $xr + $diff_space}]
     }
     set other [expr {$left eq $source ? $drain : $source}]
-    set bb [place ${prefix}_$index sky130_fd_pr__nfet_01v8 $xl $y0 w $w l $l nf $nf]
+    set bb [place ${prefix}_$index sky130_fd_pr__nfet_01v8 $xl $y0 w $w l $l nf $nf viasrc $cover viadrn $cover]
     lassign $bb bx1 by1 bx2 by2
     set pitch [expr {($bx2 - $bx1 - 2 * $contact_edge) / $nf}]
     for {set j 0} {$j <= $nf} {incr j} {
@@ -338,26 +340,37 @@ foreach {kind spec} $rows {
   set reach [expr {$track_pitch + $track_width / 2.0 + 0.05 - $pad_inset}]
   set gap [dict get $gaps $kind]
   dict set shield_y $kind [expr {$y + $gap / 2.0}]
-  set row [mos_row $kind $w $l $units 0 [expr {$y + $gap + $reach}]]
+  set row [mos_row $kind $w $l $units 0 [expr {$y + $gap + $reach}] $strap_cover]
   dict set latch_rows $kind $row
   dict set orders $kind [list [list $drain_a $source $drain_b] [list $gate_a $gate_b] [list $gate_b $gate_a]]
   set widest [expr {max($widest, [dict get $row x2])}]
   set y [expr {[dict get $row y2] + $reach}]
 }
 
-# trunks on metal 3: the data nets at the inner edge in mirror order between two ground shields,
-# the other nets beyond the rows; CKP sits two pitches outside CKN so that the clock feed can
-# join each clock link at its midpoint, clear of the VCK line on the axis
+# trunks on metal 3: at the inner edge the clock and SX nets that the links join (CKP two
+# pitches outside CKN, so that the clock feed can join each clock link at its midpoint, clear of
+# the VCK line on the axis), then the rows with the data nets' trunks over them, in mirror order
+# about the rows' axis between two ground shields, then the nets that stay in the latch. The data
+# trunks sit one load pitch apart under the loads' lower ends.
+lassign $load_res load_w load_l
+set load_space 0.48
+set load_pitch [expr {$load_w + $load_space}]
+set data_pitch [expr {$load_pitch / 3.0}]
+set inner_trunks {CKN XO CKP SX}
 set data_trunks {GI QP DP DN QN GO}
-set outer_trunks {SH SX TM TX CKN XO CKP}
-set trunk_x0 0.8
+set outer_trunks {SH TM TX}
+set x 0.8
+foreach net $inner_trunks {
+  dict set trunk_at $net $x
+  set x [expr {$x + $trunk_pitch}]
+}
+set rows_x1 [expr {$x - $trunk_pitch / 2.0 + 0.6}]
+set axis [expr {$rows_x1 + $widest / 2.0}]
 set i 0
 foreach net $data_trunks {
-  dict set trunk_at $net [expr {$trunk_x0 + $i * $trunk_pitch}]
+  dict set trunk_at $net [expr {$axis + ($i - 2.5) * $data_pitch}]
   incr i
 }
-set rows_x1 [expr {$trunk_x0 + ($i - 0.5) * $trunk_pitch + 0.6}]
-set axis [expr {$rows_x1 + $widest / 2.0}]
 set x [expr {$rows_x1 + $widest + 0.6 + $trunk_pitch / 2.0}]
 foreach net $outer_trunks {
   dict set trunk_at $net $x
@@ -386,7 +399,7 @@ foreach {kind spec} $rows {
     vwire m1 $xc [expr {$ys - 0.16}] $dy1 0.3
     via1 $xc $ys v
   }
-  hwire m2 [expr {[dict get $trunk_at GI] - 0.2}] [expr {$trunks_end + 0.2}] $ys $shield_width
+  hwire m2 [expr {[dict get $trunk_at CKN] - 0.2}] [expr {$trunks_end + 0.2}] $ys $shield_width
   dict lappend connect GI $ys
   dict lappend connect GO $ys
   dict set latch_rows $kind $row
@@ -424,41 +437,34 @@ foreach {link master slave} $links {
   dict lappend reach $slave [dict get $link_y $link]
 }
 
-# loads above the band, a dummy at each end: bottom ends to QP and QN on two tracks of one
-# extent, top ends to the supply rail drawn at the top level
-lassign $load_res load_w load_l
-set load_space 0.48
-set x 0.3
+# loads above the band, a dummy at each end, RLP and RLN with their lower ends over the QP and
+# QN trunks; upper ends to the supply rail drawn at the top level
+set x [expr {[dict get $trunk_at QP] - $load_pitch - $load_w / 2.0}]
 set loads {}
 foreach name {RLDI RLP RLN RLDO} {
   set bb [place $name [res_device $load_w] $x [expr {$band_top + 1.2}] l $load_l]
   lappend loads $name $bb
-  set x [expr {[lindex $bb 2] + $load_space}]
+  set x [expr {$x + $load_pitch}]
 }
-set load_xs [list [dict get $trunk_at QP] [dict get $trunk_at QN]]
 foreach {name bb} $loads {
   lassign [terminal $bb $load_l bottom] xb yb
   lassign [terminal $bb $load_l top] xt load_top
   switch $name {
-    RLP { via1 $xb [expr {$yb + 0.4}] v; lappend load_xs $xb }
-    RLN { via1 $xb [expr {$yb - 0.4}] v; lappend load_xs $xb }
+    RLP - RLN {
+      set net [string map {RL Q} $name]
+      stack12 [dict get $trunk_at $net] $yb
+      dict lappend reach $net $yb
+    }
     default {
       # dummy: both ends on the supply
       rect m1 [expr {[lindex $bb 0] + 0.1}] $yb [expr {[lindex $bb 2] - 0.1}] $load_top
     }
   }
 }
-set x1 [expr {[tcl::mathfunc::min {*}$load_xs] - 0.2}]
-set x2 [expr {[tcl::mathfunc::max {*}$load_xs] + 0.2}]
-foreach net {QP QN} dy {0.4 -0.4} {
-  hwire m2 $x1 $x2 [expr {$yb + $dy}] $track_width
-  dict lappend connect $net [expr {$yb + $dy}]
-}
-lappend zones [list [expr {$yb - 0.6}] [expr {$yb + 0.6}]]
 
 # trunks: from their lowest to their highest connection, then over each zone they reach into;
 # the tail trunks run on to the bottom edge, the shields from the bottom edge through the band
-foreach net [concat $data_trunks $outer_trunks] {
+foreach net [concat $inner_trunks $data_trunks $outer_trunks] {
   set ys [dict get $connect $net]
   if {[dict exists $reach $net]} { set ys [concat $ys [dict get $reach $net]] }
   if {$net in {TM TX GI GO}} { lappend ys 0 }
@@ -714,7 +720,7 @@ foreach {link master slave} $links {
   via3 [at slave $slave] $y
   switch $link {
     ckpg - ckng { set end [expr {$channel + [dict get $trunk_at CKP]}] }
-    sxm - sxs { set end [expr {$channel + [dict get $trunk_at XO]}] }
+    sxm - sxs { set end [expr {$channel + [dict get $trunk_at SX]}] }
     default { set end $data_end }
   }
   hwire m4 [expr {-$end - 0.2}] [expr {$end + 0.2}] $y $link_width
