@@ -256,7 +256,8 @@ proc track_ends {ends net} {
   return {}
 }
 
-# Units of a matched pair with a common source: two-finger units in the order A B B A A B B A ...,
+# Units of a matched pair with a common source: two-finger units in the order A B A B ..., so that
+# the row turned about its centre is itself with A and B swapped, each device beside one dummy;
 # an odd finger of each device at the row ends, dummies outside.
 proc pair_units {nf a b source} {
   global dummy_fingers
@@ -264,7 +265,7 @@ proc pair_units {nf a b source} {
   lassign $b name_b gate_b drain_b
   set pattern {}
   for {set k 0} {$k < 2 * ($nf / 2)} {incr k} {
-    if {$k % 4 == 0 || $k % 4 == 3} {
+    if {$k % 2 == 0} {
       lappend pattern [list $name_a 2 $gate_a $drain_a $source]
     } else {
       lappend pattern [list $name_b 2 $gate_b $drain_b $source]
@@ -323,8 +324,10 @@ set rows {
 # each data net and its complement
 set partner [dict create DP DN DN DP QP QN QN QP]
 # the gap below each row, with a ground shield in it; the clock links run in the gap below the
-# clock row, the SX links in the gap below the sample row
-set gaps {control 1.2 clock 2.4 sample 2.4 hold 1.2}
+# clock row, the SX links in the gap below the sample row. The data rows see equal gaps on both
+# sides, the one above the hold row included.
+set row_gap 2.4
+set gaps [dict create control 1.2 clock $row_gap sample $row_gap hold $row_gap]
 
 # rows from the bottom; drains and source over the diffusion, gate A inner above and gate B
 # inner below, so that the two sides of each pair mirror each other
@@ -378,9 +381,12 @@ foreach net $outer_trunks {
 }
 set trunks_end [expr {$x - $trunk_pitch / 2.0}]
 
-# rows on one axis, routed; the dummies' metal joined and taken down to the shield below
+# rows on one axis, routed; the dummies' metal joined and taken to a shield, the inner dummy's
+# down and the outer one's up, as the row turned about its centre
+dict set shield_y top [expr {$y + $row_gap / 2.0}]
 set connect [dict create]
 set zones {}
+set kinds [concat [dict keys $rows] top]
 foreach {kind spec} $rows {
   set row [dict get $latch_rows $kind]
   set row [shift_row $kind $row [expr {$axis - ([dict get $row x1] + [dict get $row x2]) / 2.0}]]
@@ -390,14 +396,15 @@ foreach {kind spec} $rows {
   }
   lappend zones [list [dict get $routed bottom] [dict get $routed top]]
   set ys [dict get $shield_y $kind]
-  foreach index [list 0 [expr {[dict get $row count] - 1}]] {
+  set above [dict get $shield_y [lindex $kinds [expr {[lsearch $kinds $kind] + 1}]]]
+  foreach index [list 0 [expr {[dict get $row count] - 1}]] yv [list $ys $above] {
     select cell ${kind}_$index
     lassign [select bbox] dx1 dy1 dx2 dy2
     select clear
     rect m1 $dx1 $dy1 $dx2 $dy2
     set xc [expr {($dx1 + $dx2) / 2.0}]
-    vwire m1 $xc [expr {$ys - 0.16}] $dy1 0.3
-    via1 $xc $ys v
+    vwire m1 $xc [expr {min($yv - 0.16, $dy1)}] [expr {max($yv + 0.16, $dy2)}] 0.3
+    via1 $xc $yv v
   }
   hwire m2 [expr {[dict get $trunk_at CKN] - 0.2}] [expr {$trunks_end + 0.2}] $ys $shield_width
   dict lappend connect GI $ys
@@ -405,14 +412,17 @@ foreach {kind spec} $rows {
   dict set latch_rows $kind $row
 }
 
-# data links in a band above the rows, each between two ground shields
-set band_y0 [expr {$y + 1.2}]
-set band_top [expr {$band_y0 + 8 * $band_pitch}]
+# a last shield above the hold row, then the data links in a band, each between two ground shields
+hwire m2 [expr {[dict get $trunk_at CKN] - 0.2}] [expr {$trunks_end + 0.2}] [dict get $shield_y top] $shield_width
+dict lappend connect GI [dict get $shield_y top]
+dict lappend connect GO [dict get $shield_y top]
+set band_y0 [expr {$y + $row_gap}]
+set link_top [expr {$band_y0 + 8 * $band_pitch}]
 set link_y [dict create]
 foreach net {IP QP IN QN} k {1 3 5 7} { dict set link_y $net [expr {$band_y0 + $k * $band_pitch}] }
 set band_shields {}
 foreach k {0 2 4 6 8} { lappend band_shields [expr {$band_y0 + $k * $band_pitch}] }
-lappend zones [list [expr {$band_y0 - 0.2}] [expr {$band_top + 0.2}]]
+lappend zones [list [expr {$band_y0 - 0.2}] [expr {$link_top + 0.2}]]
 # clock and SX links beside the shields below the clock and sample rows
 set yc [dict get $shield_y clock]
 dict set link_y ckpg [expr {$yc - $link_pitch / 2}]
@@ -442,7 +452,7 @@ foreach {link master slave} $links {
 set x [expr {[dict get $trunk_at QP] - $load_pitch - $load_w / 2.0}]
 set loads {}
 foreach name {RLDI RLP RLN RLDO} {
-  set bb [place $name [res_device $load_w] $x [expr {$band_top + 1.2}] l $load_l]
+  set bb [place $name [res_device $load_w] $x [expr {$link_top + 1.2}] l $load_l]
   lappend loads $name $bb
   set x [expr {$x + $load_pitch}]
 }
@@ -552,23 +562,24 @@ proc groups {name nf drain} {
   if {$nf % 2} { lappend items [list $name 1 NB $drain VSS] }
   return $items
 }
+# master and slave swapped, for the half beyond the axis
+proc swapped {items} {
+  lmap item $items { string map {MT ST ST MT _m _s _s _m} $item }
+}
 set left {}
-set centre_master {}
-set centre_slave {}
+set centre {}
 set sides [dict create]
 foreach {name nf drain} [list MTM $tm_nf tm_m MTX $tx_nf tx_m STM $tm_nf tm_s STX $tx_nf tx_s] {
   set items [groups $name $nf $drain]
   set pairs [lsearch -all -inline -index 1 $items 2]
   set half [expr {[llength $pairs] / 2}]
   dict set sides $name [lrange $pairs 0 $half-1]
-  set rest [concat [lrange $pairs [expr {2 * $half}] end] [lsearch -all -inline -index 1 $items 1]]
   if {[string index $name 0] eq "M"} {
-    set centre_master [concat $centre_master $rest]
-  } else {
-    set centre_slave [concat [lreverse $rest] $centre_slave]
+    set centre [concat $centre [lrange $pairs [expr {2 * $half}] end] [lsearch -all -inline -index 1 $items 1]]
   }
 }
-# left half: the four devices in turn; the right half mirrors it
+# left half: the four devices in turn; the right half is its mirror image with master and slave
+# swapped, so that each tail sees the other's surroundings mirrored
 set more 1
 for {set k 0} {$more} {incr k} {
   set more 0
@@ -578,8 +589,9 @@ for {set k 0} {$more} {incr k} {
   }
 }
 set dummy [list dummy $dummy_fingers VSS VSS VSS]
-set tail_units [concat [list $dummy] $left $centre_master [groups REF $ref_nf NB] $centre_slave \
-  [lreverse $left] [list $dummy]]
+set half_units [concat $left $centre]
+set tail_units [concat [list $dummy] $half_units [groups REF $ref_nf NB] \
+  [lreverse [swapped $half_units]] [list $dummy]]
 set tail_y [expr {$band_top + 1.0}]
 set tail [mos_row tail $tw $tl $tail_units 0 $tail_y]
 set tail [shift_row tail $tail [expr {-([dict get $tail x1] + [dict get $tail x2]) / 2.0}]]
@@ -658,20 +670,19 @@ ring_side $rx1 [expr {$ry1 + $rw2}] [expr {$rx1 + $rw2}] [expr {$ry2 - $rw2}]
 ring_side [expr {$rx2 - $rw2}] [expr {$ry1 + $rw2}] $rx2 [expr {$ry2 - $rw2}]
 # straps: across above the tail row, and up the channel between the latches
 ring_side $rx1 $strap_y $rx2 [expr {$strap_y + $rw2}]
-ring_side [expr {-$rw2 / 2.0}] [expr {$strap_y + $rw2}] [expr {$rw2 / 2.0}] [expr {$latch_y + $band_top}]
+ring_side [expr {-$rw2 / 2.0}] [expr {$strap_y + $rw2}] [expr {$rw2 / 2.0}] [expr {$latch_y + $link_top}]
 set ring_left [expr {$rx1 + $rw2 / 2.0}]
 set ring_right [expr {$rx2 - $rw2 / 2.0}]
 
 # tail tracks: to both latches' trunks, NB to the reference capacitor, ground to the ring
 set nb_x [expr {[lindex $cnb 0] + 2.0}]
 set gnd_x [expr {[lindex $cnb 2] - 0.24}]
-set ends [dict create NB $nb_x VSS [list $ring_left $ring_right]]
+set ends [dict create NB [list [expr {-$nb_x}] $nb_x] VSS [list $ring_left $ring_right]]
 foreach side {master slave} suffix {m s} {
   dict lappend ends tm_$suffix [at $side TM]
   dict lappend ends tx_$suffix [at $side TX]
 }
-set tail_order [list [unique [lmap c [dict get $tail contacts] {lindex $c 1}]] \
-  [unique [lmap p [dict get $tail pads] {lindex $p 2}]] {}]
+set tail_order [list {VSS tm_m tx_m NB tx_s tm_s VSS} [unique [lmap p [dict get $tail pads] {lindex $p 2}]] {}]
 set routed [route_row $tail $tail_order $ends $track_pitch]
 set tail_tracks [dict get $routed tracks]
 foreach y [dict get $tail_tracks VSS] {
