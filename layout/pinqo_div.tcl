@@ -35,6 +35,8 @@ set link_pitch  0.8
 set sd_pitch    0.6
 set shield_width 0.3
 set band_pitch  0.8
+# half the gap between the latches
+set channel     0.6
 set ring_width  0.6
 set ring_space  1.5
 
@@ -335,7 +337,7 @@ set y 0
 set latch_rows [dict create]
 set orders [dict create]
 set shield_y [dict create]
-set widest 0
+set widest [dict create low 0 high 0]
 foreach {kind spec} $rows {
   lassign $spec name_a gate_a drain_a name_b gate_b drain_b source
   lassign [finger [set $kind]] w l nf
@@ -346,20 +348,24 @@ foreach {kind spec} $rows {
   set row [mos_row $kind $w $l $units 0 [expr {$y + $gap + $reach}] $strap_cover]
   dict set latch_rows $kind $row
   dict set orders $kind [list [list $drain_a $source $drain_b] [list $gate_a $gate_b] [list $gate_b $gate_a]]
-  set widest [expr {max($widest, [dict get $row x2])}]
+  set group [expr {$kind in {sample hold} ? "high" : "low"}]
+  dict set widest $group [expr {max([dict get $widest $group], [dict get $row x2])}]
   set y [expr {[dict get $row y2] + $reach}]
 }
 
-# trunks on metal 3: at the inner edge the clock and SX nets that the links join (CKP two
-# pitches outside CKN, so that the clock feed can join each clock link at its midpoint, clear of
-# the VCK line on the axis), then the rows with the data nets' trunks over them, in mirror order
-# about the rows' axis between two ground shields, then the nets that stay in the latch. The data
-# trunks sit one load pitch apart under the loads' lower ends.
+# trunks on metal 3. At the inner edge the clock nets that the clock links join (CKP two pitches
+# outside CKN, so that the clock feed can join each clock link at its midpoint, clear of the VCK
+# line on the axis) and XO. The data rows lie next to the channel, their trunks over them in
+# mirror order about the rows' axis, between two SX trunks beside the sample row and two ground
+# shields above it; the clock and control rows lie beyond, then the nets that stay in the latch.
+# The data trunks sit a third of a load pitch apart, so that QP and QN reach their loads over two
+# equal jogs.
 lassign $load_res load_w load_l
 set load_space 0.48
 set load_pitch [expr {$load_w + $load_space}]
 set data_pitch [expr {$load_pitch / 3.0}]
-set inner_trunks {CKN XO CKP SX}
+set load_jog 2.4
+set inner_trunks {CKN XO CKP}
 set data_trunks {GI QP DP DN QN GO}
 set outer_trunks {SH TM TX}
 set x 0.8
@@ -367,19 +373,28 @@ foreach net $inner_trunks {
   dict set trunk_at $net $x
   set x [expr {$x + $trunk_pitch}]
 }
-set rows_x1 [expr {$x - $trunk_pitch / 2.0 + 0.6}]
-set axis [expr {$rows_x1 + $widest / 2.0}]
+# the data rows' axis: the rows clear of the master's, the inner dummy load clear of the channel
+set axis_high [expr {max([dict get $widest high] / 2.0 + 0.3 - $channel, \
+  $load_pitch + $load_w / 2.0 + 0.3 + 1.5 * $data_pitch - $load_jog, $x + 2.5 * $data_pitch)}]
 set i 0
 foreach net $data_trunks {
-  dict set trunk_at $net [expr {$axis + ($i - 2.5) * $data_pitch}]
+  dict set trunk_at $net [expr {$axis_high + ($i - 2.5) * $data_pitch}]
   incr i
 }
-set x [expr {$rows_x1 + $widest + 0.6 + $trunk_pitch / 2.0}]
+dict set trunk_at SXI [dict get $trunk_at GI]
+dict set trunk_at SXO [dict get $trunk_at GO]
+set rows_x1 [expr {$axis_high + $trunk_pitch / 2.0 + 0.6}]
+set axis_low [expr {$rows_x1 + [dict get $widest low] / 2.0}]
+set axes [dict create control $axis_low clock $axis_low sample $axis_high hold $axis_high]
+set x [expr {max($rows_x1 + [dict get $widest low], $axis_high + [dict get $widest high] / 2.0) + 0.6 + $trunk_pitch / 2.0}]
 foreach net $outer_trunks {
   dict set trunk_at $net $x
   set x [expr {$x + $trunk_pitch}]
 }
 set trunks_end [expr {$x - $trunk_pitch / 2.0}]
+# the links join the inner SX trunk, the clock and control rows reach the outer one
+dict set trunk_at SX [dict get $trunk_at SXI]
+set row_ends [dict replace $trunk_at SX [dict get $trunk_at SXO]]
 
 # rows on one axis, routed; the dummies' metal joined and taken to a shield, the inner dummy's
 # down and the outer one's up, as the row turned about its centre
@@ -389,10 +404,15 @@ set zones {}
 set kinds [concat [dict keys $rows] top]
 foreach {kind spec} $rows {
   set row [dict get $latch_rows $kind]
-  set row [shift_row $kind $row [expr {$axis - ([dict get $row x1] + [dict get $row x2]) / 2.0}]]
-  set routed [route_row $row [dict get $orders $kind] $trunk_at $sd_pitch]
+  set row [shift_row $kind $row [expr {[dict get $axes $kind] - ([dict get $row x1] + [dict get $row x2]) / 2.0}]]
+  set ends $row_ends
+  if {$kind eq "sample"} { dict set ends SX [list [dict get $trunk_at SXI] [dict get $trunk_at SXO]] }
+  set routed [route_row $row [dict get $orders $kind] $ends $sd_pitch]
   dict for {net ys} [dict get $routed tracks] {
-    foreach yy $ys { dict lappend connect $net $yy }
+    foreach yy $ys {
+      dict lappend connect $net $yy
+      if {$net eq "SX" && $kind eq "sample"} { dict lappend connect SXI $yy }
+    }
   }
   lappend zones [list [dict get $routed bottom] [dict get $routed top]]
   set ys [dict get $shield_y $kind]
@@ -406,14 +426,18 @@ foreach {kind spec} $rows {
     vwire m1 $xc [expr {min($yv - 0.16, $dy1)}] [expr {max($yv + 0.16, $dy2)}] 0.3
     via1 $xc $yv v
   }
-  hwire m2 [expr {[dict get $trunk_at CKN] - 0.2}] [expr {$trunks_end + 0.2}] $ys $shield_width
-  dict lappend connect GI $ys
-  dict lappend connect GO $ys
+  hwire m2 -$channel [expr {$trunks_end + 0.2}] $ys $shield_width
+  via1 -$channel $ys h
+  if {$kind eq "hold"} {
+    dict lappend connect GI $ys
+    dict lappend connect GO $ys
+  }
   dict set latch_rows $kind $row
 }
 
 # a last shield above the hold row, then the data links in a band, each between two ground shields
-hwire m2 [expr {[dict get $trunk_at CKN] - 0.2}] [expr {$trunks_end + 0.2}] [dict get $shield_y top] $shield_width
+hwire m2 -$channel [expr {$trunks_end + 0.2}] [dict get $shield_y top] $shield_width
+via1 -$channel [dict get $shield_y top] h
 dict lappend connect GI [dict get $shield_y top]
 dict lappend connect GO [dict get $shield_y top]
 set band_y0 [expr {$y + $row_gap}]
@@ -447,12 +471,13 @@ foreach {link master slave} $links {
   dict lappend reach $slave [dict get $link_y $link]
 }
 
-# loads above the band, a dummy at each end, RLP and RLN with their lower ends over the QP and
-# QN trunks; upper ends to the supply rail drawn at the top level
-set x [expr {[dict get $trunk_at QP] - $load_pitch - $load_w / 2.0}]
+# loads above the band, a dummy at each end; RLP and RLN reach the QP and QN trunks over two
+# equal jogs, upper ends to the supply rail drawn at the top level
+set jog_y [expr {$link_top + 0.8}]
+set x [expr {[dict get $trunk_at QP] + $load_jog - $load_pitch - $load_w / 2.0}]
 set loads {}
 foreach name {RLDI RLP RLN RLDO} {
-  set bb [place $name [res_device $load_w] $x [expr {$link_top + 1.2}] l $load_l]
+  set bb [place $name [res_device $load_w] $x [expr {$link_top + 1.6}] l $load_l]
   lappend loads $name $bb
   set x [expr {$x + $load_pitch}]
 }
@@ -462,8 +487,10 @@ foreach {name bb} $loads {
   switch $name {
     RLP - RLN {
       set net [string map {RL Q} $name]
-      stack12 [dict get $trunk_at $net] $yb
-      dict lappend reach $net $yb
+      vwire m1 $xb $yb [expr {$jog_y - 0.16}] 0.3
+      via1 $xb $jog_y v
+      hwire m2 [expr {[dict get $trunk_at $net] - 0.2}] [expr {$xb + 0.2}] $jog_y $track_width
+      dict lappend connect $net $jog_y
     }
     default {
       # dummy: both ends on the supply
@@ -471,13 +498,15 @@ foreach {name bb} $loads {
     }
   }
 }
+lappend zones [list [expr {$jog_y - 0.2}] [expr {$jog_y + 0.2}]]
 
 # trunks: from their lowest to their highest connection, then over each zone they reach into;
-# the tail trunks run on to the bottom edge, the shields from the bottom edge through the band
-foreach net [concat $inner_trunks $data_trunks $outer_trunks] {
-  set ys [dict get $connect $net]
-  if {[dict exists $reach $net]} { set ys [concat $ys [dict get $reach $net]] }
-  if {$net in {TM TX GI GO}} { lappend ys 0 }
+# the tail trunks run on to the bottom edge, the shields through the band; the links join SXI
+foreach net [concat $inner_trunks SXI SXO $data_trunks $outer_trunks] {
+  set vias [dict get $connect [string map {SXO SX} $net]]
+  set ys $vias
+  if {[dict exists $reach [string map {SXI SX} $net]]} { set ys [concat $ys [dict get $reach [string map {SXI SX} $net]]] }
+  if {$net in {TM TX}} { lappend ys 0 }
   if {$net in {GI GO}} { set ys [concat $ys $band_shields] }
   set lo [expr {[tcl::mathfunc::min {*}$ys] - 0.2}]
   set hi [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
@@ -490,7 +519,7 @@ foreach net [concat $inner_trunks $data_trunks $outer_trunks] {
   }
   set x [dict get $trunk_at $net]
   vwire m3 $x $lo $hi $trunk_width
-  foreach yy [dict get $connect $net] { via2 $x $yy }
+  foreach yy $vias { via2 $x $yy }
 }
 select top cell
 set latch_box [box values]
@@ -500,7 +529,6 @@ set latch_box [box values]
 # tail row, the two latches (master left, mirrored), the clock-common-mode replica at the top,
 # the reference capacitor beside the slave.
 load pinqo_div
-set channel 0.6
 set feed [expr {([dict get $trunk_at CKP] - [dict get $trunk_at CKN]) / 2.0}]
 lassign $latch_box lbx1 lby1 lbx2 lby2
 set latch_outer [expr {$channel + $lbx2}]
@@ -713,15 +741,6 @@ foreach side {master slave} suffix {m s} {
   }
 }
 
-# latch shields down to the strap
-foreach side {master slave} {
-  foreach net {GI GO} {
-    set x [at $side $net]
-    stack12 $x [expr {$strap_y + $rw2 / 2.0}]
-    vwire m3 $x [expr {$strap_y + $rw2 / 2.0 - 0.2}] [expr {$latch_y + 0.2}] $trunk_width
-  }
-}
-
 # cross-latch links on metal 4, each pair of one extent: the data links over both data trunk
 # groups, the clock and SX links out to the farther of their trunks
 set data_end [expr {$channel + [dict get $trunk_at QN]}]
@@ -813,6 +832,7 @@ drc on
 drc check
 drc catchup
 puts "magic drc count: [drc list count total]"
+if {[drc list count total]} { puts [drc listall why] }
 file mkdir [file dirname $out]
 gds write $out
 quit -noprompt
