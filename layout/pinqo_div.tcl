@@ -179,8 +179,8 @@ proc unique {list} {
 # net (trunks, taps). The data nets' tracks of a row all share one extent, so that both nets of a
 # pair cross the same wires. Returns the track y of each net as {net {y ...}} and the row's outer
 # extents.
-proc route_row {row order ends pitch} {
-  global track_width track_pitch partner
+proc route_row {row order ends pitch {gate_pitch 0.6}} {
+  global track_width partner
   lassign $order sd top bottom
   set mid [expr {([dict get $row dy1] + [dict get $row dy2]) / 2.0}]
   set n [llength $sd]
@@ -200,11 +200,11 @@ proc route_row {row order ends pitch} {
     set ypad [dict get $row pad_$side]
     set i 0
     foreach net $gates {
-      lappend lines [list $net [expr {$ypad + $sign * $i * $track_pitch}] $side $i]
+      lappend lines [list $net [expr {$ypad + $sign * $i * $gate_pitch}] $side $i]
       incr i
     }
     if {$i > 0} {
-      dict set edges $side [expr {$ypad + $sign * (($i - 1) * $track_pitch + $track_width / 2.0 + 0.05)}]
+      dict set edges $side [expr {$ypad + $sign * (($i - 1) * $gate_pitch + $track_width / 2.0 + 0.05)}]
     }
   }
   # x's of each track's vias and ends, then the shared extent of the data tracks
@@ -329,6 +329,8 @@ set partner [dict create DP DN DN DP QP QN QN QP]
 # clock row, the SX links in the gap below the sample row. The data rows see equal gaps on both
 # sides, the one above the hold row included.
 set row_gap 2.4
+# the two gate tracks on each side of a row, apart to couple less
+set gate_pitch [dict create control 1.2 clock 1.2 sample 0.6 hold 0.6]
 set gaps [dict create control 1.2 clock $row_gap sample $row_gap hold $row_gap]
 
 # rows from the bottom; drains and source over the diffusion, gate A inner above and gate B
@@ -342,7 +344,7 @@ foreach {kind spec} $rows {
   lassign $spec name_a gate_a drain_a name_b gate_b drain_b source
   lassign [finger [set $kind]] w l nf
   set units [pair_units $nf [list $name_a $gate_a $drain_a] [list $name_b $gate_b $drain_b] $source]
-  set reach [expr {$track_pitch + $track_width / 2.0 + 0.05 - $pad_inset}]
+  set reach [expr {[dict get $gate_pitch $kind] + $track_width / 2.0 + 0.05 - $pad_inset}]
   set gap [dict get $gaps $kind]
   dict set shield_y $kind [expr {$y + $gap / 2.0}]
   set row [mos_row $kind $w $l $units 0 [expr {$y + $gap + $reach}] $strap_cover]
@@ -407,7 +409,7 @@ foreach {kind spec} $rows {
   set row [shift_row $kind $row [expr {[dict get $axes $kind] - ([dict get $row x1] + [dict get $row x2]) / 2.0}]]
   set ends $row_ends
   if {$kind eq "sample"} { dict set ends SX [list [dict get $trunk_at SXI] [dict get $trunk_at SXO]] }
-  set routed [route_row $row [dict get $orders $kind] $ends $sd_pitch]
+  set routed [route_row $row [dict get $orders $kind] $ends $sd_pitch [dict get $gate_pitch $kind]]
   dict for {net ys} [dict get $routed tracks] {
     foreach yy $ys {
       dict lappend connect $net $yy
