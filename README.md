@@ -77,32 +77,40 @@ capacitors and their bias resistors, the VCK replica and the NB capacitor) is dr
 a Magic script that places the kit's device generators and draws the wires itself. Every device size and
 finger count is a variable at its top, as in cells/pinqo_latch.spice and cells/pinqo_div.spice; placement
 follows from the generated cells' boxes and finger pitch. The master latch is the mirror image of the
-slave about the core's axis; each pair is interdigitated (A B B A) with dummies at the row ends; the tails
-of both latches and the reference finger share one mirror row, mirrored about the reference in the middle
-(each device's centroid within about a finger pitch of it, the odd fingers beside the reference); the
-clock feeds join each clock line at its midpoint, so both latches see equal paths; the loads stand side by
-side with a dummy at each end; one substrate ring, with tap straps above the tail row and between the
-latches, surrounds the core.
+slave about the core's axis. Each pair is interdigitated A B A B with a dummy at each row end, on its own
+diffusion and wholly on ground, so that each row turned about its centre is itself with the pair swapped;
+every track follows that turn, so both nets of a pair see the same wires (the two centroids lie about 1 um
+apart). The data rows lie next to the channel with their trunks over them in mirror order; the data links
+run in one band, each between two ground shields, and each pair of links shares one extent; a ground
+shield runs in every gap between rows. The tails of both latches and the reference finger share one mirror
+row, its far half the mirror image of the near one with master and slave swapped (each device's centroid
+within about a finger pitch of the reference); the clock feeds join each clock link at its midpoint, so
+both latches see equal paths; the loads stand side by side with a dummy at each end; one substrate ring,
+with tap straps above the tail row and between the latches, surrounds the core. doc/design-notes.md gives
+the reasons and the figures before and after.
 
 ![Divider core layout](doc/plots/pinqo_div_layout.png)
 
-| Item | Result (signoff run signoff/pinqo_div.toml --only drc,lvs,pex, 2026-12-25 00:07 UTC) |
+| Item | Result (signoff run signoff/pinqo_div.toml --only drc,lvs,pex, 2026-12-25 01:15 UTC) |
 |---|---|
-| Size | 57.44 um x 75.13 um (GDS bounding box), pinqo_div.area_um2 = 4315.1 um² |
+| Size | 65.92 um x 103.33 um (GDS bounding box), pinqo_div.area_um2 = 6811.0 um² |
 | DRC | Magic full rules: no errors; KLayout deck sky130A_mr.drc: 0 items |
-| LVS | 33 devices and 9 ports match |
-| Extraction | capacitance only, 320.4 fF of wiring (pinqo_div.wiring_fF) |
+| LVS | circuits match uniquely (netgen: 42 devices on each side, 9 ports) |
+| Extraction | capacitance only, 376.4 fF of wiring (pinqo_div.wiring_fF) |
 
 Figures at tt on the extracted core against the schematic, from `signoff sim signoff/pinqo.toml BENCH
---corner tt --samples 0` (with `--schematic` for the schematic column), 2026-12-25. The schematic column has
-no wire estimates inside the core, as the cells now stand.
+--corner tt --samples 0` (with `--schematic` for the schematic column), and the chain's 30 mismatch samples
+from `signoff sim signoff/pinqo.toml chain --corner tt`, 2026-12-25, on the layout as now drawn. The schematic
+column has no wire estimates inside the core, as the cells now stand; its iq_mismatch was not rerun.
 
 | Figure | Schematic | Extracted core |
 |---|---|---|
-| drive.swing_mv | 657.0 | 616.3 |
-| drive.icore_ma | 1.518 | 1.515 |
-| sensitivity.vin_min_mv at 3.8 GHz | 121.4 | 81.0 |
-| sensitivity.vin_min_mv at 4.2 GHz | 105.8 | 56.1 |
+| drive.swing_mv | 699.2 | 636.6 |
+| drive.icore_ma | 1.335 | 1.331 |
+| sensitivity.vin_min_mv at 3.4, 3.8, 4.2, 4.6 GHz | 67.1, 54.9, 42.8, 30.5 | 43.1, 27.9, 16.0, 22.6 |
+| chain.phase_err_deg | not rerun | -0.013 |
+| iq_mismatch, mean ± 3 sigma of 30 (deg) | not rerun | -3.11 to 2.77 (sigma 0.98): misses -3 by 0.11 |
+| freerun.free_ghz | not rerun | 4.391 |
 
 ## Commands
 

@@ -254,6 +254,66 @@ a patched copy), as without it. Cause: the benches simulate the extracted core, 
 cells/pinqo_latch.spice does not touch, and kind models runs no LVS. Fix: the patch swaps the same two gates
 in layout/pinqo_div.tcl as well, and both fault entries rebuild the layout (build = "make layout").
 
+**The drawn core's wiring put most of the I/Q phase error in.** Symptom: on the extracted core the chain
+bench at tt read a nominal phase error of 0.80 deg against 0.04 deg on the schematic, and its 30 mismatch
+samples gave -2.88 to 4.92 deg (mean ± 3 sigma, sigma 1.30 deg) against the ±3 deg of iq_mismatch.
+Cause: the wiring was not symmetric. Each row's tracks were stacked in the order its contacts came, so the
+two nets of a pair had other neighbours and other lengths; the trunks and the cross-latch links ran side by
+side in one order for both latches; the tail row mirrored each latch's tail onto itself. Comparing every
+extracted capacitor with its image under the P/N swap of the data nets and under the master/slave swap
+(ckpg and ckng, sxm and sxs, IP to QP to IN to QN, xmaster to xslave) found 14 and 24 couplings that
+differed by more than 0.1 fF, up to 0.9 fF between a data net and a latch's SH or SX node and 1.9 fF from
+a tail node to ground. The shared source nodes also carried 2.5 times the schematic's junction area (SX
+37.8 um² against 14.2), from the dummies that stood on the row's source contact. Fix, in layout/pinqo_div.tcl
+with every device size as before:
+
+- each pair is drawn A B A B, so that its row turned about its centre is itself with A and B swapped, and
+  every track follows that turn: drain A on top, the source in the middle, drain B below; gate A inner above
+  and gate B inner below; the dummies' ground taken down at the inner end and up at the outer one. The two
+  devices' centroids now lie one two-finger unit (about 1 um) apart, where A B B A had them together;
+- the data tracks of a row share one extent, the data trunks (QP DP DN QN) lie over the data rows in mirror
+  order about their axis, between two SX trunks beside the sample row and two ground shields above it;
+- the four data links share one extent and run in a band, each between two ground shields on metal 4; the
+  clock links and the SX links each share one extent;
+- a ground shield on metal 2 in each gap between rows, with equal gaps on both sides of the data rows;
+- the tail row's far half is the mirror image of the near half with master and slave swapped, its tracks in
+  mirror order (ground, TM, TX, NB, TX, TM, ground) and the NB track run out to both sides;
+- the dummies of the latch rows stand on their own diffusion with every terminal on ground (this replaces
+  the fix of "Dummies counted as devices" above), the loads have a dummy at each end and reach the QP and QN
+  trunks over two equal jogs, and the latch rows' contact straps carry metal 1 over 40 % of their length.
+
+Figures from `signoff extract signoff/pinqo_div.toml pinqo_div` (capacitances of the extracted netlist,
+summed per net; junction areas summed from its ad and as) and from `signoff sim signoff/pinqo.toml BENCH
+--corner tt`, on commit bddd5b0 (before) and on the script as committed with this note (after), 2026-12-25.
+Every figure is from the extracted core.
+
+| Figure | Before | After |
+|---|---|---|
+| couplings differing by more than 0.1 fF, P/N swap | 14 (up to 0.90 fF) | 0 (up to 0.07 fF) |
+| couplings differing by more than 0.1 fF, master/slave swap | 24 (up to 1.93 fF) | 4 (up to 0.28 fF) |
+| wiring of QP, QN, IP, IN (fF) | 25.7 to 26.6 | 28.2 to 28.3 |
+| of which QP to QN, IP to IN (fF) | 8.5 | 6.2 |
+| wiring of sxm, sxs (fF) | 29.1 | 25.2 |
+| wiring of ckpg, ckng (fF; 18.2 of it to the pin plate of the coupling capacitor) | 44.5, 44.7 | 48.8, 48.9 |
+| wiring of the latches' TM, SH (fF) | 23.3 to 24.0, 17.9 | 21.5 to 21.9, 13.7 |
+| junction area of SX, SH, TM (um²) | 37.8, 29.9, 29.3 | 14.3, 10.4, 11.4 |
+| pinqo_div.wiring_fF | 342.2 | 376.4 |
+| chain: phase_err_deg (samples 0) | 0.801 | -0.013 |
+| chain: iq_mismatch, mean ± 3 sigma of 30 (deg) | -2.88 to 4.92, sigma 1.30 | -3.11 to 2.77, sigma 0.98 |
+| freerun: free_ghz | 4.508 | 4.391 |
+| pinqo_div.area_um2 | 5136.4 | 6811.0 |
+
+The four master/slave differences left (CKP and CKN to ground 0.28 fF, a TX node to the other TM 0.23 fF,
+IBIAS to TX 0.14 fF, VCK to ckpg and ckng 0.13 fF) come from the parts drawn once: the 1 pF reference
+capacitor beside the slave, which also widens the substrate ring on that side, and the VCK replica with its
+two resistors at the top. Splitting or mirroring them was not tried. The data nets' wiring did not fall
+below the 26 fF of before: the ground shields that give each link and each row the same neighbours add
+about 3.3 fF (band) and 0.3 fF (rows) to ground, and the rows alone carry about 10 fF per output between
+the contact straps, the gates and their tracks (a single hold row extracted alone in a scratch run: 2.6 fF
+from QP to SH with 40 % straps, 3.6 fF with full straps). Wider link and trunk pitches and wider gate track pitches in the
+data rows were tried and moved each output's total by less than 0.5 fF. The iq_mismatch row still misses at
+the low end by 0.11 deg (mean -0.17 deg, 3 sigma 2.94 deg).
+
 ## Open observations (no row missed)
 
 **Tuning curve steep only at the top of VTUNE.** In band 1 at tt the VCO moves 29 MHz from VTUNE 0.2 V to
