@@ -280,7 +280,9 @@ with every device size as before:
   mirror order (ground, TM, TX, NB, TX, TM, ground) and the NB track run out to both sides;
 - the dummies of the latch rows stand on their own diffusion with every terminal on ground (this replaces
   the fix of "Dummies counted as devices" above), the loads have a dummy at each end and reach the QP and QN
-  trunks over two equal jogs, and the latch rows' contact straps carry metal 1 over 40 % of their length.
+  trunks over two equal jogs, and the latch rows' contact straps carry metal 1 over 40 % of their length
+  (the local-interconnect straps stay full length; the extraction is capacitance only, so the benches do
+  not see the straps' resistance).
 
 Figures from `signoff extract signoff/pinqo_div.toml pinqo_div` (capacitances of the extracted netlist,
 summed per net; junction areas summed from its ad and as) and from `signoff sim signoff/pinqo.toml BENCH
