@@ -3,7 +3,7 @@
 # Device sizes, as in cells/pinqo_latch.spice and cells/pinqo_div.spice.
 # MOSFET: total width, length and fingers (the schematic's w, l, nf).
 set sample    {20 0.15 4}
-set hold      {20 0.15 4}
+set hold      {14 0.15 4}
 set clock     {14 0.15 4}
 set control   {12 0.15 4}
 set tail_main {35 0.5 7}
@@ -11,7 +11,7 @@ set tail_ctrl {30 0.5 6}
 set reference {5 0.5 1}
 set replica   {7 0.15 1}
 # res_high_po: width and length
-set load_res    {2.85 11.5}
+set load_res    {5.73 26.5}
 set bias_res    {0.69 20}
 set replica_res {0.69 26}
 set tail_res    {0.69 9}
@@ -698,9 +698,14 @@ ring_side $rx1 $ry1 $rx2 [expr {$ry1 + $rw2}]
 ring_side $rx1 [expr {$ry2 - $rw2}] $rx2 $ry2
 ring_side $rx1 [expr {$ry1 + $rw2}] [expr {$rx1 + $rw2}] [expr {$ry2 - $rw2}]
 ring_side [expr {$rx2 - $rw2}] [expr {$ry1 + $rw2}] $rx2 [expr {$ry2 - $rw2}]
-# straps: across above the tail row, and up the channel between the latches
+# straps: across above the tail row, up the channel between the latches, and up both latches' outer
+# edges, since the wide loads leave the rows' outer fingers over 15 um from the channel
 ring_side $rx1 $strap_y $rx2 [expr {$strap_y + $rw2}]
 ring_side [expr {-$rw2 / 2.0}] [expr {$strap_y + $rw2}] [expr {$rw2 / 2.0}] [expr {$latch_y + $link_top}]
+foreach sign {-1 1} {
+  set xs [expr {$sign * ($latch_outer + 0.3 + $rw2 / 2.0)}]
+  ring_side [expr {$xs - $rw2 / 2.0}] [expr {$strap_y + $rw2}] [expr {$xs + $rw2 / 2.0}] [expr {$latch_y + $link_top}]
+}
 set ring_left [expr {$rx1 + $rw2 / 2.0}]
 set ring_right [expr {$rx2 - $rw2 / 2.0}]
 
