@@ -117,7 +117,8 @@ least input over the band is at most 68.2 mV at every locked corner and at ff_ho
 before; free-running x 2 is 4.61 GHz (tt), 3.96 (ss_hot), 4.45 (ss_cold), 5.76 (ff_cold); the core takes
 0.93 to 0.99 mA in the drive bench (1.52 to 1.54 mA before), and the weaker buffer still swings 537 to
 612 mV there. The free-running frequency at tt sits just above 4.6 GHz on the schematic; the layout's
-wiring adds capacitance, and R_L's length is set last on the extracted core.
+wiring adds capacitance, and the final sizes were set on the extracted core (I/Q matching on the
+extracted core, below): tails of 7 and 6 fingers, a 14 um hold pair and 5.73 x 26.5 um loads.
 
 **The D2 case met in the retune.** Symptom: with the final cell the sensitivity deck at tt, 4.6 GHz printed
 no figure: its bracket check found that the zero-input case divides. Cause: the divider free-runs at
@@ -252,7 +253,7 @@ links, on no metal 4. Fix: the labels sit at the links' ends, taken from the sam
 signoff/pinqo.toml, the control-pair patch left the drive bench at 616.25 mV at tt (signoff sim drive, tt, on
 a patched copy), as without it. Cause: the benches simulate the extracted core, which the patch to
 cells/pinqo_latch.spice does not touch, and kind models runs no LVS. Fix: the patch swaps the same two gates
-in layout/pinqo_div.tcl as well, and both fault entries rebuild the layout (build = "make layout").
+in layout/pinqo_div.tcl as well, and its fault entry rebuilds the layout (build = "make layout").
 
 **The drawn core's wiring put most of the I/Q phase error in.** Symptom: on the extracted core the chain
 bench at tt read a nominal phase error of 0.80 deg against 0.04 deg on the schematic, and its 30 mismatch
@@ -316,6 +317,58 @@ from QP to SH with 40 % straps, 3.6 fF with full straps). Wider link and trunk p
 data rows were tried and moved each output's total by less than 0.5 fF. The iq_mismatch row still misses at
 the low end by 0.11 deg (mean -0.17 deg, 3 sigma 2.94 deg).
 
+## I/Q matching on the extracted core
+
+**The first drawn core doubled the I/Q phase error's spread.** Symptom: with the core drawn as the
+schematic then stood (I_M / I_X 5 / 4 fingers, loads 2.85 x 12.5 um), a scratch deck that drives the core
+and both buffers from the 50 ohm generator at 4.0 GHz and 1.0 V peak differential (30 mismatch samples, its
+I and Q read by meas/iq_phase.tcl) gave sigma 1.75 deg on the extracted core against 0.90 on the schematic,
+and a nominal error of 1.03 deg; the chain bench read 0.95 deg nominal at tt. The free-running frequency x 2
+fell from 4.61 to 3.68 GHz at tt. Cause: the wiring added about 26 fF to each output, 29 fF to each SX node
+and 45 fF to each clock gate net, so the latch output's slope at the crossing fell from 8.1 to 5.8 V/ns;
+asymmetric couplings set the nominal error (the layout note above). The same core at ss_hot, 4.6 GHz divided
+at 0.2 V but not at 0.3 to 0.9 V (drive bench at 4.6 GHz); a scratch copy of the extracted netlist with the
+QP-QN and IP-IN couplings cut to 30 % divided at every level, so the 8.5 fF between the two nets of each
+output was the cause. Fix: the symmetric layout above, and the sizing below.
+
+**Where the spread comes from.** Each group of devices was left alone with its mismatch while every other
+device got `mult=1e6` (which divides the kit's mismatch term by 1000) in scratch copies of the cells and of
+the extracted netlist, 30 samples each, on the symmetric layout with 2.85 x 11.5 um loads and a 20 um hold
+pair. Contributions at tt (deg, sigma): sample pairs 0.68, load resistors 0.53, buffer input pairs 0.42,
+hold pairs 0.18, clock, control and tail devices under 0.05 each, and 0.25 from what stays (buffer loads and
+tails, bias block). Every term is an offset over a slope, so the slope (sample current over output
+capacitance) and the area of the sample pair, the loads and the buffer pair are the levers, while the
+free-running frequency at tt (at most 4.6 GHz) bounds how fast the latch may be.
+
+**Attempts.** Each row is the extracted core; "50 ohm" is the scratch deck above, "chain" the sign-off's
+chain bench with its 30 samples (`signoff sim signoff/pinqo.toml chain --corner tt`), both at tt, 2026-12-25.
+
+| Attempt | Change | free-running x 2, tt (GHz) | 50 ohm: sigma (deg) | chain: iq_mismatch (deg) |
+|---|---|---|---|---|
+| 1 | first drawn core, 5 / 4 fingers, loads 2.85 x 12.5 um | 3.68 | 1.75 | not run (nominal 0.95) |
+| 1a | loads 2.85 x 10 um | 4.04 | 1.64 | not run |
+| 2 | 7 / 6 fingers, loads 2.85 x 11.5 um | 4.51 | 1.06 | not run |
+| 2a | the symmetric layout | 4.39 | 1.13 | -3.11 to 2.77, sigma 0.98 |
+| 3 | loads 5.73 x 26.5 um (4.6 times the area), hold pair 14 um | 4.45 | 0.84 (100 samples) | -3.31 to 2.95, sigma 1.04 |
+
+Tried and not kept (50 ohm deck, 30 samples unless said): buffer input pairs 64 um wide (the divider
+stopped dividing at 4 GHz in 11 of 30 samples; free-running x 2 3.05 GHz); buffer pairs at L = 0.3 um, 16 or
+24 um wide (sigma 1.20 and 1.31, buffer swing 370 and 416 mV at ss_hot against the plan's 450); sample pairs
+30 um in 6 fingers (sigma 1.05); sample pairs at L = 0.2 um with the loads shortened to 22.5 um to restore the
+free-running frequency (sigma 0.84 with 100 samples, ss_hot at 4.6 GHz 132 mV); tails of 6 / 8 fingers
+(sigma 0.70 with 100 samples at 5.51 GHz free-running, but 0.97 once 36 um loads brought it to 4.55 GHz, and
+then 4.6 GHz at ss_hot no longer divided); loads of 25.5 and 24 um (free-running x 2 4.56 and 4.72 GHz).
+The 50 ohm deck and the chain draw their samples in another order, so their spreads differ by more than
+their 13 % sampling error would suggest; the chain's 30 samples are what the row judges.
+
+Kept: attempt 3. The row iq_mismatch stays unmet on the extracted core (-3.31 deg against -3) and is
+listed in signoff/pending with these records. The nominal error is -0.03 deg at tt (chain).
+
+**Mirror devices with m= drew one small device's mismatch.** Symptom: pinqo_bias gave its m=4 mirror
+devices the mismatch of a single 8 um finger. Cause: the kit scales the mismatch by the instance's `mult`,
+not by `m`. Fix: `mult` beside every `m` in pinqo_bias, as in the buffer's tail. The 50 ohm deck's 100
+samples moved from -2.66 to 2.40 to -2.66 to 2.39 deg, so the bias block is not a lever.
+
 ## Open observations (no row missed)
 
 **Tuning curve steep only at the top of VTUNE.** In band 1 at tt the VCO moves 29 MHz from VTUNE 0.2 V to
@@ -348,3 +401,9 @@ signoff/pending. Since the core is drawn, the patch swaps the gates in the layou
 well; on the extracted core the swing falls from 616.3 to 453.1 mV at tt and from 576.0 to 395.8 mV at
 ff_cold (drive bench on the extracted core of a patched copy), so the 450 mV entry is now failed at ff_cold
 only.
+
+This note describes the first cut and the first drawn core. After the latch was retuned for the band, the
+slip no longer moves the swing below either bound; it breaks division of small inputs instead, and its one
+fault entry names the sensitivity row (note "The control-pair fault no longer moves the buffer swing"
+above). The CI run of commit 305172b caught it (faults 2 of 2, extracted core); the second entry and the
+pending row are gone.

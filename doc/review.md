@@ -1,9 +1,11 @@
 # Pinqo review table
 
 The findings of the plan's design review (doc/design_review.rst, R1–R8 and C1–C4) and of the review of the
-first cut (D2, D8), the test or run that covers each, and its result now. Figures are from the schematic (hand-written cells with junction areas and
-estimated wire loads); the runs are `signoff sim signoff/pinqo.toml BENCH --corner C --samples 0` on this
-machine on 2026-12-24 (the same benches and cells as the CI run), unless a line says otherwise.
+first cut (D1–D8), the test or run that covers each, and its result now. Rows R1–R8 and C2–C3 give the
+schematic figures of 2026-12-24 (`signoff sim signoff/pinqo.toml BENCH --corner C --samples 0`, hand-written
+cells with junction areas and estimated wire loads), unless a line says otherwise. Rows C1 and D1–D8 give
+figures of the CI run `.ci/run` on a clean clone of commit 305172b, 2026-12-25 (build/signoff/pinqo/spec of
+that run), in which every bench simulates the extracted divider core.
 
 | # | Finding | Test or run | Result now |
 |---|---|---|---|
@@ -11,13 +13,19 @@ machine on 2026-12-24 (the same benches and cells as the CI run), unless a line 
 | R2 | Varactor C–V step outside 0.2–1.6 V | tuning prints vtune_steep_v and vgs_var_max_v at every corner | Steepest 0.1 V step at VTUNE 1.35 V (tt), 1.45 V (ss_cold), 1.25 V (ss_hot), 1.45 V (ff_cold): inside the range but above the plan's 0.9–1.3 V; worst varactor \|V_GS\| 1.80 V (ss_cold, ss_hot) against the plan's 1.95 V. Every band edge and overlap row met. The flat curve below 0.9 V is an open observation (doc/design-notes.md). |
 | R3 | Capacitor corners do not move together | tuning at ss_cold and ss_hot; vco bench at the crossings (passives against transistors) | Least overlap 110.7 MHz (ss_cold), 138.2 MHz (ss_hot), 117.4 MHz (ff_cold), 135.5 MHz (tt), in LO frequency. Crossings in doc/crossings.md: every band edge oscillates; coverage and overlap are read there from the VCO bench (not the whole chain). |
 | R4 | Start-up bench passes a dead VCO | planted fault vco_tail_gate_vss must fail vco_starts | The startup bench with the patch applied to a copy, at tt: t90_ns reads the run length (100 ns), swing 0.14 mV, three reasons echoed; without the patch 15.5 ns. The fault is also a [[fault]] entry of signoff/pinqo.toml, run by CI. |
-| R5 | Drive bench passes a stalled divider | planted fault latch_control_swap must fail buffer_swing | Not caught, listed in signoff/pending: with the gates swapped the divider does not stall; it still divides and the weaker buffer swing falls from 650.8 to 428.9 mV (tt) and from 574.8 to 317.2 mV (ff_cold), above 300 mV (drive bench on a patched copy). The same patch fails the project row buffer_swing_target (the plan's 450 mV) at tt and ff_cold: fault latch_control_swap_target. The stalled-divider case itself is covered by the deck: swing_mv is 0 unless I and Q pass the counted, fixed-phase division test. |
+| R5 | Drive bench passes a stalled divider | the drive deck's own test (swing_mv is 0 unless I and Q pass the shared division test); planted fault latch_control_swap, since the retune judged by the sensitivity row | The stalled-divider case is covered by the deck. With the retuned latch the control-pair slip no longer lowers the buffer swing below 450 mV, but it stops division of small inputs at the low end of the band (313 mV at 3.8 GHz at ff_cold on a patched copy, schematic), and the fault entry now names the sensitivity row: caught in the CI run of 305172b (faults 2 of 2, extracted core). |
 | R6 | Sensitivity bisection reads stale values | the sensitivity deck's own bracket check (top divides, 0 mV does not) | Bracket checked at every run; least input for division 112.1 mV at 3.8 GHz (tt, worst of four corners) against 200 mV. |
 | R7 | Phase error not measured at 2.0 GHz | chain prints f_lo_ghz beside phase_err_deg, after a counted VTUNE search | f_LO 2.0028 (tt), 2.0013 (ss_cold), 2.0015 (ss_hot), 2.0013 (ff_cold) GHz, after 3 to 5 search steps of 12 ns (and 3 or 4 band-edge runs). Each run starts the tank at the common mode seen before (see design notes): from a fixed 0.975 V start the frequency drifted 1.8 % over 500 ns. |
 | R8 | CI time at risk from the model bench | timing table doc/ci-time.md | Every bench timed at tt; the model bench is not built yet. |
-| C1 | Rows locked to the extracted divider can pass on its schematic | signoff/pending key extracted_divider; rule written in signoff/pinqo.toml | Not built yet: the core is not drawn; the six rows are judged on the schematic and listed. |
+| C1 | Rows locked to the extracted divider can pass on its schematic | pinqo_div's layout key in signoff/pinqo.toml: every bench of the chain's configuration simulates the core extracted in the same run; `make test` builds the layout first | Built: lo_low 1.744 GHz, lo_high 2.197 GHz, band_overlap 107.8 MHz, sensitivity 52.1 mV, iq_nominal -0.113 deg, divider_current 1.371 mA, all met on the extracted core (worst corners). |
 | C2 | Buffer swing, core current and sensitivity judged without pinqo_bias | drive and sensitivity include pinqo_bias fed 100 uA with every reference loaded; project row bias_reference | Divider reference 49.5–51.4 uA over the four corners and 49.8–51.6 uA at the crossings (drive bench). |
 | C3 | Start-up not tested in the weakest band | startup in band 3 at VTUNE 1.6 V at every corner, window 3.0–4.8 GHz; project row startup_loop_gain (at least 3) | t90 15.5 / 13.8 / 17.8 / 13.0 ns and loop gain 3.93 / 4.03 / 3.19 / 4.91 at tt / ss_cold / ss_hot / ff_cold. Band 3 settles at 3.29 GHz at ss_hot and 3.36 GHz at tt: a 3.4 GHz floor would have rejected it. |
 | C4 | The model row can pass without running the SystemVerilog model | the model bench (not built yet) | Not built yet: the rule is in signoff/pending under `model`. |
-| D2 | The division test accepted a free-running divider close to fin/2 | freerun bench in the sign-off: free-running frequency, then zero input at twice it with the generator's phase step (project rows divider_free_running, tt only, and lock_test_free_runner); the phase step in every generator-driven bench; the VCO benches' drift test; tests/test_division.sp | Zero input at 5.8024 GHz (tt) and 6.6779 GHz (ff_cold) reads not dividing (spread 0.2509 and 0.2505 input cycles); without the step the same tt case reads dividing (scratch copy, spread 0.0012). The drift test of chain and tuning rejects a free runner more than 0.025 % from fin/2 and cannot tell a closer one (doc/design-notes.md, shared control fragments). divider_free_running misses (5.80 GHz at tt against 3.4–4.6 GHz) until the latch is retuned, and is listed in signoff/pending. |
+| D1 | The divider was tuned for 5–7 GHz, not for the VCO's band | freerun bench (project row divider_free_running, tt; printed at every corner); project row sensitivity_band_edges (3.4 and 4.6 GHz at every corner); the sizing attempts in doc/design-notes.md; sensitivity at 3.4–4.6 GHz at the five crossings (`make crossings`, doc/crossings.md) | Free-running frequency x 2 on the extracted core: 4.451 GHz (tt), 3.677 (ss_hot), 4.253 (ss_cold), 5.870 (ff_cold). Least input over 3.4–4.6 GHz: worst 106.8 mV (ss_hot, 4.6 GHz), then 64.3 mV (ff_cold, 3.4 GHz), against 171.6 mV before; the aim of 100 mV is missed at that one point. Core current 1.24–1.37 mA (drive bench, VDD_DIV and its reference) against 1.52–1.54 mA before. |
+| D2 | The division test accepted a free-running divider close to fin/2 | freerun bench in the sign-off: free-running frequency, then zero input at twice it with the generator's phase step (project rows divider_free_running, tt only, and lock_test_free_runner); the phase step in every generator-driven bench; the VCO benches' drift test; tests/test_division.sp | Zero input at 5.8024 GHz (tt) and 6.6779 GHz (ff_cold) reads not dividing (spread 0.2509 and 0.2505 input cycles); without the step the same tt case reads dividing (scratch copy, spread 0.0012). The drift test of chain and tuning rejects a free runner more than 0.025 % from fin/2 and cannot tell a closer one (doc/design-notes.md, shared control fragments). With the retuned latch on the extracted core (CI run): free-running x 2 4.451 GHz at tt, and the zero-input case at twice it reads not dividing at all four corners (lock_test_free_runner 0). |
+| D3 | The control pair's saving is small as sized | for the datasheet | Not run here: the side-by-side comparison with a conventional latch and the hold/sample ratio per corner come with the datasheet. As sized, the hold pair runs on 7 fingers against 19 in the sample pair (0.37). |
+| D4 | The phase-error figure is mostly duty and offset under mismatch | for the datasheet (meas/iq_phase.tcl to print the falling edge, the fundamental and the duty cycles) | Not built here. The row keeps the rising-edge figure. |
+| D5 | A band switch is break-before-make | for the datasheet | Not run here. |
+| D6 | Supply pushing is not stated | for the datasheet | Not run here. |
+| D7 | K_VCO is very uneven inside a band | for the datasheet (the model's sweep) | Not run here; the tuning bench prints the steepest slope at each corner (doc/design-notes.md, open observations). |
 | D8 | The decks repeated their control code | benches/control/division.ctl, tank_phase.ctl and tank_restart.ctl, included by every deck that uses them; before and after runs of each deck at tt | Same figures at tt except where the new lock test moves them: chain div_ratio 1.99999 to 1.99998, drive icore_ma 1.51669 to 1.51688, sensitivity at 4.2 GHz 93.3694 to 93.3682 mV, and the div block bench's window figures (table in doc/design-notes.md). A missing fragment stops the run (SIGNOFF ERROR). One documentation folder, doc/. |
