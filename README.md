@@ -23,52 +23,57 @@ core pinqo_div is drawn (see Layout); the other blocks are schematics.
 
 ## Results
 
-Every row of the specification (signoff/pinqo.limits.toml, locked) and the project's own rows. The table
-is from the CI run `.ci/run` on a clean clone of commit 3b09421, 2026-12-24 22:48 UTC, on this machine
-(build/signoff/pinqo/spec/table.md of that run; verdict SIGNOFF OPEN), before the divider core was drawn:
-all its figures come from the hand-written schematics (junction areas and estimated wire loads) simulated
-in ngspice, and the six rows specified on the extracted core were then judged on its schematic under the
-pending key extracted_divider. The core is now drawn, that key is gone, and the sign-off simulates the
-core's extracted netlist in every bench; the table is renewed by the next CI run. Each figure is the worst
-over the corners the row names. The same figures came from `signoff sim signoff/pinqo.toml BENCH --corner C`
-runs of each bench before it.
+Every row of the specification (signoff/pinqo.limits.toml, locked), the drawn core's row
+(signoff/pinqo_div.limits.toml, locked) and the project's own rows. The figures come from the CI run
+`.ci/run` on a clean clone of commit 305172b with an empty HOME, 2026-12-25 02:10 UTC, on this machine
+(exit 0 in 8 min 52 s; build/signoff/pinqo/spec/table.md and build/signoff/pinqo_div/spec/table.md of that
+run; verdicts SIGNOFF OPEN for pinqo and SIGNOFF PASS for pinqo_div). Each figure is the worst over the
+corners the row names. Every bench simulates the divider core extracted from its layout in the same run
+(capacitance only); the VCO, bias block and buffers are hand-written schematics with junction areas and
+estimated wire loads. Note that signoff's report words every row "met on the schematic" in this
+configuration of kind models, also where the bench's netlist holds the extracted core (the run folders'
+cells.spice show it); the Netlist column below says what was simulated.
 
 | Row | Limit | Worst figure | Corner | Netlist | Status |
 |---|---|---|---|---|---|
-| main_typical | div_ratio 1.99–2.01 | 2.0000 | tt | schematic | met |
-| main | div_ratio 1.99–2.01 | 2.0000 (1.99998) | ss_hot | schematic | met |
-| lo_low | ≤ 1.90 GHz | 1.761 GHz | ff_cold | schematic; specified extracted | met on the schematic, listed (extracted_divider) |
-| lo_high | ≥ 2.10 GHz | 2.234 GHz | ss_hot | schematic; specified extracted | met on the schematic, listed (extracted_divider) |
-| band_overlap | ≥ 0 MHz | 110.7 MHz | ss_cold | schematic; specified extracted | met on the schematic, listed (extracted_divider) |
-| sensitivity | ≤ 200 mV | 112.1 mV at 3.8 GHz | tt | schematic; specified extracted | met on the schematic, listed (extracted_divider) |
-| iq_mismatch | −3 to 3 deg, mean ± 3σ of 30 | −1.86 to 2.16 deg | tt | schematic | met |
-| iq_nominal | −1 to 1 deg | 0.080 deg | ff_cold | schematic; specified extracted | met on the schematic, listed (extracted_divider) |
-| buffer_swing | ≥ 300 mV | 574.8 mV | ff_cold | schematic | met |
-| buffer_swing_target (project, the plan's target) | ≥ 450 mV | 574.8 mV | ff_cold | schematic | met |
-| vco_startup | ≤ 50 ns | 13.8 ns | ss_cold | schematic | met |
-| vco_starts | ≤ 50 ns | 17.8 ns | ss_hot | schematic | met |
-| divider_current | ≤ 2.5 mA | 1.544 mA | ff_cold | schematic; specified extracted | met on the schematic, listed (extracted_divider) |
-| power | ≤ 30 mW | 15.05 mW | tt | schematic | met |
+| main_typical | div_ratio 1.99–2.01 | 2.0000 | tt | extracted core, schematic rest | met |
+| main | div_ratio 1.99–2.01 | 2.0000 (1.99998) | ss_hot | extracted core, schematic rest | met |
+| lo_low | ≤ 1.90 GHz | 1.744 GHz | ff_cold | extracted core, schematic rest | met |
+| lo_high | ≥ 2.10 GHz | 2.197 GHz | ss_hot | extracted core, schematic rest | met |
+| band_overlap | ≥ 0 MHz | 107.8 MHz | ss_cold | extracted core, schematic rest | met |
+| sensitivity | ≤ 200 mV at 3.8 and 4.2 GHz | 52.1 mV at 3.8 GHz | ff_cold | extracted core, schematic buffers and bias | met |
+| iq_mismatch | −3 to 3 deg, mean ± 3σ of 30 | −3.31 to 2.95 deg | tt | extracted core, schematic rest | missed, listed with three recorded attempts |
+| iq_nominal | −1 to 1 deg | −0.113 deg | ss_hot | extracted core, schematic rest | met |
+| buffer_swing | ≥ 300 mV | 601.2 mV | ss_hot | schematic buffers, extracted core | met |
+| vco_startup | ≤ 50 ns | 13.5 ns | ss_cold | schematic VCO, extracted core | met |
+| vco_starts | ≤ 50 ns | 17.8 ns | ss_hot | schematic VCO, extracted core | met |
+| divider_current | ≤ 2.5 mA | 1.371 mA | ff_cold | extracted core | met |
+| power | ≤ 30 mW | 14.44 mW | tt | extracted core, schematic rest | met |
 | model_tuning | ≤ 2 % | none: the model is not built | – | model | pending |
-| divider_free_running (project, tt) | 3.4–4.6 GHz | 5.802 GHz | tt | schematic | missed, listed: the divider is not yet retuned (review D1) |
-| lock_test_free_runner (project) | zero_input_divides ≤ 0 | 0 | tt, ff_cold | schematic | met at the two corners run |
-| sensitivity_band_edges (project) | ≤ 200 mV at 3.4 and 4.6 GHz | 127.7 mV at 3.4 GHz | tt | schematic; later extracted | met at the two corners run (tt, ff_cold) |
-| phase_noise (stretch) | ≤ −110 dBc/Hz | −115.4 dBc/Hz (Leeson estimate from .noise) | tt | schematic | met; stretch, gates nothing |
+| phase_noise (stretch) | ≤ −110 dBc/Hz | −115.5 dBc/Hz (Leeson estimate from .noise) | ss_hot | schematic VCO | met; stretch, gates nothing |
+| core_current (pinqo_div.toml) | ≤ 2.5 mA | 1.336 mA | ff_cold | extracted core, schematic buffers as its load | met |
 | bias_reference (project) | 47.5–52.5 uA | 51.45 uA | ff_cold | schematic | met |
-| startup_loop_gain (project) | ≥ 3 | 3.19 | ss_hot | schematic | met |
+| buffer_swing_target (project, the plan's target) | ≥ 450 mV | 601.2 mV | ss_hot | schematic buffers, extracted core | met |
+| startup_loop_gain (project) | ≥ 3 | 3.14 | ss_hot | schematic VCO | met |
+| divider_free_running (project, tt) | 3.4–4.6 GHz | 4.451 GHz | tt | extracted core | met |
+| lock_test_free_runner (project) | zero_input_divides ≤ 0 | 0 | every corner | extracted core | met |
+| sensitivity_band_edges (project) | ≤ 200 mV at 3.4 and 4.6 GHz | 106.8 mV at 4.6 GHz | ss_hot | extracted core, schematic buffers and bias | met |
+
+The free-running frequency x 2 of the extracted core is 4.451 GHz at tt, 3.677 at ss_hot, 4.253 at
+ss_cold and 5.870 at ff_cold (freerun bench, same run). The least input over 3.4–4.6 GHz is at most
+106.8 mV at the four corners; the design's aim of 100 mV is missed at ss_hot, 4.6 GHz. The crossings of the
+ranges are in doc/crossings.md.
 
 Planted faults (tests/faults/, each a patch applied to a copy by the sign-off): the VCO tail mirror's gate
-tied to VSS fails vco_starts (t90 reads the 100 ns run length). The latch control pair's clock gates swapped
-(in the schematic and the layout script alike) does not fail buffer_swing: the divider still divides and
-the weaker buffer swing falls to 396–512 mV over the corners on the extracted core, above the 300 mV row; it
-fails the plan's 450 mV target at ff_cold instead, and the miss stands in the pending list. One finger of the
-sample pair dropped in the layout script fails LVS (signoff/pinqo_div.toml).
+tied to VSS fails vco_starts; the latch control pair's clock gates swapped (in the schematic and the layout
+script alike) fails the sensitivity row, because the holding latch's sample pair then outruns its hold pair
+and small inputs at the low end of the band no longer divide; one finger of a sample pair dropped in the
+layout script fails LVS (signoff/pinqo_div.toml). All three were caught in the CI run above.
 
-Open items are in signoff/pending, which CI prints: the model and its row, the core's own current row
-(its bench benches/core.sp is not in the tree yet), the datasheet, and the control-pair fault that
-buffer_swing does not catch.
-Design notes (failures met, with cause and fix): doc/design-notes.md. Review findings and the runs that
-cover them: doc/design_review.rst and doc/review.md. Crossings of the ranges: doc/crossings.md.
+Open items are in signoff/pending, which CI prints: iq_mismatch on the extracted core, the model and its
+row, the model fault and the datasheet. Design notes (failures met, with cause and fix, and the sizing
+attempts): doc/design-notes.md. Review findings and the runs that cover them: doc/design_review.rst and
+doc/review.md. Crossings of the ranges: doc/crossings.md. CI time: doc/ci-time.md.
 
 ## Layout
 
@@ -79,53 +84,42 @@ finger count is a variable at its top, as in cells/pinqo_latch.spice and cells/p
 follows from the generated cells' boxes and finger pitch. The master latch is the mirror image of the
 slave about the core's axis. Each pair is interdigitated A B A B with a dummy at each row end, on its own
 diffusion and wholly on ground, so that each row turned about its centre is itself with the pair swapped;
-every track follows that turn, so both nets of a pair see the same wires (the two centroids lie about 1 um
-apart). The data rows lie next to the channel with their trunks over them in mirror order; the data links
-run in one band, each between two ground shields, and each pair of links shares one extent; a ground
-shield runs in every gap between rows. The tails of both latches and the reference finger share one mirror
-row, its far half the mirror image of the near one with master and slave swapped (each device's centroid
-within about a finger pitch of the reference); the clock feeds join each clock link at its midpoint, so
-both latches see equal paths; the loads stand side by side with a dummy at each end; one substrate ring,
-with tap straps above the tail row and between the latches, surrounds the core. doc/design-notes.md gives
-the reasons and the figures before and after.
+every track follows that turn, so both nets of a pair see the same wires. The data links run in one band,
+each between two ground shields, and a ground shield runs in every gap between rows. The tails of both
+latches and the reference finger share one mirror row, its far half the mirror image of the near one with
+master and slave swapped; the clock feeds join each clock link at its midpoint, so both latches see equal
+paths; the loads stand side by side with a dummy at each end; one substrate ring, with tap straps above the
+tail row, between the latches and at their outer edges, surrounds the core. The loads are large
+(5.73 x 26.5 um each) because their mismatch sets much of the I/Q phase error (doc/design-notes.md).
 
 ![Divider core layout](doc/plots/pinqo_div_layout.png)
 
-| Item | Result (signoff run signoff/pinqo_div.toml --only drc,lvs,pex, 2026-12-25 01:15 UTC) |
+| Item | Result (CI run of 305172b, signoff/pinqo_div.toml) |
 |---|---|
-| Size | 65.92 um x 103.33 um (GDS bounding box), pinqo_div.area_um2 = 6811.0 um² |
-| DRC | Magic full rules: no errors; KLayout deck sky130A_mr.drc: 0 items |
-| LVS | circuits match uniquely (netgen: 42 devices on each side, 9 ports) |
-| Extraction | capacitance only, 376.4 fF of wiring (pinqo_div.wiring_fF) |
-
-Figures at tt on the extracted core against the schematic, from `signoff sim signoff/pinqo.toml BENCH
---corner tt --samples 0` (with `--schematic` for the schematic column), and the chain's 30 mismatch samples
-from `signoff sim signoff/pinqo.toml chain --corner tt`, 2026-12-25, on the layout as now drawn. The schematic
-column has no wire estimates inside the core, as the cells now stand; its iq_mismatch was not rerun.
-
-| Figure | Schematic | Extracted core |
-|---|---|---|
-| drive.swing_mv | 699.2 | 636.6 |
-| drive.icore_ma | 1.335 | 1.331 |
-| sensitivity.vin_min_mv at 3.4, 3.8, 4.2, 4.6 GHz | 67.1, 54.9, 42.8, 30.5 | 43.1, 27.9, 16.0, 22.6 |
-| chain.phase_err_deg | not rerun | -0.013 |
-| iq_mismatch, mean ± 3 sigma of 30 (deg) | not rerun | -3.11 to 2.77 (sigma 0.98): misses -3 by 0.11 |
-| freerun.free_ghz | not rerun | 4.391 |
+| Size | 81.8 um x 116.8 um (GDS bounding box), pinqo_div.area_um2 = 9557.3 um² |
+| DRC | Magic full rules and the kit's KLayout deck: no errors |
+| LVS | match |
+| Extraction | capacitance only |
+| core_current | 1.201–1.336 mA over tt, ss_cold, ss_hot, ff_cold (limit 2.5 mA) |
 
 ## Commands
 
-    make sim      # the main job: the whole chain at typical (tuned to f_LO = 2.000 GHz), its figures and table
+    make sim      # the main job: the whole chain at typical (tuned to f_LO = 2.000 GHz) on the extracted core
+    make test     # the tests: layout, Tcl and fragment tests, both sign-offs, the open items
     make layout   # the divider core: build/layout/pinqo_div.gds from layout/pinqo_div.tcl
     make plots    # doc/plots/pinqo_div_layout.png from that layout
-    .ci/run       # what CI runs: installs what it uses, make layout, then `make test`
+    make crossings  # the shortest benches at the crossings of the ranges (outside CI)
+    .ci/run       # what CI runs: installs what it uses, then `make test`
 
-`make test` is the test command: the Tcl tests of meas/iq_phase.tcl, the tests of the division fragment
-(tests/test_division.sp), then `signoff run signoff/pinqo.toml` whole (every bench at tt, ss_cold, ss_hot
-and ff_cold, 30 mismatch samples, both planted faults), then the pending list. `make crossings` runs the shortest benches at the crossings of the ranges, outside CI.
+`make test` is the test command: it builds the layout, runs the Tcl tests of meas/iq_phase.tcl and the tests
+of the division fragment (tests/test_division.sp), then `signoff run signoff/pinqo_div.toml` (the drawn
+core's DRC, LVS, extraction, its current row and its layout fault), then `signoff run signoff/pinqo.toml`
+whole (every bench at tt, ss_cold, ss_hot and ff_cold on the extracted core, 30 mismatch samples, the
+planted faults), then the pending list. `make sim` and `make crossings` build the layout first too.
 
 Benches (benches/, plain ngspice decks): chain, tuning, startup, sensitivity, drive, freerun and noise run in
-the sign-off; core is the drawn divider core's own bench (configuration signoff/pinqo_div.toml, which comes
-with its layout); vco, div and buf are block benches for design work (vco also in `make crossings`) and are
+the sign-off; core is the drawn divider core's own bench (configuration signoff/pinqo_div.toml; the buffers
+it loads the core with are taken from their schematic there); vco, div and buf are block benches for design work (vco also in `make crossings`) and are
 not run by CI. The benches share three control fragments in benches/control/: the division test
 (division.ctl), the tank's own phase (tank_phase.ctl) and the tank's common-mode restart (tank_restart.ctl).
 Generator-driven benches step the generator's phase by a quarter input cycle inside the judged window, so

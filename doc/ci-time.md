@@ -26,3 +26,13 @@ idle: 267 s wall in all, exit 0, verdict SIGNOFF OPEN. Of that, the spec check (
 corners and the 30 mismatch samples) took 206 s and the faults check (three planted-fault entries, each
 rerunning its row at every corner on a patched copy) 61 s. The first clean-clone run, of commit ea83db9 at
 22:38 UTC, took 229 s and failed on the uncaught control-pair fault (doc/design-notes.md).
+
+## Whole CI run with the drawn core
+
+`.ci/run` on a clean clone of commit 305172b with an empty HOME, 2026-12-25 02:10 UTC, on this machine
+(8 cores, no other run at the time): 8 min 52 s wall in all, exit 0. It builds the layout (about 1 s), runs
+the Tcl and fragment tests, then `signoff run signoff/pinqo_div.toml` (DRC, LVS, extraction, the core bench
+at four corners and the layout fault: about 20 s; verdict SIGNOFF PASS) and `signoff run signoff/pinqo.toml`
+(spec check 442 s with every bench at four corners on the extracted core, the band-edge sensitivity points
+and the 30 mismatch samples; faults check 77 s; verdict SIGNOFF OPEN). The heaviest single bench is still
+tuning.

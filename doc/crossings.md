@@ -3,9 +3,12 @@
 Each block's shortest bench, run once outside CI at the crossings that the specification's ranges allow
 beyond the four sign-off corners (architecture: ff at 85 C and 1.71 V; tt with passives high and low; ss
 with passives low; ff with passives high). Configuration benches/crossings.toml (the locked corners and rows
-plus these five corners), `make crossings`, run on 2026-12-24 with the hand-written schematics
-(`signoff sim benches/crossings.toml BENCH --corner C --samples 0`, one run each). Nothing broke, so nothing
-was mended and no row was added for them.
+plus these five corners, with the divider core's layout key), `make crossings` on commit 305172b,
+2026-12-25 02:20 UTC (10 min 57 s, exit 0; `signoff sim benches/crossings.toml BENCH --corner C --samples 0`,
+one run each). The divider core is the netlist extracted from its layout in the same runs; the VCO, bias
+block and buffers are schematics. The vco bench loads the tank with a stand-in of the divider input, not the
+core, so its figures did not change with the drawn core. Nothing broke, so nothing was mended and no row was
+added for them.
 
 | Crossing | process, VDD, T, passives |
 |---|---|
@@ -19,11 +22,11 @@ was mended and no row was added for them.
 
 | Crossing | t90 (ns) | final swing (V pk diff) | f_VCO (GHz) | loop gain |
 |---|---|---|---|---|
-| ff_hot_lowv | 17.92 | 0.909 | 3.364 | 3.58 |
-| tt_passives_high | 15.78 | 0.977 | 3.291 | 3.74 |
-| tt_passives_low | 15.25 | 1.045 | 3.426 | 4.12 |
-| ss_passives_low | 12.98 | 1.138 | 3.517 | 4.42 |
-| ff_passives_high | 13.55 | 1.028 | 3.310 | 4.49 |
+| ff_hot_lowv | 18.02 | 0.901 | 3.334 | 3.53 |
+| tt_passives_high | 15.81 | 0.967 | 3.260 | 3.69 |
+| tt_passives_low | 15.39 | 1.038 | 3.394 | 4.07 |
+| ss_passives_low | 12.87 | 1.129 | 3.481 | 4.36 |
+| ff_passives_high | 13.49 | 1.020 | 3.279 | 4.42 |
 
 Every crossing starts within 50 ns with a loop gain above 3 and at least 0.8 V of settled swing.
 
@@ -48,10 +51,27 @@ is where the MIM bank step is largest against the varactor's range (review findi
 
 | Crossing | buffer swing (mV) | core current (mA) | divider reference (uA) |
 |---|---|---|---|
-| ff_hot_lowv | 537.4 | 1.515 | 51.64 |
-| tt_passives_high | 727.3 | 1.504 | 50.77 |
-| tt_passives_low | 545.9 | 1.533 | 51.09 |
-| ss_passives_low | 532.8 | 1.488 | 49.78 |
-| ff_passives_high | 754.0 | 1.514 | 51.10 |
+| ff_hot_lowv | 565.0 | 1.339 | 51.63 |
+| tt_passives_high | 683.9 | 1.311 | 50.77 |
+| tt_passives_low | 575.5 | 1.346 | 51.08 |
+| ss_passives_low | 556.3 | 1.292 | 49.78 |
+| ff_passives_high | 735.5 | 1.340 | 51.10 |
 
 The divider divides at every crossing (a swing is printed only from a run that divides).
+
+## Divider: free-running frequency and sensitivity across the band
+
+Free-running frequency x 2 (freerun bench; the zero-input case at twice it read not dividing at every
+crossing) and the least peak differential input that divides from 50 ohm (sensitivity bench at 3.4, 3.8, 4.2
+and 4.6 GHz).
+
+| Crossing | free-running x 2 (GHz) | 3.4 GHz (mV) | 3.8 GHz (mV) | 4.2 GHz (mV) | 4.6 GHz (mV) |
+|---|---|---|---|---|---|
+| ff_hot_lowv | 4.682 | 61.8 | 43.4 | 28.1 | 25.3 |
+| tt_passives_high | 4.160 | 30.9 | 15.7 | 16.4 | 28.9 |
+| tt_passives_low | 4.850 | 61.7 | 43.2 | 27.9 | 19.1 |
+| ss_passives_low | 4.960 | 55.3 | 43.2 | 27.8 | 19.0 |
+| ff_passives_high | 5.083 | 39.7 | 30.7 | 21.6 | 12.6 |
+
+Every point is under the design's aim of 100 mV, the worst 61.8 mV at ff_hot_lowv, 3.4 GHz (171.6 mV before
+the retune).
