@@ -19,17 +19,7 @@ rrefbufq vddbuf rbufq 1meg
 
 * 50 ohm differential generator
 * emf is the open-circuit peak differential voltage; the control section sets it for vin at the pins.
-* The generator's phase steps by a quarter input cycle inside the judged window, ramped as a raised cosine
-* over twenty input cycles (node genstep, in cycles), as in the sensitivity bench. The V sources carry the
-* AC stimulus only.
-.param stepcycles=0.25 stepstart={4n + 10/fin} steplength={20/fin}
-bgenstep genstep 0 v = {stepcycles}*(0.5 - 0.5*cos({pi}*min(max((time - {stepstart})/{steplength}, 0), 1)))
-vsourcep sourcep 0 dc 0 ac 0.5
-vsourcen sourcen 0 dc 0 ac 0.5 180
-bemfp emfp sourcep v = {emf/2}*sin(2*{pi}*({fin}*time + v(genstep)))
-bemfn emfn sourcen v = -{emf/2}*sin(2*{pi}*({fin}*time + v(genstep)))
-rsourcep emfp ckp 50
-rsourcen emfn ckn 50
+.include benches/control/generator.sp
 
 * device under test
 xdiv vdd 0 ckp ckn rdiv ip in qp qn pinqo_div

@@ -121,9 +121,10 @@ Benches (benches/, plain ngspice decks): chain, tuning, startup, sensitivity, dr
 the sign-off; core is the drawn divider core's own bench (configuration signoff/pinqo_div.toml; the buffers
 it loads the core with are taken from their schematic there); vco, div and buf are block benches for design work (vco also in `make crossings`) and are
 not run by CI. The benches share three control fragments in benches/control/: the division test
-(division.ctl), the tank's own phase (tank_phase.ctl) and the tank's common-mode restart (tank_restart.ctl).
-Generator-driven benches step the generator's phase by a quarter input cycle inside the judged window, so
-that a divider running free near fin/2 fails the division test (doc/design-notes.md).
+(division.ctl), the tank's own phase (tank_phase.ctl) and the tank's common-mode restart (tank_restart.ctl),
+and one netlist fragment, the 50 ohm generator (generator.sp), whose phase steps by a quarter input cycle
+inside the judged window, so that a divider running free near fin/2 fails the division test
+(doc/design-notes.md).
 
 ## Needs
 

@@ -220,6 +220,12 @@ listed here printed the same to all printed digits.
 | div | hold_mv, sample_mv | 335.00, 350.53 | 334.89, 347.98 | the sample phase ends earlier while the input period shortens by up to 2 % |
 | div | tail_vds_mv, vin_mv, vgate_mv, icore_ma, iripple_ua | 245.523, 600.664, 542.879, 1.51772, 401.495 | 245.504, 600.666, 542.843, 1.51791, 401.487 | phase step inside the window |
 
+**One generator for the generator-driven decks.** The phase-stepping 50 ohm generator was written out in
+five decks (sensitivity, drive, core, freerun, div). It is now benches/control/generator.sp, included by
+each. The sensitivity (3.4 to 4.6 GHz), drive and freerun benches of signoff/pinqo.toml and the core bench of
+signoff/pinqo_div.toml printed the same figures at tt before and after, to every digit (`signoff sim ...
+--corner tt --samples 0`, extracted core, 2026-12-25).
+
 ## Layout
 
 The divider core is drawn by layout/pinqo_div.tcl (make layout). Figures in these notes come from
@@ -407,3 +413,4 @@ slip no longer moves the swing below either bound; it breaks division of small i
 fault entry names the sensitivity row (note "The control-pair fault no longer moves the buffer swing"
 above). The CI run of commit 305172b caught it (faults 2 of 2, extracted core); the second entry and the
 pending row are gone.
+
