@@ -8,17 +8,21 @@ DIV_LOG := build/signoff_div.log
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout/pinqo_div.gds
 
-.PHONY: sim test test-tcl test-division signoff signoff-div pending crossings layout plots clean
+.PHONY: sim test test-tcl test-division signoff signoff-div pending crossings layout plots clean sweep sweep-model test-model
 
 # main job: the whole chain at typical, on the extracted core
 sim: layout
 	signoff sim $(CONFIG) chain --corner tt --samples 0
 
 # what CI runs
-test: layout test-tcl test-division signoff-div signoff pending
+test: layout test-tcl test-model test-division signoff-div signoff pending
 
 test-tcl:
 	tclsh tests/test_iq_phase.tcl
+
+# the model fit, and the model in Icarus, against known answers
+test-model:
+	tclsh tests/test_model.tcl
 
 # the benches' division test and tank phase against signals with known answers
 test-division:
@@ -63,10 +67,23 @@ layout:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pinqo_div.tcl < /dev/null
 	@test -s $(LAYOUT) || { echo "make: layout/pinqo_div.tcl wrote no $(LAYOUT)"; exit 1; }
 
-# the committed layout plot, from the layout just built
+# the committed plots: the layout just built, and the datasheet's curves from the runs of make sweep
 plots: layout
 	@mkdir -p doc/plots
 	$(PYTHON_EXE) layout/plot_layout.py $(LAYOUT) doc/plots/pinqo_div_layout.png
+	python3 doc/plots/tuning.py build/sweep doc/plots/tuning.png doc/plots/kvco.png
+
+# long sweeps for the datasheet at the four corners (outside CI; doc/sweeps.md)
+SWEEP_CORNERS := tt ss_cold ss_hot ff_cold
+sweep: sweep-model
+
+# the model fitted at each corner, then run at 10 mV steps of VTUNE in every band
+sweep-model: layout
+	@for corner in $(SWEEP_CORNERS); do \
+	  signoff sim benches/sweep.toml model_sweep --corner $$corner --samples 0 --out build/sweep/model.$$corner || exit 1; \
+	  grep -q '^freq_err_pct = ' build/sweep/model.$$corner/spec/model_sweep/$$corner/command.log || \
+	    { echo "make: the model sweep printed no freq_err_pct at $$corner"; exit 1; }; \
+	done
 
 clean:
 	rm -rf build
