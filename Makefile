@@ -70,3 +70,21 @@ plots: layout
 
 clean:
 	rm -rf build
+
+# Pinqo's divider against a conventional latch, both as schematics, at the four corners (doc/sweeps.md)
+COMPARE_CORNERS := tt ss_cold ss_hot ff_cold
+COMPARE_BAND := fin=3.4e9,3.8e9,4.2e9,4.6e9
+COMPARE_SIM := signoff sim benches/sweep.toml --schematic --samples 0 -j 2
+sweep-compare: layout
+	@for corner in $(COMPARE_CORNERS); do \
+	  $(COMPARE_SIM) sensitivity_pinqo --corner $$corner --at $(COMPARE_BAND) \
+	    --out build/sweep/sensitivity_pinqo.$$corner || exit 1; \
+	  $(COMPARE_SIM) sensitivity_scl --corner $$corner --at $(COMPARE_BAND) --at fingers=19 --at swingloads=0 \
+	    --out build/sweep/sensitivity_scl.$$corner || exit 1; \
+	  $(COMPARE_SIM) sensitivity_scl --corner $$corner --at $(COMPARE_BAND) --at fingers=11,12 --at swingloads=1 \
+	    --out build/sweep/sensitivity_scl_swing.$$corner || exit 1; \
+	done
+
+# the comparison's sensitivity plot, from the runs of sweep-compare
+plot-compare:
+	python3 doc/plots/compare_sensitivity.py doc/plots/compare_sensitivity.png

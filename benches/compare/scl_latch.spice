@@ -1,0 +1,30 @@
+* scl_latch: conventional CML latch for comparison
+
+* The comparison cell for pinqo_latch, outside the product: the same loads, sample and hold pairs, the control
+* pair removed, and one tail that both pairs share. Its size in 50 uA reference fingers is the parameter
+* fingers; the clock pair follows it at 2 um a finger. The loads are pinqo_latch's at loadlength = 26.5 um.
+
+.subckt scl_latch VDD VSS CKP CKN DP DN QP QN NB fingers=13 loadlength=26.5
+
+* loads
+XRLP VDD QP VSS sky130_fd_pr__res_high_po w=5.73 l={loadlength} ; pinqo_latch's width, 1.57 kohm at 26.5 um
+XRLN VDD QN VSS sky130_fd_pr__res_high_po w=5.73 l={loadlength} ; pinqo_latch's width, 1.57 kohm at 26.5 um
+
+* sample pair
+XMSP QN DP SX VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 ; pinqo_latch's sample pair
+XMSN QP DN SX VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 ; pinqo_latch's sample pair
+
+* hold pair
+XMHP QN QP SH VSS sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=4 ad=2.03 as=3.045 pd=15.16 ps=22.74 ; pinqo_latch's hold pair
+XMHN QP QN SH VSS sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=4 ad=2.03 as=3.045 pd=15.16 ps=22.74 ; pinqo_latch's hold pair
+
+* clock pair
+* 2 um a tail finger is the density of pinqo_latch's clock and control pairs, which the VCK replica copies; at
+* 13 fingers the clock gates carry pinqo_div's gate load.
+XMCP SX CKP T VSS sky130_fd_pr__nfet_01v8 w={2*fingers} l=0.15 nf=4 ad={0.29*fingers} as={0.435*fingers} pd={2*fingers + 1.16} ps={3*fingers + 1.74} ; steers the tail, 2 um a finger
+XMCN SH CKN T VSS sky130_fd_pr__nfet_01v8 w={2*fingers} l=0.15 nf=4 ad={0.29*fingers} as={0.435*fingers} pd={2*fingers + 1.16} ps={3*fingers + 1.74} ; steers the tail, 2 um a finger
+
+* tail
+XMT T NB VSS VSS sky130_fd_pr__nfet_01v8 w={5*fingers} l=0.5 nf={fingers} ad={1.45*floor((fingers + 1)/2)} as={1.45*(floor(fingers/2) + 1)} pd={10.58*floor((fingers + 1)/2)} ps={10.58*(floor(fingers/2) + 1)} ; the comparison's knob, 50 uA reference fingers of pinqo_latch's tails
+
+.ends scl_latch
