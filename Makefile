@@ -83,6 +83,9 @@ sweep-compare: layout
 	    --out build/sweep/sensitivity_scl.$$corner || exit 1; \
 	  $(COMPARE_SIM) sensitivity_scl --corner $$corner --at $(COMPARE_BAND) --at fingers=11,12 --at swingloads=1 \
 	    --out build/sweep/sensitivity_scl_swing.$$corner || exit 1; \
+	  $(COMPARE_SIM) sensitivity_scl --corner $$corner --at $(COMPARE_BAND) --at fingers=13,14 --at swingloads=1 \
+	    --out build/sweep/sensitivity_scl_corners.$$corner || exit 1; \
+	  $(COMPARE_SIM) pair_currents pair_currents_scl --corner $$corner --out build/sweep/pair_currents.$$corner || exit 1; \
 	done
 
 # the comparison's sensitivity plot, from the runs of sweep-compare

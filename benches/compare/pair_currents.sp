@@ -87,39 +87,17 @@ let tlo = 2/fin
 let drift = 0
 .include benches/control/division.ctl
 echo "pair_currents: divides $&divides"
+.include benches/compare/pair_currents.ctl
 
-* the last 8 whole input cycles, after the phase step
-* Each clock period holds one sample and one hold phase of each latch, so whole periods weigh both alike.
-let clast = floor(vecmax(refcycles))
-let whole = (ra ge clast - 8) and (rb le clast)
-let width = whole*(tb - ta)
-let periods = (vecmax(whole*rb) - vecmin(whole*ra + (1 - whole)*clast))
-echo "pair_currents: averaged over $&periods input cycles"
-
-* drain currents of both latches' pairs and tails
-let isample = @m.xdiv.xmaster.xmsp.msky130_fd_pr__nfet_01v8[id] + @m.xdiv.xmaster.xmsn.msky130_fd_pr__nfet_01v8[id]
-let isample = isample + @m.xdiv.xslave.xmsp.msky130_fd_pr__nfet_01v8[id] + @m.xdiv.xslave.xmsn.msky130_fd_pr__nfet_01v8[id]
-let ihold = @m.xdiv.xmaster.xmhp.msky130_fd_pr__nfet_01v8[id] + @m.xdiv.xmaster.xmhn.msky130_fd_pr__nfet_01v8[id]
-let ihold = ihold + @m.xdiv.xslave.xmhp.msky130_fd_pr__nfet_01v8[id] + @m.xdiv.xslave.xmhn.msky130_fd_pr__nfet_01v8[id]
+* tails against both pairs
+* The pairs carry all that the tails sink, so their sum checks the probes.
 let itails = @m.xdiv.xmaster.xmtm.msky130_fd_pr__nfet_01v8[id] + @m.xdiv.xmaster.xmtx.msky130_fd_pr__nfet_01v8[id]
 let itails = itails + @m.xdiv.xslave.xmtm.msky130_fd_pr__nfet_01v8[id] + @m.xdiv.xslave.xmtx.msky130_fd_pr__nfet_01v8[id]
-
-* averages for one latch
-let sample_ua = 0.5e6*mean(width*(isample[0,np-2] + isample[1,np-1])/2)/mean(width)
-let hold_ua = 0.5e6*mean(width*(ihold[0,np-2] + ihold[1,np-1])/2)/mean(width)
 let tails_ua = 0.5e6*mean(width*(itails[0,np-2] + itails[1,np-1])/2)/mean(width)
-let hold_sample = hold_ua/sample_ua
 let pairs_tails = (hold_ua + sample_ua)/tails_ua
-echo "pair_currents: one latch's tails $&tails_ua uA, pairs over tails $&pairs_tails"
-
-* printed only when the core divides
+echo "pair_currents: one latch's tails $&tails_ua uA"
 if divides > 0.5
-  echo "sample_ua = $&sample_ua"
-  echo "hold_ua = $&hold_ua"
-  echo "hold_sample = $&hold_sample"
-  echo "tails_ua = $&tails_ua"
-else
-  echo "pair_currents: the core does not divide, no pair current is printed"
+  echo "pairs_tails = $&pairs_tails"
 end
 .endc
 
