@@ -2,7 +2,8 @@
 
 * The comparison cell for pinqo_latch, outside the product: the same loads, sample and hold pairs, the control
 * pair removed, and one tail that both pairs share. Its size in 50 uA reference fingers is the parameter
-* fingers; the clock pair follows it at 2 um a finger. The loads are pinqo_latch's at loadlength = 26.5 um.
+* fingers, 13 by default (pinqo_latch's I_M + I_X); the clock pair follows it at 2 um a finger. The loads are
+* pinqo_latch's at loadlength = 26.5 um.
 
 .subckt scl_latch VDD VSS CKP CKN DP DN QP QN NB fingers=13 loadlength=26.5
 

@@ -375,6 +375,25 @@ devices the mismatch of a single 8 um finger. Cause: the kit scales the mismatch
 not by `m`. Fix: `mult` beside every `m` in pinqo_bias, as in the buffer's tail. The 50 ohm deck's 100
 samples moved from -2.66 to 2.40 to -2.66 to 2.39 deg, so the bias block is not a lever.
 
+## Comparison with a conventional latch
+
+These notes come from the comparison runs of doc/sweeps.md (schematic of both dividers, 2026-12-25).
+
+**The conventional latch with Pinqo's loads never matched Pinqo's sensitivity.** Symptom: with Pinqo's
+5.73 x 26.5 um loads, a conventional tail of 10 to 36 fingers at tt needed at best 150.0 mV at 4.6 GHz
+(19 fingers), against Pinqo's worst in-band 70.1 mV; above 22 fingers it got worse, and 36 fingers did not
+divide at the 400 mV bracket top (sensitivity_scl, build/sweep/try.scl2 to try.scl4). Cause: the loads were
+sized for Pinqo's 7-finger hold current, so they set a slow output time constant; more tail current only
+widens the swing (19 fingers into 1.57 kohm would be 1.5 V) and drives the pairs toward triode, and the
+latch gets no faster. Fix: a second series whose loads shorten in proportion to the tail, so that the swing
+stays at Pinqo's hold swing (parameter swingloads of benches/compare/sensitivity_scl.sp); 11 and 12 fingers
+bracket Pinqo there. The series with Pinqo's loads stays recorded at its best tail.
+
+**The pair-current measure's known answer gives no figure at ss_hot.** Symptom: pair_currents_scl printed
+nothing at ss_hot (build/sweep/pair_currents.ss_hot). Cause: the conventional divider of 13 fingers with
+Pinqo's loads does not divide at 4.2 GHz and 200 mV at ss_hot. Not fixed: the case stays in as a listed miss;
+at the other three corners it reads 0.95 to 0.97 against Pinqo's 0.37 to 0.38.
+
 ## Open observations (no row missed)
 
 **Tuning curve steep only at the top of VTUNE.** In band 1 at tt the VCO moves 29 MHz from VTUNE 0.2 V to

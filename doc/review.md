@@ -23,7 +23,7 @@ that run), in which every bench simulates the extracted divider core.
 | C4 | The model row can pass without running the SystemVerilog model | the model bench (not built yet) | Not built yet: the rule is in signoff/pending under `model`. |
 | D1 | The divider was tuned for 5–7 GHz, not for the VCO's band | freerun bench (project row divider_free_running, tt; printed at every corner); project row sensitivity_band_edges (3.4 and 4.6 GHz at every corner); the sizing attempts in doc/design-notes.md; sensitivity at 3.4–4.6 GHz at the five crossings (`make crossings`, doc/crossings.md) | Free-running frequency x 2 on the extracted core: 4.451 GHz (tt), 3.677 (ss_hot), 4.253 (ss_cold), 5.870 (ff_cold). Least input over 3.4–4.6 GHz: worst 106.8 mV (ss_hot, 4.6 GHz), then 64.3 mV (ff_cold, 3.4 GHz), against 171.6 mV before; the aim of 100 mV is missed at that one point. Core current 1.24–1.37 mA (drive bench, VDD_DIV and its reference) against 1.52–1.54 mA before. |
 | D2 | The division test accepted a free-running divider close to fin/2 | freerun bench in the sign-off: free-running frequency, then zero input at twice it with the generator's phase step (project rows divider_free_running, tt only, and lock_test_free_runner); the phase step in every generator-driven bench; the VCO benches' drift test; tests/test_division.sp | Zero input at 5.8024 GHz (tt) and 6.6779 GHz (ff_cold) reads not dividing (spread 0.2509 and 0.2505 input cycles); without the step the same tt case reads dividing (scratch copy, spread 0.0012). The drift test of chain and tuning rejects a free runner more than 0.025 % from fin/2 and cannot tell a closer one (doc/design-notes.md, shared control fragments). With the retuned latch on the extracted core (CI run): free-running x 2 4.451 GHz at tt, and the zero-input case at twice it reads not dividing at all four corners (lock_test_free_runner 0). |
-| D3 | The control pair's saving is small as sized | for the datasheet | Not run here: the side-by-side comparison with a conventional latch and the hold/sample ratio per corner come with the datasheet. As sized, the hold pair runs on 7 fingers against 19 in the sample pair (0.37). |
+| D3 | The control pair's saving is small as sized | `make sweep-compare` (benches/compare: a conventional SCL divider of the same devices, outside the product; sensitivity at 3.4–4.6 GHz and core current at 4.2 GHz of both dividers at the four corners; hold and sample pair currents), both dividers on the schematic, 2026-12-25, decks of commit 6998a09; doc/sweeps.md | With Pinqo's loads no conventional tail reaches Pinqo's worst in-band 70.1 mV at tt (best 150.0 mV at 19 fingers, 1.825 mA, against Pinqo's 1.294 mA). With loads shortened to keep Pinqo's swing, 11 and 12 fingers bracket it (91.3 and 63.2 mV, 1.125 and 1.218 mA): Pinqo draws 6 to 15 % more at tt. Over the four corners Pinqo's worst is 85.2 mV against 141.4 mV for 12 fingers; at equal worst over the corners (13 and 14 fingers, 100.8 and 69.6 mV at ss_hot) Pinqo saves 1.2 to 7.7 %. Hold / sample pair current 0.375 (tt), 0.376 (ss_cold), 0.379 (ss_hot), 0.371 (ff_cold) at 4.2 GHz, 200 mV; the conventional divider reads 0.95 to 0.97. |
 | D4 | The phase-error figure is mostly duty and offset under mismatch | for the datasheet (meas/iq_phase.tcl to print the falling edge, the fundamental and the duty cycles) | Not built here. The row keeps the rising-edge figure. |
 | D5 | A band switch is break-before-make | for the datasheet | Not run here. |
 | D6 | Supply pushing is not stated | for the datasheet | Not run here. |

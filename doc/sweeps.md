@@ -1,0 +1,139 @@
+# Pinqo sweeps
+
+Long sweeps for the datasheet, run through benches/sweep.toml (outside CI). Each section names its runs.
+
+## Control pair against a conventional latch
+
+You find here Pinqo's divider beside a conventional SCL divider of the same devices, at equal worst in-band
+sensitivity, and the hold and sample pair currents of Pinqo's latch. `make sweep-compare` runs it all;
+`make plot-compare` draws doc/plots/compare_sensitivity.png from its tt runs.
+
+**Netlist.** Both dividers are schematics: Pinqo's pinqo_div and pinqo_latch as in cells/, the comparison
+divider as in benches/compare/, each with the schematic bias block (pinqo_bias fed 100 uA), both schematic
+buffers and their 100 fF loads. The benches run with `--schematic`, so Pinqo's core is not the extracted
+one here; its figures are lower than the sign-off's on the extracted core (at ss_hot, 4.6 GHz, 16.1 mV here
+against 106.8 mV in the CI run of 305172b). The conventional divider is not drawn, so the schematic is the
+footing on which both are judged.
+
+**Runs.** `signoff sim benches/sweep.toml BENCH --schematic --samples 0 -j 2 --corner C --at ...` on this
+machine, 2026-12-25 03:20 to 03:42 UTC, with the decks and cells of commit 6998a09 (only a comment of
+scl_latch changed since), output in
+build/sweep/NAME.C as in the Makefile. The first three series ran under `make sweep-compare` as it stood
+then; the pair currents and the 13 and 14 finger series ran by hand with the commands that the target now
+holds, and the whole target in its final form was not run end to end. The tail sizing runs at tt went to
+scratch folders build/sweep/try.* with the same command; those with Pinqo's loads (try.scl to try.scl4)
+ran before the cell had its loadlength parameter, with the loads written as 26.5 um, the same netlist.
+
+Sensitivity is the least peak differential input at the divider's pins from the 50 ohm generator for correct division (benches/compare/sensitivity.ctl, the
+bisection of benches/sensitivity.sp, 400 mV bracket top, 7 bisection steps); "none" means that the 400 mV
+top did not divide, so the run gives no figure. Core current is VDD_DIV plus the divider's reference,
+at 4.2 GHz and 200 mV at the pins, over the last 20 LO periods.
+
+### The two dividers
+
+| Divider | Tail | Sample / hold / clock pair (um, 4 fingers, L 0.15) | Loads (res_high_po, um) |
+|---|---|---|---|
+| Pinqo (cells/pinqo_div.spice) | I_M 7 and I_X 6 fingers of 50 uA; sample pair on I_M + 2 I_X, hold pair on I_M | 20 / 14 / 14, control pair 12 | 5.73 x 26.5 |
+| Conventional, Pinqo's loads | N fingers, one tail for both pairs | 20 / 14 / 2N | 5.73 x 26.5 |
+| Conventional, loads at Pinqo's swing | N fingers | 20 / 14 / 2N | 5.73 x (26.5 x 7 / N) |
+
+The conventional latch (benches/compare/scl_latch.spice) keeps Pinqo's sample pair, hold pair and loads and
+drops the control pair; its clock pair is 2 um a tail finger, the density of Pinqo's clock and control pairs
+that the VCK replica copies, so at 13 fingers the clock gates carry Pinqo's gate load. The divider
+(benches/compare/scl_div.spice) has pinqo_div's coupling capacitors, bias resistors, VCK replica and tail
+reference. The second series shortens the loads in proportion to the tail, so that the swing stays at
+Pinqo's hold swing (7 fingers into 26.5 um); it is not the comparison as first set out (Pinqo's loads), and
+is here because that one has no point of equal sensitivity.
+
+### Tail sizing at tt
+
+With Pinqo's loads no tail reaches Pinqo's worst in-band 70.1 mV (build/sweep/try.scl2 to try.scl4):
+
+| Tail (fingers) | 3.4 GHz (mV) | 4.6 GHz (mV) | Core current (mA) |
+|---|---|---|---|
+| 10 | 97.7 | none | 1.027 |
+| 13 | 76.5 | none | 1.301 |
+| 16 | 71.3 | 183.6 | 1.572 |
+| 17, 18 | not run | 168.3, 156.1 | 1.651, 1.736 |
+| 19 | 66.3 | 150.0 | 1.825 |
+| 20, 21 | not run | 156.5, 169.2 | 1.897, 1.971 |
+| 22 | 83.1 | 191.3 | 2.089 |
+| 28 | 230.8 | 377.9 | none (no division at 200 mV) |
+| 36 | none | none | none |
+
+With loads at Pinqo's swing (build/sweep/try.scl5, try.scl6): 8 fingers 94.2 mV at 3.4 GHz and none at
+4.6 GHz; 10 fingers 35.0 and 138.1 mV; 11 and 12 fingers bracket Pinqo (below); 13 fingers 15.3 and
+44.6 mV; 16 fingers 45.5 and 13.5 mV. At ss_hot, 4.6 GHz, 13, 14 and 15 fingers need 100.8, 69.6 and
+54.2 mV (build/sweep/try.sclhot).
+
+### Sensitivity and core current at the four corners
+
+Least input at 3.4 / 3.8 / 4.2 / 4.6 GHz (mV), the worst of them, and the core current at 4.2 GHz
+(build/sweep/sensitivity_pinqo.C, sensitivity_scl.C, sensitivity_scl_swing.C, sensitivity_scl_corners.C).
+
+| Divider | Corner | 3.4 | 3.8 | 4.2 | 4.6 | Worst in band | Core current (mA) |
+|---|---|---|---|---|---|---|---|
+| Pinqo | tt | 70.1 | 54.7 | 45.8 | 33.5 | 70.1 | 1.294 |
+| Pinqo | ss_cold | 54.7 | 42.5 | 33.5 | 24.5 | 54.7 | 1.236 |
+| Pinqo | ss_hot | 51.9 | 40.0 | 28.0 | 16.1 | 51.9 | 1.212 |
+| Pinqo | ff_cold | 85.2 | 72.9 | 63.8 | 54.7 | 85.2 | 1.332 |
+| Conventional, Pinqo's loads, 19 | tt | 66.3 | 94.3 | 119.0 | 150.0 | 150.0 | 1.825 |
+| Conventional, Pinqo's loads, 19 | ss_cold | 116.2 | 153.3 | 187.1 | none | none | 1.678 |
+| Conventional, Pinqo's loads, 19 | ss_hot | 187.3 | 236.7 | none | none | none | none (1.636 at 3.4 GHz) |
+| Conventional, Pinqo's loads, 19 | ff_cold | 18.8 | 34.7 | 50.4 | 62.8 | 62.8 | 1.895 |
+| Conventional, swing loads, 11 | tt | 22.6 | 38.2 | 60.0 | 91.3 | 91.3 | 1.125 |
+| Conventional, swing loads, 11 | ss_cold | 29.0 | 44.6 | 66.4 | 97.7 | 97.7 | 1.072 |
+| Conventional, swing loads, 11 | ss_hot | 50.6 | 85.0 | 135.0 | 222.8 | 222.8 | 1.063 |
+| Conventional, swing loads, 11 | ff_cold | 18.2 | 9.5 | 16.3 | 25.7 | 25.7 | 1.162 |
+| Conventional, swing loads, 12 | tt | 13.0 | 25.8 | 41.4 | 63.2 | 63.2 | 1.218 |
+| Conventional, swing loads, 12 | ss_cold | 19.7 | 32.2 | 47.8 | 69.7 | 69.7 | 1.161 |
+| Conventional, swing loads, 12 | ss_hot | 35.2 | 57.0 | 91.3 | 141.4 | 141.4 | 1.156 |
+| Conventional, swing loads, 12 | ff_cold | 27.2 | 15.0 | 9.6 | 16.4 | 27.2 | 1.255 |
+| Conventional, swing loads, 13 | tt | 15.3 | 13.4 | 29.1 | 44.6 | 44.6 | 1.310 |
+| Conventional, swing loads, 13 | ss_cold | 10.2 | 23.0 | 35.5 | 51.0 | 51.0 | 1.250 |
+| Conventional, swing loads, 13 | ss_hot | 22.8 | 41.5 | 63.3 | 100.8 | 100.8 | 1.247 |
+| Conventional, swing loads, 13 | ff_cold | 36.4 | 24.1 | 15.1 | 9.8 | 36.4 | 1.347 |
+| Conventional, swing loads, 14 | tt | 24.1 | 12.5 | 16.7 | 32.3 | 32.3 | 1.402 |
+| Conventional, swing loads, 14 | ss_cold | 12.3 | 13.7 | 26.3 | 38.7 | 38.7 | 1.339 |
+| Conventional, swing loads, 14 | ss_hot | 13.3 | 29.2 | 47.9 | 69.6 | 69.6 | 1.337 |
+| Conventional, swing loads, 14 | ff_cold | 42.5 | 33.3 | 20.9 | 15.3 | 42.5 | 1.439 |
+
+### The datasheet's figure
+
+The saving is the conventional divider's core current less Pinqo's, over the conventional one's, both at tt
+and 4.2 GHz; a negative saving means that Pinqo draws more.
+
+| Equal worst in-band sensitivity | Pinqo | Conventional neighbours | Saving |
+|---|---|---|---|
+| at tt, Pinqo's loads | 70.1 mV, 1.294 mA | none: the best tail (19 fingers) needs 150.0 mV at 1.825 mA | no equal point; 29.1 % less current at less than half the input |
+| at tt, loads at Pinqo's swing | 70.1 mV, 1.294 mA | 11 fingers: 91.3 mV, 1.125 mA; 12 fingers: 63.2 mV, 1.218 mA | −15.0 % and −6.2 % |
+| worst over the four corners, loads at Pinqo's swing | 85.2 mV (ff_cold), 1.294 mA | 13 fingers: 100.8 mV (ss_hot), 1.310 mA; 14 fingers: 69.6 mV (ss_hot), 1.402 mA | 1.2 % and 7.7 % |
+
+On the schematic at tt, a conventional latch whose loads are sized for Pinqo's swing matches Pinqo's worst
+in-band input with 11 to 12 fingers and draws 6 to 15 % less. Pinqo's curve is flatter across the corners:
+its worst input moves from 51.9 to 85.2 mV, the conventional divider's from 27.2 to 141.4 mV (12 fingers),
+so at equal worst input over the four corners Pinqo saves 1 to 8 %. With Pinqo's own loads the conventional
+latch is too slow at 4.6 GHz at any tail. None of this includes layout: only Pinqo's core is drawn, and its
+wiring moved Pinqo's worst point from 3.4 GHz (schematic) to 4.6 GHz at ss_hot (extracted). The swing
+loads are shorter than Pinqo's (14.3 um at 13 fingers), and their mismatch, which sets much of the I/Q
+phase error, was not simulated.
+
+### Hold and sample pair currents
+
+One latch's hold pair and sample pair drain currents, averaged over the last 8 whole input cycles (clock
+periods) after the generator's phase step, at 4.2 GHz and 200 mV at the pins, in the dividing state
+(benches/compare/pair_currents.sp and pair_currents.ctl, build/sweep/pair_currents.C). The pairs are inner
+devices of the latch, probed by name, so this bench needs the schematic core. As a check of the probes, the
+sum of both pairs over the latch's tails prints 1.0001 to 1.0002 at every corner. The conventional divider
+(13 fingers, Pinqo's loads) is the measure's known answer, a ratio near 1.
+
+| Corner | Pinqo sample pair (uA) | Pinqo hold pair (uA) | Pinqo hold / sample | Conventional hold / sample |
+|---|---|---|---|---|
+| tt | 430.87 | 161.78 | 0.375 | 0.971 |
+| ss_cold | 414.79 | 156.01 | 0.376 | 0.962 |
+| ss_hot | 404.76 | 153.60 | 0.379 | none: it does not divide at 4.2 GHz, 200 mV |
+| ff_cold | 439.91 | 163.18 | 0.371 | 0.953 |
+
+The ratio is near the tails' 7 / 19 = 0.368. At ss_hot the known answer gives no figure, because the
+conventional divider with Pinqo's loads does not divide there (see the sensitivity table); the case stays
+in as a listed miss.
