@@ -27,6 +27,15 @@ proc risingCrossings {times values} {
     return $crossings
 }
 
+# falling zero crossings, the mirror of the rising ones
+proc fallingCrossings {times values} {
+    set negated {}
+    foreach value $values {
+        lappend negated [expr {-$value}]
+    }
+    return [risingCrossings $times $negated]
+}
+
 proc wrap {degrees} {
     set degrees [expr {fmod($degrees, 360.0)}]
     if {$degrees > 180.0} {
@@ -35,6 +44,120 @@ proc wrap {degrees} {
         set degrees [expr {$degrees + 360.0}]
     }
     return $degrees
+}
+
+# phase of the next Q crossing after each I crossing, in degrees of the period, less 90
+# Positive means that Q lags I by more than 90 degrees.
+proc edgeErrors {iTimes qCrossings period} {
+    set errors {}
+    foreach iTime $iTimes {
+        set qTime {}
+        foreach candidate $qCrossings {
+            if {$candidate > $iTime} {
+                set qTime $candidate
+                break
+            }
+        }
+        if {$qTime eq {}} {
+            fail [format "no %s crossing of Q after the I crossing at %.6g s" $::edge $iTime]
+        }
+        lappend errors [wrap [expr {($qTime - $iTime) / $period * 360.0 - 90.0}]]
+    }
+    return $errors
+}
+
+# mean error, unwrapped against the first period
+# Errors near +-180 degrees (I and Q swapped) would cancel in a plain mean; each is taken within 180
+# degrees of the first before averaging, and the mean is wrapped into (-180, 180].
+proc meanError {errors} {
+    set reference [lindex $errors 0]
+    set sum 0.0
+    foreach error $errors {
+        set sum [expr {$sum + $reference + [wrap [expr {$error - $reference}]]}]
+    }
+    return [wrap [expr {$sum / [llength $errors]}]]
+}
+
+# the samples of one signal inside a window, the ends interpolated, as a list of time and value pairs
+proc windowPoints {times values start stop} {
+    set points {}
+    set previousTime {}
+    set previousValue {}
+    foreach time $times value $values {
+        if {$previousTime ne {}} {
+            foreach edge [list $start $stop] {
+                if {$previousTime < $edge && $time > $edge} {
+                    lappend points [list $edge [expr {$previousValue + ($value - $previousValue) * ($edge - $previousTime) / ($time - $previousTime)}]]
+                }
+            }
+        }
+        if {$time >= $start && $time <= $stop} {
+            lappend points [list $time $value]
+        }
+        set previousTime $time
+        set previousValue $value
+    }
+    return $points
+}
+
+# share of the window above zero, in %, from the straight line between samples
+proc dutyCycle {times values start stop} {
+    set high 0.0
+    set points [windowPoints $times $values $start $stop]
+    foreach first [lrange $points 0 end-1] second [lrange $points 1 end] {
+        lassign $first timeA valueA
+        lassign $second timeB valueB
+        set length [expr {$timeB - $timeA}]
+        if {$valueA >= 0 && $valueB >= 0} {
+            set high [expr {$high + $length}]
+        } elseif {$valueA >= 0 || $valueB >= 0} {
+            set above [expr {$length * max($valueA, $valueB) / abs($valueB - $valueA)}]
+            set high [expr {$high + $above}]
+        }
+    }
+    return [expr {100.0 * $high / ($stop - $start)}]
+}
+
+# phase of the fundamental in radians, by the exact integral of x(t) exp(-j w t) over the window
+# The record is taken as straight between samples, so an uneven time grid is integrated as written.
+# A segment of length h starting at t with slope s adds exp(-j w t) (x I0 + s I1), where I0 and I1 are
+# the integrals of exp(-j w u) and u exp(-j w u) over 0 to h; short segments use their series.
+proc fundamentalPhase {times values start stop frequency} {
+    set omega [expr {2.0 * acos(-1.0) * $frequency}]
+    set real 0.0
+    set imaginary 0.0
+    set points [windowPoints $times $values $start $stop]
+    foreach first [lrange $points 0 end-1] second [lrange $points 1 end] {
+        lassign $first timeA valueA
+        lassign $second timeB valueB
+        set h [expr {$timeB - $timeA}]
+        if {$h <= 0} {
+            continue
+        }
+        set slope [expr {($valueB - $valueA) / $h}]
+        set theta [expr {$omega * $h}]
+        if {$theta < 1e-2} {
+            set t2 [expr {$theta * $theta}]
+            set i0Real [expr {$h * (1.0 - $t2 / 6.0)}]
+            set i0Imaginary [expr {-$h * $theta * (0.5 - $t2 / 24.0)}]
+            set i1Real [expr {$h * $h * (0.5 - $t2 / 8.0)}]
+            set i1Imaginary [expr {-$h * $h * $theta * (1.0 / 3.0 - $t2 / 30.0)}]
+        } else {
+            set i0Real [expr {sin($theta) / $omega}]
+            set i0Imaginary [expr {-(1.0 - cos($theta)) / $omega}]
+            set i1Real [expr {(cos($theta) + $theta * sin($theta) - 1.0) / ($omega * $omega)}]
+            set i1Imaginary [expr {-(sin($theta) - $theta * cos($theta)) / ($omega * $omega)}]
+        }
+        set segmentReal [expr {$valueA * $i0Real + $slope * $i1Real}]
+        set segmentImaginary [expr {$valueA * $i0Imaginary + $slope * $i1Imaginary}]
+        set angle [expr {-$omega * ($timeA - $start)}]
+        set real [expr {$real + cos($angle) * $segmentReal - sin($angle) * $segmentImaginary}]
+        set imaginary [expr {$imaginary + sin($angle) * $segmentReal + cos($angle) * $segmentImaginary}]
+    }
+    if {$real == 0.0 && $imaginary == 0.0} {
+        fail "the fundamental of a signal is zero over the window"
+    }
+    return [expr {atan2($imaginary, $real)}]
 }
 
 # arguments
@@ -136,32 +259,39 @@ if {$periodMismatch > $periodTolerance} {
     fail [format "I and Q periods differ by %.3f %% (limit %.1f %%)" [expr {100 * $periodMismatch}] [expr {100 * $periodTolerance}]]
 }
 
-# phase of the next Q crossing after each I crossing
-# Positive means that Q lags I by more than 90 degrees.
-set errors {}
-foreach iTime [lrange $iWindow 0 end-1] {
-    set qTime {}
-    foreach candidate $qCrossings {
-        if {$candidate > $iTime} {
-            set qTime $candidate
-            break
-        }
-    }
-    if {$qTime eq {}} {
-        fail [format "no rising crossing of Q after the I crossing at %.6g s" $iTime]
-    }
-    lappend errors [wrap [expr {($qTime - $iTime) / $iPeriod * 360.0 - 90.0}]]
-}
+# rising-edge error, the rows' figure
+set edge rising
+set phaseError [meanError [edgeErrors [lrange $iWindow 0 end-1] $qCrossings $iPeriod]]
 
-# mean error, unwrapped against the first period
-# Errors near +-180 degrees (I and Q swapped) would cancel in a plain mean; each is taken within 180
-# degrees of the first before averaging, and the mean is wrapped into (-180, 180].
-set reference [lindex $errors 0]
-set sum 0.0
-foreach error $errors {
-    set sum [expr {$sum + $reference + [wrap [expr {$error - $reference}]]}]
+# falling-edge error over the same periods
+# Each I falling crossing inside the window of I's rising crossings, against the next falling one of Q.
+set edge falling
+set iFalling {}
+foreach crossing [fallingCrossings $times $iValues] {
+    if {$crossing > [lindex $iWindow 0] && $crossing < [lindex $iWindow end]} {
+        lappend iFalling $crossing
+    }
 }
-set phaseError [wrap [expr {$sum / [llength $errors]}]]
+if {[llength $iFalling] != $periods} {
+    fail "[llength $iFalling] falling crossings of I in the window of $periods periods"
+}
+set fallingError [meanError [edgeErrors $iFalling [fallingCrossings $times $qValues] $iPeriod]]
+
+# fundamental's error over the same periods of I, both signals in one window
+# Q lags I by the phase of I's fundamental less that of Q's.
+set windowStart [lindex $iWindow 0]
+set windowStop [lindex $iWindow end]
+set iPhase [fundamentalPhase $times $iValues $windowStart $windowStop [expr {1.0 / $iPeriod}]]
+set qPhase [fundamentalPhase $times $qValues $windowStart $windowStop [expr {1.0 / $iPeriod}]]
+set fundamentalError [wrap [expr {($iPhase - $qPhase) * 180.0 / acos(-1.0) - 90.0}]]
+
+# duty cycles, each over its own last periods from rising crossing to rising crossing
+set iDuty [dutyCycle $times $iValues [lindex $iWindow 0] [lindex $iWindow end]]
+set qDuty [dutyCycle $times $qValues [lindex $qWindow 0] [lindex $qWindow end]]
 
 puts [format "phase_err_deg = %.4f" $phaseError]
 puts [format "f_lo_ghz = %.6f" [expr {1e-9 / $iPeriod}]]
+puts [format "phase_err_fall_deg = %.4f" $fallingError]
+puts [format "phase_err_fund_deg = %.4f" $fundamentalError]
+puts [format "duty_i_pct = %.4f" $iDuty]
+puts [format "duty_q_pct = %.4f" $qDuty]

@@ -72,6 +72,18 @@ proc near {result name expected tolerance} {
     return "$name = $value, expected $expected +- $tolerance"
 }
 
+# 'ok' when every figure of a list of name, expected value and tolerance is near, else the misses
+proc nearEach {result checks} {
+    set misses {}
+    foreach {name expected tolerance} $checks {
+        set verdict [near $result $name $expected $tolerance]
+        if {$verdict ne "ok"} {
+            lappend misses $verdict
+        }
+    }
+    expr {[llength $misses] == 0 ? "ok" : $misses}
+}
+
 # 'ok' when the run failed with no figures and one error line matching the pattern
 proc failsWith {result pattern} {
     if {[dict get $result exit] == 0} {
@@ -122,11 +134,11 @@ check lag88-phase "Q lagging I by 88 degrees reads -2" -body {
     near [runMeasure [caseFile iq_lag88.txt]] phase_err_deg -2.0 0.05
 } -result ok
 
-check figures-only-two "stdout holds exactly the two figure lines" -body {
+check figure-lines "stdout holds exactly the six figure lines, the rows' two first" -body {
     set result [runMeasure [caseFile iq_lag92.txt]]
     set lines [split [string trim [dict get $result stdout]] "\n"]
     list [llength $lines] [dict keys [figures $result]]
-} -result {2 {phase_err_deg f_lo_ghz}}
+} -result {6 {phase_err_deg f_lo_ghz phase_err_fall_deg phase_err_fund_deg duty_i_pct duty_q_pct}}
 
 check duty-rising-edges "Q with 40 % duty still reads +2 from rising edges" -body {
     near [runMeasure [caseFile iq_duty.txt]] phase_err_deg 2.0 0.05
@@ -234,6 +246,112 @@ check bad-periods "PERIODS must be a positive integer" -body {
     set text [runMeasure [caseFile iq_lag92.txt] many]
     list [dict get $zero exit] [dict get $text exit]
 } -result {2 2}
+
+# falling edges, fundamental and duty cycles
+# The records with samples at every corner have exact answers (tests/cases/make_iq_cases.tcl), so their
+# tolerances are 0.01 degree and 0.01 %. The plain records are sampled 16 times a period, and the straight
+# line between samples cuts the trapezoid's corners, which moves the fundamental by up to 0.03 degree.
+check lag92-falling "Q lagging I by 92 degrees reads +2 on falling edges" -body {
+    near [runMeasure [caseFile iq_lag92.txt]] phase_err_fall_deg 2.0 0.01
+} -result ok
+
+check lag88-falling "Q lagging I by 88 degrees reads -2 on falling edges" -body {
+    near [runMeasure [caseFile iq_lag88.txt]] phase_err_fall_deg -2.0 0.01
+} -result ok
+
+check duty-falling "Q high 40 %, lagging 92 degrees: falling edges 36 degrees early read -34" -body {
+    near [runMeasure [caseFile iq_duty.txt]] phase_err_fall_deg -34.0 0.05
+} -result ok
+
+check duty-fundamental "Q high 40 %, lagging 92 degrees: the fundamental 18 degrees early reads -16" -body {
+    near [runMeasure [caseFile iq_duty.txt]] phase_err_fund_deg -16.0 0.05
+} -result ok
+
+check duty-cycles "Q high 40 %, I high 50 %" -body {
+    nearEach [runMeasure [caseFile iq_duty.txt]] {duty_i_pct 50.0 0.05 duty_q_pct 40.0 0.05}
+} -result ok
+
+check swapped-falling-fundamental "I and Q swapped read 180 on falling edges and the fundamental" -body {
+    set result [runMeasure [caseFile iq_swapped.txt]]
+    set values {}
+    foreach name {phase_err_fall_deg phase_err_fund_deg} {
+        set value [figure $result $name]
+        lappend values [expr {[string is double -strict $value] && abs(abs($value) - 180.0) <= 0.05 ? "ok" : $value}]
+    }
+    set values
+} -result {ok ok}
+
+check exact-lag92 "exact trapezoids, Q lagging 92 degrees: +2 on every figure, 50 % each" -body {
+    nearEach [runMeasure [caseFile iq_exact_lag92.txt]] {
+        phase_err_deg 2.0 0.01 phase_err_fall_deg 2.0 0.01 phase_err_fund_deg 2.0 0.01
+        duty_i_pct 50.0 0.01 duty_q_pct 50.0 0.01
+    }
+} -result ok
+
+check exact-lag88 "exact trapezoids, Q lagging 88 degrees: -2 on every figure" -body {
+    nearEach [runMeasure [caseFile iq_exact_lag88.txt]] {
+        phase_err_deg -2.0 0.01 phase_err_fall_deg -2.0 0.01 phase_err_fund_deg -2.0 0.01
+    }
+} -result ok
+
+check q-duty48-edges "Q high 48 %, lagging 92 degrees: rising +2, falling -5.2" -body {
+    nearEach [runMeasure [caseFile iq_q_duty48_lag92.txt]] {phase_err_deg 2.0 0.01 phase_err_fall_deg -5.2 0.01}
+} -result ok
+
+check q-duty48-fundamental "Q high 48 %, lagging 92 degrees: fundamental -1.6" -body {
+    near [runMeasure [caseFile iq_q_duty48_lag92.txt]] phase_err_fund_deg -1.6 0.01
+} -result ok
+
+check q-duty48-cycles "Q high 48 %, I high 50 %" -body {
+    nearEach [runMeasure [caseFile iq_q_duty48_lag92.txt]] {duty_i_pct 50.0 0.01 duty_q_pct 48.0 0.01}
+} -result ok
+
+check i-duty49-edges "I high 49 %, Q lagging 88 degrees: rising -2, falling +1.6" -body {
+    nearEach [runMeasure [caseFile iq_i_duty49_lag88.txt]] {phase_err_deg -2.0 0.01 phase_err_fall_deg 1.6 0.01}
+} -result ok
+
+check i-duty49-fundamental "I high 49 %, Q lagging 88 degrees: fundamental -0.2" -body {
+    near [runMeasure [caseFile iq_i_duty49_lag88.txt]] phase_err_fund_deg -0.2 0.01
+} -result ok
+
+check i-duty49-cycles "I high 49 %, Q high 50 %" -body {
+    nearEach [runMeasure [caseFile iq_i_duty49_lag88.txt]] {duty_i_pct 49.0 0.01 duty_q_pct 50.0 0.01}
+} -result ok
+
+check q-offset-edges "Q 40 mV high, lagging 92 degrees: rising -2.5, falling +6.5" -body {
+    nearEach [runMeasure [caseFile iq_q_offset_lag92.txt]] {phase_err_deg -2.5 0.01 phase_err_fall_deg 6.5 0.01}
+} -result ok
+
+check q-offset-fundamental "an offset of Q leaves the fundamental at +2" -body {
+    near [runMeasure [caseFile iq_q_offset_lag92.txt]] phase_err_fund_deg 2.0 0.01
+} -result ok
+
+check q-offset-cycles "Q 40 mV high is high 52.5 %" -body {
+    nearEach [runMeasure [caseFile iq_q_offset_lag92.txt]] {duty_i_pct 50.0 0.01 duty_q_pct 52.5 0.01}
+} -result ok
+
+check i-offset-edges "I 40 mV low, Q lagging 88 degrees: rising -6.5, falling +2.5" -body {
+    nearEach [runMeasure [caseFile iq_i_offset_lag88.txt]] {phase_err_deg -6.5 0.01 phase_err_fall_deg 2.5 0.01}
+} -result ok
+
+check i-offset-fundamental "an offset of I leaves the fundamental at -2" -body {
+    near [runMeasure [caseFile iq_i_offset_lag88.txt]] phase_err_fund_deg -2.0 0.01
+} -result ok
+
+check i-offset-cycles "I 40 mV low is high 47.5 %" -body {
+    nearEach [runMeasure [caseFile iq_i_offset_lag88.txt]] {duty_i_pct 47.5 0.01 duty_q_pct 50.0 0.01}
+} -result ok
+
+# A sum over samples that ignores the uneven steps reads about -3.13 here.
+check uneven-fundamental "strongly uneven steps at 2.1 GHz, Q high 47 %: fundamental -3.4" -body {
+    near [runMeasure [caseFile iq_exact_uneven.txt]] phase_err_fund_deg -3.4 0.01
+} -result ok
+
+check uneven-edges-cycles "strongly uneven steps: rising +2, falling -8.8, Q high 47 %" -body {
+    nearEach [runMeasure [caseFile iq_exact_uneven.txt]] {
+        phase_err_deg 2.0 0.01 phase_err_fall_deg -8.8 0.01 duty_i_pct 50.0 0.01 duty_q_pct 47.0 0.01
+    }
+} -result ok
 
 # committed records match their generator
 check cases-current "the committed records are what the generator writes" -body {
