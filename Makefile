@@ -70,3 +70,27 @@ plots: layout
 
 clean:
 	rm -rf build
+
+# I/Q phase figures, band-switch settling and supply pushing, on the extracted core (doc/sweeps.md)
+SWEEP_CORNERS := tt ss_cold ss_hot ff_cold
+.PHONY: sweep-iq sweep-bandswitch sweep-pushing plot-iq
+
+# the chain's 30 mismatch samples at tt, measured by meas/iq_phase.tcl
+sweep-iq: layout
+	signoff sim $(CONFIG) chain --corner tt --samples 30 -j 2 --out build/sweep/chain_mc
+
+# band 1 to band 2 at VTUNE 0.9 V, at the four corners
+sweep-bandswitch: layout
+	@for corner in $(SWEEP_CORNERS); do \
+	  signoff sim benches/sweep.toml bandswitch --corner $$corner --samples 0 --out build/sweep/bandswitch.$$corner || exit 1; \
+	done
+
+# each supply and all three 90 mV low, band 1 at VTUNE 1.12 V, at the four corners
+sweep-pushing: layout
+	@for corner in $(SWEEP_CORNERS); do \
+	  signoff sim benches/sweep.toml pushing --corner $$corner --samples 0 --out build/sweep/pushing.$$corner || exit 1; \
+	done
+
+# histograms of the three phase figures from sweep-iq
+plot-iq:
+	python3 doc/plots/iq_phase_hist.py
