@@ -375,6 +375,21 @@ devices the mismatch of a single 8 um finger. Cause: the kit scales the mismatch
 not by `m`. Fix: `mult` beside every `m` in pinqo_bias, as in the buffer's tail. The 50 ohm deck's 100
 samples moved from -2.66 to 2.40 to -2.66 to 2.39 deg, so the bias block is not a lever.
 
+## Phase measurement, band switch and pushing
+
+**Fundamental of the plain test records off by hundredths of a degree.** Symptom: meas/iq_phase.tcl read the
+fundamental's error of iq_lag92.txt as 1.9886 deg and of iq_nonuniform.txt as 1.9712 deg, where the
+trapezoids' own answer is 2 (both edge errors read 2.0000). Cause: those records hold 16 samples a period,
+and the straight line between samples cuts the trapezoid's corners differently for I and Q; the sampled
+shape's fundamental is not the trapezoid's. Fix: the generator adds a sample at every corner of both
+signals for the cases that test the fundamental (tests/cases/make_iq_cases.tcl, `corners` set), which then
+read their exact answers within 0.0001 deg; the tests on the plain records keep a 0.05 deg tolerance.
+
+**Band-switch bench lost the tank's common mode.** Symptom: "&cmstart: no such variable" and "Wrong format in
+line 'alterparam cm0='" (signoff sim benches/sweep.toml bandswitch, tt). Cause: the vector that kept the
+common mode was made while the restart's transient plot was current, and `destroy all` removed it, as in
+the chain search before. Fix: the vector is made before the first analysis and assigned afterwards.
+
 ## Open observations (no row missed)
 
 **Tuning curve steep only at the top of VTUNE.** In band 1 at tt the VCO moves 29 MHz from VTUNE 0.2 V to

@@ -3,9 +3,10 @@
 The findings of the plan's design review (doc/design_review.rst, R1–R8 and C1–C4) and of the review of the
 first cut (D1–D8), the test or run that covers each, and its result now. Rows R1–R8 and C2–C3 give the
 schematic figures of 2026-12-24 (`signoff sim signoff/pinqo.toml BENCH --corner C --samples 0`, hand-written
-cells with junction areas and estimated wire loads), unless a line says otherwise. Rows C1 and D1–D8 give
-figures of the CI run `.ci/run` on a clean clone of commit 305172b, 2026-12-25 (build/signoff/pinqo/spec of
-that run), in which every bench simulates the extracted divider core.
+cells with junction areas and estimated wire loads), unless a line says otherwise. Rows C1, D1–D3 and D7–D8
+give figures of the CI run `.ci/run` on a clean clone of commit 305172b, 2026-12-25 (build/signoff/pinqo/spec
+of that run), in which every bench simulates the extracted divider core. Rows D4–D6 give figures of the runs
+named in doc/sweeps.md (2026-12-25, extracted divider core, schematic rest).
 
 | # | Finding | Test or run | Result now |
 |---|---|---|---|
@@ -24,8 +25,8 @@ that run), in which every bench simulates the extracted divider core.
 | D1 | The divider was tuned for 5–7 GHz, not for the VCO's band | freerun bench (project row divider_free_running, tt; printed at every corner); project row sensitivity_band_edges (3.4 and 4.6 GHz at every corner); the sizing attempts in doc/design-notes.md; sensitivity at 3.4–4.6 GHz at the five crossings (`make crossings`, doc/crossings.md) | Free-running frequency x 2 on the extracted core: 4.451 GHz (tt), 3.677 (ss_hot), 4.253 (ss_cold), 5.870 (ff_cold). Least input over 3.4–4.6 GHz: worst 106.8 mV (ss_hot, 4.6 GHz), then 64.3 mV (ff_cold, 3.4 GHz), against 171.6 mV before; the aim of 100 mV is missed at that one point. Core current 1.24–1.37 mA (drive bench, VDD_DIV and its reference) against 1.52–1.54 mA before. |
 | D2 | The division test accepted a free-running divider close to fin/2 | freerun bench in the sign-off: free-running frequency, then zero input at twice it with the generator's phase step (project rows divider_free_running, tt only, and lock_test_free_runner); the phase step in every generator-driven bench; the VCO benches' drift test; tests/test_division.sp | Zero input at 5.8024 GHz (tt) and 6.6779 GHz (ff_cold) reads not dividing (spread 0.2509 and 0.2505 input cycles); without the step the same tt case reads dividing (scratch copy, spread 0.0012). The drift test of chain and tuning rejects a free runner more than 0.025 % from fin/2 and cannot tell a closer one (doc/design-notes.md, shared control fragments). With the retuned latch on the extracted core (CI run): free-running x 2 4.451 GHz at tt, and the zero-input case at twice it reads not dividing at all four corners (lock_test_free_runner 0). |
 | D3 | The control pair's saving is small as sized | for the datasheet | Not run here: the side-by-side comparison with a conventional latch and the hold/sample ratio per corner come with the datasheet. As sized, the hold pair runs on 7 fingers against 19 in the sample pair (0.37). |
-| D4 | The phase-error figure is mostly duty and offset under mismatch | for the datasheet (meas/iq_phase.tcl to print the falling edge, the fundamental and the duty cycles) | Not built here. The row keeps the rising-edge figure. |
-| D5 | A band switch is break-before-make | for the datasheet | Not run here. |
-| D6 | Supply pushing is not stated | for the datasheet | Not run here. |
+| D4 | The phase-error figure is mostly duty and offset under mismatch | meas/iq_phase.tcl prints the falling-edge error, the fundamental's error and each output's duty cycle beside the rows' rising-edge figure; tests/test_iq_phase.tcl with seven new generated cases of exact answers (tests/cases/make_iq_cases.tcl); the chain's 30 mismatch samples at tt (`make sweep-iq`, commit cbf0cbf) and their histogram | Tests: 50 of 50 pass, no listed miss. Over the 30 samples: rising edges −0.181 ± 1.043° (1σ; mean ± 3σ −3.31 to 2.95°, the row's figure as in CI), falling edges 0.121 ± 1.003°, of opposite sign in 25 of 30; fundamental −0.064 ± 0.332° (mean ± 3σ −1.06 to 0.93°). Duty cycle of I 49.34–50.68 %, of Q 49.21–50.74 %; in every sample the falling error is the rising error plus 3.6° per percent of duty difference, within 0.003°. The row keeps the rising-edge figure. |
+| D5 | A band switch is break-before-make | benches/bandswitch.sp in benches/sweep.toml (`make sweep-bandswitch`), band 1 to band 2 at VTUNE 0.9 V, at tt, ss_cold, ss_hot and ff_cold (deck of commit a683a0d) | To within 1 % of the final frequency: 9.75 ns (tt), 13.5 (ss_cold), 15.0 (ss_hot), 6.25 (ff_cold); to within 0.1 %: 19.25, 27.0, 33.25, 11.25 ns. Peak excursion +14.2, +18.0, +15.5, +12.1 % of the final frequency (4.67 GHz at ss_cold). The divider kept dividing and Q kept lagging through the switch at every corner. Stated, not fixed: a band is chosen while the loop is open. |
+| D6 | Supply pushing is not stated | benches/pushing.sp in benches/sweep.toml (`make sweep-pushing`), band 1 at VTUNE 1.12 V, each supply alone and all three 90 mV low, at the four corners (deck of commit a683a0d) | f_LO pushing with all three supplies low: 114.4 MHz/V (tt), 88.9 (ss_cold), 125.9 (ss_hot), 85.5 (ff_cold), almost all of it from VDD_VCO (80.5–123.6 MHz/V); VDD_DIV and VDD_BUF alone within ±5.8 MHz/V. I/Q error moved by at most 0.021°. |
 | D7 | K_VCO is very uneven inside a band | for the datasheet (the model's sweep) | Not run here; the tuning bench prints the steepest slope at each corner (doc/design-notes.md, open observations). |
 | D8 | The decks repeated their control code | benches/control/division.ctl, tank_phase.ctl and tank_restart.ctl, included by every deck that uses them; before and after runs of each deck at tt | Same figures at tt except where the new lock test moves them: chain div_ratio 1.99999 to 1.99998, drive icore_ma 1.51669 to 1.51688, sensitivity at 4.2 GHz 93.3694 to 93.3682 mV, and the div block bench's window figures (table in doc/design-notes.md). A missing fragment stops the run (SIGNOFF ERROR). One documentation folder, doc/. |
