@@ -37,7 +37,7 @@ mean ± 3σ, −1.06 to 0.93 deg, is inside the row's ±3 deg, which stays judge
 
 Run: `signoff sim benches/sweep.toml bandswitch --corner C --samples 0 --out build/sweep/bandswitch.C`
 for C in tt, ss_cold, ss_hot, ff_cold (`make sweep-bandswitch`), deck as in commit a683a0d, 03:37 to
-03:49 UTC.
+03:43 UTC.
 
 You switch from band 1 to band 2 at VTUNE 0.9 V, the middle of the tuning range. The tank runs 30 ns in
 band 1 from a start at its own common mode, then B0 falls and B1 rises, each with a 100 ps edge through
@@ -67,7 +67,7 @@ these times.
 ### Supply pushing
 
 Run: `signoff sim benches/sweep.toml pushing --corner C --samples 0 --out build/sweep/pushing.C` for C
-in tt, ss_cold, ss_hot, ff_cold (`make sweep-pushing`), deck as in commit a683a0d, 03:37 to 03:46 UTC.
+in tt, ss_cold, ss_hot, ff_cold (`make sweep-pushing`), deck as in commit a683a0d, 03:36 to 03:44 UTC.
 
 Band 1 at VTUNE 1.12 V, where f_LO is 2.001 GHz at tt; the other corners land where this VTUNE puts
 them. Five cases, each a 24 ns run from the tank's own common mode judged over its last 20 LO periods:
@@ -91,6 +91,14 @@ rising-edge I/Q error, read against the tank's phase in the deck. Every case div
 | ff_cold | −0.043 | −0.001 | +0.005 | −0.000 | +0.006 |
 
 The VCO supply carries nearly all the pushing; VDD_DIV and VDD_BUF move f_LO by less than 0.6 MHz for
-90 mV, which is near what the 24 ns cases resolve. The nominal case's record is also measured by
-meas/iq_phase.tcl (the bench's post): −0.0318 deg at tt against the deck's −0.0294 deg, which reads
-the same crossings against the tank instead of against each other.
+90 mV. The nominal case's record is also measured by meas/iq_phase.tcl (the bench's post): −0.0318 deg at
+tt against the deck's −0.0294 deg, which reads the same crossings against the tank instead of against
+each other.
+
+To see whether 24 ns cases are long enough, a copy of the deck with 100 ns cases (common mode from 80 ns
+on) was run once at tt (`signoff sim` of a scratch configuration in build/scratch, 03:45 to 03:51 UTC; the
+copy is not committed). It read 112.8 MHz/V with all three supplies low (114.4 from 24 ns), 108.9 for
+VDD_VCO, 2.9 for VDD_DIV and 0.8 for VDD_BUF, and I/Q changes of at most 0.009 deg; f_LO itself was 0.1 %
+lower in every case, the slow drift of the varactor gates noted in doc/design-notes.md. The first cut's
+review read −28.9 MHz at tt for all three supplies 90 mV low, from supply steps on a running chain of
+schematics; these runs read −10.3 MHz (24 ns) and −10.1 MHz (100 ns), and the difference was not traced.
