@@ -48,7 +48,7 @@ proc wrap {degrees} {
 
 # phase of the next Q crossing after each I crossing, in degrees of the period, less 90
 # Positive means that Q lags I by more than 90 degrees.
-proc edgeErrors {iTimes qCrossings period} {
+proc edgeErrors {edge iTimes qCrossings period} {
     set errors {}
     foreach iTime $iTimes {
         set qTime {}
@@ -59,7 +59,7 @@ proc edgeErrors {iTimes qCrossings period} {
             }
         }
         if {$qTime eq {}} {
-            fail [format "no %s crossing of Q after the I crossing at %.6g s" $::edge $iTime]
+            fail [format "no %s crossing of Q after the I crossing at %.6g s" $edge $iTime]
         }
         lappend errors [wrap [expr {($qTime - $iTime) / $period * 360.0 - 90.0}]]
     }
@@ -260,12 +260,10 @@ if {$periodMismatch > $periodTolerance} {
 }
 
 # rising-edge error, the rows' figure
-set edge rising
-set phaseError [meanError [edgeErrors [lrange $iWindow 0 end-1] $qCrossings $iPeriod]]
+set phaseError [meanError [edgeErrors rising [lrange $iWindow 0 end-1] $qCrossings $iPeriod]]
 
 # falling-edge error over the same periods
 # Each I falling crossing inside the window of I's rising crossings, against the next falling one of Q.
-set edge falling
 set iFalling {}
 foreach crossing [fallingCrossings $times $iValues] {
     if {$crossing > [lindex $iWindow 0] && $crossing < [lindex $iWindow end]} {
@@ -275,7 +273,7 @@ foreach crossing [fallingCrossings $times $iValues] {
 if {[llength $iFalling] != $periods} {
     fail "[llength $iFalling] falling crossings of I in the window of $periods periods"
 }
-set fallingError [meanError [edgeErrors $iFalling [fallingCrossings $times $qValues] $iPeriod]]
+set fallingError [meanError [edgeErrors falling $iFalling [fallingCrossings $times $qValues] $iPeriod]]
 
 # fundamental's error over the same periods of I, both signals in one window
 # Q lags I by the phase of I's fundamental less that of Q's.
