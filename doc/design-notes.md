@@ -393,6 +393,20 @@ bracket Pinqo there. The series with Pinqo's loads stays recorded at its best ta
 nothing at ss_hot (build/sweep/pair_currents.ss_hot). Cause: the conventional divider of 13 fingers with
 Pinqo's loads does not divide at 4.2 GHz and 200 mV at ss_hot. Not fixed: the case stays in as a listed miss;
 at the other three corners it reads 0.95 to 0.97 against Pinqo's 0.37 to 0.38.
+## Phase measurement, band switch and pushing
+
+**Fundamental of the plain test records off by hundredths of a degree.** Symptom: meas/iq_phase.tcl read the
+fundamental's error of iq_lag92.txt as 1.9886 deg and of iq_nonuniform.txt as 1.9712 deg, where the
+trapezoids' own answer is 2 (both edge errors read 2.0000). Cause: those records hold 16 samples a period,
+and the straight line between samples cuts the trapezoid's corners differently for I and Q; the sampled
+shape's fundamental is not the trapezoid's. Fix: the generator adds a sample at every corner of both
+signals for the cases that test the fundamental (tests/cases/make_iq_cases.tcl, `corners` set), which then
+read their exact answers within 0.0001 deg; the tests on the plain records keep a 0.05 deg tolerance.
+
+**Band-switch bench lost the tank's common mode.** Symptom: "&cmstart: no such variable" and "Wrong format in
+line 'alterparam cm0='" (signoff sim benches/sweep.toml bandswitch, tt). Cause: the vector that kept the
+common mode was made while the restart's transient plot was current, and `destroy all` removed it, as in
+the chain search before. Fix: the vector is made before the first analysis and assigned afterwards.
 
 ## Open observations (no row missed)
 
