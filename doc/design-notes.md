@@ -408,6 +408,24 @@ line 'alterparam cm0='" (signoff sim benches/sweep.toml bandswitch, tt). Cause: 
 common mode was made while the restart's transient plot was current, and `destroy all` removed it, as in
 the chain search before. Fix: the vector is made before the first analysis and assigned afterwards.
 
+## Model
+
+The model (model/pinqo_lo.sv) is fitted at each corner by benches/model.tcl: C = C_0 + (2·B1 + B0)·C_unit +
+C_varactor·(1 + tanh((VTUNE − centre)/width))/2 with L fixed at the tank's 2 nH, by least squares in
+relative capacitance over a grid of centre and width. One tanh step with binary bank weights follows the
+transistors within 0.55 % at every corner, so no second term was added.
+
+- Symptom: the first version of the bench could not start its two transistor decks side by side (Tcl
+  refuses to read a pipe whose output is redirected). Cause: ngspice's output was sent to the log by the
+  shell. Fix: each run's output is read from its pipe as it comes and written to the log, both pipes served
+  by one event loop.
+- Symptom: the largest check-point error at tt moved from 0.48 % to 0.37 % when the check points were
+  moved from the end of each band's list into VTUNE order, with nothing else changed. Cause: a run's
+  frequency depends by about 0.1 % on the tank common mode that it starts from, because the varactor gates
+  are AC-coupled and settle slowly (benches/control/tank_restart.ctl); in the first order a check point
+  started from the common mode of the band's 1.6 V point, about 25 mV from its own. Fix: each band's points run in rising
+  VTUNE, so that every run starts from its neighbour's common mode.
+
 ## Open observations (no row missed)
 
 **Tuning curve steep only at the top of VTUNE.** In band 1 at tt the VCO moves 29 MHz from VTUNE 0.2 V to

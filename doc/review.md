@@ -17,16 +17,16 @@ named in doc/sweeps.md (2026-12-25, extracted divider core, schematic rest).
 | R5 | Drive bench passes a stalled divider | the drive deck's own test (swing_mv is 0 unless I and Q pass the shared division test); planted fault latch_control_swap, since the retune judged by the sensitivity row | The stalled-divider case is covered by the deck. With the retuned latch the control-pair slip no longer lowers the buffer swing below 450 mV, but it stops division of small inputs at the low end of the band (313 mV at 3.8 GHz at ff_cold on a patched copy, schematic), and the fault entry now names the sensitivity row: caught in the CI run of 305172b (faults 2 of 2, extracted core). |
 | R6 | Sensitivity bisection reads stale values | the sensitivity deck's own bracket check (top divides, 0 mV does not) | Bracket checked at every run; least input for division 112.1 mV at 3.8 GHz (tt, worst of four corners) against 200 mV. |
 | R7 | Phase error not measured at 2.0 GHz | chain prints f_lo_ghz beside phase_err_deg, after a counted VTUNE search | f_LO 2.0028 (tt), 2.0013 (ss_cold), 2.0015 (ss_hot), 2.0013 (ff_cold) GHz, after 3 to 5 search steps of 12 ns (and 3 or 4 band-edge runs). Each run starts the tank at the common mode seen before (see design notes): from a fixed 0.975 V start the frequency drifted 1.8 % over 500 ns. |
-| R8 | CI time at risk from the model bench | timing table doc/ci-time.md | Every bench timed at tt; the model bench is not built yet. |
+| R8 | CI time at risk from the model bench | timing table doc/ci-time.md; the model bench runs its 36 transistor points as two decks side by side, one thread each | The model bench takes 2 min 8 s at tt alone (2 min 22 s to 3 min 44 s with other runs sharing the cores); the whole CI run is timed in doc/ci-time.md. |
 | C1 | Rows locked to the extracted divider can pass on its schematic | pinqo_div's layout key in signoff/pinqo.toml: every bench of the chain's configuration simulates the core extracted in the same run; `make test` builds the layout first | Built: lo_low 1.744 GHz, lo_high 2.197 GHz, band_overlap 107.8 MHz, sensitivity 52.1 mV, iq_nominal -0.113 deg, divider_current 1.371 mA, all met on the extracted core (worst corners). |
 | C2 | Buffer swing, core current and sensitivity judged without pinqo_bias | drive and sensitivity include pinqo_bias fed 100 uA with every reference loaded; project row bias_reference | Divider reference 49.5–51.4 uA over the four corners and 49.8–51.6 uA at the crossings (drive bench). |
 | C3 | Start-up not tested in the weakest band | startup in band 3 at VTUNE 1.6 V at every corner, window 3.0–4.8 GHz; project row startup_loop_gain (at least 3) | t90 15.5 / 13.8 / 17.8 / 13.0 ns and loop gain 3.93 / 4.03 / 3.19 / 4.91 at tt / ss_cold / ss_hot / ff_cold. Band 3 settles at 3.29 GHz at ss_hot and 3.36 GHz at tt: a 3.4 GHz floor would have rejected it. |
-| C4 | The model row can pass without running the SystemVerilog model | the model bench (not built yet) | Not built yet: the rule is in signoff/pending under `model`. |
+| C4 | The model row can pass without running the SystemVerilog model | the model bench (benches/model.tcl): the fit feeds a parameter file, and model/pinqo_lo.sv itself runs in Icarus (benches/model_tb.sv) at every fit and check point, driving VTUNE, B1 and B0; the frequency compared is counted from the model's own I output; tests/test_model.tcl runs the model with known parameters; the planted fault band_bits_swap | model_tuning 0.37 % (tt), 0.55 % (ss_cold), 0.41 % (ss_hot), 0.46 % (ff_cold) at the check points (`make sweep-model`, doc/sweeps.md); the swapped band bits read 5.31 % at tt (scratch run of the patched copy). |
 | D1 | The divider was tuned for 5–7 GHz, not for the VCO's band | freerun bench (project row divider_free_running, tt; printed at every corner); project row sensitivity_band_edges (3.4 and 4.6 GHz at every corner); the sizing attempts in doc/design-notes.md; sensitivity at 3.4–4.6 GHz at the five crossings (`make crossings`, doc/crossings.md) | Free-running frequency x 2 on the extracted core: 4.451 GHz (tt), 3.677 (ss_hot), 4.253 (ss_cold), 5.870 (ff_cold). Least input over 3.4–4.6 GHz: worst 106.8 mV (ss_hot, 4.6 GHz), then 64.3 mV (ff_cold, 3.4 GHz), against 171.6 mV before; the aim of 100 mV is missed at that one point. Core current 1.24–1.37 mA (drive bench, VDD_DIV and its reference) against 1.52–1.54 mA before. |
 | D2 | The division test accepted a free-running divider close to fin/2 | freerun bench in the sign-off: free-running frequency, then zero input at twice it with the generator's phase step (project rows divider_free_running, tt only, and lock_test_free_runner); the phase step in every generator-driven bench; the VCO benches' drift test; tests/test_division.sp | Zero input at 5.8024 GHz (tt) and 6.6779 GHz (ff_cold) reads not dividing (spread 0.2509 and 0.2505 input cycles); without the step the same tt case reads dividing (scratch copy, spread 0.0012). The drift test of chain and tuning rejects a free runner more than 0.025 % from fin/2 and cannot tell a closer one (doc/design-notes.md, shared control fragments). With the retuned latch on the extracted core (CI run): free-running x 2 4.451 GHz at tt, and the zero-input case at twice it reads not dividing at all four corners (lock_test_free_runner 0). |
 | D3 | The control pair's saving is small as sized | `make sweep-compare` (benches/compare: a conventional SCL divider of the same devices, outside the product; sensitivity at 3.4–4.6 GHz and core current at 4.2 GHz of both dividers at the four corners; hold and sample pair currents), both dividers on the schematic, 2026-12-25, decks of commit 6998a09; doc/sweeps.md | With Pinqo's loads no conventional tail reaches Pinqo's worst in-band 70.1 mV at tt (best 150.0 mV at 19 fingers, 1.825 mA, against Pinqo's 1.294 mA). With loads shortened to keep Pinqo's swing, 11 and 12 fingers bracket it (91.3 and 63.2 mV, 1.125 and 1.218 mA): Pinqo draws 6 to 15 % more at tt. Over the four corners Pinqo's worst is 85.2 mV against 141.4 mV for 12 fingers; at equal worst over the corners (13 and 14 fingers, 100.8 and 69.6 mV at ss_hot) Pinqo saves 1.2 to 7.7 %. Hold / sample pair current 0.375 (tt), 0.376 (ss_cold), 0.379 (ss_hot), 0.371 (ff_cold) at 4.2 GHz, 200 mV; the conventional divider reads 0.95 to 0.97. |
 | D4 | The phase-error figure is mostly duty and offset under mismatch | meas/iq_phase.tcl prints the falling-edge error, the fundamental's error and each output's duty cycle beside the rows' rising-edge figure; tests/test_iq_phase.tcl with seven new generated cases of exact answers (tests/cases/make_iq_cases.tcl); the chain's 30 mismatch samples at tt (`make sweep-iq`, commit cbf0cbf) and their histogram | Tests: 50 of 50 pass, no listed miss. Over the 30 samples: rising edges −0.181 ± 1.043° (1σ; mean ± 3σ −3.31 to 2.95°, the row's figure as in CI), falling edges 0.121 ± 1.003°, of opposite sign in 25 of 30; fundamental −0.064 ± 0.332° (mean ± 3σ −1.06 to 0.93°). Duty cycle of I 49.34–50.68 %, of Q 49.21–50.74 %; in every sample the falling error is the rising error plus 3.6° per percent of duty difference, within 0.003°. The row keeps the rising-edge figure. |
 | D5 | A band switch is break-before-make | benches/bandswitch.sp in benches/sweep.toml (`make sweep-bandswitch`), band 1 to band 2 at VTUNE 0.9 V, at tt, ss_cold, ss_hot and ff_cold (deck of commit a683a0d) | To within 1 % of the final frequency: 9.75 ns (tt), 13.5 (ss_cold), 15.0 (ss_hot), 6.25 (ff_cold); to within 0.1 %: 19.25, 27.0, 33.25, 11.25 ns. Peak excursion +14.2, +18.0, +15.5, +12.1 % of the final frequency (4.67 GHz at ss_cold). The divider kept dividing and Q kept lagging through the switch at every corner. Stated, not fixed: a band is chosen while the loop is open. |
 | D6 | Supply pushing is not stated | benches/pushing.sp in benches/sweep.toml (`make sweep-pushing`), band 1 at VTUNE 1.12 V, each supply alone and all three 90 mV low, at the four corners (deck of commit a683a0d) | f_LO pushing with all three supplies low: 114.4 MHz/V (tt), 88.9 (ss_cold), 125.9 (ss_hot), 85.5 (ff_cold), almost all of it from VDD_VCO (80.5–123.6 MHz/V); VDD_DIV and VDD_BUF alone within ±5.8 MHz/V. I/Q error moved by at most 0.021°. |
-| D7 | K_VCO is very uneven inside a band | for the datasheet (the model's sweep) | Not run here; the tuning bench prints the steepest slope at each corner (doc/design-notes.md, open observations). |
+| D7 | K_VCO is very uneven inside a band | the model fitted at each corner and swept at 10 mV steps in every band (`make sweep-model`, doc/sweeps.md, doc/plots/kvco.png) | Steepest K_VCO 605–1099 MHz/V at VTUNE 1.22–1.39 V (band 3 lowest, band 0 highest); 19–142 MHz/V at 0.6 V. The cause, the varactor gate held near 0.28 V so that the C–V step sits inside the range with the magnitude of V_GS at most 1.95 V, is stated in the datasheet. |
 | D8 | The decks repeated their control code | benches/control/division.ctl, tank_phase.ctl and tank_restart.ctl, included by every deck that uses them; before and after runs of each deck at tt | Same figures at tt except where the new lock test moves them: chain div_ratio 1.99999 to 1.99998, drive icore_ma 1.51669 to 1.51688, sensitivity at 4.2 GHz 93.3694 to 93.3682 mV, and the div block bench's window figures (table in doc/design-notes.md). A missing fragment stops the run (SIGNOFF ERROR). One documentation folder, doc/. |

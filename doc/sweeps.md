@@ -2,6 +2,45 @@
 
 Long runs for the datasheet through benches/sweep.toml, outside CI. Each section names its runs.
 
+## Tuning curves and K_VCO from the model
+
+`make sweep-model` runs the model bench (benches/model.tcl with --sweep, through benches/sweep.toml) at
+each corner: the whole chain's transistors at 24 fit points and 12 check points (VTUNE 0.2, 0.5, 0.8, 1.1,
+1.3 and 1.6 V fitted, 0.35, 0.95 and 1.45 V checked, in every band), the fit, model/pinqo_lo.sv in Icarus at
+every fit and check point, and then the fitted model at 10 mV steps of VTUNE from 0.2 to 1.6 V in every band
+(model_sweep.txt in the run folder). `make plots` draws doc/plots/tuning.png and doc/plots/kvco.png from it.
+
+**Netlist.** The transistor points simulate the divider core extracted from build/layout/pinqo_div.gds
+(capacitance only) with the VCO, bias block and buffers as schematics; the curves are the model's.
+
+**Run.** `make sweep-model` on this machine, 2026-12-25 03:44 to 03:54 UTC (9 min 21 s, with two other
+sweeps sharing the cores), with the model, its bench and the cells of commit 04c2b55.
+
+| Corner | C_0 (fF) | C_unit (fF) | C_varactor (fF) | Step centre (V) | Step width (V) | Fit rms in C | Largest error at fit points | Largest error at check points (model_tuning) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 649.85 | 80.51 | 280.83 | 1.365 | 0.369 | 0.25 % | 0.31 % | 0.37 % |
+| ss_cold | 621.24 | 90.46 | 255.87 | 1.388 | 0.325 | 0.33 % | 0.48 % | 0.55 % |
+| ss_hot | 652.46 | 91.69 | 287.36 | 1.271 | 0.385 | 0.30 % | 0.31 % | 0.41 % |
+| ff_cold | 643.39 | 70.50 | 238.16 | 1.418 | 0.315 | 0.19 % | 0.25 % | 0.46 % |
+
+L_TANK is 2 nH, the tank inductor's value; only L·C sets the frequency, so the capacitances are those that go
+with it. The model's swing matches the transistors' within 0.58 % at the check points (673.2 mV at tt,
+623.1 mV at ff_cold), and its I/Q error is the transistors' at the record point (band 1, VTUNE 1.1 V):
+−0.177° (tt), −0.249° (ss_cold), −0.322° (ss_hot), −0.174° (ff_cold).
+
+LO range of each band over 0.2–1.6 V and K_VCO (of f_VCO) from the model sweep:
+
+| Corner | Band 0 (GHz) | Band 1 | Band 2 | Band 3 | Steepest K_VCO, band 0 to 3 (MHz/V) | at VTUNE (V) | K_VCO at 0.6 V, band 0 to 3 (MHz/V) |
+|---|---|---|---|---|---|---|---|
+| tt | 1.908–2.206 | 1.826–2.081 | 1.753–1.975 | 1.688–1.884 | 983, 847, 740, 654 | 1.32 | 78, 66, 56, 49 |
+| ss_cold | 1.962–2.257 | 1.862–2.109 | 1.776–1.987 | 1.701–1.883 | 1099, 923, 790, 686 | 1.35 | 44, 36, 30, 26 |
+| ss_hot | 1.880–2.201 | 1.791–2.061 | 1.713–1.945 | 1.644–1.847 | 953, 806, 694, 605 | 1.22 | 142, 117, 99, 84 |
+| ff_cold | 1.960–2.218 | 1.881–2.106 | 1.811–2.009 | 1.748–1.924 | 1023, 894, 790, 705 | 1.39 | 29, 25, 21, 19 |
+
+The varactor's gate sits near 0.28 V, so its C–V step lies at VTUNE 1.27–1.42 V and K_VCO is tens of MHz/V
+below 0.6 V and up to 1.1 GHz/V near the step. The band bits' swapped-wiring fault (tests/faults/
+band_bits_swap.patch) read 5.31 % at tt in a scratch run of the patched copy, against the 2 % limit.
+
 ## Control pair against a conventional latch
 
 You find here Pinqo's divider beside a conventional SCL divider of the same devices, at equal worst in-band
