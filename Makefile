@@ -70,3 +70,39 @@ plots: layout
 
 clean:
 	rm -rf build
+
+# long sweeps and datasheet plots at the four sign-off corners, on the extracted core (outside CI;
+# doc/sweeps.md); a corner that fails is reported and the others still run
+SWEEP_CORNERS := tt ss_cold ss_hot ff_cold
+SWEEP_FIN := fin=3.0e9,3.2e9,3.4e9,3.6e9,3.8e9,4.0e9,4.2e9,4.4e9,4.6e9,4.8e9,5.0e9
+.PHONY: sweep-sensitivity sweep-startup sweep-waveforms plot-sensitivity plot-startup plot-waveforms
+
+# least input that divides from 3.0 to 5.0 GHz, two runs at a time
+sweep-sensitivity: layout
+	@status=0; for corner in $(SWEEP_CORNERS); do \
+	  signoff sim benches/sweep.toml sensitivity --corner $$corner --samples 0 -j 2 --at $(SWEEP_FIN) \
+	    --out build/sweep/sensitivity.$$corner || status=1; \
+	done; exit $$status
+
+# start-up from tank noise, each run keeping the tank's record (tank.txt)
+sweep-startup: layout
+	@status=0; for corner in $(SWEEP_CORNERS); do \
+	  signoff sim benches/sweep.toml startup --corner $$corner --samples 0 -j 1 --at tankrecord=1 \
+	    --out build/sweep/startup.$$corner || status=1; \
+	done; exit $$status
+
+# one chain run at tt, its I and Q record (iq.txt) kept
+sweep-waveforms: layout
+	signoff sim benches/sweep.toml chain --corner tt --samples 0 -j 1 --out build/sweep/chain.tt
+
+# doc/plots/sensitivity.png from sweep-sensitivity
+plot-sensitivity:
+	python3 doc/plots/sensitivity.py build/sweep doc/plots/sensitivity.png
+
+# doc/plots/startup.png from sweep-startup
+plot-startup:
+	python3 doc/plots/startup.py build/sweep doc/plots/startup.png
+
+# doc/plots/lo_waveforms.png from sweep-waveforms
+plot-waveforms:
+	python3 doc/plots/lo_waveforms.py build/sweep doc/plots/lo_waveforms.png

@@ -11,6 +11,11 @@
 * tank noise seed's standard deviation and step, set from the .noise run below before the transient.
 .param ib0=0 refon=1 seedsigma=0 tseed=10p
 
+* tankrecord: 1 writes the tank's differential voltage of the start-up run to tank.txt in the run folder
+* (make sweep-startup sets it with --at); the sign-off leaves it at 0.
+.param tankrecord=0
+.csparam tankrecord={tankrecord}
+
 .include cells/pinqo.spice
 
 * A .noise run never uses KLU.
@@ -226,6 +231,13 @@ if sigma gt 0
     if nup ge 1
       let t90 = vecmin(up*tup + (1 - up)*1)
     end
+  end
+
+  * tank record for the start-up plot
+  if tankrecord gt 0.5
+    set wr_singlescale
+    set wr_vecnames
+    wrdata tank.txt vd
   end
 
   * judge: settled (two windows within 2 %), at 3.0-4.8 GHz, at least 0.8 V peak differential
