@@ -54,9 +54,6 @@ def main():
     for corner, (figures, holes) in curves.items():
         if holes:
             print(f"sensitivity.py: {corner} does not divide at {TOP_MV} mV at {holes} GHz")
-        inband = {f: v for f, v in figures.items() if BAND_GHZ[0] <= f <= BAND_GHZ[1]}
-        worst = max(inband, key=inband.get)
-        print(f"sensitivity.py: {corner} worst in band {inband[worst]:.1f} mV at {worst} GHz")
 
     # draw
     figure, axes = plt.subplots(figsize=(7, 4.5), dpi=100)
