@@ -71,8 +71,9 @@ The startup bench steps the bias on at t = 0 in band 3 at VTUNE 1.6 V and seeds 
 noise from a .noise run, as in the sign-off. With `--at tankrecord=1` it also writes the tank's differential
 voltage of the 100 ns run to tank.txt in the run folder. The record changes none of the printed figures:
 they are those of the CI run of 305172b, where the deck had no record (13.5 ns at ss_cold, 17.8 ns at
-ss_hot). At the default 0, as in the sign-off, the deck skips the record; it was not run that way on
-dd76666. The 90 % time and final swing below are the bench's own figures (t90_ns, final_swing_v).
+ss_hot). At the default 0, as in the sign-off, the deck skips the record: `signoff sim signoff/pinqo.toml startup
+--corner tt --samples 0` on dd76666 (2026-12-25 04:02 UTC, 53 s wall) wrote no tank.txt and printed the
+same tt figures as the table below. The other corners were not run that way. The 90 % time and final swing below are the bench's own figures (t90_ns, final_swing_v).
 
 Run: `make sweep-startup`, 2026-12-25 03:57 UTC, 211 s wall for the four corners, exit status 0. Netlist:
 schematic VCO, bias block and buffers, extracted divider core loading the tank.
