@@ -8,7 +8,8 @@ DIV_LOG := build/signoff_div.log
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout/pinqo_div.gds
 
-.PHONY: sim test test-tcl test-division signoff signoff-div pending crossings layout plots clean sweep sweep-model test-model
+.PHONY: sim test test-tcl test-model test-division signoff signoff-div pending crossings layout plots clean sweep
+.PHONY: sweep-model plot-tuning
 
 # main job: the whole chain at typical, on the extracted core
 sim: layout
@@ -68,14 +69,26 @@ layout:
 	@test -s $(LAYOUT) || { echo "make: layout/pinqo_div.tcl wrote no $(LAYOUT)"; exit 1; }
 
 # the committed plots: the layout just built, and the datasheet's curves from the runs of make sweep
+PLOTS := plot-tuning plot-sensitivity plot-startup plot-waveforms plot-iq plot-compare
 plots: layout
 	@mkdir -p doc/plots
 	$(PYTHON_EXE) layout/plot_layout.py $(LAYOUT) doc/plots/pinqo_div_layout.png
+	@for target in $(PLOTS); do $(MAKE) --no-print-directory $$target || exit 1; done
+
+# tuning curves and K_VCO from sweep-model
+plot-tuning:
 	python3 doc/plots/tuning.py build/sweep doc/plots/tuning.png doc/plots/kvco.png
 
-# long sweeps for the datasheet at the four corners (outside CI; doc/sweeps.md)
+# long sweeps for the datasheet (outside CI; doc/sweeps.md), one after another: each target rebuilds the
+# layout, which must not happen under a running simulation; a sweep that fails is reported and the rest run
 SWEEP_CORNERS := tt ss_cold ss_hot ff_cold
-sweep: sweep-model
+SWEEPS := sweep-model sweep-sensitivity sweep-startup sweep-waveforms sweep-iq sweep-bandswitch sweep-pushing \
+  sweep-compare
+sweep:
+	@failed=""; for target in $(SWEEPS); do \
+	  $(MAKE) --no-print-directory $$target || failed="$$failed $$target"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "make: sweeps with failures:$$failed (doc/sweeps.md records them)"; exit 1; fi
 
 # the model fitted at each corner, then run at 10 mV steps of VTUNE in every band
 sweep-model: layout
@@ -84,9 +97,6 @@ sweep-model: layout
 	  grep -q '^freq_err_pct = ' build/sweep/model.$$corner/spec/model_sweep/$$corner/command.log || \
 	    { echo "make: the model sweep printed no freq_err_pct at $$corner"; exit 1; }; \
 	done
-
-clean:
-	rm -rf build
 
 # Pinqo's divider against a conventional latch, both as schematics, at the four corners (doc/sweeps.md)
 COMPARE_CORNERS := tt ss_cold ss_hot ff_cold
@@ -110,7 +120,6 @@ plot-compare:
 	python3 doc/plots/compare_sensitivity.py doc/plots/compare_sensitivity.png
 
 # I/Q phase figures, band-switch settling and supply pushing, on the extracted core (doc/sweeps.md)
-SWEEP_CORNERS := tt ss_cold ss_hot ff_cold
 .PHONY: sweep-iq sweep-bandswitch sweep-pushing plot-iq
 
 # the chain's 30 mismatch samples at tt, measured by meas/iq_phase.tcl
@@ -132,3 +141,41 @@ sweep-pushing: layout
 # histograms of the three phase figures from sweep-iq
 plot-iq:
 	python3 doc/plots/iq_phase_hist.py
+
+# long sweeps and datasheet plots at the four sign-off corners, on the extracted core (outside CI;
+# doc/sweeps.md); a corner that fails is reported and the others still run
+SWEEP_FIN := fin=3.0e9,3.2e9,3.4e9,3.6e9,3.8e9,4.0e9,4.2e9,4.4e9,4.6e9,4.8e9,5.0e9
+.PHONY: sweep-sensitivity sweep-startup sweep-waveforms plot-sensitivity plot-startup plot-waveforms
+
+# least input that divides from 3.0 to 5.0 GHz, two runs at a time
+sweep-sensitivity: layout
+	@status=0; for corner in $(SWEEP_CORNERS); do \
+	  signoff sim benches/sweep.toml sensitivity --corner $$corner --samples 0 -j 2 --at $(SWEEP_FIN) \
+	    --out build/sweep/sensitivity.$$corner || status=1; \
+	done; exit $$status
+
+# start-up from tank noise, each run keeping the tank's record (tank.txt)
+sweep-startup: layout
+	@status=0; for corner in $(SWEEP_CORNERS); do \
+	  signoff sim benches/sweep.toml startup --corner $$corner --samples 0 -j 1 --at tankrecord=1 \
+	    --out build/sweep/startup.$$corner || status=1; \
+	done; exit $$status
+
+# one chain run at tt, its I and Q record (iq.txt) kept
+sweep-waveforms: layout
+	signoff sim benches/sweep.toml chain --corner tt --samples 0 -j 1 --out build/sweep/chain.tt
+
+# doc/plots/sensitivity.png from sweep-sensitivity
+plot-sensitivity:
+	python3 doc/plots/sensitivity.py build/sweep doc/plots/sensitivity.png
+
+# doc/plots/startup.png from sweep-startup
+plot-startup:
+	python3 doc/plots/startup.py build/sweep doc/plots/startup.png
+
+# doc/plots/lo_waveforms.png from sweep-waveforms
+plot-waveforms:
+	python3 doc/plots/lo_waveforms.py build/sweep doc/plots/lo_waveforms.png
+
+clean:
+	rm -rf build
