@@ -1,8 +1,7 @@
 * chain: the whole top level tuned to f_LO = 2.000 GHz, division, gate swing and power
 
-* The iq_nominal row is specified with the divider core extracted. Once the core is drawn, this deck will
-* include the pinqo_div netlist extracted in the same CI run. Until then it judges the schematic, and the
-* row stays on the pending list.
+* The iq_nominal row is specified with the divider core extracted: the sign-off gives this deck the pinqo_div
+* netlist extracted in the same run (signoff/pinqo.toml).
 
 .param band0=1 band1=0 vtune=0.9 cm0=1.1
 

@@ -1,8 +1,7 @@
 * tuning: band edges, band overlap and varactor tuning of the whole top level
 
-* The lo_low, lo_high and band_overlap rows are specified with the divider core extracted. Once the core is
-* drawn, this deck will include the pinqo_div netlist extracted in the same CI run. Until then it judges the
-* schematic, and the rows stay on the pending list.
+* The lo_low, lo_high and band_overlap rows are specified with the divider core extracted: the sign-off
+* gives this deck the pinqo_div netlist extracted in the same run (signoff/pinqo.toml).
 
 .param band0=0 band1=0 vtune=0.2 cm0=1.1
 

@@ -19,7 +19,13 @@ deliver I and Q at 1.90–2.10 GHz (Q lagging I by 90°) into 100 fF per side of
 Cells (cells/, one block a file, hand-written SPICE): pinqo_bias, pinqo_ind (the specification's lumped
 2 nH with the series R for Q = 10 at 4.0 GHz; the kit has no inductor), pinqo_vco, pinqo_band, pinqo_latch,
 pinqo_div, pinqo_buf, and pinqo (top level, wiring and estimated wire loads between blocks). The divider
-core pinqo_div is drawn (see Layout); the other blocks are schematics.
+core pinqo_div is drawn (see Layout); the other blocks are schematics. model/pinqo_lo.sv is a real-number
+SystemVerilog model of the whole block (tuning, divider phase, output swing), fitted to the transistors at
+each corner by the model bench.
+
+The datasheet, with every row at each corner, the tuning curves, K_VCO, sensitivity, I/Q phase error,
+start-up, band switching, supply pushing, power and the control pair's comparison with a conventional latch,
+is [doc/datasheet.md](doc/datasheet.md).
 
 ## Results
 
@@ -68,7 +74,8 @@ Planted faults (tests/faults/, each a patch applied to a copy by the sign-off): 
 tied to VSS fails vco_starts; the latch control pair's clock gates swapped (in the schematic and the layout
 script alike) fails the sensitivity row, because the holding latch's sample pair then outruns its hold pair
 and small inputs at the low end of the band no longer divide; one finger of a sample pair dropped in the
-layout script fails LVS (signoff/pinqo_div.toml). All three were caught in the CI run above.
+layout script fails LVS (signoff/pinqo_div.toml); the band bank's bits swapped in the VCO (the single cell on
+B1, the pair on B0) fails model_tuning, because no binary-weighted model follows it.
 
 Open items are in signoff/pending, which CI prints: iq_mismatch on the extracted core, the model and its
 row, the model fault and the datasheet. Design notes (failures met, with cause and fix, and the sizing
@@ -107,27 +114,36 @@ tail row, between the latches and at their outer edges, surrounds the core. The 
     make sim      # the main job: the whole chain at typical (tuned to f_LO = 2.000 GHz) on the extracted core
     make test     # the tests: layout, Tcl and fragment tests, both sign-offs, the open items
     make layout   # the divider core: build/layout/pinqo_div.gds from layout/pinqo_div.tcl
-    make plots    # doc/plots/pinqo_div_layout.png from that layout
+    make sweep    # the long sweeps behind the datasheet, at the four corners (outside CI; doc/sweeps.md)
+    make plots    # doc/plots/*.png: the layout just built and the datasheet's curves from make sweep
     make crossings  # the shortest benches at the crossings of the ranges (outside CI)
     .ci/run       # what CI runs: installs what it uses, then `make test`
 
-`make test` is the test command: it builds the layout, runs the Tcl tests of meas/iq_phase.tcl and the tests
-of the division fragment (tests/test_division.sp), then `signoff run signoff/pinqo_div.toml` (the drawn
+`make test` is the test command: it builds the layout, runs the Tcl tests of meas/iq_phase.tcl
+(tests/test_iq_phase.tcl), of the model fit and of the model in Icarus (tests/test_model.tcl) and of the
+division fragment (tests/test_division.sp), then `signoff run signoff/pinqo_div.toml` (the drawn
 core's DRC, LVS, extraction, its current row and its layout fault), then `signoff run signoff/pinqo.toml`
 whole (every bench at tt, ss_cold, ss_hot and ff_cold on the extracted core, 30 mismatch samples, the
 planted faults), then the pending list. `make sim` and `make crossings` build the layout first too.
 
 Benches (benches/, plain ngspice decks): chain, tuning, startup, sensitivity, drive, freerun and noise run in
-the sign-off; core is the drawn divider core's own bench (configuration signoff/pinqo_div.toml; the buffers
+the sign-off, with model, a command bench (benches/model.tcl) that simulates the whole chain at 24 fit and
+12 check points in every band (benches/model_tank.sp, two decks side by side), fits the model, runs
+model/pinqo_lo.sv in Icarus (benches/model_tb.sv) at every point and prints the model's largest LO
+frequency error at the check points (freq_err_pct); core is the drawn divider core's own bench (configuration signoff/pinqo_div.toml; the buffers
 it loads the core with are taken from their schematic there); vco, div and buf are block benches for design work (vco also in `make crossings`) and are
 not run by CI. The benches share three control fragments in benches/control/: the division test
 (division.ctl), the tank's own phase (tank_phase.ctl) and the tank's common-mode restart (tank_restart.ctl),
 and one netlist fragment, the 50 ohm generator (generator.sp), whose phase steps by a quarter input cycle
 inside the judged window, so that a divider running free near fin/2 fails the division test
-(doc/design-notes.md).
+(doc/design-notes.md). The long sweeps run through benches/sweep.toml, a configuration outside the sign-off:
+the model sweep, sensitivity from 3.0 to 5.0 GHz, start-up envelopes, LO waveforms, the mismatch run's
+phase figures, band switching (benches/bandswitch.sp), supply pushing (benches/pushing.sp) and the
+comparison with a conventional latch (benches/compare/, a comparison divider outside the product).
 
 ## Needs
 
-Pinqo needs `signoff` (the project's sign-off command), ngspice, tclsh with tcllib, Magic, and the SKY130 kit
-under $PDK_ROOT; `make plots` needs $PYTHON_EXE with the klayout module. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that all that
+Pinqo needs `signoff` (the project's sign-off command), ngspice, tclsh with tcllib, Magic, Icarus Verilog
+(iverilog and vvp, for the model) and the SKY130 kit under $PDK_ROOT. `make plots` needs $PYTHON_EXE with
+the klayout module and python3 with matplotlib (`python3 -m pip install matplotlib`). Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that all that
 failed is on the pending list, and CI accepts it as a landing, not as a sign-off.

@@ -57,3 +57,205 @@ SIGNOFF PASS is a sign-off; the open items are in signoff/pending.
 
 <!-- results: written by doc/results_table.tcl; do not edit by hand -->
 <!-- end of results -->
+
+The row iq_mismatch is missed on the extracted core and stands in signoff/pending with three recorded
+attempts (doc/design-notes.md, "I/Q matching on the extracted core"); on the schematic core it was met
+(−1.86 to 2.16°). The row main is the correct-division test of the chain bench (ratio 2, every crossing
+at one phase of the tank, no drift); divider_current and core_current are the core's supply current with
+its reference at 4.2 GHz.
+
+## Tuning
+
+The tank is tuned by a two-bit capacitor bank (band = 2·B1 + B0, bit 1 being two bit-0 cells) and by MOS
+varactors on VTUNE. Each band covers 0.2–1.6 V; adjacent bands overlap at every corner, and together they
+cover 1.90–2.10 GHz at the LO outputs with margin (rows lo_low, lo_high, band_overlap above, from the
+tuning bench's band edges on transistors).
+
+![Tuning curves](plots/tuning.png)
+
+The lines are the real-number model (model/pinqo_lo.sv) fitted at each corner, the circles its fit points
+and the crosses its check points, both simulated on transistors with the extracted core
+(`make sweep-model`, 2026-12-25 03:44 UTC, model and cells of commit 04c2b55). The model follows the
+transistors within 0.55 % at every check point of every corner (doc/sweeps.md).
+
+| Corner | Band 0 (GHz) | Band 1 (GHz) | Band 2 (GHz) | Band 3 (GHz) |
+|---|---|---|---|---|
+| tt | 1.908–2.206 | 1.826–2.081 | 1.753–1.975 | 1.688–1.884 |
+| ss_cold | 1.962–2.257 | 1.862–2.109 | 1.776–1.987 | 1.701–1.883 |
+| ss_hot | 1.880–2.201 | 1.791–2.061 | 1.713–1.945 | 1.644–1.847 |
+| ff_cold | 1.960–2.218 | 1.881–2.106 | 1.811–2.009 | 1.748–1.924 |
+
+LO frequency of each band over VTUNE 0.2–1.6 V, from the model sweep above.
+
+### K_VCO
+
+K_VCO is very uneven inside a band, and the loop around Pinqo must allow for it. The varactors' gates are
+AC-coupled to the tank and held near 0.28 V, so that the magnitude of their V_GS stays at most 1.95 V at
+VTUNE = 1.6 V with full swing. Their C–V step then sits at VTUNE 1.27–1.42 V: below 0.6 V the gain is tens of
+MHz/V, and near the step it reaches about 1 GHz/V.
+
+![K_VCO](plots/kvco.png)
+
+| Corner | Steepest K_VCO, bands 0 / 1 / 2 / 3 (MHz/V of f_VCO) | At VTUNE (V) | K_VCO at 0.6 V, bands 0 / 1 / 2 / 3 (MHz/V) |
+|---|---|---|---|
+| tt | 983 / 847 / 740 / 654 | 1.32 | 78 / 66 / 56 / 49 |
+| ss_cold | 1099 / 923 / 790 / 686 | 1.35 | 44 / 36 / 30 / 26 |
+| ss_hot | 953 / 806 / 694 / 605 | 1.22 | 142 / 117 / 99 / 84 |
+| ff_cold | 1023 / 894 / 790 / 705 | 1.39 | 29 / 25 / 21 / 19 |
+
+Model sweep at 10 mV steps, same run as the tuning curves.
+
+### Band switching
+
+A band change is break before make. The newly selected bank cell's switch nodes start at VDD and discharge
+through their 24 kΩ pulls, so for several ns no bank cell conducts and the tank runs above both bands. The
+divider keeps dividing, and Q keeps lagging, through the whole transient. Choose the band while the loop is
+open, and allow the settling time below before closing it.
+
+| Corner | Peak excursion (% of final) | To 1 % (ns) | To 0.1 % (ns) |
+|---|---|---|---|
+| tt | +14.2 | 9.75 | 19.25 |
+| ss_cold | +18.0 | 13.5 | 27.0 |
+| ss_hot | +15.5 | 15.0 | 33.25 |
+| ff_cold | +12.1 | 6.25 | 11.25 |
+
+Band 1 to band 2 at VTUNE 0.9 V with 100 ps edges through 1 kΩ (benches/bandswitch.sp, `make
+sweep-bandswitch`, deck of commit a683a0d, 2026-12-25; extracted core, schematic rest).
+
+### Supply pushing
+
+| Corner | VDD_VCO (MHz/V) | VDD_DIV (MHz/V) | VDD_BUF (MHz/V) | All three (MHz/V) | I/Q error change, all three −90 mV (deg) |
+|---|---|---|---|---|---|
+| tt | 110.2 | 2.5 | 1.3 | 114.4 | +0.021 |
+| ss_cold | 85.5 | 4.3 | 0.6 | 88.9 | +0.019 |
+| ss_hot | 123.6 | −4.4 | −3.6 | 125.9 | +0.004 |
+| ff_cold | 80.5 | 5.8 | 3.0 | 85.5 | +0.006 |
+
+Pushing of f_LO (twice these figures in f_VCO) for each supply alone and all three 90 mV low, band 1 at
+VTUNE 1.12 V (benches/pushing.sp, `make sweep-pushing`, deck of commit a683a0d, 2026-12-25; extracted
+core, schematic rest). The VCO's supply carries nearly all of it: keep VDD_VCO quiet.
+
+## Divider
+
+### Sensitivity
+
+The least peak differential input at the divider's pins, from a 50 Ω source, for correct division. The
+sensitivity curve's minimum lies at twice the divider's free-running frequency, which is sized to fall
+inside the VCO's band at tt (4.451 GHz on the extracted core, row divider_free_running).
+
+![Sensitivity](plots/sensitivity.png)
+
+| Corner | Worst over 3.4–4.6 GHz (mV) | At (GHz) | Outside the band |
+|---|---|---|---|
+| tt | 43.2 | 3.4 | divides from 3.0 to 5.0 GHz |
+| ss_cold | 30.9 | 3.4 | divides from 3.0 to 5.0 GHz |
+| ss_hot | 106.8 | 4.6 | 169.3 mV at 4.8 GHz; no division at 5.0 GHz |
+| ff_cold | 64.3 | 3.4 | divides from 3.0 to 5.0 GHz |
+
+`make sweep-sensitivity`, 0.2 GHz steps, 2026-12-25 03:42 UTC, commit dd76666; extracted core, schematic
+bias block and buffers. At ss_hot the divider cannot follow 5.0 GHz at any amplitude tried (up to 1.2 V at
+the pins); the VCO reaches at most 4.40 GHz there.
+
+### The control pair
+
+While one latch holds, the control pair lends its tail current I_X to the other latch, which samples. The
+hold pair runs on I_M and the sample pair on I_M + 2·I_X, with I_M of 7 and I_X of 6 fingers of 50 µA.
+
+| Corner | Sample pair (µA) | Hold pair (µA) | Hold / sample |
+|---|---|---|---|
+| tt | 430.9 | 161.8 | 0.375 |
+| ss_cold | 414.8 | 156.0 | 0.376 |
+| ss_hot | 404.8 | 153.6 | 0.379 |
+| ff_cold | 439.9 | 163.2 | 0.371 |
+
+One latch's pair currents over 8 clock periods at 4.2 GHz, 200 mV at the pins (benches/compare/
+pair_currents.sp, `make sweep-compare`, 2026-12-25, decks of commit 6998a09; schematic core, because the
+pairs are inner devices probed by name).
+
+Against a conventional SCL latch of the same devices (control pair removed, one tail, benches/compare/,
+outside the product), compared on the schematic at 4.2 GHz and equal worst in-band sensitivity:
+
+| Equal worst in-band sensitivity | Pinqo | Conventional divider | Pinqo's saving |
+|---|---|---|---|
+| tt, conventional loads as Pinqo's | 70.1 mV, 1.294 mA | no tail reaches it; best 150.0 mV at 1.825 mA (19 fingers) | no equal point |
+| tt, conventional loads sized for Pinqo's swing | 70.1 mV, 1.294 mA | 63.2–91.3 mV at 1.218–1.125 mA (12 and 11 fingers) | −6 to −15 % (Pinqo draws more) |
+| worst over the four corners, loads for Pinqo's swing | 85.2 mV, 1.294 mA | 69.6–100.8 mV at 1.402–1.310 mA (14 and 13 fingers) | 1 to 8 % |
+
+The control pair's saving is small. At tt a conventional latch with loads resized for the same swing
+matches Pinqo's worst input on 6–15 % less current. Pinqo's worst input moves less across the corners
+(51.9–85.2 mV against 27.2–141.4 mV for 12 fingers), so at equal worst input over the four corners it saves
+1–8 %. None of this includes layout (only Pinqo's core is drawn), and the resized loads' mismatch was not
+simulated (doc/sweeps.md, `make sweep-compare`, 2026-12-25).
+
+### I/Q phase error
+
+Over the 30 fixed-seed mismatch samples at tt, 2.0 GHz, the rising-edge error (the rows' figure) reads
+−0.181 ± 1.043° (1σ) and the falling-edge error 0.121 ± 1.003°, of opposite sign in 25 of 30 samples.
+The phase error of the fundamental reads −0.064 ± 0.332°. Each output's duty cycle lies within 49.2–50.8 %.
+The edge errors are mostly the duty cycles: in every sample the falling error is the rising error plus
+3.6° for each percent by which Q's duty cycle exceeds I's. A mixer driven hard by these outputs switches
+near their zero crossings, so the rows keep the edge figure, the stricter one.
+
+![I/Q phase error](plots/iq_phase_hist.png)
+
+`make sweep-iq` (the chain bench with 30 samples), commit cbf0cbf, 2026-12-25; extracted core, schematic
+rest. meas/iq_phase.tcl prints phase_err_deg (rising), phase_err_fall_deg, phase_err_fund_deg,
+duty_i_pct and duty_q_pct.
+
+## Outputs and start-up
+
+![LO outputs](plots/lo_waveforms.png)
+
+I and Q at tt with the chain tuned to f_LO = 2.0015 GHz, 100 fF per side (`make sweep-waveforms`, commit
+dd76666, 2026-12-25; extracted core, schematic rest): about 670 mV peak differential, I/Q error −0.033°.
+The swing of the weaker buffer at 2.1 GHz is in the results table (buffer_swing).
+
+![Start-up](plots/startup.png)
+
+The VCO from its bias step, band 3 at VTUNE 1.6 V, seeded by the tank's own noise (`make sweep-startup`,
+commit dd76666, 2026-12-25; schematic VCO, extracted core loading the tank): 90 % of the final amplitude
+in 15.6 ns (tt), 13.5 ns (ss_cold), 17.8 ns (ss_hot) and 13.0 ns (ff_cold).
+
+## Power
+
+| Supply | Current at tt (mA) | Power at tt (mW) |
+|---|---|---|
+| VDD_VCO (VCO and bias block) | 2.689 | 4.84 |
+| VDD_DIV (divider core) | 1.305 | 2.35 |
+| VDD_BUF (both buffers) | 3.929 | 7.07 |
+| IBIAS reference | 0.100 | 0.18 |
+| Total | | 14.44 |
+
+From the chain bench at tt, 1.8 V, tuned to f_LO = 2.000 GHz (`make sweep-waveforms`, commit dd76666,
+2026-12-25; extracted core, schematic rest); the row power in the results table is the same figure from the
+sign-off.
+
+## Layout of the divider core
+
+![Divider core layout](plots/pinqo_div_layout.png)
+
+The core (both latches with their control pairs, the shared tail mirror row, the clock coupling and its
+bias, the VCK replica) is 81.8 × 116.8 µm, drawn by layout/pinqo_div.tcl from the kit's device generators:
+pairs interdigitated with dummies, master and slave mirrored about the core's axis, one common-centroid tail
+row, ground shields between rows. It is clean in DRC (Magic and KLayout) and matches in LVS; its extraction
+(capacitance only) is what every bench above simulates.
+
+## Model
+
+model/pinqo_lo.sv is a real-number SystemVerilog model of the whole block.
+
+| Port | Type | Description |
+|---|---|---|
+| vtune | input real | tuning voltage (V) |
+| b1, b0 | input logic | band bits |
+| lo_i, lo_q | output real | I and Q, differential (V) |
+| f_vco | output real | the VCO's frequency now (Hz) |
+
+It computes the tank capacitance C = C_0 + (2·B1 + B0)·C_unit + C_varactor·(1 + tanh((VTUNE − V_CENTRE)/
+V_WIDTH))/2 and f_VCO = 1/(2π·sqrt(L_TANK·C)); the divider's phase advances at f_VCO/2, and I and Q are the
+buffers' swing (SWING at 2 GHz plus SWING_SLOPE per Hz) times cosines of it, Q lagging by 90° plus
+IQ_ERROR_DEG. The model bench (benches/model.tcl) fits these parameters at each corner from the chain's
+transistor runs and writes them into its run folder as pinqo_lo_params.svh; benches/model_tb.sv shows how
+to instantiate the model with them. The parameters of the four corners are in doc/sweeps.md. Use the model
+for loop-level work (tuning range, band choice, K_VCO, LO frequency); it carries no phase noise, start-up,
+band-switch transient or supply pushing, which are given above from the transistors.
