@@ -166,21 +166,21 @@ proc caseFile {name} {
     return [file join $::cases $name]
 }
 check points-good "a record of three points is read" -body {
-    set points [pinqo_fit::readPoints [caseFile model_points_good.log] 3]
+    set points [pinqo_fit::readPoints [caseFile model_points_good.txt] 3]
     list [llength $points] [lindex $points 1 0] [near vtune [lindex $points 1 1] 0.95 1e-12] \
         [near fvco [lindex $points 2 2] 3.8e9 1.0] [near swing [lindex $points 0 4] 0.65 1e-12]
 } -result {3 0 ok ok ok}
 check points-garbled-number "a garbled number fails" -body {
-    failsWith {pinqo_fit::readPoints [caseFile model_points_garbled.log] 3} {unreadable point line}
+    failsWith {pinqo_fit::readPoints [caseFile model_points_garbled.txt] 3} {unreadable point line}
 } -result ok
 check points-no-done "a record cut short fails" -body {
-    failsWith {pinqo_fit::readPoints [caseFile model_points_cut.log] 3} {done line missing}
+    failsWith {pinqo_fit::readPoints [caseFile model_points_cut.txt] 3} {done line missing}
 } -result ok
 check points-count "a record of fewer points than asked fails" -body {
-    failsWith {pinqo_fit::readPoints [caseFile model_points_good.log] 4} {4 points asked, 3 printed}
+    failsWith {pinqo_fit::readPoints [caseFile model_points_good.txt] 4} {4 points asked, 3 printed}
 } -result ok
 check points-missing "a missing record fails" -body {
-    failsWith {pinqo_fit::readPoints [caseFile model_points_none.log] 3} {cannot read}
+    failsWith {pinqo_fit::readPoints [caseFile model_points_none.txt] 3} {cannot read}
 } -result ok
 
 # the model in Icarus with known parameters
