@@ -31,9 +31,10 @@ is [doc/datasheet.md](doc/datasheet.md).
 
 Every row of the specification (signoff/pinqo.limits.toml, locked), the drawn core's row
 (signoff/pinqo_div.limits.toml, locked) and the project's own rows. The figures come from the CI run
-`.ci/run` on a clean clone of commit 305172b with an empty HOME, 2026-12-25 02:10 UTC, on this machine
-(exit 0 in 8 min 52 s; build/signoff/pinqo/spec/table.md and build/signoff/pinqo_div/spec/table.md of that
-run; verdicts SIGNOFF OPEN for pinqo and SIGNOFF PASS for pinqo_div). Each figure is the worst over the
+`.ci/run` on a clean clone of commit 1213753 with an empty HOME, 2026-12-25 04:06 UTC, on this machine
+(exit 0 in 14 min 46 s; build/signoff/pinqo/spec/table.md and build/signoff/pinqo_div/spec/table.md of that
+run; verdicts SIGNOFF OPEN for pinqo and SIGNOFF PASS for pinqo_div). The datasheet gives every row at each
+corner from the same run. Each figure is the worst over the
 corners the row names. Every bench simulates the divider core extracted from its layout in the same run
 (capacitance only); the VCO, bias block and buffers are hand-written schematics with junction areas and
 estimated wire loads. Note that signoff's report words every row "met on the schematic" in this
@@ -55,7 +56,7 @@ cells.spice show it); the Netlist column below says what was simulated.
 | vco_starts | ≤ 50 ns | 17.8 ns | ss_hot | schematic VCO, extracted core | met |
 | divider_current | ≤ 2.5 mA | 1.371 mA | ff_cold | extracted core | met |
 | power | ≤ 30 mW | 14.44 mW | tt | extracted core, schematic rest | met |
-| model_tuning | ≤ 2 % | none: the model is not built | – | model | pending |
+| model_tuning | ≤ 2 % | 0.551 % | ss_cold | model against the whole chain's transistors, extracted core | met |
 | phase_noise (stretch) | ≤ −110 dBc/Hz | −115.5 dBc/Hz (Leeson estimate from .noise) | ss_hot | schematic VCO | met; stretch, gates nothing |
 | core_current (pinqo_div.toml) | ≤ 2.5 mA | 1.336 mA | ff_cold | extracted core, schematic buffers as its load | met |
 | bias_reference (project) | 47.5–52.5 uA | 51.45 uA | ff_cold | schematic | met |
@@ -66,7 +67,8 @@ cells.spice show it); the Netlist column below says what was simulated.
 | sensitivity_band_edges (project) | ≤ 200 mV at 3.4 and 4.6 GHz | 106.8 mV at 4.6 GHz | ss_hot | extracted core, schematic buffers and bias | met |
 
 The free-running frequency x 2 of the extracted core is 4.451 GHz at tt, 3.677 at ss_hot, 4.253 at
-ss_cold and 5.870 at ff_cold (freerun bench, same run). The least input over 3.4–4.6 GHz is at most
+ss_cold and 5.870 at ff_cold (freerun bench, same run). The model bench's check points read 0.370 % (tt), 0.551 % (ss_cold), 0.413 %
+(ss_hot) and 0.458 % (ff_cold). The least input over 3.4–4.6 GHz is at most
 106.8 mV at the four corners; the design's aim of 100 mV is missed at ss_hot, 4.6 GHz. The crossings of the
 ranges are in doc/crossings.md.
 
@@ -75,10 +77,11 @@ tied to VSS fails vco_starts; the latch control pair's clock gates swapped (in t
 script alike) fails the sensitivity row, because the holding latch's sample pair then outruns its hold pair
 and small inputs at the low end of the band no longer divide; one finger of a sample pair dropped in the
 layout script fails LVS (signoff/pinqo_div.toml); the band bank's bits swapped in the VCO (the single cell on
-B1, the pair on B0) fails model_tuning, because no binary-weighted model follows it.
+B1, the pair on B0) fails model_tuning, because no binary-weighted model follows it (4.75–6.19 % over the
+four corners). All four were caught in the CI run above.
 
-Open items are in signoff/pending, which CI prints: iq_mismatch on the extracted core, the model and its
-row, the model fault and the datasheet. Design notes (failures met, with cause and fix, and the sizing
+Open items are in signoff/pending, which CI prints: iq_mismatch on the extracted core, and the report's
+netlist wording (a tool row). Design notes (failures met, with cause and fix, and the sizing
 attempts): doc/design-notes.md. Review findings and the runs that cover them: doc/design_review.rst and
 doc/review.md. Crossings of the ranges: doc/crossings.md. CI time: doc/ci-time.md.
 
@@ -101,7 +104,7 @@ tail row, between the latches and at their outer edges, surrounds the core. The 
 
 ![Divider core layout](doc/plots/pinqo_div_layout.png)
 
-| Item | Result (CI run of 305172b, signoff/pinqo_div.toml) |
+| Item | Result (CI run of 1213753, signoff/pinqo_div.toml) |
 |---|---|
 | Size | 81.8 um x 116.8 um (GDS bounding box), pinqo_div.area_um2 = 9557.3 um² |
 | DRC | Magic full rules and the kit's KLayout deck: no errors |

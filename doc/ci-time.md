@@ -14,10 +14,12 @@ shared the cores during most of these, so they are upper figures for a bench alo
 | sensitivity | counted amplitude bisection at 3.8 and 4.2 GHz (two runs) | 24 s for both |
 | drive | AC set-up and one 13.5 ns run at 4.2 GHz | 4 s |
 | vco | 8 band-edge cases of 30 ns | 28 s |
+| model | 36 points of 16 ns (the whole chain) as two decks side by side, the fit, Icarus at every point | 128 s to 180 s at tt, 224 s at ss_hot, with other runs sharing the cores |
 
 The heaviest single bench (tuning) stays under the 5-minute cap at every corner. The model bench (review
-finding R8) is not built yet; it is to be sized from this table: the VCO loaded by the divider core only, all
-points in one session.
+finding R8) is the longest in wall time, so it runs its points as two ngspice processes of one thread each.
+Its row was timed separately on 2026-12-25 with `signoff sim signoff/pinqo.toml model --corner tt --samples 0`
+on the extracted core.
 
 ## Whole CI run
 
@@ -36,3 +38,14 @@ at four corners and the layout fault: about 20 s; verdict SIGNOFF PASS) and `sig
 (spec check 442 s with every bench at four corners on the extracted core, the band-edge sensitivity points
 and the 30 mismatch samples; faults check 77 s; verdict SIGNOFF OPEN). The heaviest single bench is still
 tuning.
+
+## Whole CI run with the model
+
+`.ci/run` on a clean clone of commit 1213753 with an empty HOME, 2026-12-25 04:06 UTC, on this machine
+(8 cores; three helper worktrees were idle, no other simulation ran): 14 min 46 s wall in all, exit 0. The
+pinqo_div sign-off took about 20 s as before (SIGNOFF PASS). In `signoff run signoff/pinqo.toml` the spec
+check took 604 s, with the model bench at the four corners beside the other benches, and the faults check
+269 s, of which the band-bit fault reruns the model bench at every corner on a patched copy; verdict
+SIGNOFF OPEN (iq_mismatch pending). The first clean-clone run, of d0ee226 at 04:06 UTC, stopped after 4 s in
+tests/test_model.tcl, because the point records it reads were named *.log, which the repository does not
+keep; they are .txt cases now.

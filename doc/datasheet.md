@@ -56,9 +56,35 @@ Every row of the specification and of the project, worst figure at each corner, 
 SIGNOFF PASS is a sign-off; the open items are in signoff/pending.
 
 <!-- results: written by doc/results_table.tcl; do not edit by hand -->
+Figures from the CI run `.ci/run` on a clean clone of commit 1213753 with an empty HOME, 2026-12-25 04:06 UTC (exit 0 in 14 min 46 s; verdicts SIGNOFF OPEN for pinqo, SIGNOFF PASS for pinqo_div). Where a row names points (input frequency, mismatch statistic), each is given. A dash is a corner the row does not judge.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Netlist |
+|---|---|---|---|---|---|---|
+| main_typical | 1.99 to 2.01  | 2.000 | – | – | – | extracted core, schematic rest |
+| main | 1.99 to 2.01  | 2.000 | 2.000 | 2.000 | 2.000 | extracted core, schematic rest |
+| lo_low | ≤ 1.90 GHz | 1.684 | 1.693 | 1.640 | 1.744 | extracted core, schematic rest |
+| lo_high | ≥ 2.10 GHz | 2.204 | 2.255 | 2.197 | 2.218 | extracted core, schematic rest |
+| band_overlap | ≥ 0 MHz | 131.6 | 107.8 | 134.0 | 114.1 | extracted core, schematic rest |
+| sensitivity | ≤ 200 mV | 27.929 (3.8 GHz); 15.991 (4.2 GHz) | 18.908 (3.8 GHz); 13.356 (4.2 GHz) | 19.488 (3.8 GHz); 41.171 (4.2 GHz) | 52.088 (3.8 GHz); 43.069 (4.2 GHz) | extracted core, schematic rest |
+| iq_mismatch | -3 to 3 deg | -3.311 (3sigma of 30 samples); 2.950 (3sigma of 30 samples) | – | – | – | extracted core, schematic rest |
+| iq_nominal | -1 to 1 deg | -0.0327 | 0.026 | -0.1134 | -0.0375 | extracted core, schematic rest |
+| buffer_swing | ≥ 300 mV | 643.4 | 658.3 | 601.1 | 606.6 | extracted core, schematic rest |
+| vco_startup | ≤ 50 ns | – | 13.452 | – | – | extracted core, schematic rest |
+| vco_starts | ≤ 50 ns | 15.634 | 13.452 | 17.810 | 13.045 | extracted core, schematic rest |
+| divider_current | ≤ 2.5 mA | 1.328 | 1.255 | 1.244 | 1.371 | extracted core, schematic rest |
+| power | ≤ 30 mW | 14.442 | – | – | – | extracted core, schematic rest |
+| model_tuning | ≤ 2 % | 0.3696 | 0.5509 | 0.4128 | 0.4578 | model against the whole chain's transistors, extracted core |
+| phase_noise (stretch) | ≤ -110 dBc/Hz | -115.6 | -117.1 | -115.5 | -115.8 | schematic VCO (Leeson estimate from .noise) |
+| bias_reference | 47.5 to 52.5 uA | 50.915 | 49.511 | 50.410 | 51.446 | schematic bias block, extracted core |
+| buffer_swing_target | ≥ 450 mV | 643.4 | 658.3 | 601.1 | 606.6 | extracted core, schematic rest |
+| startup_loop_gain | ≥ 3  | 3.876 | 3.968 | 3.141 | 4.850 | schematic VCO |
+| divider_free_running | 3.4 to 4.6 GHz | 4.451 | – | – | – | extracted core, schematic rest |
+| lock_test_free_runner | ≤ 0  | 0 | 0 | 0 | 0 | extracted core, schematic rest |
+| sensitivity_band_edges | ≤ 200 mV | 43.198 (3.4 GHz); 19.466 (4.6 GHz) | 30.927 (3.4 GHz); 19.592 (4.6 GHz) | 18.996 (3.4 GHz); 106.8 (4.6 GHz) | 64.318 (3.4 GHz); 30.691 (4.6 GHz) | extracted core, schematic rest |
+| core_current | ≤ 2.5 mA | 1.292 | 1.244 | 1.201 | 1.336 | extracted core, schematic buffers as its load |
 <!-- end of results -->
 
-The row iq_mismatch is missed on the extracted core and stands in signoff/pending with three recorded
+The row iq_mismatch gives mean − 3σ and mean + 3σ of its 30 samples. It is missed on the extracted core and stands in signoff/pending with three recorded
 attempts (doc/design-notes.md, "I/Q matching on the extracted core"); on the schematic core it was met
 (−1.86 to 2.16°). The row main is the correct-division test of the chain bench (ratio 2, every crossing
 at one phase of the tank, no drift); divider_current and core_current are the core's supply current with
