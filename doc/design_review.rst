@@ -65,7 +65,8 @@ column names the test or run that covers it. Results of those runs are in the re
      - Medium
      - The model bench loads the VCO with the divider core only, all points in one session, sized from
        the timing table.
-     - timing table in doc/ci-time.md
+     - timing table in doc/ci-time.md; as built, the bench simulates the whole chain (the buffers give the
+       model's swing) at 36 points in two decks side by side, 2 to 4 min a corner
 
 A second reading of the plan and the specification, again before any simulation, found four more cases.
 Each held for the plan as written; the fix and the test or run that covers each are below.
@@ -109,4 +110,5 @@ Each held for the plan as written; the fix and the test or run that covers each 
      - High
      - The model bench runs pinqo_lo.sv in Icarus with the fitted parameters, driving VTUNE, B1 and B0,
        and compares its LO frequency with ngspice at the check points in every band.
-     - model bench (not built yet; listed in signoff/pending under model)
+     - model bench (benches/model.tcl, row model_tuning at every corner); tests/test_model.tcl runs the
+       model in Icarus with known parameters; planted fault band_bits_swap
