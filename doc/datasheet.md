@@ -166,7 +166,7 @@ core, schematic rest). The VCO's supply carries nearly all of it: keep VDD_VCO q
 ### Sensitivity
 
 The least peak differential input at the divider's pins, from a 50 Ω source, for correct division. The
-sensitivity curve's minimum lies at twice the divider's free-running frequency, which is sized to fall
+sensitivity curve's minimum lies near twice the divider's free-running frequency, which is sized to fall
 inside the VCO's band at tt (4.451 GHz on the extracted core, row divider_free_running).
 
 ![Sensitivity](plots/sensitivity.png)
