@@ -19,7 +19,9 @@ schematics.
 ```
 
 Every figure below names the netlist that made it: the extracted divider core (capacitance only) with the
-other blocks as schematics, the schematic alone, or the real-number model; and the run that made it.
+other blocks as schematics, the schematic alone, or the real-number model; and the run that made it. The
+figures outside the results table come from `make sweep`; a whole `make sweep` on a clean clone of commit
+1213753 (2026-12-25 04:27 UTC) reproduced each of them and every plot (doc/sweeps.md).
 
 ## Pins
 

@@ -2,6 +2,19 @@
 
 Long runs for the datasheet through benches/sweep.toml, outside CI. Each section names its runs.
 
+## The whole set from a clean clone
+
+`make sweep` on a clean clone of commit 1213753, 2026-12-25 04:27 to 05:28 UTC (61 min 21 s wall, this
+machine, no other run at the time), then `make plots` in the same clone. Every sweep below ran one after
+another and printed the figures that its section gives, and `make plots` wrote every PNG in doc/plots/
+byte for byte as committed. Two targets exited non-zero, and `make sweep` with them (exit 2, after running
+the rest):
+
+- sweep-sensitivity: at ss_hot the divider does not divide at 5.0 GHz (section "Divider sensitivity across
+  3.0 to 5.0 GHz").
+- sweep-iq: the 30 mismatch samples miss the row iq_mismatch (−3.31 to 2.95 deg on the rising edges),
+  which is pending in signoff/pending; the run's figures are complete.
+
 ## Tuning curves and K_VCO from the model
 
 `make sweep-model` runs the model bench (benches/model.tcl with --sweep, through benches/sweep.toml) at
