@@ -47,6 +47,7 @@ foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
 }
 set root [pwd]
 set runDir $::env(SIGNOFF_DIR)
+set corner [expr {[info exists ::env(SIGNOFF_CORNER)] ? $::env(SIGNOFF_CORNER) : "?"}]
 foreach file [list $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) benches/model_tank.sp benches/model_tb.sv \
         model/pinqo_lo.sv model/pinqo_fit.tcl meas/iq_phase.tcl] {
     if {![file readable $file]} {
@@ -84,8 +85,6 @@ proc writeDeck {name points recordIndex} {
 set decks {low high}
 set deckBands(low) {0 1}
 set deckBands(high) {2 3}
-set fitPoints {}
-set checkPoints {}
 foreach deck $decks {
     set deckPoints($deck) {}
     set recordIndex($deck) -1
@@ -93,11 +92,9 @@ foreach deck $decks {
         set bandPoints {}
         foreach vtune $fitVtunes {
             lappend bandPoints [list $band $vtune fit]
-            lappend fitPoints [list $band $vtune]
         }
         foreach vtune $checkVtunes {
             lappend bandPoints [list $band $vtune check]
-            lappend checkPoints [list $band $vtune]
         }
 
         # in rising VTUNE, so that each run starts near the common mode of the one before
@@ -110,8 +107,8 @@ foreach deck $decks {
     }
     writeDeck $deck $deckPoints($deck) $recordIndex($deck)
 }
-progress "transistor runs: [llength $fitPoints] fit points and [llength $checkPoints] check points at corner\
-    [expr {[info exists ::env(SIGNOFF_CORNER)] ? $::env(SIGNOFF_CORNER) : "?"}]"
+progress "transistor runs: [expr {[llength $bands] * [llength $fitVtunes]}] fit points and\
+    [expr {[llength $bands] * [llength $checkVtunes]}] check points at corner $corner"
 
 # Each run's output goes to its log as it comes, so that neither pipe fills while the other is read.
 proc copyOutput {name pipe log} {
@@ -144,7 +141,7 @@ foreach deck $decks {
     }
 }
 
-# results in the order of fitPoints and checkPoints
+# results, fit and check points apart, each in its decks' order
 set fitResults {}
 set checkResults {}
 foreach deck $decks {
@@ -194,8 +191,8 @@ if {![regexp -line {^phase_err_deg = (\S+)$} $phaseText -> iqError] || ![string 
 # parameter file for the model testbench
 set parameters [dict merge $tankFit [dict create L_TANK $inductance IQ_ERROR_DEG $iqError \
     SWING [lindex $swingFit 0] SWING_SLOPE [lindex $swingFit 1]]]
-pinqo_fit::writeParameters [file join $runDir pinqo_lo_params.svh] "written by benches/model.tcl, fitted at corner\
-    [expr {[info exists ::env(SIGNOFF_CORNER)] ? $::env(SIGNOFF_CORNER) : "?"}]" $parameters
+pinqo_fit::writeParameters [file join $runDir pinqo_lo_params.svh] \
+    "written by benches/model.tcl, fitted at corner $corner" $parameters
 
 # run the model in Icarus at every fit and check point
 proc runModel {name points} {
