@@ -4,13 +4,10 @@ package require tcltest 2
 tcltest::configure -verbose {start pass fail skip error}
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root tests harness.tcl]
 set measure [file join $root meas iq_phase.tcl]
 set cases [file join $root tests cases]
 set generator [file join $cases make_iq_cases.tcl]
-
-# A test that fails but is listed as a known miss carries this constraint; it still runs and is reported,
-# but does not fail the suite.
-tcltest::testConstraint knownMiss 1
 
 # run the measurement and keep its exit code and both streams
 proc runMeasure {args} {
@@ -100,25 +97,6 @@ proc failsWith {result pattern} {
         return "message '[lindex $messages 0]' does not match '$pattern'"
     }
     return ok
-}
-
-# record the failures of every test, known misses apart
-set failedTests {}
-set missedTests {}
-proc check {name description args} {
-    set failedBefore $tcltest::numTests(Failed)
-    uplevel 1 [list tcltest::test $name $description {*}$args]
-    if {$tcltest::numTests(Failed) > $failedBefore} {
-        set constraints {}
-        if {[dict exists $args -constraints]} {
-            set constraints [dict get $args -constraints]
-        }
-        if {"knownMiss" in $constraints} {
-            lappend ::missedTests $name
-        } else {
-            lappend ::failedTests $name
-        }
-    }
 }
 
 # known skews
@@ -381,18 +359,4 @@ check cases-current "the committed records are what the generator writes" -body 
 } -result ok
 
 # summary
-set total $tcltest::numTests(Total)
-set passed $tcltest::numTests(Passed)
-tcltest::cleanupTests
-foreach name $missedTests {
-    puts "test_iq_phase: known miss: $name"
-}
-puts "test_iq_phase: $passed of $total passed, [llength $failedTests] failed, [llength $missedTests] known misses"
-if {[llength $failedTests] > 0} {
-    puts "test_iq_phase: failed: [join $failedTests {, }]"
-    exit 1
-}
-if {$total == 0} {
-    puts "test_iq_phase: no test ran"
-    exit 1
-}
+summary test_iq_phase

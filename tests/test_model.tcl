@@ -4,35 +4,13 @@ package require tcltest 2
 tcltest::configure -verbose {start pass fail skip error}
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root tests harness.tcl]
 set cases [file join $root tests cases]
 source [file join $root model pinqo_fit.tcl]
 cd $root
 
 set pi [expr {acos(-1.0)}]
 set inductance 2.0e-9
-
-# A test that fails but is listed as a known miss carries this constraint; it still runs and is reported,
-# but does not fail the suite.
-tcltest::testConstraint knownMiss 1
-
-# record the failures of every test, known misses apart
-set failedTests {}
-set missedTests {}
-proc check {name description args} {
-    set failedBefore $tcltest::numTests(Failed)
-    uplevel 1 [list tcltest::test $name $description {*}$args]
-    if {$tcltest::numTests(Failed) > $failedBefore} {
-        set constraints {}
-        if {[dict exists $args -constraints]} {
-            set constraints [dict get $args -constraints]
-        }
-        if {"knownMiss" in $constraints} {
-            lappend ::missedTests $name
-        } else {
-            lappend ::failedTests $name
-        }
-    }
-}
 
 # 'ok' when value is within tolerance of expected, else what was found
 proc near {label value expected tolerance} {
@@ -233,18 +211,4 @@ check model-no-parameter "a parameter file without C_UNIT fails" -body {
 } -result ok
 
 # summary
-set total $tcltest::numTests(Total)
-set passed $tcltest::numTests(Passed)
-tcltest::cleanupTests
-foreach name $missedTests {
-    puts "test_model: known miss: $name"
-}
-puts "test_model: $passed of $total passed, [llength $failedTests] failed, [llength $missedTests] known misses"
-if {[llength $failedTests] > 0} {
-    puts "test_model: failed: [join $failedTests {, }]"
-    exit 1
-}
-if {$total == 0} {
-    puts "test_model: no test ran"
-    exit 1
-}
+summary test_model
