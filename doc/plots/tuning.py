@@ -34,6 +34,23 @@ def corner_file(build, corner, name):
     return found[0]
 
 
+def finish(figure, axes, ylabel, legend_loc, title, png):
+    """Label a 2x2 figure of the four corners and write it."""
+    for axis, corner in zip(axes.flat, CORNERS):
+        axis.set_title(corner, fontsize=8)
+        axis.tick_params(labelsize=7)
+        axis.grid(linewidth=0.3)
+    for axis in axes[1]:
+        axis.set_xlabel("VTUNE (V)", fontsize=8)
+    for axis in axes[:, 0]:
+        axis.set_ylabel(ylabel, fontsize=8)
+    axes[0, 0].legend(fontsize=6, loc=legend_loc)
+    figure.suptitle(title, fontsize=8)
+    figure.tight_layout()
+    figure.savefig(png)
+    print(f"tuning.py: wrote {png}")
+
+
 def main():
     if len(sys.argv) != 4:
         sys.exit("usage: tuning.py BUILD_SWEEP TUNING.png KVCO.png")
@@ -61,19 +78,8 @@ def main():
                           [float(row["flo_hz"]) / 1e9 for row in chosen],
                           marker, color=colour, markersize=3, fillstyle="none")
         axis.axhspan(1.90, 2.10, color="0.9", zorder=0)
-        axis.set_title(corner, fontsize=8)
-        axis.tick_params(labelsize=7)
-        axis.grid(linewidth=0.3)
-    axes[1, 0].set_xlabel("VTUNE (V)", fontsize=8)
-    axes[1, 1].set_xlabel("VTUNE (V)", fontsize=8)
-    axes[0, 0].set_ylabel("f_LO (GHz)", fontsize=8)
-    axes[1, 0].set_ylabel("f_LO (GHz)", fontsize=8)
-    axes[0, 0].legend(fontsize=6, loc="lower left")
-    figure.suptitle("Tuning: model lines, transistor fit (o) and check (x) points; shaded 1.90-2.10 GHz",
-                    fontsize=8)
-    figure.tight_layout()
-    figure.savefig(tuning_png)
-    print(f"tuning.py: wrote {tuning_png}")
+    finish(figure, axes, "f_LO (GHz)", "lower left",
+           "Tuning: model lines, transistor fit (o) and check (x) points; shaded 1.90-2.10 GHz", tuning_png)
 
     # K_VCO: slope of f_VCO = 2 f_LO between neighbouring model points
     figure, axes = plt.subplots(2, 2, figsize=(7, 4.5), dpi=100, sharex=True, sharey=True)
@@ -86,18 +92,8 @@ def main():
             centres = [(a + b) / 2 for a, b in zip(volts, volts[1:])]
             slopes = [-(fb - fa) / (vb - va) / 1e6 for va, vb, fa, fb in zip(volts, volts[1:], hertz, hertz[1:])]
             axis.plot(centres, slopes, color=colour, linewidth=1, label=f"band {band}")
-        axis.set_title(corner, fontsize=8)
-        axis.tick_params(labelsize=7)
-        axis.grid(linewidth=0.3)
-    axes[1, 0].set_xlabel("VTUNE (V)", fontsize=8)
-    axes[1, 1].set_xlabel("VTUNE (V)", fontsize=8)
-    axes[0, 0].set_ylabel("|K_VCO| (MHz/V)", fontsize=8)
-    axes[1, 0].set_ylabel("|K_VCO| (MHz/V)", fontsize=8)
-    axes[0, 0].legend(fontsize=6, loc="upper left")
-    figure.suptitle("K_VCO of f_VCO from the model sweep (frequency falls as VTUNE rises)", fontsize=8)
-    figure.tight_layout()
-    figure.savefig(kvco_png)
-    print(f"tuning.py: wrote {kvco_png}")
+    finish(figure, axes, "|K_VCO| (MHz/V)", "upper left",
+           "K_VCO of f_VCO from the model sweep (frequency falls as VTUNE rises)", kvco_png)
 
 
 if __name__ == "__main__":
