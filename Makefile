@@ -7,6 +7,7 @@ DIV_LOG := build/signoff_div.log
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout/pinqo_div.gds
+BUF_LAYOUT := build/layout/pinqo_buf.gds
 
 .PHONY: sim test test-tcl test-model test-division signoff signoff-div pending crossings layout plots clean sweep
 .PHONY: sweep-model plot-tuning
@@ -61,12 +62,14 @@ crossings: layout
 	    --out build/crossings/sensitivity.$$corner || exit 1; \
 	done
 
-# the drawn divider core; the script prints Magic's own DRC count
+# the drawn divider core and output buffer; each script prints Magic's own DRC count
 layout:
 	@mkdir -p build/layout
-	rm -f $(LAYOUT)
+	rm -f $(LAYOUT) $(BUF_LAYOUT)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pinqo_div.tcl < /dev/null
 	@test -s $(LAYOUT) || { echo "make: layout/pinqo_div.tcl wrote no $(LAYOUT)"; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pinqo_buf.tcl < /dev/null
+	@test -s $(BUF_LAYOUT) || { echo "make: layout/pinqo_buf.tcl wrote no $(BUF_LAYOUT)"; exit 1; }
 
 # the committed plots: the layout just built, and the datasheet's curves from the runs of make sweep
 PLOTS := plot-tuning plot-sensitivity plot-startup plot-waveforms plot-iq plot-compare

@@ -20,16 +20,9 @@ xmn OUTP INN tail VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=16 ad=4.64 as=5.22 
 * (the kit's output conductance, nearly the same at L = 0.8 um).
 * L = 0.4 um gives 0.14 V of V_DSAT, half the tail's V_DS at ss_cold with the input at 1.25 V.
 * mult gives the kit's mismatch the whole tail area, as m copies share one draw.
+* Drawn in three rows common-centroid about the diode; an odd tail cannot stand symmetric about one
+* diode unit, so one tail unit's two fingers sit at the two ends of the middle row (layout/pinqo_buf.tcl).
 xmtail tail RREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 mult=41 m=41
 xmdiode RREF RREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-
-* wire estimates
-* drains to loads, about 40 um of metal 2 each
-Cw_outp OUTP VSS 4f
-Cw_outn OUTN VSS 4f
-* pair sources to the tail, about 20 um of metal 1
-Cw_tail tail VSS 3f
-* gate line along the 42 units, about 60 um of metal 1
-Cw_rref RREF VSS 5f
 
 .ends pinqo_buf

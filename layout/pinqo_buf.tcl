@@ -1,0 +1,338 @@
+# Pinqo output buffer layout
+
+# Device sizes, as in cells/pinqo_buf.spice.
+# MOSFET: total width, length and fingers (the schematic's w, l, nf).
+set pair        {32 0.15 16}
+set mirror_unit {4 0.4 2}
+# units of the tail and of the diode
+set tail_units  41
+set diode_units 1
+# res_high_po: width and length
+set load_res    {5.73 4.5}
+# dummy fingers at each row end
+set dummy_fingers 2
+
+# routing grid (um)
+set track_width 0.3
+set sd_pitch    0.6
+set gate_pitch  1.2
+set trunk_width 0.4
+set trunk_pitch 0.7
+set row_gap     1.0
+set load_space  0.48
+set ring_width  0.6
+set ring_space  1.5
+
+set out build/layout/pinqo_buf.gds
+source [file join [file dirname [info script]] draw.tcl]
+
+units microns
+drc off
+snap internal
+
+# turn a placed row over, left to right, in place
+proc mirror_row {prefix row} {
+  select clear
+  for {set index 0} {$index < [dict get $row count]} {incr index} {
+    select more cell ${prefix}_$index
+  }
+  sideways
+  select clear
+  set sum [expr {[dict get $row x1] + [dict get $row x2]}]
+  dict set row contacts [lmap c [dict get $row contacts] { list [expr {$sum - [lindex $c 0]}] [lindex $c 1] }]
+  dict set row pads [lmap p [dict get $row pads] { list [expr {$sum - [lindex $p 0]}] {*}[lrange $p 1 end] }]
+  return $row
+}
+
+# x's of a row's contacts or pads on one net (and side)
+proc contacts_of {row net} {
+  lmap c [dict get $row contacts] { if {[lindex $c 1] ne $net} continue; lindex $c 0 }
+}
+proc pads_of {row side net} {
+  lmap p [dict get $row pads] { if {[lindex $p 1] ne $side || [lindex $p 2] ne $net} continue; lindex $p 0 }
+}
+proc low {xs} { tcl::mathfunc::min {*}$xs }
+proc high {xs} { tcl::mathfunc::max {*}$xs }
+
+# metal 2 track over the given x's and on to the ends given
+proc track {y xs args} {
+  global track_width
+  set all [concat $xs $args]
+  hwire m2 [expr {[low $all] - 0.2}] [expr {[high $all] + 0.2}] $y $track_width
+}
+
+# dummy: its metal joined over the whole cell, on to the ring at x
+proc dummy_to_ring {name x} {
+  select cell $name
+  lassign [select bbox] x1 y1 x2 y2
+  select clear
+  rect m1 $x1 $y1 $x2 $y2
+  set yc [expr {($y1 + $y2) / 2.0}]
+  hwire m1 [expr {$x < $x1 ? $x : $x2}] [expr {$x < $x1 ? $x1 : $x}] $yc 0.4
+}
+
+load pinqo_buf
+
+# ---------------------------------------------------------------------------------------------
+# Input pair: one row of two-finger units A B A B ... from the left end, each half on its own
+# diffusion. The right half is the left one turned over with A and B swapped, so that the gate
+# contacts, which the generator alternates top and bottom at this length, mirror as well.
+lassign [finger $pair] pw pl pnf
+if {$pnf % 2} { error "the pair needs two-finger units" }
+set unit_a [list MP 2 INP OUTN tail]
+set unit_b [list MN 2 INN OUTP tail]
+set dummy [list dummy $dummy_fingers DUMMY DUMMY DUMMY]
+set left_units [list $dummy]
+set right_units [list $dummy]
+for {set k 0} {$k < $pnf / 2} {incr k} {
+  lappend left_units [expr {$k % 2 ? $unit_b : $unit_a}]
+  lappend right_units [expr {$k % 2 ? $unit_a : $unit_b}]
+}
+# drawn clear of the origin, where the generator puts each new cell first
+set half_gap [expr {$diff_space / 2.0}]
+set left [mos_row pl $pw $pl $left_units 0 1]
+set left [shift_row pl $left [expr {-$half_gap - [dict get $left x2]}]]
+set right [mos_row pr $pw $pl $right_units 0 1]
+set right [shift_row pr $right $half_gap]
+set right [mirror_row pr $right]
+
+# verticals on metal 3: each output's near riser under its load and far riser, the tail trunks,
+# the input trunks beyond the pair's last contacts; the left ones at minus these
+lassign $load_res load_w load_l
+set load_pitch [expr {$load_w + $load_space}]
+set near_x [expr {$load_pitch / 2.0}]
+set far_x  [expr {$near_x + 2 * $trunk_pitch}]
+set tail_x [expr {$far_x + 2 * $trunk_pitch}]
+set last [high [lmap c [dict get $right contacts] { if {[lindex $c 1] eq "DUMMY"} continue; lindex $c 0 }]]
+set input_x [expr {max($tail_x + 2 * $trunk_pitch, $last + $trunk_pitch)}]
+
+# drains: on each half, the output whose load stands above that half on the near track and the
+# other on the far one; the tail across both halves
+set pair_mid [expr {([dict get $left dy1] + [dict get $left dy2]) / 2.0}]
+set near_y [expr {$pair_mid + $sd_pitch}]
+set far_y  [expr {$pair_mid - $sd_pitch}]
+foreach half {left right} sign {-1 1} near_net {OUTP OUTN} far_net {OUTN OUTP} {
+  set row [set $half]
+  foreach net [list $near_net $far_net] y [list $near_y $far_y] riser [list $near_x $far_x] {
+    set xs [contacts_of $row $net]
+    foreach x $xs { via1 $x $y }
+    track $y $xs [expr {$sign * $riser}]
+    via2 [expr {$sign * $riser}] $y
+  }
+}
+set tail_xs [concat [contacts_of $left tail] [contacts_of $right tail]]
+foreach x $tail_xs { via1 $x $pair_mid }
+track $pair_mid $tail_xs
+foreach sign {-1 1} { via2 [expr {$sign * $tail_x}] $pair_mid }
+
+# gates: above and below the row two tracks each. On each half the net whose nearest pad lies
+# farther from the axis takes the inner track, the other the outer one; at the axis the two
+# nets change tracks, on metal 3 the far net above the row and the near net below it.
+set gate_top {}
+foreach side {top bottom} sign {1 -1} over {far near} {
+  set inner_y [dict get $left pad_$side]
+  set outer_y [expr {$inner_y + $sign * $gate_pitch}]
+  set nearest {}
+  foreach net {INP INN} { lappend nearest [list $net [high [pads_of $left $side $net]]] }
+  set nearest [lsort -real -decreasing -index 1 $nearest]
+  lassign [lindex $nearest 0] near p1
+  lassign [lindex $nearest 1] far p2
+  set p1 [expr {-$p1}]
+  set p2 [expr {-$p2}]
+  if {$side eq "top"} {
+    set pin_left $far
+    set pin_right $near
+  } elseif {$far ne $pin_left} {
+    error "the pair's nearest pads above and below the row are on other nets"
+  }
+  # pads: inner ones straight up to their track, outer ones by a riser
+  foreach half {left right} inner [list $far $near] outer [list $near $far] {
+    set row [set $half]
+    foreach x [pads_of $row $side $inner] { via1 $x $inner_y h }
+    foreach x [pads_of $row $side $outer] {
+      vwire m1 $x $inner_y [expr {$outer_y - $sign * 0.16}] 0.26
+      via1 $x $outer_y v
+    }
+  }
+  set far_outer [pads_of $right $side $far]
+  set near_outer [pads_of $left $side $near]
+  track $outer_y $far_outer $p1
+  track $outer_y $near_outer [expr {-$p1}]
+  if {$over eq "far"} {
+    # far net: inner left, over the axis on metal 3, outer right
+    track $inner_y [pads_of $left $side $far] [expr {-$input_x}] [expr {-$p2}]
+    via2 [expr {-$p2}] $inner_y
+    hwire m3 [expr {-$p2}] $p1 $inner_y $trunk_width
+    vwire m3 $p1 [expr {min($inner_y, $outer_y) - 0.2}] [expr {max($inner_y, $outer_y) + 0.2}] $trunk_width
+    via2 $p1 $outer_y
+    # near net: outer left down to its inner track, on across the axis
+    vwire m2 [expr {-$p1}] $outer_y $inner_y $track_width
+    track $inner_y [pads_of $right $side $near] [expr {-$p1}] $input_x
+  } else {
+    # near net: inner right, over the axis on metal 3, outer left
+    track $inner_y [pads_of $right $side $near] $input_x $p2
+    via2 $p2 $inner_y
+    hwire m3 $p2 [expr {-$p1}] $inner_y $trunk_width
+    vwire m3 [expr {-$p1}] [expr {min($inner_y, $outer_y) - 0.2}] [expr {max($inner_y, $outer_y) + 0.2}] $trunk_width
+    via2 [expr {-$p1}] $outer_y
+    # far net: outer right down to its inner track, on across the axis
+    vwire m2 $p1 $outer_y $inner_y $track_width
+    track $inner_y [pads_of $left $side $far] $p1 [expr {-$input_x}]
+  }
+  foreach sign_x {-1 1} { via2 [expr {$sign_x * $input_x}] $inner_y }
+  dict set gate_top $side $inner_y
+}
+set pair_top [expr {[dict get $left pad_top] + $gate_pitch + $track_width / 2.0}]
+
+# ---------------------------------------------------------------------------------------------
+# Tail mirror: three rows, common-centroid about the diode at the middle row's centre; the outer
+# rows alike. An odd tail has one unit's two fingers at the two ends of the middle row.
+lassign [finger $mirror_unit] mw ml mnf
+if {$mnf % 2} { error "the mirror unit needs an even finger count" }
+set odd [expr {$tail_units % 2}]
+set even [expr {$tail_units - $odd}]
+set outer_units [expr {round(($even + $diode_units + $odd) / 3.0)}]
+set middle_units [expr {($even - 2 * $outer_units) / 2}]
+if {$middle_units < 0} { error "the tail is too small for three rows" }
+set tail_unit [list MT $mnf RREF tail VSS]
+set diode_unit [list MD $mnf RREF RREF VSS]
+set split_unit [list MT [expr {$mnf / 2}] RREF tail VSS]
+set mdummy [list dummy $dummy_fingers DUMMY DUMMY DUMMY]
+set outer_row [concat [list $mdummy] [lrepeat $outer_units $tail_unit] [list $mdummy]]
+set middle_row [list $mdummy]
+if {$odd} { lappend middle_row $split_unit }
+set middle_row [concat $middle_row [lrepeat $middle_units $tail_unit] [lrepeat $diode_units $diode_unit] \
+  [lrepeat $middle_units $tail_unit]]
+if {$odd} { lappend middle_row $split_unit }
+lappend middle_row $mdummy
+
+# rows from the bottom, centred; tail, ground and the diode's drain over the diffusion, the gate
+# track above
+set y [expr {$pair_top + $row_gap}]
+set mirror {}
+foreach name {tb tm tt} units [list $outer_row $middle_row $outer_row] {
+  set row [mos_row $name $mw $ml $units 0 $y]
+  set row [shift_row $name $row [expr {-([dict get $row x1] + [dict get $row x2]) / 2.0}]]
+  set mid [expr {([dict get $row dy1] + [dict get $row dy2]) / 2.0}]
+  foreach net {tail VSS RREF} yt [list [expr {$mid + $sd_pitch}] $mid [expr {$mid - $sd_pitch}]] {
+    set xs [contacts_of $row $net]
+    if {$xs eq ""} continue
+    foreach x $xs { via1 $x $yt }
+    dict set row track_$net $yt
+    if {$net ne "VSS"} { track $yt $xs }
+  }
+  # the gate pads below, left open, widened to metal 1's least area
+  set yb [dict get $row pad_bottom]
+  foreach x [pads_of $row bottom RREF] { rect m1 [expr {$x - 0.18}] [expr {$yb - 0.14}] [expr {$x + 0.18}] [expr {$yb + 0.14}] }
+  set yg [dict get $row pad_top]
+  set xs [pads_of $row top RREF]
+  foreach x $xs { via1 $x $yg h }
+  track $yg $xs
+  dict set row track_gate $yg
+  lappend mirror $name $row
+  set y [expr {$yg + $track_width / 2.0 + $row_gap}]
+}
+
+# tail trunks from the pair's tail track through the rows' tail tracks
+set tail_top [dict get [lindex $mirror end] track_tail]
+foreach sign {-1 1} {
+  set x [expr {$sign * $tail_x}]
+  vwire m3 $x [expr {$pair_mid - 0.2}] [expr {$tail_top + 0.2}] $trunk_width
+  foreach {name row} $mirror { via2 $x [dict get $row track_tail] }
+}
+# reference: the gate tracks and the diode's drain on the axis
+foreach {name row} $mirror {
+  via2 0 [dict get $row track_gate]
+  if {[dict exists $row track_RREF]} { via2 0 [dict get $row track_RREF] }
+}
+set rref_low [dict get [lindex $mirror 1] track_gate]
+
+# ---------------------------------------------------------------------------------------------
+# Loads side by side, a dummy at each end; each output's far riser joins its near riser across
+# the axis, OUTP on metal 2 and OUTN on metal 4 at the same height
+set jog_y [expr {[dict get [lindex $mirror end] track_gate] + $row_gap}]
+foreach sign {-1 1} {
+  vwire m3 [expr {$sign * $near_x}] [expr {$near_y - 0.2}] [expr {$jog_y + 0.2}] $trunk_width
+  vwire m3 [expr {$sign * $far_x}] [expr {$far_y - 0.2}] [expr {$jog_y + 0.2}] $trunk_width
+}
+via2 [expr {-$near_x}] $jog_y
+via2 $far_x $jog_y
+hwire m2 [expr {-$near_x}] $far_x $jog_y $track_width
+via3 $near_x $jog_y
+via3 [expr {-$far_x}] $jog_y
+hwire m4 [expr {-$far_x}] $near_x $jog_y $trunk_width
+
+set load_y [expr {$jog_y + $row_gap}]
+set loads {}
+foreach name {RLDL RLP RLN RLDR} k {-1.5 -0.5 0.5 1.5} {
+  set bb [place $name [res_device $load_w] [expr {$k * $load_pitch - $load_w / 2.0}] $load_y l $load_l]
+  lappend loads $name $bb
+}
+foreach {name bb} $loads {
+  lassign [terminal $bb $load_l bottom] xb yb
+  lassign [terminal $bb $load_l top] xt load_top
+  if {$name in {RLP RLN}} {
+    stack12 $xb $yb
+    vwire m3 $xb $jog_y $yb $trunk_width
+  } else {
+    # dummy: both ends on the supply
+    rect m1 [expr {[lindex $bb 0] + 0.1}] $yb [expr {[lindex $bb 2] - 0.1}] $load_top
+  }
+}
+set rail_x1 [expr {[lindex [dict get $loads RLDL] 0] + 0.1}]
+set rail_x2 [expr {[lindex [dict get $loads RLDR] 2] - 0.1}]
+hwire m1 $rail_x1 $rail_x2 $load_top 1.0
+
+# ---------------------------------------------------------------------------------------------
+# The ring: one substrate tap around everything, the ground tracks and dummies tied to its sides
+select top cell
+lassign [box values] ax1 ay1 ax2 ay2
+set rx1 [expr {$ax1 - $ring_space - $ring_width}]
+set ry1 [expr {$ay1 - $ring_space - $ring_width}]
+set rx2 [expr {$ax2 + $ring_space + $ring_width}]
+set ry2 [expr {$ay2 + $ring_space + $ring_width}]
+set rw2 $ring_width
+ring_side $rx1 $ry1 $rx2 [expr {$ry1 + $rw2}]
+ring_side $rx1 [expr {$ry2 - $rw2}] $rx2 $ry2
+ring_side $rx1 [expr {$ry1 + $rw2}] [expr {$rx1 + $rw2}] [expr {$ry2 - $rw2}]
+ring_side [expr {$rx2 - $rw2}] [expr {$ry1 + $rw2}] $rx2 [expr {$ry2 - $rw2}]
+set ring_left [expr {$rx1 + $rw2 / 2.0}]
+set ring_right [expr {$rx2 - $rw2 / 2.0}]
+
+foreach {name row} $mirror {
+  set yv [dict get $row track_VSS]
+  track $yv {} $ring_left $ring_right
+  via1 $ring_left $yv
+  via1 $ring_right $yv
+  dummy_to_ring ${name}_0 $ring_left
+  dummy_to_ring ${name}_[expr {[dict get $row count] - 1}] $ring_right
+}
+dummy_to_ring pl_0 $ring_left
+dummy_to_ring pr_0 $ring_right
+
+# ports: inputs at the bottom edge, outputs and reference at the top
+foreach sign {-1 1} net [list $pin_left $pin_right] {
+  set x [expr {$sign * $input_x}]
+  vwire m3 $x $ry1 [expr {[dict get $gate_top top] + 0.2}] $trunk_width
+  port_label $net m3 $x [expr {$ry1 + 0.2}]
+}
+foreach sign {-1 1} net {OUTP OUTN} {
+  set x [expr {$sign * $near_x}]
+  vwire m3 $x $jog_y $ry2 $trunk_width
+  port_label $net m3 $x [expr {$ry2 - 0.2}]
+}
+vwire m3 0 [expr {$rref_low - 0.2}] $ry2 $trunk_width
+port_label RREF m3 0 [expr {$ry2 - 0.2}]
+port_label VDD m1 [expr {$rail_x2 - 0.5}] $load_top
+port_label VSS m1 [expr {($rx1 + $rx2) / 2.0}] [expr {$ry1 + $rw2 / 2.0}]
+
+# Magic's own count, then the GDS
+select top cell
+drc on
+drc check
+drc catchup
+puts "magic drc count: [drc list count total]"
+if {[drc list count total]} { puts [drc listall why] }
+file mkdir [file dirname $out]
+gds write $out
+quit -noprompt
