@@ -1,6 +1,6 @@
-* buf: one output buffer from a latch-like source at 2.1 GHz
+* buf: one output buffer driven as by the divider at 2.1 GHz
 
-.param flo=2.1e9 vcm={vdd-0.45} vpk=0.15
+.param flo=2.1e9 vcmdrop=0.479 vpk=0.3 tedge=139p
 .csparam period={1/flo}
 
 * supplies
@@ -11,13 +11,22 @@ vrefsupply refsupply 0 {vdd}
 iref refsupply rref 50u
 rrefsource refsupply rref 1meg
 
-* latch-like drive
-* A sine at the latch's common mode and hold swing (0.3 V peak differential), each side through
-* 600 Ohm of res_high_po for the latch's load (1.41 um wide, 1.4 um long).
-vsourcep sourcep 0 sin({vcm} {vpk} {flo} 0 0 0)
-vsourcen sourcen 0 sin({vcm} {vpk} {flo} 0 0 180)
-xrsourcep sourcep inp 0 sky130_fd_pr__res_high_po w=1.41 l=1.4
-xrsourcen sourcen inn 0 sky130_fd_pr__res_high_po w=1.41 l=1.4
+* divider-like drive
+* The divider's outputs as the drive bench shows them at tt (a copy of benches/drive.sp saving v(ip) and
+* v(in), signoff sim at tt on the extracted core and buffers, 2026-12-25): common mode 1.321 V, which is
+* VDD - 0.479 V; 319 mV peak differential; differential edges of 139 ps from 10 to 90 %, nearly a sine's;
+* period 473 ps in that window, whose phase step shortens it, against 476 ps at 2.1 GHz. The common mode
+* there also ripples by 0.14 V peak to peak at twice the frequency, which the trapezoids below leave out.
+* Each side is a trapezoid of that common mode, period and edge time (ramps of 139/0.8 ps), fed through
+* the latch's own load resistor, res_high_po 5.73 x 26.5 um as in cells/pinqo_latch.spice. That resistor
+* and the buffer's input capacitance halve the swing at 2.1 GHz (163 mV at the inputs from a 319 mV
+* source), so the trapezoids swing 600 mV peak differential, which gives the inputs the divider's swing
+* (318.6 mV, edges of 146 ps, at tt). The deck prints both, in_mv and in_edge_ps.
+.param ramp={tedge/0.8} width={0.5/flo - tedge/0.8}
+vsourcep sourcep 0 pulse({vdd-vcmdrop-vpk} {vdd-vcmdrop+vpk} 0 {ramp} {ramp} {width} {1/flo})
+vsourcen sourcen 0 pulse({vdd-vcmdrop+vpk} {vdd-vcmdrop-vpk} 0 {ramp} {ramp} {width} {1/flo})
+xrsourcep sourcep inp 0 sky130_fd_pr__res_high_po w=5.73 l=26.5
+xrsourcen sourcen inn 0 sky130_fd_pr__res_high_po w=5.73 l=26.5
 
 * device under test
 xbuf vdd 0 inp inn outp outn rref pinqo_buf
@@ -26,7 +35,7 @@ xbuf vdd 0 inp inn outp outn rref pinqo_buf
 xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 
-.save v(outp) v(outn) v(xbuf.tail) i(vdd)
+.save v(outp) v(outn) v(inp) v(inn) v(sourcep) v(sourcen) i(vdd)
 
 .control
 set num_threads=1
@@ -40,31 +49,47 @@ let last = length(time)-1
 
 * window vectors
 let vout = (v(outp)-v(outn))[first,last]
+let vsource = (v(sourcep)-v(sourcen))[first,last]
+let vinput = (v(inp)-v(inn))[first,last]
 let outcm = ((v(outp)+v(outn))/2)[first,last]
 let isupply = -i(vdd)[first,last]
-let vtail = v(xbuf.tail)[first,last]
 
-* check that the output toggles once a period
+* rising and falling zero crossings of the output and of the source in the window
+let count = length(vout)
 let high = vout gt 0
-let count = length(high)
-let rises = mean(high[1,count-1]*(1-high[0,count-2]))*(count-1)
-if rises < 19 or rises > 21
-  echo "buf: the output rose $&rises times in 20 periods"
-  quit 1
+let out_rises = mean(high[1,count-1]*(1-high[0,count-2]))*(count-1)
+let out_falls = mean(high[0,count-2]*(1-high[1,count-1]))*(count-1)
+let high = vsource gt 0
+let source_rises = mean(high[1,count-1]*(1-high[0,count-2]))*(count-1)
+let source_falls = mean(high[0,count-2]*(1-high[1,count-1]))*(count-1)
+echo "buf: output rises $&out_rises, falls $&out_falls; source rises $&source_rises, falls $&source_falls"
+
+* tail current, output common mode and the swing at the buffer's inputs, for the record
+let itail_ma = 1000*mean(isupply)
+let out_cm_v = mean(outcm)
+let in_mv = 1000*(vecmax(vinput)-vecmin(vinput))/2
+let level_low = vecmin(vinput) + 0.1*(vecmax(vinput)-vecmin(vinput))
+let level_high = vecmin(vinput) + 0.9*(vecmax(vinput)-vecmin(vinput))
+let in_rise = -1
+let in_fall = -1
+let vindiff = v(inp)-v(inn)
+meas tran in_rise trig vindiff val=$&level_low rise=30 targ vindiff val=$&level_high rise=30
+meas tran in_fall trig vindiff val=$&level_high fall=30 targ vindiff val=$&level_low fall=30
+let in_edge_ps = 1e12*(in_rise + in_fall)/2
+echo "itail_ma = $&itail_ma"
+echo "out_cm_v = $&out_cm_v"
+echo "in_mv = $&in_mv"
+if in_rise gt 0 and in_fall gt 0
+  echo "in_edge_ps = $&in_edge_ps"
 end
 
-* swing as half the peak-to-peak of the differential output
-let swing_mv = 1000*(vecmax(vout)-vecmin(vout))/2
-
-* tail current, least tail V_DS and output common mode
-let itail_ma = 1000*mean(isupply)
-let tail_vds_mv = 1000*vecmin(vtail)
-let out_cm_v = mean(outcm)
-
-echo "swing_mv = $&swing_mv"
-echo "itail_ma = $&itail_ma"
-echo "tail_vds_mv = $&tail_vds_mv"
-echo "out_cm_v = $&out_cm_v"
+* swing as half the peak-to-peak of the differential output, only when it toggles once a period
+if out_rises eq source_rises and out_falls eq source_falls and out_rises ge 19
+  let swing_mv = 1000*(vecmax(vout)-vecmin(vout))/2
+  echo "swing_mv = $&swing_mv"
+else
+  echo "buf: the output does not toggle once a period over the judged window, so no swing_mv is printed"
+end
 .endc
 
 .end
