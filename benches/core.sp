@@ -25,7 +25,8 @@ rrefbufq vddbuf rbufq 1meg
 xdiv vdd 0 ckp ckn rdiv ip in qp qn pinqo_div
 
 * next stage: the I and Q buffers with the mixer gates
-* The buffers are not drawn; this configuration holds the core alone, so the deck takes their schematic.
+* This configuration holds the core alone, so the deck takes the buffers' schematic; their own
+* sign-off (signoff/pinqo_buf.toml) and the whole chain simulate them extracted.
 .include cells/pinqo_buf.spice
 xbufi vddbuf 0 ip in loip loin rbufi pinqo_buf
 xbufq vddbuf 0 qp qn loqp loqn rbufq pinqo_buf
