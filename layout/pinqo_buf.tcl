@@ -19,6 +19,9 @@ set gate_pitch  1.2
 set trunk_width 0.4
 set trunk_pitch 0.7
 set row_gap     1.0
+# the output jogs above the mirror's last gate track: nearer, OUTP's metal 2 jog couples more to it
+# than OUTN's metal 4 one
+set jog_gap     3.0
 set load_space  0.48
 set ring_width  0.6
 set ring_space  1.5
@@ -250,7 +253,7 @@ set rref_low [dict get [lindex $mirror 1] track_gate]
 # ---------------------------------------------------------------------------------------------
 # Loads side by side, a dummy at each end; each output's far riser joins its near riser across
 # the axis, OUTP on metal 2 and OUTN on metal 4 at the same height
-set jog_y [expr {[dict get [lindex $mirror end] track_gate] + $row_gap}]
+set jog_y [expr {[dict get [lindex $mirror end] track_gate] + $jog_gap}]
 foreach sign {-1 1} {
   vwire m3 [expr {$sign * $near_x}] [expr {$near_y - 0.2}] [expr {$jog_y + 0.2}] $trunk_width
   vwire m3 [expr {$sign * $far_x}] [expr {$far_y - 0.2}] [expr {$jog_y + 0.2}] $trunk_width
