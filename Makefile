@@ -4,12 +4,14 @@ CONFIG := signoff/pinqo.toml
 SIGNOFF_LOG := build/signoff.log
 DIV_CONFIG := signoff/pinqo_div.toml
 DIV_LOG := build/signoff_div.log
+BUF_CONFIG := signoff/pinqo_buf.toml
+BUF_LOG := build/signoff_buf.log
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout/pinqo_div.gds
 BUF_LAYOUT := build/layout/pinqo_buf.gds
 
-.PHONY: sim test test-tcl test-model test-division signoff signoff-div pending crossings layout plots clean sweep
+.PHONY: sim test test-tcl test-model test-division signoff signoff-div signoff-buf pending crossings layout plots clean sweep
 .PHONY: sweep-model plot-tuning
 
 # main job: the whole chain at typical, on the extracted core
@@ -17,7 +19,7 @@ sim: layout
 	signoff sim $(CONFIG) chain --corner tt --samples 0
 
 # what CI runs
-test: layout test-tcl test-model test-division signoff-div signoff pending
+test: layout test-tcl test-model test-division signoff-div signoff-buf signoff pending
 
 test-tcl:
 	tclsh tests/test_iq_phase.tcl
@@ -45,6 +47,12 @@ signoff-div:
 	signoff run $(DIV_CONFIG) 2>&1 | tee $(DIV_LOG)
 	@tail -n 1 $(DIV_LOG) | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "make: the core's sign-off verdict is neither PASS nor OPEN"; exit 1; }
 
+# the drawn output buffer alone: DRC, LVS, extraction, its row and its layout fault
+signoff-buf:
+	@mkdir -p build
+	signoff run $(BUF_CONFIG) 2>&1 | tee $(BUF_LOG)
+	@tail -n 1 $(BUF_LOG) | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "make: the buffer's sign-off verdict is neither PASS nor OPEN"; exit 1; }
+
 pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
@@ -71,11 +79,12 @@ layout:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pinqo_buf.tcl < /dev/null
 	@test -s $(BUF_LAYOUT) || { echo "make: layout/pinqo_buf.tcl wrote no $(BUF_LAYOUT)"; exit 1; }
 
-# the committed plots: the layout just built, and the datasheet's curves from the runs of make sweep
+# the committed plots: the layouts just built, and the datasheet's curves from the runs of make sweep
 PLOTS := plot-tuning plot-sensitivity plot-startup plot-waveforms plot-iq plot-compare
 plots: layout
 	@mkdir -p doc/plots
 	$(PYTHON_EXE) layout/plot_layout.py $(LAYOUT) doc/plots/pinqo_div_layout.png
+	$(PYTHON_EXE) layout/plot_layout.py $(BUF_LAYOUT) doc/plots/pinqo_buf_layout.png
 	@for target in $(PLOTS); do $(MAKE) --no-print-directory $$target || exit 1; done
 
 # tuning curves and K_VCO from sweep-model

@@ -21,7 +21,7 @@ rrefsource refsupply rref 1meg
 * the latch's own load resistor, res_high_po 5.73 x 26.5 um as in cells/pinqo_latch.spice. That resistor
 * and the buffer's input capacitance halve the swing at 2.1 GHz (163 mV at the inputs from a 319 mV
 * source), so the trapezoids swing 600 mV peak differential, which gives the inputs the divider's swing
-* (318.6 mV, edges of 146 ps, at tt). The deck prints both, in_mv and in_edge_ps.
+* (318.7 mV, edges of 146 ps, at tt). The deck prints both, in_mv and in_edge_ps.
 .param ramp={tedge/0.8} width={0.5/flo - tedge/0.8}
 vsourcep sourcep 0 pulse({vdd-vcmdrop-vpk} {vdd-vcmdrop+vpk} 0 {ramp} {ramp} {width} {1/flo})
 vsourcen sourcen 0 pulse({vdd-vcmdrop+vpk} {vdd-vcmdrop-vpk} 0 {ramp} {ramp} {width} {1/flo})
