@@ -19,7 +19,7 @@ deliver I and Q at 1.90–2.10 GHz (Q lagging I by 90°) into 100 fF per side of
 Cells (cells/, one block a file, hand-written SPICE): pinqo_bias, pinqo_ind (the specification's lumped
 2 nH with the series R for Q = 10 at 4.0 GHz; the kit has no inductor), pinqo_vco, pinqo_band, pinqo_latch,
 pinqo_div, pinqo_buf, and pinqo (top level, wiring and estimated wire loads between blocks). The divider
-core pinqo_div is drawn (see Layout); the other blocks are schematics. model/pinqo_lo.sv is a real-number
+core pinqo_div and the output buffer pinqo_buf are drawn (see Layout); the other blocks are schematics. model/pinqo_lo.sv is a real-number
 SystemVerilog model of the whole block (tuning, divider phase, output swing), fitted to the transistors at
 each corner by the model bench.
 
@@ -37,7 +37,8 @@ run; verdicts SIGNOFF OPEN for pinqo and SIGNOFF PASS for pinqo_div). The datash
 corner from the same run. Each figure is the worst over the
 corners the row names. Every bench simulates the divider core extracted from its layout in the same run
 (capacitance only); the VCO, bias block and buffers are hand-written schematics with junction areas and
-estimated wire loads. Note that signoff's report words every row "met on the schematic" in this
+estimated wire loads. The buffers have been drawn since that run; the Layout section gives their own
+sign-off and the chain's figures at tt on them. Note that signoff's report words every row "met on the schematic" in this
 configuration of kind models, also where the bench's netlist holds the extracted core (the run folders'
 cells.spice show it); the Netlist column below says what was simulated.
 
@@ -78,7 +79,9 @@ script alike) fails the sensitivity row, because the holding latch's sample pair
 and small inputs at the low end of the band no longer divide; one finger of a sample pair dropped in the
 layout script fails LVS (signoff/pinqo_div.toml); the band bank's bits swapped in the VCO (the single cell on
 B1, the pair on B0) fails model_tuning, because no binary-weighted model follows it (4.75–6.19 % over the
-four corners). All four were caught in the CI run above.
+four corners). All four were caught in the CI run above. The buffer's layout fault, one finger of the input
+pair dropped in layout/pinqo_buf.tcl, fails LVS in signoff/pinqo_buf.toml; it was caught in the buffer's
+sign-off run named in the Layout section, not yet in a CI run.
 
 Open items are in signoff/pending, which CI prints: iq_mismatch on the extracted core, and the report's
 netlist wording (a tool row). Design notes (failures met, with cause and fix, and the sizing
@@ -112,30 +115,80 @@ tail row, between the latches and at their outer edges, surrounds the core. The 
 | Extraction | capacitance only |
 | core_current | 1.201–1.336 mA over tt, ss_cold, ss_hot, ff_cold (limit 2.5 mA) |
 
+The output buffer is drawn by layout/pinqo_buf.tcl; both scripts take their drawing helpers (grid, wires,
+vias, generator cells, the MOS row) from layout/draw.tcl. One layout serves the I and the Q buffer. Its two
+halves are mirror images about the buffer's vertical axis with P and N swapped. The input pair is one row
+of two-finger units A B A B from each end, with a dummy at each end; each half stands on its own
+diffusion, so that the gate contacts, which the generator alternates above and below the row at
+L = 0.15 um, mirror as well. On each half one input takes the inner gate track and the other the outer
+one, and the two change tracks at the axis in one crossover above the row (INP on metal 3) and one below
+it (INN on metal 3). Each output collects the drains of the half below its own load directly and those of
+the other half through a riser and a jog across the axis above the tail mirror (OUTP on metal 2, OUTN on
+metal 4, at the same height). The tail mirror is three rows, common-centroid about the diode unit at the
+middle row's centre; 41 units cannot stand symmetric about one diode unit, so one tail unit's two fingers
+sit at the two ends of the middle row, and the schematic keeps its 41 units (LVS merges the fingers). The
+loads stand side by side above the mirror with a dummy at each end, and one substrate ring surrounds the
+block. The inputs enter at the bottom edge (INP at x = −8.665 um, INN at +8.665 um, metal 3); OUTP, OUTN
+(x = ∓3.105 um) and RREF (x = 0) leave at the top edge on metal 3. Every P/N pair of extracted couplings
+agrees within 0.1 fF, and each input carries 11.0 fF of wiring, each output 19.1 fF.
+
+A top level places the I buffer left of the core and the Q buffer right of it, as its mirror image about
+the core's axis. The I buffer is turned a quarter turn counterclockwise, so that its input edge faces the
+core's left edge, with its axis halfway between the core's IP and IN ports (band tracks 1 and 5, 3.2 um
+apart); IP then runs to INP and IN to INN over wires that are mirror images about that axis. The Q buffer
+faces the core's right edge in the same way, with its axis halfway between QP and QN (tracks 3 and 7),
+which lies 1.6 um higher. The Q path from the core's outputs to the buffer's outputs is then the I path
+mirrored about the core's axis and raised by those 1.6 um, with every length the same. No top level is
+drawn yet.
+
+![Output buffer layout](doc/plots/pinqo_buf_layout.png)
+
+| Item | Result (`signoff run signoff/pinqo_buf.toml` on commit 0a105a8, 2026-12-25) |
+|---|---|
+| Size | 28.8 um x 33.9 um (GDS bounding box), pinqo_buf.area_um2 = 975.4 um² |
+| DRC | Magic full rules and the kit's KLayout deck: no errors |
+| LVS | match, 6 devices and 7 ports |
+| Extraction | capacitance only, pinqo_buf.wiring_fF = 122.0 fF |
+| buffer_swing, tt | 548.6 mV (inputs 318.7 mV peak differential) |
+| buffer_swing, ss_cold | 551.2 mV (inputs 286.4 mV) |
+| buffer_swing, ss_hot | 497.5 mV (inputs 278.8 mV), the worst (limit 300 mV) |
+| buffer_swing, ff_cold | 550.3 mV (inputs 377.1 mV) |
+| Layout fault | layout_pair_finger caught by LVS (xmp W = 30 um against 32 um) |
+| Verdict | SIGNOFF FAIL, on the lock check alone: the locked limits of the VCO's drawn block (pinqo_vco.limits.toml) have no copy in signoff/ yet, so the lock fails in every configuration; every other check passed |
+
+The swing figures come from the buffer's extracted netlist and the bench benches/buf.sp, which drives
+each input through the latch's load resistor with trapezoids at the divider's common mode, period and
+edge time (its comment gives the figures and their run). With both buffers drawn, the chain bench at tt
+reads an I/Q phase error of −0.0185 deg and the drive bench a weaker-buffer swing of 610.1 mV
+(`signoff sim signoff/pinqo.toml chain` and `drive`, `--corner tt --samples 0`, commit 0a105a8, extracted
+core and buffers); doc/design-notes.md compares them with the schematic buffers.
+
 ## Commands
 
     make sim      # the main job: the whole chain at typical (tuned to f_LO = 2.000 GHz) on the extracted core
-    make test     # the tests: layout, Tcl and fragment tests, both sign-offs, the open items
-    make layout   # the divider core: build/layout/pinqo_div.gds from layout/pinqo_div.tcl
+    make test     # the tests: layout, Tcl and fragment tests, the three sign-offs, the open items
+    make layout   # the core and the buffer: build/layout/pinqo_div.gds and pinqo_buf.gds from layout/*.tcl
     make sweep    # the long sweeps behind the datasheet, at the four corners (outside CI; doc/sweeps.md)
-    make plots    # doc/plots/*.png: the layout just built and the datasheet's curves from make sweep
+    make plots    # doc/plots/*.png: the layouts just built and the datasheet's curves from make sweep
     make crossings  # the shortest benches at the crossings of the ranges (outside CI)
     .ci/run       # what CI runs: installs what it uses, then `make test`
 
-`make test` is the test command: it builds the layout, runs the Tcl tests of meas/iq_phase.tcl
+`make test` is the test command: it builds both layouts, runs the Tcl tests of meas/iq_phase.tcl
 (tests/test_iq_phase.tcl), of the model fit and of the model in Icarus (tests/test_model.tcl) and of the
 division fragment (tests/test_division.sp), then `signoff run signoff/pinqo_div.toml` (the drawn
-core's DRC, LVS, extraction, its current row and its layout fault), then `signoff run signoff/pinqo.toml`
-whole (every bench at tt, ss_cold, ss_hot and ff_cold on the extracted core, 30 mismatch samples, the
-planted faults), then the pending list. `make sim` and `make crossings` build the layout first too.
+core's DRC, LVS, extraction, its current row and its layout fault), then `signoff run signoff/pinqo_buf.toml`
+(the same for the drawn buffer, with its swing row), then `signoff run signoff/pinqo.toml` whole (every bench
+at tt, ss_cold, ss_hot and ff_cold on the extracted core and buffers, 30 mismatch samples, the planted
+faults), then the pending list. `make sim` and `make crossings` build the layout first too.
 
 Benches (benches/, plain ngspice decks): chain, tuning, startup, sensitivity, drive, freerun and noise run in
 the sign-off, with model, a command bench (benches/model.tcl) that simulates the whole chain at 24 fit and
 12 check points in every band (benches/model_tank.sp, two decks side by side), fits the model, runs
 model/pinqo_lo.sv in Icarus (benches/model_tb.sv) at every point and prints the model's largest LO
 frequency error at the check points (freq_err_pct); core is the drawn divider core's own bench (configuration signoff/pinqo_div.toml; the buffers
-it loads the core with are taken from their schematic there); vco, div and buf are block benches for design work (vco also in `make crossings`) and are
-not run by CI. The benches share three control fragments in benches/control/: the division test
+it loads the core with are taken from their schematic there); buf is the drawn buffer's own bench
+(configuration signoff/pinqo_buf.toml); vco and div are block benches for design work (vco also in
+`make crossings`) and are not run by CI. The benches share three control fragments in benches/control/: the division test
 (division.ctl), the tank's own phase (tank_phase.ctl) and the tank's common-mode restart (tank_restart.ctl),
 and one netlist fragment, the 50 ohm generator (generator.sp), whose phase steps by a quarter input cycle
 inside the judged window, so that a divider running free near fin/2 fails the division test

@@ -323,6 +323,85 @@ from QP to SH with 40 % straps, 3.6 fF with full straps). Wider link and trunk p
 data rows were tried and moved each output's total by less than 0.5 fF. The iq_mismatch row still misses at
 the low end by 0.11 deg (mean -0.17 deg, 3 sigma 2.94 deg).
 
+## Output buffer layout
+
+The output buffer is drawn by layout/pinqo_buf.tcl (make layout). Figures in these notes come from
+`signoff extract signoff/pinqo_buf.toml pinqo_buf`, `signoff run signoff/pinqo_buf.toml` and `signoff sim`
+runs at tt on the script as it was at each step, 2026-12-25. Every figure is from the extracted buffer
+unless a note says otherwise.
+
+**Shared helpers.** The helpers that both scripts use (grid rounding, rectangles, vias, wires, placing a
+generator cell, the resistor's device name, the MOS row, the ring side, port labels) moved from
+layout/pinqo_div.tcl to layout/draw.tcl. The core came out the same: `signoff extract signoff/pinqo_div.toml
+pinqo_div` wrote a netlist identical line for line to the one before the move (every device and every
+capacitance), KLayout's layout comparison found the two GDS files identical, and `signoff run
+signoff/pinqo_div.toml --only drc,lvs,pex` passed. The line numbers in the core's two fault patches moved
+with it.
+
+**The generator refused the pair's second unit.** Symptom: "Can't place a cell on an exact copy of itself"
+for every unit after the first, and 259 errors in Magic's count (first run of layout/pinqo_buf.tcl). Cause:
+the generator puts each new cell at the origin before the script moves it, and the row was drawn at y = 0,
+so a unit of the same size already stood there. Fix: the pair's halves are drawn at y = 1 um and moved
+into place afterwards.
+
+**Abutting halves would have broken the gate contacts.** At L = 0.15 um the generator alternates each
+finger's gate contact above and below the row, and two neighbouring contacts on one side would sit 0.15 um
+apart against the 0.21 um of poly spacing. A right half turned over and abutted at the axis puts two
+contacts on one side there. Each half therefore stands on its own diffusion, 0.27 um apart, with its own
+source contact at the axis. This was settled before the first run; no failing layout was drawn.
+
+**Open gate pads below the mirror rows.** Symptom: 252 of "Metal1 minimum area < 0.083 (met1.6)". Cause: at
+L = 0.4 um the generator draws a contact at both ends of each finger, and the mirror's gate tracks use the
+upper ones only; the lower pads' metal 1 is 0.36 x 0.23 um. Fix: the lower pads' metal 1 is widened to
+0.36 x 0.28 um.
+
+**Outputs coupled unequally to the reference.** Symptom: OUTP to RREF 2.12 fF against OUTN to RREF 1.78 fF,
+and OUTN to ground 0.15 fF above OUTP's, where every other P/N pair of couplings agreed within 0.1 fF. Cause:
+each output reaches its far half's drains over a jog across the axis, OUTP on metal 2 and OUTN on metal 4,
+and OUTP's jog ran 1 um above the last mirror row's reference track, also on metal 2. Fix: the jogs sit
+3 um above that track (jog_gap). The two couplings to RREF are now 1.83 and 1.75 fF, the largest P/N
+difference is 0.096 fF (INN and INP to ground), and each output carries 19.1 fF of wiring, each input
+11.0 fF.
+
+**The latch's load resistor halved the bench's drive.** Symptom: with trapezoids of the divider's own
+swing (319 mV peak differential) behind the latch's 5.73 x 26.5 um load resistors, the buffer's inputs saw
+162.9 mV and its output swung 337.4 mV at tt, where the drive bench gives 610.5 mV with the same buffers in
+the chain. Cause: the resistor (about 1.57 kohm) and the extracted buffer's input capacitance form a pole,
+near 1.2 GHz by the attenuation, and the divider's output waveform already holds that loading, so a source of the same swing
+behind the resistor counts it twice. Fix: the trapezoids swing 600 mV peak differential, which gives the
+inputs 318.7 mV with 146 ps edges at tt; the deck prints the input swing and edge time beside swing_mv.
+Scanned at tt: trapezoid edges of 60 to 185 ps gave input edges of 158 to 141 ps, so the inputs' edges
+cannot follow the divider's 139 ps more closely behind that resistor. On the schematic buffer, which has no wiring now, the same deck gives 376.9 mV at the
+inputs and 603.3 mV at the output, so the drive is set for the extracted buffer that the row judges.
+
+**Tail current.** The schematic keeps 41 tail units; the layout draws 82 fingers of 2/0.4 um, and LVS merges
+them. The buf bench reads a tail current of 1.9654 mA on the extracted buffer and 1.9688 mA on the schematic
+at tt (0.17 % apart).
+
+**Figures before and after.** `signoff sim signoff/pinqo.toml BENCH --corner tt --samples 0` on commit
+b2a5aab (schematic buffers with their wire estimates, extracted core) and on commit 0a105a8 (both buffers
+extracted).
+
+| Bench | Figure | Schematic buffers | Drawn buffers |
+|---|---|---|---|
+| drive | swing_mv | 643.44 | 610.09 |
+| drive | icore_ma | 1.328 | 1.3272 |
+| drive | ref_div_ua | 50.915 | 50.915 |
+| chain | phase_err_deg | -0.0327 | -0.0185 |
+| chain | phase_err_fall_deg | -0.0142 | -0.0303 |
+| chain | phase_err_fund_deg | -0.0405 | -0.0383 |
+| chain | duty_i_pct, duty_q_pct | 50.002, 50.006 | 50.006, 50.002 |
+| chain | div_ratio | 1.99998 | 1.99999 |
+| chain | vgate_mv | 967.94 | 967.41 |
+| chain | vtune_v, f_lo_ghz | 1.1179, 2.0015 | 1.1176, 2.0015 |
+| chain | power_mw | 14.442 | 14.432 |
+
+The drawn buffer swings 33 mV less in the drive bench. Each output carries 19.1 fF of wiring against the
+schematic's 4 fF estimate, 8.2 fF of it to the tail node (the pair's drain tracks and contacts lie beside
+its source track and contacts along the row). The buffer's own bench reads at least 497.5 mV (ss_hot). The
+drive bench, which also judges the plan's 450 mV target, and the chain bench were run at tt only; no
+other corner and no mismatch sample of the whole chain was run on the drawn buffers.
+
 ## I/Q matching on the extracted core
 
 **The first drawn core doubled the I/Q phase error's spread.** Symptom: with the core drawn as the
