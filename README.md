@@ -19,9 +19,9 @@ deliver I and Q at 1.90–2.10 GHz (Q lagging I by 90°) into 100 fF per side of
 Cells (cells/, one block a file, hand-written SPICE): pinqo_bias, pinqo_ind (the specification's lumped
 2 nH with the series R for Q = 10 at 4.0 GHz; the kit has no inductor), pinqo_vco, pinqo_band, pinqo_latch,
 pinqo_div, pinqo_buf, and pinqo (top level, wiring and estimated wire loads between blocks). The divider
-core pinqo_div and the output buffer pinqo_buf are drawn (see Layout); the other blocks are schematics. model/pinqo_lo.sv is a real-number
-SystemVerilog model of the whole block (tuning, divider phase, output swing), fitted to the transistors at
-each corner by the model bench.
+core pinqo_div and the output buffer pinqo_buf are drawn (see Layout); the other blocks are schematics.
+model/pinqo_lo.sv is a real-number SystemVerilog model of the whole block (tuning, divider phase, output
+swing), fitted to the transistors at each corner by the model bench.
 
 The datasheet, with every row at each corner, the tuning curves, K_VCO, sensitivity, I/Q phase error,
 start-up, band switching, supply pushing, power and the control pair's comparison with a conventional latch,
