@@ -374,6 +374,12 @@ Scanned at tt: trapezoid edges of 60 to 185 ps gave input edges of 158 to 141 ps
 cannot follow the divider's 139 ps more closely behind that resistor. On the schematic buffer, which has no wiring now, the same deck gives 376.9 mV at the
 inputs and 603.3 mV at the output, so the drive is set for the extracted buffer that the row judges.
 
+**Resizing.** Every size and finger count is a variable at the top of layout/pinqo_buf.tcl, and the
+placement follows from the generated cells' boxes. A trial in a scratch copy, the input pair 28 um in 14
+fingers (seven units a half, so the other input takes the inner tracks beside the axis) and the loads
+5.5 um long with the schematic changed alike, passed Magic's count, the KLayout deck and LVS
+(`signoff run --only drc,lvs` on a scratch configuration).
+
 **Tail current.** The schematic keeps 41 tail units; the layout draws 82 fingers of 2/0.4 um, and LVS merges
 them. The buf bench reads a tail current of 1.9654 mA on the extracted buffer and 1.9688 mA on the schematic
 at tt (0.17 % apart).
