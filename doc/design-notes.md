@@ -376,7 +376,7 @@ inputs and 603.3 mV at the output, so the drive is set for the extracted buffer 
 
 **Resizing.** Every size and finger count is a variable at the top of layout/pinqo_buf.tcl, and the
 placement follows from the generated cells' boxes. A trial in a scratch copy, the input pair 28 um in 14
-fingers (seven units a half, so the other input takes the inner tracks beside the axis) and the loads
+fingers (seven units a half, which puts INN's pin on the left and INP's on the right) and the loads
 5.5 um long with the schematic changed alike, passed Magic's count, the KLayout deck and LVS
 (`signoff run --only drc,lvs` on a scratch configuration).
 
