@@ -245,6 +245,15 @@ foreach name {I Q} crossings [list $iCrossings $qCrossings] {
 set iWindow [lrange $iCrossings end-$periods end]
 set qWindow [lrange $qCrossings end-$periods end]
 
+# two windows for the drift: the last PERIODS periods and the PERIODS before them
+set twoWindows [expr {2 * $periods + 1}]
+foreach name {I Q} crossings [list $iCrossings $qCrossings] {
+    if {[llength $crossings] < $twoWindows} {
+        fail "too few rising crossings of $name for two windows: [llength $crossings], need $twoWindows for twice $periods periods"
+    }
+}
+set iEarlier [lrange $iCrossings end-[expr {2 * $periods}] end-$periods]
+
 # LO period from I, checked against Q
 # A divider that divides gives I and Q one period. Mean periods that differ by more than 0.5 % fail the
 # run instead of giving a phase, because the phase then drifts through the window.
@@ -261,6 +270,11 @@ if {$periodMismatch > $periodTolerance} {
 
 # rising-edge error, the rows' figure
 set phaseError [meanError [edgeErrors rising [lrange $iWindow 0 end-1] $qCrossings $iPeriod]]
+
+# drift: the same error over the earlier window, each window on its own mean period of I
+set earlierPeriod [expr {([lindex $iEarlier end] - [lindex $iEarlier 0]) / $periods}]
+set earlierError [meanError [edgeErrors rising [lrange $iEarlier 0 end-1] $qCrossings $earlierPeriod]]
+set phaseDrift [wrap [expr {$phaseError - $earlierError}]]
 
 # falling-edge error over the same periods
 # Each I falling crossing inside the window of I's rising crossings, against the next falling one of Q.
@@ -288,6 +302,7 @@ set iDuty [dutyCycle $times $iValues [lindex $iWindow 0] [lindex $iWindow end]]
 set qDuty [dutyCycle $times $qValues [lindex $qWindow 0] [lindex $qWindow end]]
 
 puts [format "phase_err_deg = %.4f" $phaseError]
+puts [format "phase_drift_deg = %.4f" $phaseDrift]
 puts [format "f_lo_ghz = %.6f" [expr {1e-9 / $iPeriod}]]
 puts [format "phase_err_fall_deg = %.4f" $fallingError]
 puts [format "phase_err_fund_deg = %.4f" $fundamentalError]

@@ -112,11 +112,11 @@ check lag88-phase "Q lagging I by 88 degrees reads -2" -body {
     near [runMeasure [caseFile iq_lag88.txt]] phase_err_deg -2.0 0.05
 } -result ok
 
-check figure-lines "stdout holds exactly the six figure lines, the rows' two first" -body {
+check figure-lines "stdout holds exactly the seven figure lines, the rows' two first" -body {
     set result [runMeasure [caseFile iq_lag92.txt]]
     set lines [split [string trim [dict get $result stdout]] "\n"]
     list [llength $lines] [dict keys [figures $result]]
-} -result {6 {phase_err_deg f_lo_ghz phase_err_fall_deg phase_err_fund_deg duty_i_pct duty_q_pct}}
+} -result {7 {phase_err_deg phase_drift_deg f_lo_ghz phase_err_fall_deg phase_err_fund_deg duty_i_pct duty_q_pct}}
 
 check duty-rising-edges "Q with 40 % duty still reads +2 from rising edges" -body {
     near [runMeasure [caseFile iq_duty.txt]] phase_err_deg 2.0 0.05
@@ -152,14 +152,23 @@ check settling-window "only the last 20 periods count" -body {
     near [runMeasure [caseFile iq_settling.txt]] phase_err_deg 2.0 0.05
 } -result ok
 
-check periods-argument "PERIODS 10 measures a 15-period record" -body {
-    near [runMeasure [caseFile iq_short.txt] 10] phase_err_deg 2.0 0.05
+check periods-argument "PERIODS 7 measures a 15-period record, two windows of 7" -body {
+    nearEach [runMeasure [caseFile iq_short.txt] 7] {phase_err_deg 2.0 0.05 phase_drift_deg 0.0 0.005}
 } -result ok
 
 # too few crossings, of either signal
 check short-record "a 15-period record fails at the default 20" -body {
     failsWith [runMeasure [caseFile iq_short.txt]] {too few rising crossings of I: 15, need 21}
 } -result ok
+
+check one-window "a 30-period record fails: too short for two windows of 20" -body {
+    failsWith [runMeasure [caseFile iq_one_window.txt]] {too few rising crossings of I for two windows: 30, need 41}
+} -result ok
+
+check one-window-periods "PERIODS 15 fails on a 30-period record, PERIODS 14 measures it" -body {
+    list [failsWith [runMeasure [caseFile iq_one_window.txt] 15] {two windows: 30, need 31}] \
+        [near [runMeasure [caseFile iq_one_window.txt] 14] phase_err_deg 2.0 0.05]
+} -result {ok ok}
 
 check i-stalled "I stalled after 10 cycles fails on I" -body {
     failsWith [runMeasure [caseFile iq_i_stalled.txt]] {too few rising crossings of I: 11}
@@ -330,6 +339,28 @@ check uneven-edges-cycles "strongly uneven steps: rising +2, falling -8.8, Q hig
         phase_err_deg 2.0 0.01 phase_err_fall_deg -8.8 0.01 duty_i_pct 50.0 0.01 duty_q_pct 47.0 0.01
     }
 } -result ok
+
+# drift: the rising-edge error over the last 20 periods less that over the 20 before them
+check settled-drift "a steady lag of 92 degrees drifts by 0" -body {
+    near [runMeasure [caseFile iq_lag92.txt]] phase_drift_deg 0.0 0.001
+} -result ok
+
+check drift-up "a lag rising 0.01 degree a cycle: drift +0.2, error +2.3376" -body {
+    nearEach [runMeasure [caseFile iq_drift_up.txt]] {phase_drift_deg 0.2 0.002 phase_err_deg 2.3376 0.001}
+} -result ok
+
+check drift-down "a lag falling 0.01 degree a cycle: drift -0.2, error -2.3374" -body {
+    nearEach [runMeasure [caseFile iq_drift_down.txt]] {phase_drift_deg -0.2 0.002 phase_err_deg -2.3374 0.001}
+} -result ok
+
+check drift-step "a lag of 120 degrees up to crossing 6 of 45: the earlier window reads 6.2, drift -4.2" -body {
+    nearEach [runMeasure [caseFile iq_settling.txt]] {phase_drift_deg -4.2 0.002 phase_err_deg 2.0 0.001}
+} -result ok
+
+check drift-rising-edges "Q's falling edges drifting leave the rising edges' drift at 0" -body {
+    set result [runMeasure [caseFile iq_duty_drift.txt]]
+    list [near $result phase_drift_deg 0.0 0.001] [expr {[figure $result phase_err_fall_deg] < -4.0}]
+} -result {ok 1}
 
 # committed records match their generator
 check cases-current "the committed records are what the generator writes" -body {

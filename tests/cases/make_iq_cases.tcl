@@ -29,6 +29,8 @@ proc trapezoid {phase amplitude duty} {
 #   stall   cycles after which the signal stays high
 #   settle  {cycles lag}: the lag used before that many cycles of the reference
 #   offset  volts added to the whole signal, which moves its crossings but not its fundamental
+#   drift   degrees per cycle of the reference added to the lag, so that the lag moves steadily
+#   dutydrift  share of the period added to the duty cycle per cycle of the reference
 proc signal {time spec} {
     global amplitude
     set frequency [dict get $spec frequency]
@@ -39,6 +41,9 @@ proc signal {time spec} {
         if {$reference < $settleCycles + 0.5} {
             set lag $settleLag
         }
+    }
+    if {[dict exists $spec drift]} {
+        set lag [expr {$lag + [dict get $spec drift] * $reference}]
     }
     set phase [expr {$reference - $lag / 360.0}]
     if {[dict exists $spec stall] && $phase > [dict get $spec stall] + 0.25} {
@@ -52,6 +57,9 @@ proc signal {time spec} {
     set duty 0.5
     if {[dict exists $spec duty]} {
         set duty [dict get $spec duty]
+    }
+    if {[dict exists $spec dutydrift]} {
+        set duty [expr {$duty + [dict get $spec dutydrift] * $reference}]
     }
     set offset 0.0
     if {[dict exists $spec offset]} {
@@ -137,61 +145,76 @@ proc writeCase {name periods iSpec qSpec {pattern {1.0}} {damage {}} {corners 0}
     puts "make_iq_cases: $name, [expr {[llength $lines] - 2}] rows"
 }
 
+# Records hold 45 periods: 45 rising crossings of I, enough for the last 20 periods and the 20 before them.
+
 # quadrature with a known error
 set i2 {frequency 2.0 lag 0}
-writeCase iq_lag92.txt 25 $i2 {frequency 2.0 lag 92}
-writeCase iq_lag88.txt 25 $i2 {frequency 2.0 lag 88}
+writeCase iq_lag92.txt 45 $i2 {frequency 2.0 lag 92}
+writeCase iq_lag88.txt 45 $i2 {frequency 2.0 lag 88}
 
 # I and Q swapped: Q lags I by 270 degrees, by 268 and by 272
-writeCase iq_swapped.txt 25 {frequency 2.0 lag 90} {frequency 2.0 lag 0 jitter 1.0}
-writeCase iq_swapped_lag92.txt 25 {frequency 2.0 lag 92} $i2
-writeCase iq_swapped_lag88.txt 25 {frequency 2.0 lag 88} $i2
+writeCase iq_swapped.txt 45 {frequency 2.0 lag 90} {frequency 2.0 lag 0 jitter 1.0}
+writeCase iq_swapped_lag92.txt 45 {frequency 2.0 lag 92} $i2
+writeCase iq_swapped_lag88.txt 45 {frequency 2.0 lag 88} $i2
 
 # Q high for 40 % of the period: its falling edges are 36 degrees early, so only rising edges read +2
-writeCase iq_duty.txt 25 $i2 {frequency 2.0 lag 92 duty 0.4}
+writeCase iq_duty.txt 45 $i2 {frequency 2.0 lag 92 duty 0.4}
 
 # uneven time steps at 2.1 GHz
-writeCase iq_nonuniform.txt 25 {frequency 2.1 lag 0} {frequency 2.1 lag 92} {0.35 1.65 0.9 1.1 0.6 1.4}
+writeCase iq_nonuniform.txt 45 {frequency 2.1 lag 0} {frequency 2.1 lag 92} {0.35 1.65 0.9 1.1 0.6 1.4}
 
-# a lag that settles before the last 20 periods
-writeCase iq_settling.txt 30 $i2 {frequency 2.0 lag 92 settle {6 120}}
+# a lag that settles before the last 20 periods: I's crossings 0 to 6 see 120 degrees, so the earlier
+# window (crossings 4 to 23) holds three at +30 and seventeen at +2, a mean of 6.2, and the drift is -4.2
+writeCase iq_settling.txt 45 $i2 {frequency 2.0 lag 92 settle {6 120}}
 
-# too few crossings: a short record, then I or Q stalled after 10 cycles
+# too few crossings: a short record, one long enough for one window but not two, then I or Q stalled after
+# 10 cycles
 writeCase iq_short.txt 15 $i2 {frequency 2.0 lag 92}
-writeCase iq_i_stalled.txt 25 {frequency 2.0 lag 0 stall 10} {frequency 2.0 lag 92}
-writeCase iq_q_stalled.txt 25 $i2 {frequency 2.0 lag 92 stall 10}
+writeCase iq_one_window.txt 30 $i2 {frequency 2.0 lag 92}
+writeCase iq_i_stalled.txt 45 {frequency 2.0 lag 0 stall 10} {frequency 2.0 lag 92}
+writeCase iq_q_stalled.txt 45 $i2 {frequency 2.0 lag 92 stall 10}
 
 # I and Q periods 1 % apart, then 0.2 % apart, each way round
-writeCase iq_q_fast.txt 25 $i2 {frequency 2.02 lag 90}
-writeCase iq_i_fast.txt 25 {frequency 2.02 lag 0} {frequency 2.0 lag 90}
-writeCase iq_q_near.txt 25 $i2 {frequency 2.004 lag 90}
-writeCase iq_i_near.txt 25 {frequency 2.004 lag 0} {frequency 2.0 lag 90}
+writeCase iq_q_fast.txt 45 $i2 {frequency 2.02 lag 90}
+writeCase iq_i_fast.txt 45 {frequency 2.02 lag 0} {frequency 2.0 lag 90}
+writeCase iq_q_near.txt 45 $i2 {frequency 2.004 lag 90}
+writeCase iq_i_near.txt 45 {frequency 2.004 lag 0} {frequency 2.0 lag 90}
 
 # garbled records
-writeCase iq_garbled_columns.txt 25 $i2 {frequency 2.0 lag 92} {1.0} {57 " 1.71875000e-09  3.00000000e-01 "}
-writeCase iq_garbled_number.txt 25 $i2 {frequency 2.0 lag 92} {1.0} {120 " 3.68750000e-09  4.00000000e-01 -2.5000000e-0l "}
-writeCase iq_garbled_nan.txt 25 $i2 {frequency 2.0 lag 92} {1.0} {150 " 4.59375000e-09 -nan  4.00000000e-01 "}
-writeCase iq_time_back.txt 25 $i2 {frequency 2.0 lag 92} {1.0} {200 " 1.00000000e-09  4.00000000e-01  4.00000000e-01 "}
+writeCase iq_garbled_columns.txt 45 $i2 {frequency 2.0 lag 92} {1.0} {57 " 1.71875000e-09  3.00000000e-01 "}
+writeCase iq_garbled_number.txt 45 $i2 {frequency 2.0 lag 92} {1.0} {120 " 3.68750000e-09  4.00000000e-01 -2.5000000e-0l "}
+writeCase iq_garbled_nan.txt 45 $i2 {frequency 2.0 lag 92} {1.0} {150 " 4.59375000e-09 -nan  4.00000000e-01 "}
+writeCase iq_time_back.txt 45 $i2 {frequency 2.0 lag 92} {1.0} {200 " 1.00000000e-09  4.00000000e-01  4.00000000e-01 "}
 
 # samples at every corner: exact answers for the fundamental as well as the edges
 # Each trapezoid is symmetric about the middle of its high part, so its fundamental peaks there: a duty
 # error d moves the falling edge by d and the fundamental by d/2 of a period; an offset moves the rising
 # and falling edges by equal and opposite amounts and leaves the fundamental where it was.
-writeCase iq_exact_lag92.txt 25 $i2 {frequency 2.0 lag 92} {1.0} {} 1
-writeCase iq_exact_lag88.txt 25 $i2 {frequency 2.0 lag 88} {1.0} {} 1
+writeCase iq_exact_lag92.txt 45 $i2 {frequency 2.0 lag 92} {1.0} {} 1
+writeCase iq_exact_lag88.txt 45 $i2 {frequency 2.0 lag 88} {1.0} {} 1
 
 # Q lagging 92 degrees and high 48 %: rising +2, falling -5.2, fundamental -1.6
-writeCase iq_q_duty48_lag92.txt 25 $i2 {frequency 2.0 lag 92 duty 0.48} {1.0} {} 1
+writeCase iq_q_duty48_lag92.txt 45 $i2 {frequency 2.0 lag 92 duty 0.48} {1.0} {} 1
 
 # I high 49 %, Q lagging 88 degrees: rising -2, falling +1.6, fundamental -0.2
-writeCase iq_i_duty49_lag88.txt 25 {frequency 2.0 lag 0 duty 0.49} {frequency 2.0 lag 88} {1.0} {} 1
+writeCase iq_i_duty49_lag88.txt 45 {frequency 2.0 lag 0 duty 0.49} {frequency 2.0 lag 88} {1.0} {} 1
 
 # Q lagging 92 degrees, 40 mV above zero: rising -2.5, falling +6.5, fundamental +2, Q high 52.5 %
-writeCase iq_q_offset_lag92.txt 25 $i2 {frequency 2.0 lag 92 offset 0.04} {1.0} {} 1
+writeCase iq_q_offset_lag92.txt 45 $i2 {frequency 2.0 lag 92 offset 0.04} {1.0} {} 1
 
 # I 40 mV below zero, Q lagging 88 degrees: rising -6.5, falling +2.5, fundamental -2, I high 47.5 %
-writeCase iq_i_offset_lag88.txt 25 {frequency 2.0 lag 0 offset -0.04} {frequency 2.0 lag 88} {1.0} {} 1
+writeCase iq_i_offset_lag88.txt 45 {frequency 2.0 lag 0 offset -0.04} {frequency 2.0 lag 88} {1.0} {} 1
 
 # strongly uneven steps at 2.1 GHz, Q lagging 92 degrees and high 47 %: rising +2, falling -8.8,
 # fundamental -3.4
-writeCase iq_exact_uneven.txt 25 {frequency 2.1 lag 0} {frequency 2.1 lag 92 duty 0.47} {0.2 1.8 0.5 1.5 0.3 1.7} {} 1
+writeCase iq_exact_uneven.txt 45 {frequency 2.1 lag 0} {frequency 2.1 lag 92 duty 0.47} {0.2 1.8 0.5 1.5 0.3 1.7} {} 1
+
+# a lag moving steadily by 0.01 degree per cycle, up and down: the last window's error is the lag at its
+# mean crossing 33.5 less 90, plus lag times 0.01/360 from Q's slightly longer period (+2.3376 and
+# -2.3374), and the earlier window's, ten crossings before, lies 0.2 degree away
+writeCase iq_drift_up.txt 45 $i2 {frequency 2.0 lag 92 drift 0.01}
+writeCase iq_drift_down.txt 45 $i2 {frequency 2.0 lag 88 drift -0.01}
+
+# Q's duty cycle falling by 0.05 % a cycle: its falling edges move, its rising edges do not, so the rising
+# edges' drift is 0
+writeCase iq_duty_drift.txt 45 $i2 {frequency 2.0 lag 92 dutydrift -0.0005}
