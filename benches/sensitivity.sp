@@ -1,8 +1,14 @@
 * sensitivity: least input for correct division from a 50 ohm source
 
-.param fin=4.2e9 vtop=0.4 emf=0.44
+* The divider must also divide the largest input that the VCO gives it, since division need not be
+* monotonic in amplitude (review E7: a core that divided at 0.2 V failed at 0.3-0.9 V). vlarge is the
+* largest tank swing over the four corners, 1.370 V peak differential (tuning bench, ss_cold, band 0,
+* VTUNE 0.2 V, extracted core, signoff sim signoff/pinqo.toml tuning at tt, ss_cold, ss_hot and ff_cold,
+* 2026-12-25), rounded up to 1.4 V; the review asks for at least 1.2 V.
+.param fin=4.2e9 vtop=0.4 vlarge=1.4 emf=0.44
 .csparam fin={fin}
 .csparam vtop={vtop}
+.csparam vlarge={vlarge}
 
 * supplies, split as at the top level
 vddvco vddvco 0 {vdd}
@@ -55,27 +61,39 @@ Cw_loqn loqn 0 10f
 .control
 set num_threads=1
 
-* generator gain to the pins, for the top of the bracket
+* generator gain to the pins, for the top of the bracket and the large input
+* The large case aims 1 % above vlarge, since the pins' load at full swing differs a little from the small
+* signal's (0.1 % short at 3.4 GHz, tt); it must reach vlarge at the pins.
 ac lin 1 $&fin $&fin
 let gain = mag(v(ckp)-v(ckn))
 let emftop = vtop/gain
+let emfbig = 1.01*vlarge/gain
 set emfhigh = "$&emftop"
+set emflarge = "$&emfbig"
 set emflow = 0
 set vpinhigh = -1
+set vpinlarge = -1
 set topdivides = -1
 set zerodivides = -1
+set largedivides = -1
+set largeok = 0
+let vlargemv = 1000*vlarge
+set vlargemv = "$&vlargemv"
 
-* cases: 0 is the top of the bracket, 1 is zero input, 2 to 8 bisect
+* cases: 0 is the top of the bracket, 1 is zero input, 2 the large input, 3 to 9 bisect
 let step = 0
 set step = 0
-while $step < 9
+while $step < 10
   if $step = 0
     set emfcase = $emfhigh
   end
   if $step = 1
     set emfcase = 0
   end
-  if $step > 1
+  if $step = 2
+    set emfcase = $emflarge
+  end
+  if $step > 2
     let emfmid = ($emflow + $emfhigh)/2
     set emfcase = "$&emfmid"
   end
@@ -110,7 +128,11 @@ while $step < 9
   if $step = 1
     set zerodivides = "$&divides"
   end
-  if $step > 1
+  if $step = 2
+    set largedivides = "$&divides"
+    set vpinlarge = "$&vpin"
+  end
+  if $step > 2
     if divides > 0.5
       set emfhigh = $emfcase
       set vpinhigh = "$&vpin"
@@ -123,7 +145,20 @@ while $step < 9
   if $step = 1
     if $topdivides < 0.5 or $zerodivides > 0.5
       echo "sensitivity: bracket check failed (top divides $topdivides, zero input divides $zerodivides); run failed, no vin_min_mv"
-      set step = 10
+      set step = 11
+    end
+  end
+
+  * stop when the large input does not divide, or reaches the pins short of vlarge
+  if $step = 2
+    if $largedivides > 0.5 and $vpinlarge ge $vlargemv
+      set largeok = 1
+    end
+    echo "large_input_divides = $largeok"
+    echo "vin_large_mv = $vpinlarge"
+    if $largeok < 0.5
+      echo "sensitivity: the large input ($vpinlarge mV at the pins, $vlargemv mV asked, divides $largedivides) fails; run failed, no vin_min_mv"
+      set step = 11
     end
   end
   let step = $step + 1
@@ -131,7 +166,7 @@ while $step < 9
 end
 
 * least input that divides
-if $topdivides > 0.5 and $zerodivides < 0.5
+if $topdivides > 0.5 and $zerodivides < 0.5 and $largeok > 0.5
   let vin_min_mv = $vpinhigh
   let vsrc_min_mv = 1000*$emfhigh
   echo "vin_min_mv = $&vin_min_mv"
