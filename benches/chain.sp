@@ -3,7 +3,12 @@
 * The iq_nominal row is specified with the divider core extracted: the sign-off gives this deck the pinqo_div
 * netlist extracted in the same run (signoff/pinqo.toml).
 
-.param band0=1 band1=0 vtune=0.9 cm0=1.1
+* The final run is tfinal long, so that the I/Q figure is judged settled: meas/iq_phase.tcl prints the
+* rising-edge error over the last 20 LO periods and its drift against the 20 before them (row iq_settled).
+* With a 24 ns run the drift read 0.22 to 0.37 deg; at 48 ns it reads at most 0.010 deg over the four corners
+* (80 ns runs cut at 4 ns steps, extracted core, 2026-12-25; doc/design-notes.md).
+.param band0=1 band1=0 vtune=0.9 cm0=1.1 tfinal=48n
+.csparam tfinal={tfinal}
 
 .include cells/pinqo.spice
 
@@ -194,7 +199,7 @@ while found = 0 and phase ge 0
   end
 end
 
-* final run at the VTUNE found: settle 14 ns, judge the last 20 LO periods
+* final run at the VTUNE found: tfinal long, judge the last 20 LO periods
 let div_ratio = 0
 let vgate_mv = 0
 let power_mw = 0
@@ -207,7 +212,7 @@ if found = 1
   alterparam vtune = $&vfound
   alterparam cm0 = $&cmfound
   reset
-  tran 2p 24n 0 2p
+  tran 2p $&tfinal 0 2p
 
   let vd = v(xtop.tp) - v(xtop.tn)
   let vi = v(loip) - v(loin)
@@ -273,7 +278,7 @@ if found = 1
   echo "chain: divides $&divides"
 
   * I and Q over the window for the phase measurement (meas/iq_phase.tcl)
-  * The whole record is written; the script takes its last 20 periods.
+  * The whole record is written; the script takes its last 40 periods, as two windows of 20.
   set wr_singlescale
   set wr_vecnames
   wrdata iq.txt vi vq
