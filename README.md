@@ -64,7 +64,17 @@ cells.spice show it); the Netlist column below says what was simulated.
 | startup_loop_gain (project) | ≥ 3 | 3.14 | ss_hot | schematic VCO | met |
 | divider_free_running (project, tt) | 3.4–4.6 GHz | 4.451 GHz | tt | extracted core | met |
 | lock_test_free_runner (project) | zero_input_divides ≤ 0 | 0 | every corner | extracted core | met |
-| sensitivity_band_edges (project) | ≤ 200 mV at 3.4 and 4.6 GHz | 106.8 mV at 4.6 GHz | ss_hot | extracted core, schematic buffers and bias | met |
+| sensitivity_band_edges (project) | ≤ 200 mV at 3.4 and 4.6 GHz | 106.8 mV at 4.6 GHz | ss_hot | extracted core, schematic buffers and bias | met in that run; since the large-input check, no figure at ss_hot, 4.6 GHz (below) |
+| large_input (project, since that run) | large_input_divides ≥ 1 at 3.4–4.6 GHz | 0 at 4.6 GHz (1.418 V at the pins) | ss_hot | extracted core, schematic buffers and bias | missed, listed |
+| iq_settled (project, since that run) | phase_drift_deg −0.05 to 0.05 | 0.0100 deg | ss_hot | extracted core, schematic rest | met |
+| iq_settled_mismatch (project, since that run) | phase_drift_deg −0.05 to 0.05 in each of 30 samples | −0.0025 deg | tt | extracted core, schematic rest | met |
+
+The rows marked "since that run" come from `signoff sim` runs of the sensitivity and chain benches on
+2026-12-25 (doc/design-notes.md, section on large inputs and a settled phase figure), not from a whole CI run:
+the sensitivity bench now also drives the divider with 1.4 V peak differential, above the VCO's largest tank
+swing, and prints no vin_min_mv where that does not divide; the chain's final run is 48 ns and its I/Q figure
+must agree within 0.05 deg with that of the 20 LO periods before. With the 48 ns run the 30 samples read
+−3.27 to 2.98 deg for iq_mismatch.
 
 The free-running frequency x 2 of the extracted core is 4.451 GHz at tt, 3.677 at ss_hot, 4.253 at
 ss_cold and 5.870 at ff_cold (freerun bench, same run). The model bench's check points read 0.370 % (tt), 0.551 % (ss_cold), 0.413 %
@@ -80,8 +90,8 @@ layout script fails LVS (signoff/pinqo_div.toml); the band bank's bits swapped i
 B1, the pair on B0) fails model_tuning, because no binary-weighted model follows it (4.75–6.19 % over the
 four corners). All four were caught in the CI run above.
 
-Open items are in signoff/pending, which CI prints: iq_mismatch on the extracted core, and the report's
-netlist wording (a tool row). Design notes (failures met, with cause and fix, and the sizing
+Open items are in signoff/pending, which CI prints: iq_mismatch on the extracted core, large_input and
+sensitivity_band_edges at ss_hot, 4.6 GHz, and the report's netlist wording (a tool row). Design notes (failures met, with cause and fix, and the sizing
 attempts): doc/design-notes.md. Review findings and the runs that cover them: doc/design_review.rst and
 doc/review.md. Crossings of the ranges: doc/crossings.md. CI time: doc/ci-time.md.
 
@@ -130,7 +140,9 @@ whole (every bench at tt, ss_cold, ss_hot and ff_cold on the extracted core, 30 
 planted faults), then the pending list. `make sim` and `make crossings` build the layout first too.
 
 Benches (benches/, plain ngspice decks): chain, tuning, startup, sensitivity, drive, freerun and noise run in
-the sign-off, with model, a command bench (benches/model.tcl) that simulates the whole chain at 24 fit and
+the sign-off (the sensitivity bench also checks division at 1.4 V peak differential, large_input_divides; the
+chain's 48 ns final run gives meas/iq_phase.tcl two windows of 20 LO periods, whose difference is
+phase_drift_deg), with model, a command bench (benches/model.tcl) that simulates the whole chain at 24 fit and
 12 check points in every band (benches/model_tank.sp, two decks side by side), fits the model, runs
 model/pinqo_lo.sv in Icarus (benches/model_tb.sv) at every point and prints the model's largest LO
 frequency error at the check points (freq_err_pct); core is the drawn divider core's own bench (configuration signoff/pinqo_div.toml; the buffers

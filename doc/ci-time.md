@@ -49,3 +49,21 @@ check took 604 s, with the model bench at the four corners beside the other benc
 SIGNOFF OPEN (iq_mismatch pending). The first clean-clone run, of d0ee226 at 04:06 UTC, stopped after 4 s in
 tests/test_model.tcl, because the point records it reads were named *.log, which the repository does not
 keep; they are .txt cases now.
+
+## Chain and sensitivity after the settled window and the large input
+
+On 2026-12-25 the chain's final run went from 24 ns to 48 ns (two settled windows of 20 LO periods, review
+E9) and the sensitivity bench gained one run at 1.4 V per frequency (review E7). Timed with `signoff sim` on
+the extracted core while other work loaded the machine (load average 10 to 13 on 8 cores), so these are upper
+figures:
+
+| Run | Wall time |
+|---|---|
+| chain at tt, one job: 24 ns final run (`--at tfinal=24e-9`) against 48 ns (the deck's default), side by side | 57 s against 67 s |
+| chain at the four corners, `--samples 0 -j 2` | 2 min 34 s |
+| chain, 30 mismatch samples and the nominal run at tt, `--samples 30 -j 2` | 16 min 22 s |
+| sensitivity at tt, its four frequencies, `-j 2` | 1 min 37 s |
+
+At two jobs the mismatch run takes longer than its 10-minute budget; CI's `signoff run` was not timed with the
+longer chain. Its 31 chain runs of about 67 s each come to about 4.5 min on 8 cores (four rounds of eight), an
+estimate, not a measurement: the next whole CI run should time it and replace this line.

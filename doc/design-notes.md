@@ -226,6 +226,80 @@ each. The sensitivity (3.4 to 4.6 GHz), drive and freerun benches of signoff/pin
 signoff/pinqo_div.toml printed the same figures at tt before and after, to every digit (`signoff sim ...
 --corner tt --samples 0`, extracted core, 2026-12-25).
 
+## Large inputs and a settled phase figure
+
+Runs in this section are `signoff sim` runs on the extracted divider core with the other blocks as schematics,
+on 2026-12-25, on the decks as committed with these notes unless said; "scratch" means a configuration or deck
+outside the project.
+
+**The sensitivity bench trusted that division is monotonic in amplitude (review E7).** Symptom: the first drawn
+core divided at 0.2 V but not at 0.3 to 0.9 V at ss_hot, 4.6 GHz, while the bisection's bracket tops out at
+400 mV and the tank drives the divider with 0.94 to 1.37 V peak differential (tuning bench at tt, ss_cold,
+ss_hot and ff_cold: largest 1.370 V at ss_cold, band 0, VTUNE 0.2 V). Cause: a static CML divider is helped by
+its own regeneration at small inputs; a large input switches the clock pair hard and leaves the latch to its
+raw speed, so near its highest frequency it can lose a large input that it divides when small. Fix:
+benches/sensitivity.sp runs a third case after the bracket check, 1.4 V peak differential at the pins (the
+largest tank swing rounded up), prints large_input_divides (project row large_input at 3.4, 3.8, 4.2 and
+4.6 GHz, held at 1), and prints no vin_min_mv when that case does not divide or reaches the pins short of
+1.4 V. The bisection's steps are as before: of the sixteen vin_min_mv figures at tt, ss_cold, ss_hot and
+ff_cold (`signoff sim signoff/pinqo.toml sensitivity --corner C --samples 0`), fifteen match the CI run of
+1213753 to every printed digit, and ss_hot at 4.6 GHz now prints none (below).
+
+A scratch copy of the extracted core with 2.5 fF more across QP-QN and across IP-IN (scratch configuration
+with the cell's `netlist` key, ss_hot, 4.6 GHz) shows both decks: the deck before this change divides at its
+400 mV top and prints vin_min_mv = 150.55 mV, within the 200 mV limit; the deck now divides at 400 mV too but
+not at 1.420 V (I spread 0.555, Q 0.466 input cycles), prints large_input_divides = 0 and no vin_min_mv, so
+the rows large_input and sensitivity_band_edges both fail. With 5 or 10 fF more the divider fails the bracket's
+top already. The copy is not part of the project.
+
+**The large case reached the pins 0.1 % short.** Symptom: at tt, 3.4 GHz the 1.4 V case read 1399.2 mV at
+the pins and failed. Cause: the generator's setting comes from the small-signal gain to the pins, and the
+pins' load at full swing differs a little. Fix: the case aims 1 % above 1.4 V and must reach 1.4 V; it reads
+1411 to 1418 mV at every corner and frequency.
+
+**The extracted core does not pass the large input at ss_hot, 4.6 GHz.** Symptom: large_input_divides = 0
+at ss_hot, 4.6 GHz (1418.2 mV at the pins; I spread 0.067 input cycles against the test's 0.05, Q 0.047,
+ratio 2.0025), and so no vin_min_mv there; every other corner and frequency passes. A
+scratch deck that runs the same generator at fixed amplitudes (ss_hot, 4.6 GHz) reads the I spread 0.012 at
+0.4 V, 0.021 at 0.8 V, 0.044 at 1.01 V, 0.045 at 1.22 V, 0.054 at 1.32 V, 0.067 at 1.42 V and 0.098 at 1.62 V;
+at 4.4 GHz it stays at or below 0.016 up to 1.62 V. With the generator's phase step moved before the judged
+window (10 ns more run), the 1.42 V case divides with a spread of 0.0003. Cause, as far as found: the quarter-
+cycle phase step raises the input frequency by up to 2 % during its ramp, and at full swing the divider at
+the band edge at ss_hot follows it with a phase error that grows with amplitude. The VCO itself reaches only
+4.39 GHz at ss_hot (tuning bench), with 1.28 V. Not fixed: the lock test is not eased, and the divider is not
+changed here; the rows large_input and sensitivity_band_edges are listed in signoff/pending with these
+figures.
+
+**The chain judged its I/Q figure before it had settled (review E9).** Symptom: at tt the rising-edge error
+moved from -0.077 deg at 14 ns to -0.007 deg at 23.4 ns of the 24 ns final run. Cause: the final run starts
+from a kick and from defined latch states, and the figure settles over some 20 ns more (table below); which
+node sets that time was not isolated. Fix: meas/iq_phase.tcl prints phase_drift_deg, the rising-edge error over
+the last 20 LO periods less that over the 20 before them, and fails a record too short for both windows; the
+project rows iq_settled (every corner) and iq_settled_mismatch (each of the 30 samples) hold it within
+±0.05 deg; the final run is 48 ns. Drift and error of one 80 ns run per corner, its record cut at the times
+given (`signoff sim signoff/pinqo.toml chain --corner C --samples 0 --at tfinal=80e-9`):
+
+| Cut at (ns) | tt drift / error (deg) | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| 24 | 0.219 / -0.033 | 0.229 / 0.026 | 0.371 / -0.113 | 0.240 / -0.038 |
+| 32 | 0.049 / -0.002 | 0.064 / 0.067 | 0.127 / -0.029 | 0.037 / -0.016 |
+| 40 | 0.009 / 0.003 | 0.014 / 0.075 | 0.038 / -0.004 | 0.007 / -0.012 |
+| 44 | 0.003 / 0.003 | 0.002 / 0.072 | 0.019 / -0.001 | 0.006 / -0.010 |
+| 48 | -0.000 / 0.002 | -0.002 / 0.071 | 0.010 / 0.002 | 0.002 / -0.010 |
+| 64 | -0.002 / -0.003 | -0.007 / 0.064 | -0.003 / -0.001 | -0.001 / -0.010 |
+| 80 | 0.001 / -0.003 | -0.005 / 0.050 | -0.003 / -0.005 | 0.001 / -0.009 |
+
+At 48 ns the deck as committed reads a drift of -0.0002 (tt), -0.0022 (ss_cold), 0.0100 (ss_hot) and
+0.0023 deg (ff_cold) (`signoff sim signoff/pinqo.toml chain --corner tt,ss_cold,ss_hot,ff_cold --samples 0
+-j 2`), and -0.0025 to 0.0011 deg over the 30 mismatch samples at tt (`signoff sim signoff/pinqo.toml chain
+--corner tt --samples 30 -j 2`), whose iq_mismatch reads -3.27 to 2.98 deg against -3.31 to 2.95 in the CI
+run of 1213753 with the 24 ns run. At ss_cold the error keeps moving by about 0.02 deg between 48 and 80 ns, inside the drift limit.
+
+**Test records too short for two windows.** Symptom: with the drift, every 25-period test record of
+meas/iq_phase.tcl failed, since two windows of 20 periods need 41 rising crossings. Fix: the generator writes
+45 periods; the answers of the existing cases are unchanged, the test of the PERIODS argument measures the
+15-period record with PERIODS 7, and a 30-period record stays in as the case that must fail.
+
 ## Layout
 
 The divider core is drawn by layout/pinqo_div.tcl (make layout). Figures in these notes come from

@@ -6,7 +6,9 @@ schematic figures of 2026-12-24 (`signoff sim signoff/pinqo.toml BENCH --corner 
 cells with junction areas and estimated wire loads), unless a line says otherwise. Rows C1, D1–D3 and D7–D8
 give figures of the CI run `.ci/run` on a clean clone of commit 305172b, 2026-12-25 (build/signoff/pinqo/spec
 of that run), in which every bench simulates the extracted divider core. Rows D4–D6 give figures of the runs
-named in doc/sweeps.md (2026-12-25, extracted divider core, schematic rest).
+named in doc/sweeps.md (2026-12-25, extracted divider core, schematic rest). Rows E7 and E9, from the review
+of the drawn core, give the `signoff sim` runs named in them (2026-12-25, extracted divider core, schematic
+rest; doc/design-notes.md, section on large inputs and a settled phase figure).
 
 | # | Finding | Test or run | Result now |
 |---|---|---|---|
@@ -30,3 +32,5 @@ named in doc/sweeps.md (2026-12-25, extracted divider core, schematic rest).
 | D6 | Supply pushing is not stated | benches/pushing.sp in benches/sweep.toml (`make sweep-pushing`), band 1 at VTUNE 1.12 V, each supply alone and all three 90 mV low, at the four corners (deck of commit a683a0d) | f_LO pushing with all three supplies low: 114.4 MHz/V (tt), 88.9 (ss_cold), 125.9 (ss_hot), 85.5 (ff_cold), almost all of it from VDD_VCO (80.5–123.6 MHz/V); VDD_DIV and VDD_BUF alone within ±5.8 MHz/V. I/Q error moved by at most 0.021°. |
 | D7 | K_VCO is very uneven inside a band | the model fitted at each corner and swept at 10 mV steps in every band (`make sweep-model`, doc/sweeps.md, doc/plots/kvco.png) | Steepest K_VCO 605–1099 MHz/V at VTUNE 1.22–1.39 V (band 3 lowest, band 0 highest); 19–142 MHz/V at 0.6 V. The cause, the varactor gate held near 0.28 V so that the C–V step sits inside the range with the magnitude of V_GS at most 1.95 V, is stated in the datasheet. |
 | D8 | The decks repeated their control code | benches/control/division.ctl, tank_phase.ctl and tank_restart.ctl, included by every deck that uses them; before and after runs of each deck at tt | Same figures at tt except where the new lock test moves them: chain div_ratio 1.99999 to 1.99998, drive icore_ma 1.51669 to 1.51688, sensitivity at 4.2 GHz 93.3694 to 93.3682 mV, and the div block bench's window figures (table in doc/design-notes.md). A missing fragment stops the run (SIGNOFF ERROR). One documentation folder, doc/. |
+| E7 | The sensitivity search trusts that division is monotonic in amplitude | benches/sensitivity.sp also runs 1.4 V peak differential at the pins (the largest tank swing over the corners, 1.370 V at ss_cold in the tuning bench, rounded up) at each frequency, prints large_input_divides and no vin_min_mv where it fails; project row large_input at 3.4, 3.8, 4.2 and 4.6 GHz; a scratch copy of the extracted core with 2.5 fF more across QP-QN and IP-IN | `signoff sim signoff/pinqo.toml sensitivity --corner C --samples 0` at the four corners: the 1.4 V case divides at 15 of 16 points (1411–1418 mV at the pins) and fails at ss_hot, 4.6 GHz (I spread 0.067 input cycles against 0.05), so large_input and sensitivity_band_edges miss there and are listed in signoff/pending; the other 15 vin_min_mv figures are unchanged. The scratch core passed the old deck (150.55 mV at ss_hot, 4.6 GHz) and fails the new one (large_input_divides 0, no vin_min_mv). |
+| E9 | The nominal I/Q figure still drifts at the end of the record | meas/iq_phase.tcl prints phase_drift_deg (last 20 LO periods less the 20 before them) and fails a record too short for both; tests/test_iq_phase.tcl with generated drifts of +0.2 and −0.2 deg, a step inside the earlier window, a falling-edge drift, a one-window record; the chain's final run 48 ns; project rows iq_settled (every corner) and iq_settled_mismatch (30 samples) within ±0.05 deg | Tests: 57 of 57 pass, no listed miss (`tclsh tests/test_iq_phase.tcl`). Drift at 24 ns: 0.22–0.37 deg; at 48 ns: −0.0002 (tt), −0.0022 (ss_cold), 0.0100 (ss_hot), 0.0023 deg (ff_cold) (`signoff sim signoff/pinqo.toml chain --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 2`), −0.0025 to 0.0011 deg over the 30 samples (`--corner tt --samples 30 -j 2`, iq_mismatch −3.27 to 2.98 deg there). |
