@@ -22,13 +22,13 @@ def read_corner(folder, corner):
     runs = sorted((Path(folder) / f"sensitivity.{corner}" / "spec" / "sensitivity").glob(f"{corner}_fin_*/run.log"))
     if not runs:
         sys.exit(f"sensitivity.py: no runs for {corner} under {folder}; run make sweep-sensitivity")
-    figures, holes = {}, []
+    figures, holes, large = {}, [], []
     for run in runs:
         try:
             fin_ghz = round(float(run.parent.name[len(corner) + 5:]) / 1e9, 3)
         except ValueError:
             sys.exit(f"sensitivity.py: unread run folder {run.parent}")
-        if fin_ghz not in POINTS_GHZ or fin_ghz in figures or fin_ghz in holes:
+        if fin_ghz not in POINTS_GHZ or fin_ghz in figures or fin_ghz in holes or fin_ghz in large:
             sys.exit(f"sensitivity.py: unexpected or repeated point {fin_ghz} GHz in {run.parent}")
         log = run.read_text()
         match = FIGURE.search(log)
@@ -36,12 +36,14 @@ def read_corner(folder, corner):
             figures[fin_ghz] = float(match.group(1))
         elif "bracket check failed (top divides 0" in log:
             holes.append(fin_ghz)
+        elif re.search(r"^large_input_divides = 0$", log, re.MULTILINE):
+            large.append(fin_ghz)
         else:
-            sys.exit(f"sensitivity.py: {run} has neither vin_min_mv nor a failed bracket")
-    missing = [f for f in POINTS_GHZ if f not in figures and f not in holes]
+            sys.exit(f"sensitivity.py: {run} has neither vin_min_mv nor a failed bracket or large input")
+    missing = [f for f in POINTS_GHZ if f not in figures and f not in holes and f not in large]
     if missing:
         sys.exit(f"sensitivity.py: {corner} has no run at {missing} GHz")
-    return figures, holes
+    return figures, holes, large
 
 
 def main():
@@ -51,16 +53,19 @@ def main():
 
     # gather each corner's points
     curves = {corner: read_corner(folder, corner) for corner in CORNERS}
-    for corner, (figures, holes) in curves.items():
+    for corner, (figures, holes, large) in curves.items():
         if holes:
             print(f"sensitivity.py: {corner} does not divide at {TOP_MV} mV at {holes} GHz")
+        if large:
+            print(f"sensitivity.py: {corner} does not divide the large input at {large} GHz")
 
     # draw
     figure, axes = plt.subplots(figsize=(7, 4.5), dpi=100)
     axes.axvspan(*BAND_GHZ, color="0.92", label="VCO band 3.4-4.6 GHz")
     axes.axhline(LIMIT_MV, color="crimson", linestyle="--", label="limit 200 mV")
     marked = False
-    for corner, (figures, holes) in curves.items():
+    marked_large = False
+    for corner, (figures, holes, large) in curves.items():
         points = sorted(figures)
         line, = axes.plot(points, [figures[f] for f in points], marker="o", markersize=4, label=corner)
         if holes:
@@ -68,6 +73,11 @@ def main():
             axes.plot(holes, [LIMIT_MV * 1.08] * len(holes), "x", color=line.get_color(), markersize=9,
                       markeredgewidth=2, label=label)
             marked = True
+        if large:
+            label = None if marked_large else "no division at 1.4 V"
+            axes.plot(large, [LIMIT_MV * 1.08] * len(large), "+", color=line.get_color(), markersize=10,
+                      markeredgewidth=2, label=label)
+            marked_large = True
     axes.set_xlabel("Input frequency (GHz)")
     axes.set_ylabel("Least input that divides (mV peak differential)")
     axes.set_title("Divider sensitivity from 50 ohm, extracted core")

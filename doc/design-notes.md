@@ -252,6 +252,13 @@ not at 1.420 V (I spread 0.555, Q 0.466 input cycles), prints large_input_divide
 the rows large_input and sensitivity_band_edges both fail. With 5 or 10 fF more the divider fails the bracket's
 top already. The copy is not part of the project.
 
+The long sensitivity sweep of benches/sweep.toml uses the same deck. At tt and ss_hot from 3.0 to 5.0 GHz
+(`signoff sim benches/sweep.toml sensitivity --corner tt,ss_hot --samples 0 -j 2 --at fin=3.0e9,...,5.0e9`,
+22 runs) it still runs: every vin_min_mv it prints agrees with the table of doc/sweeps.md within 0.1 mV; the large input
+divides at every tt point and fails at ss_hot at 4.6 and 4.8 GHz, which therefore print no figure; ss_hot at
+5.0 GHz fails the bracket as before. doc/plots/sensitivity.py marks such points "no division at 1.4 V"
+instead of stopping on them; the plot was not redrawn (ss_cold and ff_cold were not swept).
+
 **The large case reached the pins 0.1 % short.** Symptom: at tt, 3.4 GHz the 1.4 V case read 1399.2 mV at
 the pins and failed. Cause: the generator's setting comes from the small-signal gain to the pins, and the
 pins' load at full swing differs a little. Fix: the case aims 1 % above 1.4 V and must reach 1.4 V; it reads
