@@ -235,9 +235,8 @@ outside the project.
 **The sensitivity bench trusted that division is monotonic in amplitude (review E7).** Symptom: the first drawn
 core divided at 0.2 V but not at 0.3 to 0.9 V at ss_hot, 4.6 GHz, while the bisection's bracket tops out at
 400 mV and the tank drives the divider with 0.94 to 1.37 V peak differential (tuning bench at tt, ss_cold,
-ss_hot and ff_cold: largest 1.370 V at ss_cold, band 0, VTUNE 0.2 V). Cause: a static CML divider is helped by
-its own regeneration at small inputs; a large input switches the clock pair hard and leaves the latch to its
-raw speed, so near its highest frequency it can lose a large input that it divides when small. Fix:
+ss_hot and ff_cold: largest 1.370 V at ss_cold, band 0, VTUNE 0.2 V). Cause: the bisection takes a divider that divides at
+its 400 mV top to divide every larger input, and nothing checked the amplitudes that the tank gives. Fix:
 benches/sensitivity.sp runs a third case after the bracket check, 1.4 V peak differential at the pins (the
 largest tank swing rounded up), prints large_input_divides (project row large_input at 3.4, 3.8, 4.2 and
 4.6 GHz, held at 1), and prints no vin_min_mv when that case does not divide or reaches the pins short of
@@ -296,7 +295,8 @@ given (`signoff sim signoff/pinqo.toml chain --corner C --samples 0 --at tfinal=
 | 64 | -0.002 / -0.003 | -0.007 / 0.064 | -0.003 / -0.001 | -0.001 / -0.010 |
 | 80 | 0.001 / -0.003 | -0.005 / 0.050 | -0.003 / -0.005 | 0.001 / -0.009 |
 
-At 48 ns the deck as committed reads a drift of -0.0002 (tt), -0.0022 (ss_cold), 0.0100 (ss_hot) and
+A run of the deck with `--at tfinal=24e-9` at tt reads the same 0.2192 deg as the 24 ns cut, so iq_settled
+would have failed the 24 ns run. At 48 ns the deck as committed reads a drift of -0.0002 (tt), -0.0022 (ss_cold), 0.0100 (ss_hot) and
 0.0023 deg (ff_cold) (`signoff sim signoff/pinqo.toml chain --corner tt,ss_cold,ss_hot,ff_cold --samples 0
 -j 2`), and -0.0025 to 0.0011 deg over the 30 mismatch samples at tt (`signoff sim signoff/pinqo.toml chain
 --corner tt --samples 30 -j 2`), whose iq_mismatch reads -3.27 to 2.98 deg against -3.31 to 2.95 in the CI
