@@ -2,16 +2,16 @@
 
 # Device sizes, as in cells/pinqo_latch.spice and cells/pinqo_div.spice.
 # MOSFET: total width, length and fingers (the schematic's w, l, nf).
-set sample    {20 0.15 4}
-set hold      {14 0.15 4}
-set clock     {14 0.15 4}
-set control   {12 0.15 4}
-set tail_main {35 0.5 7}
-set tail_ctrl {30 0.5 6}
+set sample    {30 0.2 6}
+set hold      {21 0.15 6}
+set clock     {21 0.15 6}
+set control   {18 0.15 6}
+set tail_main {50 0.5 10}
+set tail_ctrl {45 0.5 9}
 set reference {5 0.5 1}
 set replica   {7 0.15 1}
 # res_high_po: width and length
-set load_res    {5.73 26.5}
+set load_res    {5.73 17.7}
 set bias_res    {0.69 20}
 set replica_res {0.69 26}
 set tail_res    {0.69 9}
