@@ -18,15 +18,26 @@ rrefsource refsupply rref 1meg
 * period 473 ps in that window, whose phase step shortens it, against 476 ps at 2.1 GHz. The common mode
 * there also ripples by 0.14 V peak to peak at twice the frequency, which the trapezoids below leave out.
 * Each side is a trapezoid of that common mode, period and edge time (ramps of 139/0.8 ps), fed through
-* the latch's own load resistor, res_high_po 5.73 x 26.5 um as in cells/pinqo_latch.spice. That resistor
-* and the buffer's input capacitance halve the swing at 2.1 GHz (163 mV at the inputs from a 319 mV
-* source), so the trapezoids swing 600 mV peak differential, which gives the inputs the divider's swing
-* (318.7 mV, edges of 146 ps, at tt). The deck prints both, in_mv and in_edge_ps.
+* the latch's own load resistor, res_high_po 5.73 x 17.7 um as in cells/pinqo_latch.spice. That resistor
+* and the buffer's input capacitance take part of the swing at 2.1 GHz, so the trapezoids swing 600 mV
+* peak differential, as they did behind the latch's earlier 26.5 um load. The deck prints the swing and
+* edge time at the buffer's inputs (in_mv, in_edge_ps: 363 mV and 146 ps at tt, extracted buffer) and
+* the swing at its gates (gate_mv).
 .param ramp={tedge/0.8} width={0.5/flo - tedge/0.8}
 vsourcep sourcep 0 pulse({vdd-vcmdrop-vpk} {vdd-vcmdrop+vpk} 0 {ramp} {ramp} {width} {1/flo})
 vsourcen sourcen 0 pulse({vdd-vcmdrop+vpk} {vdd-vcmdrop-vpk} 0 {ramp} {ramp} {width} {1/flo})
-xrsourcep sourcep inp 0 sky130_fd_pr__res_high_po w=5.73 l=26.5
-xrsourcen sourcen inn 0 sky130_fd_pr__res_high_po w=5.73 l=26.5
+xrsourcep sourcep inp 0 sky130_fd_pr__res_high_po w=5.73 l=17.7
+xrsourcen sourcen inn 0 sky130_fd_pr__res_high_po w=5.73 l=17.7
+
+* start of the coupling capacitors
+* The gates start at the buffer's own bias vcm plus the coupling ratio (gate swing over input swing)
+* times half the source's initial differential, so that the gate nodes hold no differential charge.
+* Started at the full differential instead, they hold the charge of the gates' own capacitance, which
+* decays with 3.4 ns through the judged window (schematic at tt). The deck finds vcm from an operating
+* point and the ratio from a first run of 20 periods begun at 0.67; the mean gate differential left over
+* the judged window is 0.2 mV (extracted buffer at tt, a copy of this deck that writes the gates out).
+.param vcmic=1.28 couple=0.67
+.ic v(xbuf.gp)={vcmic-couple*vpk} v(xbuf.gn)={vcmic+couple*vpk}
 
 * device under test
 xbuf vdd 0 inp inn outp outn rref pinqo_buf
@@ -35,10 +46,30 @@ xbuf vdd 0 inp inn outp outn rref pinqo_buf
 xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 
-.save v(outp) v(outn) v(inp) v(inn) v(sourcep) v(sourcen) i(vdd)
+.save v(outp) v(outn) v(inp) v(inn) v(sourcep) v(sourcen) i(vdd) v(xbuf.gp) v(xbuf.gn) v(xbuf.vcm)
 
 .control
 set num_threads=1
+
+* bias of the gates from an operating point, which takes no .ic
+op
+let vcmop = v(xbuf.vcm)
+echo "vcm_v = $&vcmop"
+alterparam vcmic = $&vcmop
+reset
+
+* coupling ratio over the last 10 periods of a first run of 20
+let tfirst = 20*period
+tran 1p $&tfirst 0 1p
+linearize
+let from = floor(10*period/1p)
+let last = length(time)-1
+let gates = (v(xbuf.gp)-v(xbuf.gn))[from,last]
+let inputs = (v(inp)-v(inn))[from,last]
+let ratio = (vecmax(gates)-vecmin(gates))/(vecmax(inputs)-vecmin(inputs))
+echo "couple = $&ratio"
+alterparam couple = $&ratio
+reset
 
 * run 40 periods on a uniform 1 ps grid, judge the last 20
 let tstop = 40*period
@@ -51,6 +82,7 @@ let last = length(time)-1
 let vout = (v(outp)-v(outn))[first,last]
 let vsource = (v(sourcep)-v(sourcen))[first,last]
 let vinput = (v(inp)-v(inn))[first,last]
+let vgate = (v(xbuf.gp)-v(xbuf.gn))[first,last]
 let outcm = ((v(outp)+v(outn))/2)[first,last]
 let isupply = -i(vdd)[first,last]
 
@@ -64,10 +96,12 @@ let source_rises = mean(high[1,count-1]*(1-high[0,count-2]))*(count-1)
 let source_falls = mean(high[0,count-2]*(1-high[1,count-1]))*(count-1)
 echo "buf: output rises $&out_rises, falls $&out_falls; source rises $&source_rises, falls $&source_falls"
 
-* tail current, output common mode and the swing at the buffer's inputs, for the record
+* tail current, output common mode, the swing at the buffer's inputs and gates, for the record
 let itail_ma = 1000*mean(isupply)
 let out_cm_v = mean(outcm)
 let in_mv = 1000*(vecmax(vinput)-vecmin(vinput))/2
+let gate_mv = 1000*(vecmax(vgate)-vecmin(vgate))/2
+let gate_offset_mv = 1000*(vecmax(vgate)+vecmin(vgate))/2
 let level_low = vecmin(vinput) + 0.1*(vecmax(vinput)-vecmin(vinput))
 let level_high = vecmin(vinput) + 0.9*(vecmax(vinput)-vecmin(vinput))
 let in_rise = -1
@@ -79,6 +113,8 @@ let in_edge_ps = 1e12*(in_rise + in_fall)/2
 echo "itail_ma = $&itail_ma"
 echo "out_cm_v = $&out_cm_v"
 echo "in_mv = $&in_mv"
+echo "gate_mv = $&gate_mv"
+echo "gate_offset_mv = $&gate_offset_mv"
 if in_rise gt 0 and in_fall gt 0
   echo "in_edge_ps = $&in_edge_ps"
 end

@@ -2,6 +2,19 @@
 
 .subckt pinqo_buf VDD VSS INP INN OUTP OUTN RREF
 
+* input coupling
+* The latch's DC offset stays out of the buffer; c0 (the top plate) is on the latch side, so the bottom
+* plate's parasitic loads the gate, not the latch output.
+xccp INP gp sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; about 0.2 pF, twice the pair's gate: most of the latch swing reaches the gate
+xccn INN gn sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; about 0.2 pF, twice the pair's gate: most of the latch swing reaches the gate
+
+* gate bias
+xrgp gp vcm VSS sky130_fd_pr__res_high_po w=0.69 l=20 ; about 10 kohm: 2.4 ns with the gate, corner near 66 MHz, far below f_LO
+xrgn gn vcm VSS sky130_fd_pr__res_high_po w=0.69 l=20 ; about 10 kohm: 2.4 ns with the gate, corner near 66 MHz, far below f_LO
+xrcmt VDD vcm VSS sky130_fd_pr__res_high_po w=0.69 l=60 ; with the lower one about 0.71 VDD, the latch's common mode, at 18 uA
+xrcmb vcm VSS VSS sky130_fd_pr__res_high_po w=0.69 l=150 ; with the upper one about 0.71 VDD, the latch's common mode, at 18 uA
+xccm vcm VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15 ; about 0.45 pF holds vcm against the gates' common-mode current at 2 f_LO
+
 * loads
 * 5.73 um wide for 0.35 mA/um at the full 2 mA; 4.5 um long for about 325 Ohm at 27 C, which leaves
 * 40 mV over the 450 mV target at ss_hot, where the 2.1 GHz output pole is lowest
@@ -9,10 +22,8 @@ xrlp VDD OUTP VSS sky130_fd_pr__res_high_po w=5.73 l=4.5
 xrln VDD OUTN VSS sky130_fd_pr__res_high_po w=5.73 l=4.5
 
 * input pair
-* 16 fingers of 2 um at minimum L: moderate inversion at 1 mA a side, so the latch's 0.25-0.3 V steers
-* most of the tail; wider only loads the latch more for a few mV
-xmp OUTN INP tail VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22
-xmn OUTP INN tail VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22
+xmp OUTN gp tail VSS sky130_fd_pr__nfet_01v8 w=48 l=0.25 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32 ; 48/0.25 um for a small offset, which the coupling now leaves as the buffer's main share; 8 um fingers, as the kit draws mismatch per finger once extracted
+xmn OUTP gn tail VSS sky130_fd_pr__nfet_01v8 w=48 l=0.25 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32 ; 48/0.25 um for a small offset, which the coupling now leaves as the buffer's main share; 8 um fingers, as the kit draws mismatch per finger once extracted
 
 * tail mirror
 * Unit of two 2/0.4 um fingers, so the kit's width-dependent threshold term is equal in diode and tail.
