@@ -2,13 +2,19 @@
 
 # Device sizes, as in cells/pinqo_buf.spice.
 # MOSFET: total width, length and fingers (the schematic's w, l, nf).
-set pair        {32 0.15 16}
+set pair        {48 0.25 6}
 set mirror_unit {4 0.4 2}
 # units of the tail and of the diode
 set tail_units  41
 set diode_units 1
-# res_high_po: width and length
+# res_high_po: width and length; the vcm divider's upper and lower resistors in columns of one length
 set load_res    {5.73 4.5}
+set gate_res    {0.69 20}
+set cm_res      {0.69 60 150}
+set cm_column   15
+# MIM capacitors: width and length
+set coupling_cap {10 10}
+set cm_cap       {15 15}
 # dummy fingers at each row end
 set dummy_fingers 2
 
@@ -23,6 +29,13 @@ set row_gap     1.0
 # than OUTN's metal 4 one
 set jog_gap     3.0
 set load_space  0.48
+set res_space   0.48
+# between the coupling capacitors; metal 3 keeps 1.34 um from a MIM's top plate (capm.11)
+set cap_gap     1.4
+set mim_clear   1.6
+# between the pair's lowest metal and the vcm capacitor's strip, which is ground
+set cm_gap      1.5
+set line_pitch  0.6
 set ring_width  0.6
 set ring_space  1.5
 
@@ -74,22 +87,50 @@ proc dummy_to_ring {name x} {
   hwire m1 [expr {$x < $x1 ? $x : $x2}] [expr {$x < $x1 ? $x1 : $x}] $yc 0.4
 }
 
+# a resistor column placed by its upper end; returns its box
+proc column {name width length x ytop} {
+  set bb [place $name [res_device $width] [expr {$x - $width / 2.0}] -500 l $length]
+  select cell $name
+  move n [gr [expr {$ytop - [lindex $bb 3]}]]
+  set bb [select bbox]
+  select clear
+  return $bb
+}
+
+# a label naming an inner net
+proc net_label {name layer x y} {
+  box values [gr [expr {$x - 0.1}]] [gr [expr {$y - 0.1}]] [gr [expr {$x + 0.1}]] [gr [expr {$y + 0.1}]]
+  label $name c $layer
+}
+
 load pinqo_buf
 
 # ---------------------------------------------------------------------------------------------
-# Input pair: one row of two-finger units A B A B ... from the left end, each half on its own
-# diffusion. The right half is the left one turned over with A and B swapped, so that the gate
+# Coupling capacitors, mirror images with the bottom plate's contact strip outside, placed here for
+# their width and moved under the bias later; each gate trunk lands on its strip
+lassign $coupling_cap ccw ccl
+set half_cap_gap [expr {$cap_gap / 2.0}]
+set ccn [place XCCN sky130_fd_pr__cap_mim_m3_1 $half_cap_gap -300 w $ccw l $ccl]
+set cap_width [expr {[lindex $ccn 2] - [lindex $ccn 0]}]
+set ccp [place XCCP sky130_fd_pr__cap_mim_m3_1 [expr {-$half_cap_gap - $cap_width}] -300 w $ccw l $ccl orient sideways]
+set cap_outer [lindex $ccn 2]
+
+# ---------------------------------------------------------------------------------------------
+# Input pair: one row of two-finger units, A and B in turn, each half on its own diffusion. The right half is the left one turned over with A and B swapped, so that the gate
 # contacts, which the generator alternates top and bottom at this length, mirror as well.
 lassign [finger $pair] pw pl pnf
 if {$pnf % 2} { error "the pair needs two-finger units" }
-set unit_a [list MP 2 INP OUTN tail]
-set unit_b [list MN 2 INN OUTP tail]
+set unit_a [list MP 2 gp OUTN tail]
+set unit_b [list MN 2 gn OUTP tail]
 set dummy [list dummy $dummy_fingers DUMMY DUMMY DUMMY]
 set left_units [list $dummy]
 set right_units [list $dummy]
-for {set k 0} {$k < $pnf / 2} {incr k} {
-  lappend left_units [expr {$k % 2 ? $unit_b : $unit_a}]
-  lappend right_units [expr {$k % 2 ? $unit_a : $unit_b}]
+# MN's unit next to the axis on the left half, so that gp takes the left trunk
+set half_units [expr {$pnf / 2}]
+for {set k 0} {$k < $half_units} {incr k} {
+  set alt [expr {($half_units - 1 - $k) % 2}]
+  lappend left_units [expr {$alt ? $unit_a : $unit_b}]
+  lappend right_units [expr {$alt ? $unit_b : $unit_a}]
 }
 # drawn clear of the origin, where the generator puts each new cell first
 set half_gap [expr {$diff_space / 2.0}]
@@ -106,8 +147,7 @@ set load_pitch [expr {$load_w + $load_space}]
 set near_x [expr {$load_pitch / 2.0}]
 set far_x  [expr {$near_x + 2 * $trunk_pitch}]
 set tail_x [expr {$far_x + 2 * $trunk_pitch}]
-set last [high [lmap c [dict get $right contacts] { if {[lindex $c 1] eq "DUMMY"} continue; lindex $c 0 }]]
-set input_x [expr {max($tail_x + 2 * $trunk_pitch, $last + $trunk_pitch)}]
+set input_x [expr {$cap_outer - $trunk_pitch}]
 
 # drains: on each half, the output whose load stands above that half on the near track and the
 # other on the far one; the tail across both halves
@@ -125,18 +165,19 @@ foreach half {left right} sign {-1 1} near_net {OUTP OUTN} far_net {OUTN OUTP} {
 }
 set tail_xs [concat [contacts_of $left tail] [contacts_of $right tail]]
 foreach x $tail_xs { via1 $x $pair_mid }
-track $pair_mid $tail_xs
+track $pair_mid $tail_xs [expr {-$tail_x}] $tail_x
 foreach sign {-1 1} { via2 [expr {$sign * $tail_x}] $pair_mid }
 
 # gates: above and below the row two tracks each. On each half the net whose nearest pad lies
 # farther from the axis takes the inner track, the other the outer one; at the axis the two
 # nets change tracks, on metal 3 the far net above the row and the near net below it.
 set gate_top {}
+set gate_outer {}
 foreach side {top bottom} sign {1 -1} over {far near} {
   set inner_y [dict get $left pad_$side]
   set outer_y [expr {$inner_y + $sign * $gate_pitch}]
   set nearest {}
-  foreach net {INP INN} { lappend nearest [list $net [high [pads_of $left $side $net]]] }
+  foreach net {gp gn} { lappend nearest [list $net [high [pads_of $left $side $net]]] }
   set nearest [lsort -real -decreasing -index 1 $nearest]
   lassign [lindex $nearest 0] near p1
   lassign [lindex $nearest 1] far p2
@@ -184,7 +225,9 @@ foreach side {top bottom} sign {1 -1} over {far near} {
   }
   foreach sign_x {-1 1} { via2 [expr {$sign_x * $input_x}] $inner_y }
   dict set gate_top $side $inner_y
+  dict set gate_outer $side $outer_y
 }
+if {$pin_left ne "gp"} { error "gp must take the left trunk" }
 set pair_top [expr {[dict get $left pad_top] + $gate_pitch + $track_width / 2.0}]
 
 # ---------------------------------------------------------------------------------------------
@@ -280,11 +323,116 @@ foreach {name bb} $loads {
   } else {
     # dummy: both ends on the supply
     rect m1 [expr {[lindex $bb 0] + 0.1}] $yb [expr {[lindex $bb 2] - 0.1}] $load_top
+    set dummy_yb $yb
   }
 }
 set rail_x1 [expr {[lindex [dict get $loads RLDL] 0] + 0.1}]
 set rail_x2 [expr {[lindex [dict get $loads RLDR] 2] - 0.1}]
 hwire m1 $rail_x1 $rail_x2 $load_top 1.0
+
+# ---------------------------------------------------------------------------------------------
+# Below the pair, on the axis: the vcm capacitor, the bias lines, the vcm divider in columns with a
+# gate resistor at each end of the row; the coupling capacitors at the bottom.
+# vcm capacitor turned so that its bottom plate's strip faces the pair; its top plate is vcm
+lassign $cm_cap cmw cml
+set cm [place XCCM sky130_fd_pr__cap_mim_m3_1 0 -400 w $cmw l $cml orient {{rotate 270}}]
+set cm_top [expr {[dict get $gate_outer bottom] - 0.2 - $cm_gap}]
+select cell XCCM
+box values {*}[select bbox]
+move to [gr [expr {-([lindex $cm 2] - [lindex $cm 0]) / 2.0}]] [gr [expr {$cm_top - ([lindex $cm 3] - [lindex $cm 1])}]]
+set cm [select bbox]
+select clear
+set cm_bottom [lindex $cm 1]
+
+# bias lines across the block: VSS nearest the capacitor, vcm far enough for its via to the top
+# plate, VDD below
+set vss_y [expr {$cm_bottom - $line_pitch}]
+set vcm_y [expr {$cm_bottom - $mim_clear}]
+set vdd_y [expr {$vcm_y - $line_pitch}]
+
+# resistor columns, their upper ends in one row under the lines: the divider's upper resistor from
+# the left, then its lower one; gp's and gn's resistors at the row's ends
+lassign $gate_res gw gl
+lassign $cm_res cw upper_l lower_l
+set upper_n [expr {round($upper_l / double($cm_column))}]
+set lower_n [expr {round($lower_l / double($cm_column))}]
+if {$upper_n * $cm_column != $upper_l || $lower_n * $cm_column != $lower_l || $upper_n % 2 || $lower_n % 2} {
+  error "the divider's resistors need an even number of $cm_column um columns"
+}
+if {$gw != $cw} { error "the gate and divider resistors share one column pitch" }
+set columns [expr {$upper_n + $lower_n}]
+set col_pitch [expr {$cw + $res_space}]
+set col_top [expr {$vdd_y - $line_pitch}]
+set col_x {}
+for {set k 0} {$k < $columns} {incr k} {
+  set x [expr {($k - ($columns - 1) / 2.0) * $col_pitch}]
+  set bb [column XRCM$k $cw $cm_column $x $col_top]
+  lappend col_x $x
+  lappend col_ends [terminal $bb $cm_column top] [terminal $bb $cm_column bottom]
+}
+set gate_x [expr {($columns + 1) / 2.0 * $col_pitch}]
+set rgp [column XRGP $gw $gl [expr {-$gate_x}] $col_top]
+set rgn [column XRGN $gw $gl $gate_x $col_top]
+set pad_y [lindex [terminal $rgp $gl top] 1]
+# serpentine: bottom joins from the first column, top joins from the second
+for {set k 0} {$k < $columns - 1} {incr k} {
+  set end [expr {$k % 2 ? 0 : 1}]
+  lassign [lindex $col_ends [expr {2 * $k + $end}]] xa ya
+  lassign [lindex $col_ends [expr {2 * $k + 2 + $end}]] xb yb
+  hwire m1 $xa $xb $ya 0.4
+}
+# taps up to the lines: VDD at the first column, vcm between the two resistors and at both gate
+# resistors, VSS at the last column
+proc tap {x y1 y2} {
+  vwire m1 $x $y1 $y2 0.26
+  via1 $x $y2 v
+}
+set vcm_x [expr {([lindex $col_x [expr {$upper_n - 1}]] + [lindex $col_x $upper_n]) / 2.0}]
+tap [lindex $col_x 0] $pad_y $vdd_y
+tap $vcm_x $pad_y $vcm_y
+tap [lindex $col_x end] $pad_y $vss_y
+foreach sign {-1 1} { tap [expr {$sign * $gate_x}] $pad_y $vcm_y }
+hwire m2 [expr {-$gate_x - 0.2}] [expr {$gate_x + 0.2}] $vcm_y $track_width
+# vcm to the capacitor's top plate on the axis; its bottom plate down to the VSS line at both sides
+via2 0 $vcm_y
+via3 0 $vcm_y
+vwire m3 0 [expr {$vcm_y - 0.35}] [expr {$vcm_y + 0.35}] $trunk_width
+vwire m4 0 $vcm_y [expr {$cm_bottom + 2.0}] $trunk_width
+set bridge_x [expr {([lindex $cm 2] - [lindex $cm 0]) / 4.0}]
+foreach sign {-1 1} {
+  via2 [expr {$sign * $bridge_x}] $vss_y
+  vwire m3 [expr {$sign * $bridge_x}] [expr {$vss_y - 0.2}] [expr {$cm_bottom + 0.1}] $trunk_width
+}
+
+# VDD: a strap on metal 3 down each side from the load dummies to the VDD line
+set strap_x [expr {($gate_x + $input_x) / 2.0}]
+foreach sign {-1 1} {
+  set x [expr {$sign * $strap_x}]
+  stack12 $x $dummy_yb
+  vwire m3 $x [expr {$vdd_y - 0.2}] [expr {$dummy_yb + 0.2}] $trunk_width
+  via2 $x $vdd_y
+}
+hwire m2 [expr {-$strap_x - 0.2}] [expr {$strap_x + 0.2}] $vdd_y $track_width
+
+# coupling capacitors under the gate resistors, clear of their stubs to the trunks
+set stub_y [lindex [terminal $rgp $gl bottom] 1]
+set cc_top [expr {$stub_y - $mim_clear}]
+foreach name {XCCP XCCN} {
+  select cell $name
+  move n [gr [expr {$cc_top - [lindex [select bbox] 3]}]]
+  set $name [select bbox]
+  select clear
+}
+foreach sign {-1 1} {
+  set xr [expr {$sign * $gate_x}]
+  set xt [expr {$sign * $input_x}]
+  stack12 $xr $stub_y
+  hwire m3 $xr $xt $stub_y $trunk_width
+  vwire m3 $xt [expr {$cc_top - 0.6}] [expr {[dict get $gate_top top] + 0.2}] $trunk_width
+}
+net_label gp m3 [expr {-$input_x}] $stub_y
+net_label gn m3 $input_x $stub_y
+net_label vcm m2 [expr {-$gate_x / 2.0}] $vcm_y
 
 # ---------------------------------------------------------------------------------------------
 # The ring: one substrate tap around everything, the ground tracks and dummies tied to its sides
@@ -312,12 +460,17 @@ foreach {name row} $mirror {
 }
 dummy_to_ring pl_0 $ring_left
 dummy_to_ring pr_0 $ring_right
+track $vss_y {} $ring_left $ring_right
+via1 $ring_left $vss_y
+via1 $ring_right $vss_y
 
-# ports: inputs at the bottom edge, outputs and reference at the top
-foreach sign {-1 1} net [list $pin_left $pin_right] {
-  set x [expr {$sign * $input_x}]
-  vwire m3 $x $ry1 [expr {[dict get $gate_top top] + 0.2}] $trunk_width
-  port_label $net m3 $x [expr {$ry1 + 0.2}]
+# ports: inputs at the bottom edge, each up the middle of its capacitor's top plate (square, the
+# strip beside it); outputs and reference at the top
+foreach name {XCCP XCCN} net {INP INN} {
+  lassign [set $name] x1 y1 x2 y2
+  set x [expr {$name eq "XCCP" ? $x2 - ($y2 - $y1) / 2.0 : $x1 + ($y2 - $y1) / 2.0}]
+  vwire m4 $x $ry1 [expr {$y1 + 2.0}] $trunk_width
+  port_label $net m4 $x [expr {$ry1 + 0.2}]
 }
 foreach sign {-1 1} net {OUTP OUTN} {
   set x [expr {$sign * $near_x}]
