@@ -489,6 +489,65 @@ its source track and contacts along the row). The buffer's own bench reads at le
 drive bench, which also judges the plan's 450 mV target, and the chain bench were run at tt only; no
 other corner and no mismatch sample of the whole chain was run on the drawn buffers.
 
+**AC-coupled input.** The latch outputs' DC offset (load and sample-pair mismatch) moved the buffers'
+zero crossings and so the duty cycles; the buffer's input is now AC-coupled: a 10 x 10 um MIM capacitor
+from each input to its gate (top plate on the latch side), 10 kohm from each gate to vcm, and vcm from a
+divider of 28.8 and 71.2 kohm (0.71 VDD, 18 uA) with 0.46 pF to ground. The input pair grew to 48/0.25 um
+in 8 um fingers. Figures below are from `signoff extract signoff/pinqo_buf.toml pinqo_buf`, `signoff run
+signoff/pinqo_buf.toml --only drc,lvs,pex` and `signoff sim signoff/pinqo_buf.toml buf` at each step,
+2026-12-25, with --out in a scratch folder.
+
+**The pair's tail track stopped short of the tail trunks.** Symptom: "12 nets in the layout, 11 in the
+schematic; unmatched nets of the layout: net@(-3.67,1.44) (2 nfet_01v8 source/drain), ...". Cause: the
+new pair row is 10.6 um wide, narrower than the tail trunks at ±5.9 um, and its tail track ran over its
+own contacts only, so the trunks' vias stood beside it. Fix: the track runs on to both trunks.
+
+**Two DRC errors at the vcm via and a label on a via.** Symptom: Magic's count of 5 (met3.6 at the via
+from the vcm line to the capacitor's top plate, met4.2 and met4.5b beside it) and "Moving label vcm from
+metal2 to via2". Cause: the script moved the vcm capacitor with `move by`, which Magic does not know (it
+read a coordinate of 0), so the capacitor stood on the vcm riser; the via's metal 3 pad alone is under
+metal 3's least area; the label stood on the via.
+Fix: the capacitor moves with `move to`, the pad is lengthened to 0.7 um, the label sits off the via.
+
+**gn coupled more to ground than gp.** Symptom: VSS to gn 12.14 fF against VSS to gp 12.02 fF (0.12 fF)
+with the vcm capacitor 0.5 um below the pair's lowest metal. Cause: below the pair row gn changes tracks on
+metal 3, just above the capacitor's bottom-plate strip, which is ground. Fix: the capacitor stands 1.5 um
+lower (cm_gap): 12.07 against 11.98 fF (0.091 fF). Scanned: cm_gap 1.0, 2.5 and 4.0 um gave 0.099, 0.086
+and 0.091 fF, and a 2 um gap above the pair (row_gap) 0.083 fF; the rest comes from the pair's two
+crossovers, gp's above the row and gn's below it, as in the earlier layout (0.096 fF between INP and INN
+to ground there). Largest other P/N differences: OUTP and OUTN to RREF 1.819 and 1.737 fF (0.082, as
+before) and to VSS 3.289 and 3.368 fF (0.079).
+
+**The MIM capacitors cannot stand over the resistors.** The kit's deck forbids any poly, local
+interconnect or metal 1 edge under a MIM's plate (capm.10), so the vcm capacitor sits between the pair and
+the resistor row, and the coupling capacitors below the row. With 210 um of 0.69 um poly in the divider
+the block grew from 975.4 to 2842.7 um² (29.6 x 96.1 um). This was read from the deck before drawing; no
+failing layout was drawn.
+
+**The buf bench's gates did not start settled.** Symptom: with the gates started at vcm plus and minus
+half the source's initial differential (0.6 V), the mean gate differential was -165 mV in the first period
+and decayed with 3.4 ns, -8 mV still at the judged window's start; swing_mv read 542.5 against 537.5 mV
+settled (schematic at tt, a copy of the deck writing the gates out). Cause: the coupling capacitors then
+hold no charge, but the gates' own capacitance holds the full differential, where it holds the coupling
+ratio's share (0.59 to 0.66) when settled. Fix: the gates start at the ratio's share of the differential;
+the deck finds the ratio from a first run of 20 periods. The mean left over the judged window is 0.2 mV
+(extracted at tt).
+
+**The divider's benches do not start the coupled gates.** Symptom: `signoff sim signoff/pinqo.toml drive
+--corner ss_hot --samples 0` on the coupled buffers printed swing_mv = 0: the division test read an I
+spread of 0.132 input cycles and a drift of -0.063 (ratio 1.993). Cause: the deck's .ic on the latch
+outputs (0.3 V apart) leaves each buffer's gates with that differential charge, which decays through the
+run (4 ns and 40 input periods) and moves the buffer outputs' crossings. A copy of that run with .ic on xbufi and xbufq's gp
+and gn (vcm ± 0.66 x 0.15 V) divided (spread 0.017, ratio 2.0005) and read 457.9 mV, 8 mV over the
+450 mV target of buffer_swing_target. Not fixed here: every bench of signoff/pinqo.toml that starts the
+latch outputs apart needs the same start for the buffers' gates.
+
+**Swing.** The buf bench reads 478.4 mV at tt, 500.3 at ss_cold, 433.7 at ss_hot and 495.2 at ff_cold on
+the extracted buffer (inputs 363.2, 324.3, 317.1 and 419.5 mV; gates 227.1, 211.5, 209.7 and 247.1 mV),
+against 548.6, 551.2, 497.5 and 550.3 mV before the coupling behind the latch's earlier 26.5 um load
+(`signoff sim signoff/pinqo_buf.toml buf` at the four corners). The gates see 0.59 to 0.66 of the input
+swing.
+
 ## I/Q matching on the extracted core
 
 **The first drawn core doubled the I/Q phase error's spread.** Symptom: with the core drawn as the
