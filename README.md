@@ -37,8 +37,8 @@ run; verdicts SIGNOFF OPEN for pinqo and SIGNOFF PASS for pinqo_div). The datash
 corner from the same run. Each figure is the worst over the
 corners the row names. Every bench simulates the divider core extracted from its layout in the same run
 (capacitance only); the VCO, bias block and buffers are hand-written schematics with junction areas and
-estimated wire loads. The buffers have been drawn since that run; the Layout section gives their own
-sign-off and the chain's figures at tt on them. Note that signoff's report words every row "met on the schematic" in this
+estimated wire loads. The buffers have been drawn and AC-coupled since that run; the Layout section gives
+their own sign-off and the chain's figures at tt on the drawn buffers before the coupling. Note that signoff's report words every row "met on the schematic" in this
 configuration of kind models, also where the bench's netlist holds the extracted core (the run folders'
 cells.spice show it); the Netlist column below says what was simulated.
 
@@ -127,25 +127,37 @@ tail row, between the latches and at their outer edges, surrounds the core. The 
 
 The output buffer is drawn by layout/pinqo_buf.tcl; both scripts take their drawing helpers (grid, wires,
 vias, generator cells, the MOS row) from layout/draw.tcl. One layout serves the I and the Q buffer. Its two
-halves are mirror images about the buffer's vertical axis with P and N swapped. The input pair is one row
-of two-finger units A B A B from each end, with a dummy at each end; each half stands on its own
-diffusion, so that the gate contacts, which the generator alternates above and below the row at
-L = 0.15 um, mirror as well. On each half one input takes the inner gate track and the other the outer
-one, and the two change tracks at the axis in one crossover above the row (INP on metal 3) and one below
-it (INN on metal 3). Each output collects the drains of the half below its own load directly and those of
-the other half through a riser and a jog across the axis above the tail mirror (OUTP on metal 2, OUTN on
-metal 4, at the same height). The tail mirror is three rows, common-centroid about the diode unit at the
-middle row's centre; 41 units cannot stand symmetric about one diode unit, so one tail unit's two fingers
-sit at the two ends of the middle row, and the schematic keeps its 41 units (LVS merges the fingers). The
-loads stand side by side above the mirror with a dummy at each end, and one substrate ring surrounds the
-block. The inputs enter at the bottom edge (INP at x = −8.665 um, INN at +8.665 um, metal 3); OUTP, OUTN
-(x = ∓3.105 um) and RREF (x = 0) leave at the top edge on metal 3. Every P/N pair of extracted couplings
-agrees within 0.1 fF, and each input carries 11.0 fF of wiring, each output 19.1 fF.
+halves are mirror images about the buffer's vertical axis with P and N swapped. Each input is AC-coupled:
+a MIM capacitor from the input (its top plate) to the gate (gp, gn), 10 kohm from each gate to vcm, and vcm
+from a divider on the supply (0.71 VDD) held by a 0.46 pF capacitor. From the bottom edge up: the two
+coupling capacitors side by side, mirror images with their bottom plate's contact strips outside, each
+under its gate's metal 3 trunk; a row of 0.69 um poly columns, the divider's 14 columns of 15 um in
+series with a gate resistor at each end of the row; three bias lines across the block (VDD, vcm, VSS);
+the vcm capacitor on the axis; the input pair; the tail mirror; the loads. The input pair is one row of
+8 um two-finger units, A and B in turn with MN's unit next to the axis on the left half, and a dummy at
+each end; each half stands on its own diffusion, so that the gate contacts, which the generator alternates
+above and below the row at L = 0.25 um, mirror as well. On each half one gate takes the inner gate track and
+the other the outer one, and the two change tracks at the axis in one crossover above the row (gp on
+metal 3) and one below it (gn on metal 3). Each output collects the drains of the half below its own load
+directly and those of the other half through a riser and a jog across the axis above the tail mirror (OUTP
+on metal 2, OUTN on metal 4, at the same height). The tail mirror is three rows, common-centroid about the
+diode unit at the middle row's centre; 41 units cannot stand symmetric about one diode unit, so one tail
+unit's two fingers sit at the two ends of the middle row, and the schematic keeps its 41 units (LVS merges
+the fingers). The loads stand side by side above the mirror with a dummy at each end; a metal 3 strap down
+each side brings VDD from the load dummies to the VDD line, and one substrate ring surrounds the block. The
+MIM capacitors keep off every resistor (capm.10) and keep unrelated metal 3 1.34 um away (capm.11). The
+inputs enter at the bottom edge on metal 4, each up the middle of its capacitor's top plate (INP at
+x = −5.9 um, INN at +5.9 um); OUTP, OUTN (x = ∓3.105 um) and RREF (x = 0) leave at the top edge on metal 3.
+The labels gp, gn and vcm name the inner nets, so that benches can start them (v(xbuf.gp)). Every P/N pair
+of extracted couplings agrees within 0.1 fF (largest: gn and gp to VSS, 12.070 and 11.979 fF; OUTP and
+OUTN to RREF, 1.819 and 1.737 fF); each input carries 10.9 fF of wiring, 9.6 fF of it to its own gate, and
+each output 19.5 fF.
 
 A top level places the I buffer left of the core and the Q buffer right of it, as its mirror image about
 the core's axis. The I buffer is turned a quarter turn counterclockwise, so that its input edge faces the
 core's left edge, with its axis halfway between the core's IP and IN ports (band tracks 1 and 5, 3.2 um
-apart); IP then runs to INP and IN to INN over wires that are mirror images about that axis. The Q buffer
+apart); IP then runs to INP and IN to INN (11.8 um apart on metal 4) over wires that are mirror images
+about that axis. The Q buffer
 faces the core's right edge in the same way, with its axis halfway between QP and QN (tracks 3 and 7),
 which lies 1.6 um higher. The Q path from the core's outputs to the buffer's outputs is then the I path
 mirrored about the core's axis and raised by those 1.6 um, with every length the same. No top level is
@@ -153,25 +165,29 @@ drawn yet.
 
 ![Output buffer layout](doc/plots/pinqo_buf_layout.png)
 
-| Item | Result (`signoff run signoff/pinqo_buf.toml` on commit 0a105a8, 2026-12-25) |
+| Item | Result (`signoff run signoff/pinqo_buf.toml` on commit 1132762, 2026-12-25) |
 |---|---|
-| Size | 28.8 um x 33.9 um (GDS bounding box), pinqo_buf.area_um2 = 975.4 um² |
+| Size | 29.6 um x 96.1 um (GDS bounding box), pinqo_buf.area_um2 = 2842.7 um² |
 | DRC | Magic full rules and the kit's KLayout deck: no errors |
-| LVS | match, 6 devices and 7 ports |
-| Extraction | capacitance only, pinqo_buf.wiring_fF = 122.0 fF |
-| buffer_swing, tt | 548.6 mV (inputs 318.7 mV peak differential) |
-| buffer_swing, ss_cold | 551.2 mV (inputs 286.4 mV) |
-| buffer_swing, ss_hot | 497.5 mV (inputs 278.8 mV), the worst (limit 300 mV) |
-| buffer_swing, ff_cold | 550.3 mV (inputs 377.1 mV) |
-| Layout fault | layout_pair_finger caught by LVS (xmp W = 30 um against 32 um) |
-| Verdict | SIGNOFF FAIL, on the lock check alone: the locked limits of the VCO's drawn block (pinqo_vco.limits.toml) have no copy in signoff/ yet, so the lock fails in every configuration; every other check passed |
+| LVS | match, 13 devices and 7 ports |
+| Extraction | capacitance only, pinqo_buf.wiring_fF = 211.8 fF |
+| buffer_swing, tt | 478.4 mV (inputs 363.2 mV peak differential, gates 227.1 mV) |
+| buffer_swing, ss_cold | 500.2 mV (inputs 324.2 mV, gates 211.4 mV) |
+| buffer_swing, ss_hot | 433.7 mV (inputs 317.1 mV, gates 209.7 mV), the worst (limit 300 mV) |
+| buffer_swing, ff_cold | 495.1 mV (inputs 419.5 mV, gates 247.1 mV) |
+| Layout fault | layout_pair_finger caught by LVS (xmn W = 40 um against 48 um) |
+| Verdict | SIGNOFF PASS |
 
 The swing figures come from the buffer's extracted netlist and the bench benches/buf.sp, which drives
-each input through the latch's load resistor with trapezoids at the divider's common mode, period and
-edge time (its comment gives the figures and their run). With both buffers drawn, the chain bench at tt
-reads an I/Q phase error of −0.0185 deg and the drive bench a weaker-buffer swing of 610.1 mV
-(`signoff sim signoff/pinqo.toml chain` and `drive`, `--corner tt --samples 0`, commit 0a105a8, extracted
-core and buffers); doc/design-notes.md compares them with the schematic buffers.
+each input through the latch's load resistor (5.73 x 17.7 um) with trapezoids at the divider's common
+mode, period and edge time (its comment gives the figures and their run), and starts the gates with no
+differential charge on them. Before the AC coupling, with both buffers drawn, the chain bench at tt read
+an I/Q phase error of −0.0185 deg and the drive bench a weaker-buffer swing of 610.1 mV (`signoff sim
+signoff/pinqo.toml chain` and `drive`, `--corner tt --samples 0`, commit 0a105a8, extracted core and
+buffers); doc/design-notes.md compares them with the schematic buffers. The chain's benches do not start
+the AC-coupled buffers' gates yet: a drive run at ss_hot on them fails the division test, and a copy of it
+that starts the gates reads 457.9 mV (doc/design-notes.md, Output buffer layout). No other bench of
+signoff/pinqo.toml was run on the AC-coupled buffers.
 
 ## Commands
 

@@ -540,12 +540,14 @@ outputs (0.3 V apart) leaves each buffer's gates with that differential charge, 
 run (4 ns and 40 input periods) and moves the buffer outputs' crossings. A copy of that run with .ic on xbufi and xbufq's gp
 and gn (vcm ± 0.66 x 0.15 V) divided (spread 0.017, ratio 2.0005) and read 457.9 mV, 8 mV over the
 450 mV target of buffer_swing_target. Not fixed here: every bench of signoff/pinqo.toml that starts the
-latch outputs apart needs the same start for the buffers' gates.
+latch outputs apart needs the same start for the buffers' gates. The core bench, which loads the core with
+the buffers' schematic, read core_current = 1.8325 mA at tt on the coupled buffers (`signoff sim
+signoff/pinqo_div.toml core --corner tt --samples 0`).
 
-**Swing.** The buf bench reads 478.4 mV at tt, 500.3 at ss_cold, 433.7 at ss_hot and 495.2 at ff_cold on
-the extracted buffer (inputs 363.2, 324.3, 317.1 and 419.5 mV; gates 227.1, 211.5, 209.7 and 247.1 mV),
+**Swing.** The buf bench reads 478.4 mV at tt, 500.2 at ss_cold, 433.7 at ss_hot and 495.1 at ff_cold on
+the extracted buffer (inputs 363.2, 324.2, 317.1 and 419.5 mV; gates 227.1, 211.4, 209.7 and 247.1 mV),
 against 548.6, 551.2, 497.5 and 550.3 mV before the coupling behind the latch's earlier 26.5 um load
-(`signoff sim signoff/pinqo_buf.toml buf` at the four corners). The gates see 0.59 to 0.66 of the input
+(`signoff run signoff/pinqo_buf.toml` on commit 1132762, SIGNOFF PASS). The gates see 0.59 to 0.66 of the input
 swing.
 
 ## I/Q matching on the extracted core
