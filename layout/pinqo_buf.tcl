@@ -97,6 +97,12 @@ proc column {name width length x ytop} {
   return $bb
 }
 
+# a resistor end up to a line on metal 2
+proc tap {x y1 y2} {
+  vwire m1 $x $y1 $y2 0.26
+  via1 $x $y2 v
+}
+
 # a label naming an inner net
 proc net_label {name layer x y} {
   box values [gr [expr {$x - 0.1}]] [gr [expr {$y - 0.1}]] [gr [expr {$x + 0.1}]] [gr [expr {$y + 0.1}]]
@@ -106,18 +112,37 @@ proc net_label {name layer x y} {
 load pinqo_buf
 
 # ---------------------------------------------------------------------------------------------
-# Coupling capacitors, mirror images with the bottom plate's contact strip outside, placed here for
-# their width and moved under the bias later; each gate trunk lands on its strip
+# Capacitors first, for their sizes, where nothing else stands; moved into place below the pair later.
+# The coupling capacitors are mirror images with the bottom plate's contact strip outside; the vcm
+# capacitor is turned so that its strip faces the pair.
 lassign $coupling_cap ccw ccl
-set half_cap_gap [expr {$cap_gap / 2.0}]
-set ccn [place XCCN sky130_fd_pr__cap_mim_m3_1 $half_cap_gap -300 w $ccw l $ccl]
+lassign $cm_cap cmw cml
+set ccn [place XCCN sky130_fd_pr__cap_mim_m3_1 0 -300 w $ccw l $ccl]
+set ccp [place XCCP sky130_fd_pr__cap_mim_m3_1 -100 -300 w $ccw l $ccl orient sideways]
+set cm [place XCCM sky130_fd_pr__cap_mim_m3_1 0 -400 w $cmw l $cml orient {{rotate 270}}]
 set cap_width [expr {[lindex $ccn 2] - [lindex $ccn 0]}]
-set ccp [place XCCP sky130_fd_pr__cap_mim_m3_1 [expr {-$half_cap_gap - $cap_width}] -300 w $ccw l $ccl orient sideways]
-set cap_outer [lindex $ccn 2]
+set cm_half [expr {([lindex $cm 2] - [lindex $cm 0]) / 2.0}]
+
+# resistor columns: the divider's upper and lower resistors in columns of one length, a gate
+# resistor at each end of the row
+lassign $gate_res gw gl
+lassign $cm_res cw upper_l lower_l
+set upper_n [expr {round($upper_l / double($cm_column))}]
+set lower_n [expr {round($lower_l / double($cm_column))}]
+if {$upper_n * $cm_column != $upper_l || $lower_n * $cm_column != $lower_l || $upper_n % 2 || $lower_n % 2} {
+  error "the divider's resistors need an even number of $cm_column um columns"
+}
+if {$gw != $cw} { error "the gate and divider resistors share one column pitch" }
+set columns [expr {$upper_n + $lower_n}]
+set col_pitch [expr {$cw + $res_space}]
+set gate_x [expr {($columns + 1) / 2.0 * $col_pitch}]
+# the VDD straps beside the gate resistors and clear of the vcm capacitor
+set strap_min [expr {max($gate_x + 1.0, $cm_half + $mim_clear)}]
 
 # ---------------------------------------------------------------------------------------------
-# Input pair: one row of two-finger units, A and B in turn, each half on its own diffusion. The right half is the left one turned over with A and B swapped, so that the gate
-# contacts, which the generator alternates top and bottom at this length, mirror as well.
+# Input pair: one row of two-finger units, A and B in turn, each half on its own diffusion. The right
+# half is the left one turned over with A and B swapped, so that the gate contacts, which the generator
+# alternates top and bottom at this length, mirror as well.
 lassign [finger $pair] pw pl pnf
 if {$pnf % 2} { error "the pair needs two-finger units" }
 set unit_a [list MP 2 gp OUTN tail]
@@ -141,13 +166,17 @@ set right [shift_row pr $right $half_gap]
 set right [mirror_row pr $right]
 
 # verticals on metal 3: each output's near riser under its load and far riser, the tail trunks,
-# the input trunks beyond the pair's last contacts; the left ones at minus these
+# the gate trunks beyond the pair's last contacts; the left ones at minus these
 lassign $load_res load_w load_l
 set load_pitch [expr {$load_w + $load_space}]
 set near_x [expr {$load_pitch / 2.0}]
 set far_x  [expr {$near_x + 2 * $trunk_pitch}]
 set tail_x [expr {$far_x + 2 * $trunk_pitch}]
-set input_x [expr {$cap_outer - $trunk_pitch}]
+# gate trunks outside the straps, each over its coupling capacitor's strip
+set last [high [lmap c [dict get $right contacts] { if {[lindex $c 1] eq "DUMMY"} continue; lindex $c 0 }]]
+set input_x [expr {max($tail_x + 2 * $trunk_pitch, $last + $trunk_pitch, $strap_min + $trunk_pitch,
+  $cap_width + $cap_gap / 2.0 - $trunk_pitch)}]
+set strap_x [expr {max($strap_min, min(($gate_x + $input_x) / 2.0, $input_x - $trunk_pitch))}]
 
 # drains: on each half, the output whose load stands above that half on the near track and the
 # other on the far one; the tail across both halves
@@ -333,13 +362,11 @@ hwire m1 $rail_x1 $rail_x2 $load_top 1.0
 # ---------------------------------------------------------------------------------------------
 # Below the pair, on the axis: the vcm capacitor, the bias lines, the vcm divider in columns with a
 # gate resistor at each end of the row; the coupling capacitors at the bottom.
-# vcm capacitor turned so that its bottom plate's strip faces the pair; its top plate is vcm
-lassign $cm_cap cmw cml
-set cm [place XCCM sky130_fd_pr__cap_mim_m3_1 0 -400 w $cmw l $cml orient {{rotate 270}}]
+# vcm capacitor on the axis; its top plate is vcm
 set cm_top [expr {[dict get $gate_outer bottom] - 0.2 - $cm_gap}]
 select cell XCCM
 box values {*}[select bbox]
-move to [gr [expr {-([lindex $cm 2] - [lindex $cm 0]) / 2.0}]] [gr [expr {$cm_top - ([lindex $cm 3] - [lindex $cm 1])}]]
+move to [gr [expr {-$cm_half}]] [gr [expr {$cm_top - ([lindex $cm 3] - [lindex $cm 1])}]]
 set cm [select bbox]
 select clear
 set cm_bottom [lindex $cm 1]
@@ -352,16 +379,6 @@ set vdd_y [expr {$vcm_y - $line_pitch}]
 
 # resistor columns, their upper ends in one row under the lines: the divider's upper resistor from
 # the left, then its lower one; gp's and gn's resistors at the row's ends
-lassign $gate_res gw gl
-lassign $cm_res cw upper_l lower_l
-set upper_n [expr {round($upper_l / double($cm_column))}]
-set lower_n [expr {round($lower_l / double($cm_column))}]
-if {$upper_n * $cm_column != $upper_l || $lower_n * $cm_column != $lower_l || $upper_n % 2 || $lower_n % 2} {
-  error "the divider's resistors need an even number of $cm_column um columns"
-}
-if {$gw != $cw} { error "the gate and divider resistors share one column pitch" }
-set columns [expr {$upper_n + $lower_n}]
-set col_pitch [expr {$cw + $res_space}]
 set col_top [expr {$vdd_y - $line_pitch}]
 set col_x {}
 for {set k 0} {$k < $columns} {incr k} {
@@ -370,7 +387,6 @@ for {set k 0} {$k < $columns} {incr k} {
   lappend col_x $x
   lappend col_ends [terminal $bb $cm_column top] [terminal $bb $cm_column bottom]
 }
-set gate_x [expr {($columns + 1) / 2.0 * $col_pitch}]
 set rgp [column XRGP $gw $gl [expr {-$gate_x}] $col_top]
 set rgn [column XRGN $gw $gl $gate_x $col_top]
 set pad_y [lindex [terminal $rgp $gl top] 1]
@@ -383,10 +399,6 @@ for {set k 0} {$k < $columns - 1} {incr k} {
 }
 # taps up to the lines: VDD at the first column, vcm between the two resistors and at both gate
 # resistors, VSS at the last column
-proc tap {x y1 y2} {
-  vwire m1 $x $y1 $y2 0.26
-  via1 $x $y2 v
-}
 set vcm_x [expr {([lindex $col_x [expr {$upper_n - 1}]] + [lindex $col_x $upper_n]) / 2.0}]
 tap [lindex $col_x 0] $pad_y $vdd_y
 tap $vcm_x $pad_y $vcm_y
@@ -405,7 +417,6 @@ foreach sign {-1 1} {
 }
 
 # VDD: a strap on metal 3 down each side from the load dummies to the VDD line
-set strap_x [expr {($gate_x + $input_x) / 2.0}]
 foreach sign {-1 1} {
   set x [expr {$sign * $strap_x}]
   stack12 $x $dummy_yb
@@ -414,12 +425,15 @@ foreach sign {-1 1} {
 }
 hwire m2 [expr {-$strap_x - 0.2}] [expr {$strap_x + 0.2}] $vdd_y $track_width
 
-# coupling capacitors under the gate resistors, clear of their stubs to the trunks
+# coupling capacitors under the gate resistors, clear of their stubs to the trunks, each strip under
+# its trunk
 set stub_y [lindex [terminal $rgp $gl bottom] 1]
 set cc_top [expr {$stub_y - $mim_clear}]
-foreach name {XCCP XCCN} {
+set cc_outer [expr {$input_x + $trunk_pitch}]
+foreach name {XCCP XCCN} x [list [expr {-$cc_outer}] [expr {$cc_outer - $cap_width}]] {
   select cell $name
-  move n [gr [expr {$cc_top - [lindex [select bbox] 3]}]]
+  box values {*}[select bbox]
+  move to [gr $x] [gr [expr {$cc_top - ([lindex $ccn 3] - [lindex $ccn 1])}]]
   set $name [select bbox]
   select clear
 }
@@ -464,11 +478,11 @@ track $vss_y {} $ring_left $ring_right
 via1 $ring_left $vss_y
 via1 $ring_right $vss_y
 
-# ports: inputs at the bottom edge, each up the middle of its capacitor's top plate (square, the
-# strip beside it); outputs and reference at the top
+# ports: inputs at the bottom edge, each up the middle of its capacitor's top plate (w wide, 0.2 um
+# inside the plate's metal 3, the strip beside it); outputs and reference at the top
 foreach name {XCCP XCCN} net {INP INN} {
   lassign [set $name] x1 y1 x2 y2
-  set x [expr {$name eq "XCCP" ? $x2 - ($y2 - $y1) / 2.0 : $x1 + ($y2 - $y1) / 2.0}]
+  set x [expr {$name eq "XCCP" ? $x2 - 0.2 - $ccw / 2.0 : $x1 + 0.2 + $ccw / 2.0}]
   vwire m4 $x $ry1 [expr {$y1 + 2.0}] $trunk_width
   port_label $net m4 $x [expr {$ry1 + 0.2}]
 }

@@ -524,6 +524,20 @@ the resistor row, and the coupling capacitors below the row. With 210 um of 0.69
 the block grew from 975.4 to 2842.7 um² (29.6 x 96.1 um). This was read from the deck before drawing; no
 failing layout was drawn.
 
+**Resizing the coupled buffer.** The capacitors, the pair, the resistors and the divider's column length
+are variables at the top of layout/pinqo_buf.tcl; the VDD straps, the gate trunks and the capacitors place
+themselves from the generated cells' sizes. Symptom: as first drawn, in scratch copies with the schematic
+changed alike, a 20 x 20 um vcm capacitor gave "MiM cap spacing to unrelated metal3" (capm.11) at the VDD
+straps, and 8 x 8 um coupling capacitors "Metal3 spacing < 0.3" between trunk and strap. Cause: the trunks
+followed the coupling capacitors' width alone, and the straps stood midway between trunk and gate
+resistor. Fix: the straps keep clear of the vcm capacitor and of the gate resistors, the trunks of the
+straps, and the coupling capacitors move under the trunks. Then every copy tried had Magic's count 0, an
+LVS match and P/N couplings within 0.097 fF: pair 64/0.25 um in 8 fingers; coupling 12 x 12 and vcm
+20 x 20 um; pair 40/0.3 um in 10 fingers with 8 x 8 and 12 x 12 um capacitors; coupling 8 x 12 um. The
+last also passed the kit's KLayout deck (`signoff run signoff/pinqo_buf.toml --only drc,lvs`); the
+others were not run through it. The drawn sizes came out the same before and after the fix (the two
+GDS files are equal layer by layer, and the extracted netlists line by line).
+
 **The buf bench's gates did not start settled.** Symptom: with the gates started at vcm plus and minus
 half the source's initial differential (0.6 V), the mean gate differential was -165 mV in the first period
 and decayed with 3.4 ns, -8 mV still at the judged window's start; swing_mv read 542.5 against 537.5 mV
