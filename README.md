@@ -165,7 +165,7 @@ drawn yet.
 
 ![Output buffer layout](doc/plots/pinqo_buf_layout.png)
 
-| Item | Result (`signoff run signoff/pinqo_buf.toml` on commit 1132762, 2026-12-25) |
+| Item | Result (`signoff run signoff/pinqo_buf.toml` on commit 5d57085, 2026-12-25) |
 |---|---|
 | Size | 29.6 um x 96.1 um (GDS bounding box), pinqo_buf.area_um2 = 2842.7 um² |
 | DRC | Magic full rules and the kit's KLayout deck: no errors |

@@ -561,7 +561,7 @@ signoff/pinqo_div.toml core --corner tt --samples 0`).
 **Swing.** The buf bench reads 478.4 mV at tt, 500.2 at ss_cold, 433.7 at ss_hot and 495.1 at ff_cold on
 the extracted buffer (inputs 363.2, 324.2, 317.1 and 419.5 mV; gates 227.1, 211.4, 209.7 and 247.1 mV),
 against 548.6, 551.2, 497.5 and 550.3 mV before the coupling behind the latch's earlier 26.5 um load
-(`signoff run signoff/pinqo_buf.toml` on commit 1132762, SIGNOFF PASS). The gates see 0.59 to 0.66 of the input
+(`signoff run signoff/pinqo_buf.toml` on commits 1132762 and 5d57085, SIGNOFF PASS, the same figures). The gates see 0.59 to 0.66 of the input
 swing.
 
 ## I/Q matching on the extracted core
