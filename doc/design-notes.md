@@ -506,16 +506,16 @@ own contacts only, so the trunks' vias stood beside it. Fix: the track runs on t
 from the vcm line to the capacitor's top plate, met4.2 and met4.5b beside it) and "Moving label vcm from
 metal2 to via2". Cause: the script moved the vcm capacitor with `move by`, which Magic does not know (it
 read a coordinate of 0), so the capacitor stood on the vcm riser; the via's metal 3 pad alone is under
-metal 3's least area; the label stood on the via.
-Fix: the capacitor moves with `move to`, the pad is lengthened to 0.7 um, the label sits off the via.
+metal 3's least area; the label stood on the via. Fix: the capacitor moves with `move to`, the pad is
+lengthened to 0.7 um, the label sits off the via.
 
 **gn coupled more to ground than gp.** Symptom: VSS to gn 12.14 fF against VSS to gp 12.02 fF (0.12 fF)
 with the vcm capacitor 0.5 um below the pair's lowest metal. Cause: below the pair row gn changes tracks on
 metal 3, just above the capacitor's bottom-plate strip, which is ground. Fix: the capacitor stands 1.5 um
 lower (cm_gap): 12.07 against 11.98 fF (0.091 fF). Scanned: cm_gap 1.0, 2.5 and 4.0 um gave 0.099, 0.086
-and 0.091 fF, and a 2 um gap above the pair (row_gap) 0.083 fF; the rest comes from the pair's two
-crossovers, gp's above the row and gn's below it, as in the earlier layout (0.096 fF between INP and INN
-to ground there). Largest other P/N differences: OUTP and OUTN to RREF 1.819 and 1.737 fF (0.082, as
+and 0.091 fF, and a 2 um gap above the pair (row_gap) 0.083 fF. The rest follows neither gap; presumably
+it comes from the pair's two crossovers, gp's above the row and gn's below it, whose surroundings differ,
+as in the earlier layout (0.096 fF between INP and INN to ground there); it was not traced further. Largest other P/N differences: OUTP and OUTN to RREF 1.819 and 1.737 fF (0.082, as
 before) and to VSS 3.289 and 3.368 fF (0.079).
 
 **The MIM capacitors cannot stand over the resistors.** The kit's deck forbids any poly, local
@@ -535,8 +535,8 @@ straps, and the coupling capacitors move under the trunks. Then every copy tried
 LVS match and P/N couplings within 0.097 fF: pair 64/0.25 um in 8 fingers; coupling 12 x 12 and vcm
 20 x 20 um; pair 40/0.3 um in 10 fingers with 8 x 8 and 12 x 12 um capacitors; coupling 8 x 12 um. The
 last also passed the kit's KLayout deck (`signoff run signoff/pinqo_buf.toml --only drc,lvs`); the
-others were not run through it. The drawn sizes came out the same before and after the fix (the two
-GDS files are equal layer by layer, and the extracted netlists line by line).
+others were not run through it. At the present sizes the layout came out the same before and after the
+fix (the two GDS files are equal layer by layer, and the extracted netlists line by line).
 
 **The buf bench's gates did not start settled.** Symptom: with the gates started at vcm plus and minus
 half the source's initial differential (0.6 V), the mean gate differential was -165 mV in the first period
@@ -551,9 +551,9 @@ the deck finds the ratio from a first run of 20 periods. The mean left over the 
 --corner ss_hot --samples 0` on the coupled buffers printed swing_mv = 0: the division test read an I
 spread of 0.132 input cycles and a drift of -0.063 (ratio 1.993). Cause: the deck's .ic on the latch
 outputs (0.3 V apart) leaves each buffer's gates with that differential charge, which decays through the
-run (4 ns and 40 input periods) and moves the buffer outputs' crossings. A copy of that run with .ic on xbufi and xbufq's gp
-and gn (vcm ± 0.66 x 0.15 V) divided (spread 0.017, ratio 2.0005) and read 457.9 mV, 8 mV over the
-450 mV target of buffer_swing_target. Not fixed here: every bench of signoff/pinqo.toml that starts the
+run (4 ns and 40 input periods) and moves the buffer outputs' crossings. A copy of that run with .ic on
+xbufi's and xbufq's gp and gn (vcm ± 0.66 x 0.15 V) divided (spread 0.017, ratio 2.0005) and read
+457.9 mV, 8 mV over the 450 mV target of buffer_swing_target. Not fixed here: every bench of signoff/pinqo.toml that starts the
 latch outputs apart needs the same start for the buffers' gates. The core bench, which loads the core with
 the buffers' schematic, read core_current = 1.8325 mA at tt on the coupled buffers (`signoff sim
 signoff/pinqo_div.toml core --corner tt --samples 0`).
@@ -561,8 +561,8 @@ signoff/pinqo_div.toml core --corner tt --samples 0`).
 **Swing.** The buf bench reads 478.4 mV at tt, 500.2 at ss_cold, 433.7 at ss_hot and 495.1 at ff_cold on
 the extracted buffer (inputs 363.2, 324.2, 317.1 and 419.5 mV; gates 227.1, 211.4, 209.7 and 247.1 mV),
 against 548.6, 551.2, 497.5 and 550.3 mV before the coupling behind the latch's earlier 26.5 um load
-(`signoff run signoff/pinqo_buf.toml` on commits 1132762 and 5d57085, SIGNOFF PASS, the same figures). The gates see 0.59 to 0.66 of the input
-swing.
+(`signoff run signoff/pinqo_buf.toml` on commits 1132762 and 5d57085, SIGNOFF PASS, the same figures).
+The gates see 0.59 to 0.66 of the input swing.
 
 ## I/Q matching on the extracted core
 
