@@ -69,7 +69,7 @@ layout:
 	@test -s $(LAYOUT) || { echo "make: layout/pinqo_div.tcl wrote no $(LAYOUT)"; exit 1; }
 
 # the committed plots: the layout just built, and the datasheet's curves from the runs of make sweep
-PLOTS := plot-tuning plot-sensitivity plot-startup plot-waveforms plot-iq plot-compare
+PLOTS := plot-tuning plot-sensitivity plot-startup plot-waveforms plot-iq plot-compare plot-fronts
 plots: layout
 	@mkdir -p doc/plots
 	$(PYTHON_EXE) layout/plot_layout.py $(LAYOUT) doc/plots/pinqo_div_layout.png
@@ -83,7 +83,7 @@ plot-tuning:
 # layout, which must not happen under a running simulation; a sweep that fails is reported and the rest run
 SWEEP_CORNERS := tt ss_cold ss_hot ff_cold
 SWEEPS := sweep-model sweep-sensitivity sweep-startup sweep-waveforms sweep-iq sweep-bandswitch sweep-pushing \
-  sweep-compare
+  sweep-compare sweep-fronts
 sweep:
 	@failed=""; for target in $(SWEEPS); do \
 	  $(MAKE) --no-print-directory $$target || failed="$$failed $$target"; \
@@ -118,6 +118,24 @@ sweep-compare: layout
 # the comparison's sensitivity plot, from the runs of sweep-compare
 plot-compare:
 	python3 doc/plots/compare_sensitivity.py doc/plots/compare_sensitivity.png
+
+# the fronts at equal speed: for each tail (and Pinqo's I_X split) the load with the least worst input over
+# 3.4-4.6 GHz and the four corners, both topologies as schematics, three searches at a time of one ngspice
+# job each; then pinqo_div's own point and the table FRONTS_DIR/fronts.txt (doc/sweeps.md)
+.PHONY: sweep-fronts plot-fronts
+FRONTS_DIR := build/sweep/fronts
+sweep-fronts: layout
+	@mkdir -p $(FRONTS_DIR)
+	@status=0; \
+	tclsh benches/compare/fronts.tcl list | xargs -P 3 -I CONFIG tclsh benches/compare/fronts.tcl search CONFIG $(FRONTS_DIR) \
+	  || status=1; \
+	tclsh benches/compare/fronts.tcl product $(FRONTS_DIR) || status=1; \
+	tclsh benches/compare/fronts.tcl summary $(FRONTS_DIR) || status=1; \
+	exit $$status
+
+# doc/plots/compare_fronts.png from sweep-fronts
+plot-fronts:
+	python3 doc/plots/compare_fronts.py $(FRONTS_DIR) doc/plots/compare_fronts.png
 
 # I/Q phase figures, band-switch settling and supply pushing, on the extracted core (doc/sweeps.md)
 .PHONY: sweep-iq sweep-bandswitch sweep-pushing plot-iq
