@@ -20,6 +20,7 @@ test: layout test-tcl test-model test-division signoff-div signoff pending
 
 test-tcl:
 	tclsh tests/test_iq_phase.tcl
+	tclsh tests/test_fronts.tcl
 
 # the model fit, and the model in Icarus, against known answers
 test-model:

@@ -61,7 +61,14 @@ proc fronts::parse {config} {
 
 # a number, or none for a figure the run could not give
 proc fronts::isNumber {value} {
-    return [string is double -strict $value]
+    if {![string is double -strict $value]} {
+        return 0
+    }
+    # not a number and infinity are no figures
+    if {[catch {expr {$value == $value && abs($value) < 1e300}} finite]} {
+        return 0
+    }
+    return $finite
 }
 
 # one sensitivity run's figures from its log: vin (mV) and icore (mA), each a number or none
@@ -81,7 +88,7 @@ proc fronts::readSensitivity {log} {
     }
     if {[llength $vins] == 2} {
         set vin [string trim [lindex $vins 1]]
-        if {![isNumber $vin] || $vin < 0} {
+        if {![isNumber $vin] || !($vin >= 0)} {
             error "fronts: $log has vin_min_mv '$vin', not a number"
         }
         if {$failed} {
@@ -95,7 +102,7 @@ proc fronts::readSensitivity {log} {
     set icore none
     if {[llength $icores] == 2} {
         set icore [string trim [lindex $icores 1]]
-        if {![isNumber $icore] || $icore <= 0} {
+        if {![isNumber $icore] || !($icore > 0)} {
             error "fronts: $log has icore_ma '$icore', not a number"
         }
     } elseif {$vin ne "none" && ![regexp -line {^sensitivity: no division at 200 mV} $text]} {
@@ -115,7 +122,7 @@ proc fronts::readPairs {log} {
     set ratios [regexp -all -inline -line {^hold_sample = (.*)$} $text]
     if {[llength $ratios] == 2} {
         set ratio [string trim [lindex $ratios 1]]
-        if {![isNumber $ratio] || $ratio <= 0 || $ratio > 2} {
+        if {![isNumber $ratio] || !($ratio > 0 && $ratio <= 2)} {
             error "fronts: $log has hold_sample '$ratio', not a ratio"
         }
         return $ratio
@@ -256,13 +263,69 @@ proc fronts::length {value} {
     return [format %.2f $value]
 }
 
+# the load search: PROBE LOAD returns the worst inputs {low high} at the band's two edges; a log-scale
+# bisection from GUESS/2 to 2*GUESS, five steps, then four more beyond an end that every step went toward.
+# Out: tried, a list of {worst load}; moves, the steps' directions; edge, 1 when every step went one way.
+proc fronts::bisect {guess probe} {
+    variable steps
+    variable moreSteps
+    set low [expr {$guess / 2.0}]
+    set high [expr {$guess * 2.0}]
+    set tried {}
+    set moves {}
+    foreach round {first more} {
+        set limit [expr {$round eq "first" ? $steps : $moreSteps}]
+        for {set step 0} {$step < $limit} {incr step} {
+            set load [length [expr {sqrt($low * $high)}]]
+            lassign [{*}$probe $load] worstLow worstHigh
+            set next [direction $worstLow $worstHigh]
+            lappend tried [list [lindex [worst [list [list $worstLow low] [list $worstHigh high]]] 0] $load]
+            lappend moves $next
+            if {$next eq "longer"} {
+                set low $load
+            } elseif {$next eq "shorter"} {
+                set high $load
+            } else {
+                break
+            }
+        }
+        if {$round eq "more" || [llength [lsort -unique $moves]] != 1 || [lindex $moves 0] eq "stop"} {
+            break
+        }
+        # beyond the bracket's end
+        if {[lindex $moves 0] eq "longer"} {
+            set low $high
+            set high [expr {$high * 4.0}]
+        } else {
+            set high $low
+            set low [expr {$low / 4.0}]
+        }
+    }
+    set edge [expr {[llength [lsort -unique $moves]] == 1 && [lindex $moves 0] ne "stop"}]
+    return [dict create tried $tried moves $moves edge $edge]
+}
+
+# one length at both band edges and the four corners, written to the search's record: {low high}
+proc fronts::probeEdges {folder bench fixed record load} {
+    variable corners
+    variable edges
+    set count [llength [glob -nocomplain -directory $folder -type d eval*]]
+    incr count
+    set params [concat $fixed [list loadlength $load]]
+    set figures [evaluate [file join $folder eval$count] $bench $corners $edges $params]
+    set worstLow [worstAt $figures [lindex $edges 0]]
+    set worstHigh [worstAt $figures [lindex $edges 1]]
+    puts $record "$load [lindex $worstLow 0] ([lindex $worstLow 1]) [lindex $worstHigh 0] ([lindex $worstHigh 1])\
+        [direction [lindex $worstLow 0] [lindex $worstHigh 0]]"
+    flush $record
+    return [list [lindex $worstLow 0] [lindex $worstHigh 0]]
+}
+
 # the load search, the check at 3.8 and 4.2 GHz and the pair currents of one configuration
 proc fronts::search {config dir} {
     variable corners
     variable edges
     variable middle
-    variable steps
-    variable moreSteps
     variable guess13
     set setup [parse $config]
     set topology [dict get $setup topology]
@@ -274,54 +337,15 @@ proc fronts::search {config dir} {
     file mkdir $folder
     set record [open [file join $folder search.txt] w]
     puts $record "# $config: loadlength (um), worst input (mV) over the corners at 3.4 and 4.6 GHz, next step"
+    flush $record
 
     # bisect the length on a log scale
     set guess [expr {[dict get $guess13 $topology] * 13.0 / $tail}]
-    set low [expr {$guess / 2.0}]
-    set high [expr {$guess * 2.0}]
-    set tried {}
-    set moves {}
-    set count 0
-    foreach round {first more} {
-        set limit [expr {$round eq "first" ? $steps : $moreSteps}]
-        for {set step 0} {$step < $limit} {incr step} {
-            set load [length [expr {sqrt($low * $high)}]]
-            incr count
-            set params [concat $fixed [list loadlength $load]]
-            set figures [evaluate [file join $folder eval$count] $bench $corners $edges $params]
-            set worstLow [worstAt $figures [lindex $edges 0]]
-            set worstHigh [worstAt $figures [lindex $edges 1]]
-            set overall [worst [list [list [lindex $worstLow 0] "[lindex $worstLow 1] 3.4"] \
-                [list [lindex $worstHigh 0] "[lindex $worstHigh 1] 4.6"]]]
-            set next [direction [lindex $worstLow 0] [lindex $worstHigh 0]]
-            puts $record "$load [lindex $worstLow 0] [lindex $worstHigh 0] $next"
-            flush $record
-            lappend tried [list [lindex $overall 0] $load]
-            lappend moves $next
-            if {$next eq "longer"} {
-                set low $load
-            } elseif {$next eq "shorter"} {
-                set high $load
-            } else {
-                break
-            }
-        }
-        # beyond the bracket's end when every step went the same way
-        if {$round eq "first"} {
-            if {[lsort -unique $moves] eq "longer"} {
-                set low $high
-                set high [expr {$high * 4.0}]
-            } elseif {[lsort -unique $moves] eq "shorter"} {
-                set high $low
-                set low [expr {$low / 4.0}]
-            } else {
-                break
-            }
-            puts $record "# every step went [lindex $moves 0]: four more steps from $low to $high"
-        }
-    }
-    set edge [expr {[llength [lsort -unique $moves]] == 1 && [lindex $moves 0] ne "stop"}]
-    set chosen [least $tried]
+    set probe [list fronts::probeEdges $folder $bench $fixed $record]
+    set search [bisect $guess $probe]
+    set count [llength [dict get $search tried]]
+    set edge [dict get $search edge]
+    set chosen [least [dict get $search tried]]
     set load [lindex $chosen 1]
     puts $record "# chosen loadlength $load, worst at the band edges [lindex $chosen 0] mV"
     close $record
