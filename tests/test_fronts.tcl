@@ -145,7 +145,21 @@ check bisect-none "a length that does not divide at 4.6 GHz sends the search sho
     expr {[lindex $chosen 1] <= 25.0 && [lindex $chosen 1] > 22.0}
 } -result 1
 
-check bisect-stop "no division at either edge stops the search" -body {
+# no division at either edge above 30 um, and the crossing at 40 um beyond it: 20 and 28.28 um divide,
+# 33.63 and 30.84 um do not, 29.53 um does
+proc deadAbove {load} {
+    if {$load > 30.0} {
+        return {none none}
+    }
+    return [knownV 40.0 $load]
+}
+check bisect-back "a length that divides at neither edge after a step sends the search back" -body {
+    set search [fronts::bisect 20.0 deadAbove]
+    set chosen [fronts::least [dict get $search tried]]
+    list [dict get $search moves] [expr {[lindex $chosen 1] <= 30.0 && [lindex $chosen 1] > 27.0}]
+} -result {{longer longer shorter shorter longer} 1}
+
+check bisect-stop "no division at either edge at the first length stops the search" -body {
     set search [fronts::bisect 20.0 {apply {{load} {list none none}}}]
     list [dict get $search tried] [dict get $search moves] [dict get $search edge]
 } -result {{{none 20.00}} stop 0}

@@ -265,6 +265,7 @@ proc fronts::length {value} {
 
 # the load search: PROBE LOAD returns the worst inputs {low high} at the band's two edges; a log-scale
 # bisection from GUESS/2 to 2*GUESS, five steps, then four more beyond an end that every step went toward.
+# A length that divides at neither edge sends the search toward the best length so far, or stops it if none divided.
 # Out: tried, a list of {worst load}; moves, the steps' directions; edge, 1 when every step went one way.
 proc fronts::bisect {guess probe} {
     variable steps
@@ -279,6 +280,10 @@ proc fronts::bisect {guess probe} {
             set load [length [expr {sqrt($low * $high)}]]
             lassign [{*}$probe $load] worstLow worstHigh
             set next [direction $worstLow $worstHigh]
+            # no division at either edge: toward the best length so far, if any divided
+            if {$next eq "stop" && [llength $tried] > 0 && [lindex [least $tried] 0] ne "none"} {
+                set next [expr {[lindex [least $tried] 1] < $load ? "shorter" : "longer"}]
+            }
             lappend tried [list [lindex [worst [list [list $worstLow low] [list $worstHigh high]]] 0] $load]
             lappend moves $next
             if {$next eq "longer"} {
@@ -315,8 +320,7 @@ proc fronts::probeEdges {folder bench fixed record load} {
     set figures [evaluate [file join $folder eval$count] $bench $corners $edges $params]
     set worstLow [worstAt $figures [lindex $edges 0]]
     set worstHigh [worstAt $figures [lindex $edges 1]]
-    puts $record "$load [lindex $worstLow 0] ([lindex $worstLow 1]) [lindex $worstHigh 0] ([lindex $worstHigh 1])\
-        [direction [lindex $worstLow 0] [lindex $worstHigh 0]]"
+    puts $record "$load [lindex $worstLow 0] ([lindex $worstLow 1]) [lindex $worstHigh 0] ([lindex $worstHigh 1])"
     flush $record
     return [list [lindex $worstLow 0] [lindex $worstHigh 0]]
 }
@@ -336,7 +340,7 @@ proc fronts::search {config dir} {
     file delete -force $folder
     file mkdir $folder
     set record [open [file join $folder search.txt] w]
-    puts $record "# $config: loadlength (um), worst input (mV) over the corners at 3.4 and 4.6 GHz, next step"
+    puts $record "# $config: loadlength (um), worst input (mV) over the corners at 3.4 and at 4.6 GHz"
     flush $record
 
     # bisect the length on a log scale
@@ -347,6 +351,7 @@ proc fronts::search {config dir} {
     set edge [dict get $search edge]
     set chosen [least [dict get $search tried]]
     set load [lindex $chosen 1]
+    puts $record "# steps: [join [dict get $search moves] {, }]"
     puts $record "# chosen loadlength $load, worst at the band edges [lindex $chosen 0] mV"
     close $record
 
