@@ -122,13 +122,16 @@ plot-compare:
 
 # the fronts at equal speed: for each tail (and Pinqo's I_X split) the load with the least worst input over
 # 3.4-4.6 GHz and the four corners, both topologies as schematics, three searches at a time of one ngspice
-# job each; then pinqo_div's own point and the table FRONTS_DIR/fronts.txt (doc/sweeps.md)
+# job each, then a local check of each choice; then pinqo_div's own point and the table FRONTS_DIR/fronts.txt
+# (doc/sweeps.md)
 .PHONY: sweep-fronts plot-fronts
 FRONTS_DIR := build/sweep/fronts
 sweep-fronts: layout
 	@mkdir -p $(FRONTS_DIR)
 	@status=0; \
 	tclsh benches/compare/fronts.tcl list | xargs -P 3 -I CONFIG tclsh benches/compare/fronts.tcl search CONFIG $(FRONTS_DIR) \
+	  || status=1; \
+	tclsh benches/compare/fronts.tcl list | xargs -P 3 -I CONFIG tclsh benches/compare/fronts.tcl refine CONFIG $(FRONTS_DIR) \
 	  || status=1; \
 	tclsh benches/compare/fronts.tcl product $(FRONTS_DIR) || status=1; \
 	tclsh benches/compare/fronts.tcl summary $(FRONTS_DIR) || status=1; \

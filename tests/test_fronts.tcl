@@ -164,6 +164,61 @@ check bisect-stop "no division at either edge at the first length stops the sear
     list [dict get $search tried] [dict get $search moves] [dict get $search edge]
 } -result {{{none 20.00}} stop 0}
 
+# the local check: worst input 100 + 200 |ln(l / best)| at both edges, least at the given length
+proc bowl {best load} {
+    set value [expr {100.0 + 200.0 * abs(log($load / $best))}]
+    return [list $value $value]
+}
+
+check descend-up "the local check walks up to a better length and stops past it" -body {
+    set tried [fronts::descend {{234.9 10.40} {313.4 7.35}} {bowl 14.0} 1.15 4]
+    list [lrange [lmap pair $tried {lindex $pair 1}] 2 end] [lindex [fronts::least $tried] 1]
+} -result {{11.96 9.04 13.75 15.81} 13.75}
+
+check descend-down "the local check walks down to a better length" -body {
+    set tried [fronts::descend {{234.9 10.40}} {bowl 7.0} 1.15 4]
+    lindex [fronts::least $tried] 1
+} -result 6.83
+
+check descend-stay "a choice better than both neighbours stays, after two lengths" -body {
+    set tried [fronts::descend {{100.0 10.40}} {bowl 10.4} 1.15 4]
+    list [llength $tried] [lindex [fronts::least $tried] 1]
+} -result {3 10.40}
+
+check descend-bounded "the local check stops after its count" -body {
+    set tried [fronts::descend {{600.0 10.40}} {bowl 100.0} 1.15 4]
+    llength $tried
+} -result 7
+
+check descend-none "no length that divided: nothing to check" -body {
+    fronts::descend {{none 10.40}} {bowl 10.4} 1.15 4
+} -result {{none 10.40}}
+
+check search-record "a search record reads back as worst and length, no figure as none" -setup {
+    set path [file join [tcltest::temporaryDirectory] fronts_search.txt]
+    set channel [open $path w]
+    puts $channel "# scl_T10: loadlength (um), worst input (mV) over the corners at 3.4 and at 4.6 GHz"
+    puts $channel "10.40 37.617 (ss_hot) 234.852 (ss_hot)"
+    puts $channel "6.18 184.47 (ss_hot) none (tt)"
+    puts $channel "# steps: shorter, shorter"
+    close $channel
+} -body {
+    list [fronts::readSearch $path] [fronts::searchEdge $path]
+} -cleanup {
+    file delete $path
+} -result {{{234.852 10.40} {none 6.18}} 1}
+
+check search-garbled "a garbled search record fails" -setup {
+    set path [file join [tcltest::temporaryDirectory] fronts_search.txt]
+    set channel [open $path w]
+    puts $channel "10.40 37.617 (ss_hot) 234,852 (ss_hot)"
+    close $channel
+} -body {
+    failsWith {fronts::readSearch $path} {garbled line}
+} -cleanup {
+    file delete $path
+} -result ok
+
 # run folders by corner and parameters, as signoff sim names them
 check folder-find "a folder is found by corner and numbers, ss_cold apart from ss_hot" -setup {
     set dir [file join [tcltest::temporaryDirectory] fronts_runs]

@@ -3,6 +3,7 @@
 # Usage, from the project's root (make sweep-fronts):
 #   tclsh benches/compare/fronts.tcl list                 the sweep's configurations, one a line
 #   tclsh benches/compare/fronts.tcl search CONFIG DIR    search CONFIG's load, check it, write DIR/CONFIG/result.txt
+#   tclsh benches/compare/fronts.tcl refine CONFIG DIR    the local check of that choice, result.txt again
 #   tclsh benches/compare/fronts.tcl product DIR          pinqo_div's own point (sensitivity_pinqo), DIR/product
 #   tclsh benches/compare/fronts.tcl summary DIR          DIR/fronts.txt from every result, fronts marked
 #
@@ -11,8 +12,10 @@
 # scaled, sensitivity_scl_scaled). The load length is bisected on a log scale between half and twice a
 # first guess that scales as 1/T: a length whose worst input over the four corners is larger at 3.4 GHz
 # than at 4.6 GHz is too fast, and the next is longer. Five steps; if every step went the same way, four
-# more beyond that end. The least worst input over the band edges picks the length, which is then run at
-# 3.8 and 4.2 GHz too. Every simulation is signoff sim of benches/sweep.toml with --schematic.
+# more beyond that end. Where a shorter load loses gain instead of gaining speed this rule misleads, so a
+# local check follows: 1.15 times above and below the choice, then on the better way while it improves, at
+# most four more. The least worst input over the band edges picks the length, which is then run at 3.8 and
+# 4.2 GHz too. Every simulation is signoff sim of benches/sweep.toml with --schematic.
 
 namespace eval fronts {
     variable corners {tt ss_cold ss_hot ff_cold}
@@ -355,9 +358,25 @@ proc fronts::search {config dir} {
     puts $record "# chosen loadlength $load, worst at the band edges [lindex $chosen 0] mV"
     close $record
 
-    # the chosen length at 3.8 and 4.2 GHz, and the edges again from the search's runs
+    finish $config $dir $load
+}
+
+# the chosen length at 3.8 and 4.2 GHz (the edges from the search's runs), the pair currents, result.txt
+# Runs already in the folder at this length are read, not run again.
+proc fronts::finish {config dir load} {
+    variable corners
+    variable edges
+    variable middle
+    set setup [parse $config]
+    set topology [dict get $setup topology]
+    set bench [dict get $setup bench]
+    set tail [dict get $setup tail]
+    set fixed [dict get $setup params]
+    set folder [file join $dir $config]
+    set count [llength [glob -nocomplain -directory $folder -type d eval*]]
+    set edge [searchEdge [file join $folder search.txt]]
     set params [concat $fixed [list loadlength $load]]
-    set figures [evaluate [file join $folder check] $bench $corners $middle $params]
+    set figures [evaluateOnce [file join $folder check] $bench $corners $middle $params]
     set pairs {}
     set table {}
     foreach corner $corners {
@@ -383,7 +402,9 @@ proc fronts::search {config dir} {
     set ratios {}
     if {$topology eq "ctrl"} {
         set pairsDir [file join $folder pairs]
-        simulate $pairsDir pair_currents_ctrl $corners {4.2e9} $params
+        if {![hasRuns $pairsDir pair_currents_ctrl $corners {4.2e9} $params]} {
+            simulate $pairsDir pair_currents_ctrl $corners {4.2e9} $params
+        }
         foreach corner $corners {
             set run [runFolder $pairsDir pair_currents_ctrl $corner [concat [list fin 4.2e9] $params]]
             lappend ratios [readPairs [file join $run run.log]]
@@ -406,6 +427,123 @@ proc fronts::search {config dir} {
     close $result
     puts "fronts: $config loadlength $load um, worst in band [lindex $band 0] mV ([lindex $band 1]),\
         core current at 4.2 GHz [join $icores {, }] mA, hold / sample [join $ratios {, }]"
+}
+
+
+# whether DIR holds one run of BENCH at every corner and frequency with these parameters
+proc fronts::hasRuns {dir bench corners fins params} {
+    foreach corner $corners {
+        foreach fin $fins {
+            if {[catch {runFolder $dir $bench $corner [concat [list fin $fin] $params]}]} {
+                return 0
+            }
+        }
+    }
+    return 1
+}
+
+# evaluate, unless DIR already holds these runs
+proc fronts::evaluateOnce {dir bench corners fins params} {
+    if {![hasRuns $dir $bench $corners $fins $params]} {
+        return [evaluate $dir $bench $corners $fins $params]
+    }
+    set figures {}
+    foreach corner $corners {
+        foreach fin $fins {
+            set folder [runFolder $dir $bench $corner [concat [list fin $fin] $params]]
+            dict set figures $corner,$fin [readSensitivity [file join $folder run.log]]
+        }
+    }
+    return $figures
+}
+
+# the lengths tried so far and their worst inputs, {worst load}, from a search record; and its edge flag
+proc fronts::readSearch {path} {
+    if {![file isfile $path]} {
+        error "fronts: no search record $path"
+    }
+    set channel [open $path]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set tried {}
+    foreach line $lines {
+        if {[string index $line 0] eq "#"} {
+            continue
+        }
+        if {![regexp {^(\S+) (\S+) \((\S+)\) (\S+) \((\S+)\)$} $line -> load low lowAt high highAt] ||
+            ![isNumber $load] || ($low ne "none" && ![isNumber $low]) || ($high ne "none" && ![isNumber $high])} {
+            error "fronts: $path has a garbled line '$line'"
+        }
+        lappend tried [list [lindex [worst [list [list $low low] [list $high high]]] 0] $load]
+    }
+    if {[llength $tried] == 0} {
+        error "fronts: $path records no length"
+    }
+    return $tried
+}
+
+# the search's edge flag: 1 when every bisection step went one way
+proc fronts::searchEdge {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line {^# steps: (.*)$} $text -> moves]} {
+        error "fronts: $path records no steps"
+    }
+    set moves [split [string map {", " ,} $moves] ,]
+    return [expr {[llength [lsort -unique $moves]] == 1 && [lindex $moves 0] ne "stop"}]
+}
+
+# a local check of the search's choice: PROBE the lengths FACTOR above and below the best so far, then go on
+# the better way while each step improves, at most MORE steps. Out: tried with the new lengths appended.
+proc fronts::descend {tried probe factor more} {
+    set best [least $tried]
+    if {[lindex $best 0] eq "none"} {
+        return $tried
+    }
+    set start [lindex $best 1]
+    set sides {}
+    foreach side [list $factor [expr {1.0 / $factor}]] {
+        set load [length [expr {$start * $side}]]
+        lassign [{*}$probe $load] low high
+        set pair [list [lindex [worst [list [list $low low] [list $high high]]] 0] $load]
+        lappend tried $pair
+        lappend sides [list {*}$pair $side]
+    }
+    set better [least $sides]
+    if {![greater [lindex $best 0] [lindex $better 0]]} {
+        return $tried
+    }
+    set side [lindex $better 2]
+    set current $better
+    for {set step 0} {$step < $more} {incr step} {
+        set load [length [expr {[lindex $current 1] * $side}]]
+        lassign [{*}$probe $load] low high
+        set pair [list [lindex [worst [list [list $low low] [list $high high]]] 0] $load]
+        lappend tried $pair
+        if {![greater [lindex $current 0] [lindex $pair 0]]} {
+            break
+        }
+        set current $pair
+    }
+    return $tried
+}
+
+# the local check of a finished search; a better length is finished again (make sweep-fronts, after search)
+proc fronts::refine {config dir} {
+    set setup [parse $config]
+    set folder [file join $dir $config]
+    set path [file join $folder search.txt]
+    set tried [readSearch $path]
+    set before [least $tried]
+    set record [open $path a]
+    puts $record "# local check: lengths 1.15 times above and below the choice, then on while better, at most 4 more"
+    set probe [list fronts::probeEdges $folder [dict get $setup bench] [dict get $setup params] $record]
+    set tried [descend $tried $probe 1.15 4]
+    set after [least $tried]
+    puts $record "# after the local check: loadlength [lindex $after 1], worst at the band edges [lindex $after 0] mV"
+    close $record
+    finish $config $dir [lindex $after 1]
 }
 
 # an edge figure of the chosen length from the search's own run folders
@@ -545,13 +683,15 @@ if {[info exists argv0] && [file tail $argv0] eq "fronts.tcl"} {
         puts [join [fronts::configs] \n]
     } elseif {$command eq "search" && [llength $argv] == 3} {
         fronts::search [lindex $argv 1] [lindex $argv 2]
+    } elseif {$command eq "refine" && [llength $argv] == 3} {
+        fronts::refine [lindex $argv 1] [lindex $argv 2]
     } elseif {$command eq "product" && [llength $argv] == 2} {
         set fronts::jobs 3
         fronts::product [lindex $argv 1]
     } elseif {$command eq "summary" && [llength $argv] == 2} {
         fronts::summary [lindex $argv 1]
     } else {
-        puts stderr "usage: tclsh benches/compare/fronts.tcl list | search CONFIG DIR | product DIR | summary DIR"
+        puts stderr "usage: tclsh benches/compare/fronts.tcl list | search CONFIG DIR | refine CONFIG DIR | product DIR | summary DIR"
         exit 2
     }
 }
