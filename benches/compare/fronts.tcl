@@ -26,9 +26,10 @@ namespace eval fronts {
     variable jobs 1
     # first guesses of the load length (um) at 13 fingers a latch, from trial runs at tt, ss_hot, ff_cold
     variable guess13 {ctrl 34.0 scl 8.0}
-    # tails a latch (fingers), and Pinqo's I_X at each
+    # tails a latch (fingers), and Pinqo's I_X at each; the least I_X at 14 to 25 fingers was added when the
+    # next one up came out best there
     variable tails {10 14 19 25}
-    variable splits {10 {3 5 6} 14 {4 6 8} 19 {6 9 11} 25 {8 12 15}}
+    variable splits {10 {3 5 6} 14 {2 4 6 8} 19 {3 6 9 11} 25 {4 8 12 15}}
 }
 
 # the configurations, Pinqo's first
