@@ -159,10 +159,17 @@ check bisect-back "a length that divides at neither edge after a step sends the 
     list [dict get $search moves] [expr {[lindex $chosen 1] <= 30.0 && [lindex $chosen 1] > 27.0}]
 } -result {{longer longer shorter shorter longer} 1}
 
-check bisect-stop "no division at either edge at the first length stops the search" -body {
+check bisect-none-first "no division at the first length sends the search shorter" -body {
+    set search [fronts::bisect 20.0 {apply {{load} {expr {$load > 15.0 ? {none none} : [knownV 12.0 $load]}}}}]
+    set chosen [fronts::least [dict get $search tried]]
+    list [lindex [dict get $search moves] 0] [expr {abs([lindex $chosen 1] / 12.0 - 1) < 0.05}]
+} -result {shorter 1}
+
+check bisect-never "a search where no length divides ends after its count with no figure, at the edge" -body {
     set search [fronts::bisect 20.0 {apply {{load} {list none none}}}]
-    list [dict get $search tried] [dict get $search moves] [dict get $search edge]
-} -result {{{none 20.00}} stop 0}
+    list [llength [dict get $search tried]] [lindex [fronts::least [dict get $search tried]] 0] \
+        [lsort -unique [dict get $search moves]] [dict get $search edge]
+} -result {9 none shorter 1}
 
 # the local check: worst input 100 + 200 |ln(l / best)| at both edges, least at the given length
 proc bowl {best load} {

@@ -269,7 +269,8 @@ proc fronts::length {value} {
 
 # the load search: PROBE LOAD returns the worst inputs {low high} at the band's two edges; a log-scale
 # bisection from GUESS/2 to 2*GUESS, five steps, then four more beyond an end that every step went toward.
-# A length that divides at neither edge sends the search toward the best length so far, or stops it if none divided.
+# A length that divides at neither edge sends the search toward the best length so far, or shorter while no
+# length has divided: the first guess follows Pinqo's own split, and a smaller I_X wants a shorter load.
 # Out: tried, a list of {worst load}; moves, the steps' directions; edge, 1 when every step went one way.
 proc fronts::bisect {guess probe} {
     variable steps
@@ -284,9 +285,13 @@ proc fronts::bisect {guess probe} {
             set load [length [expr {sqrt($low * $high)}]]
             lassign [{*}$probe $load] worstLow worstHigh
             set next [direction $worstLow $worstHigh]
-            # no division at either edge: toward the best length so far, if any divided
-            if {$next eq "stop" && [llength $tried] > 0 && [lindex [least $tried] 0] ne "none"} {
-                set next [expr {[lindex [least $tried] 1] < $load ? "shorter" : "longer"}]
+            # no division at either edge: toward the best length so far, or shorter while none has divided
+            if {$next eq "stop"} {
+                if {[llength $tried] > 0 && [lindex [least $tried] 0] ne "none"} {
+                    set next [expr {[lindex [least $tried] 1] < $load ? "shorter" : "longer"}]
+                } else {
+                    set next shorter
+                }
             }
             lappend tried [list [lindex [worst [list [list $worstLow low] [list $worstHigh high]]] 0] $load]
             lappend moves $next

@@ -393,6 +393,28 @@ bracket Pinqo there. The series with Pinqo's loads stays recorded at its best ta
 nothing at ss_hot (build/sweep/pair_currents.ss_hot). Cause: the conventional divider of 13 fingers with
 Pinqo's loads does not divide at 4.2 GHz and 200 mV at ss_hot. Not fixed: the case stays in as a listed miss;
 at the other three corners it reads 0.95 to 0.97 against Pinqo's 0.37 to 0.38.
+
+**The first comparison set differently centred curves side by side.** Symptom: on the schematic the
+conventional dividers' sensitivity minima lay below 3.4 GHz and Pinqo's above 4.6 GHz, so "equal worst
+in-band input" compared a divider tuned low with one tuned high. Cause: each divider kept loads chosen for
+another purpose (Pinqo's for the extracted core, the conventional ones for Pinqo's swing), not for the band.
+Fix: the fronts of doc/sweeps.md, where every tail (and Pinqo's I_X split) gets the load that gives the least
+worst input over the band and the four corners (`make sweep-fronts`).
+
+**The load search stopped at a length that divided at neither band edge.** Symptom: in the first run of
+`make sweep-fronts`, Pinqo's topology at 10 fingers with I_X of 6 stepped from 44.20 to 62.51 um, divided at
+neither 3.4 nor 4.6 GHz there, stopped, and kept 44.20 um (76.4 mV). Cause: the bisection's rule (longer
+when the low edge is worse, shorter when the high edge is) has no answer when neither edge divides, and it
+stopped. Fix: such a length sends the search toward the best length so far (benches/compare/fronts.tcl,
+test bisect-back); the run was stopped and started again, and chose 48.20 um (70.2 mV).
+
+**The conventional divider's search walked away from its best load.** Symptom: at 10 fingers the
+conventional divider needed 37.6 and 234.9 mV at the band edges with 10.40 um loads; the search, seeing the
+high edge worse, went shorter, and every shorter length was worse at both edges, down to no division at all
+(5.43 um and below). Cause: at 0.5 mA a latch, shorter loads cost the latch its swing and gain before they
+make it faster, so the rule that a worse high edge wants a shorter load does not hold there. Fix: a local
+check after each search (1.15 times above and below the choice, then on the better way while it improves,
+at most four more lengths; fronts.tcl refine, tests descend-*). Its results are in doc/sweeps.md.
 ## Phase measurement, band switch and pushing
 
 **Fundamental of the plain test records off by hundredths of a degree.** Symptom: meas/iq_phase.tcl read the
