@@ -60,6 +60,10 @@ for topology, label, colour, marker in [("ctrl", "control pair (Pinqo's topology
                     and row["icore"] is not None), key=lambda row: row["icore"])
     axes.plot([row["icore"] for row in front], [row["worst"] for row in front], color=colour, marker=marker,
               label=f"{label}, best load" + (" and split" if topology == "ctrl" else ""))
+    if topology == "ctrl":
+        for row in front:
+            axes.annotate(f"I_X {row['ix']}/{row['tail']}", (row["icore"], row["worst"]), textcoords="offset points",
+                          xytext=(0, -14), ha="center", fontsize=7)
     others = [row for row in members if row["front"] != "1" and row["worst"] is not None
               and row["icore"] is not None]
     if others:

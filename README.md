@@ -123,8 +123,8 @@ tail row, between the latches and at their outer edges, surrounds the core. The 
     .ci/run       # what CI runs: installs what it uses, then `make test`
 
 `make test` is the test command: it builds the layout, runs the Tcl tests of meas/iq_phase.tcl
-(tests/test_iq_phase.tcl), of the model fit and of the model in Icarus (tests/test_model.tcl) and of the
-division fragment (tests/test_division.sp), then `signoff run signoff/pinqo_div.toml` (the drawn
+(tests/test_iq_phase.tcl), of the comparison's load search (tests/test_fronts.tcl), of the model fit and of
+the model in Icarus (tests/test_model.tcl) and of the division fragment (tests/test_division.sp), then `signoff run signoff/pinqo_div.toml` (the drawn
 core's DRC, LVS, extraction, its current row and its layout fault), then `signoff run signoff/pinqo.toml`
 whole (every bench at tt, ss_cold, ss_hot and ff_cold on the extracted core, 30 mismatch samples, the
 planted faults), then the pending list. `make sim` and `make crossings` build the layout first too.
@@ -142,7 +142,8 @@ inside the judged window, so that a divider running free near fin/2 fails the di
 (doc/design-notes.md). The long sweeps run through benches/sweep.toml, a configuration outside the sign-off:
 the model sweep, sensitivity from 3.0 to 5.0 GHz, start-up envelopes, LO waveforms, the mismatch run's
 phase figures, band switching (benches/bandswitch.sp), supply pushing (benches/pushing.sp) and the
-comparison with a conventional latch (benches/compare/, a comparison divider outside the product).
+comparison with a conventional latch (benches/compare/, comparison dividers outside the product; the fronts
+at equal speed, `make sweep-fronts`, searched by benches/compare/fronts.tcl).
 
 ## Needs
 

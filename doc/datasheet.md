@@ -200,20 +200,37 @@ One latch's pair currents over 8 clock periods at 4.2 GHz, 200 mV at the pins (b
 pair_currents.sp, `make sweep-compare`, 2026-12-25, decks of commit 6998a09; schematic core, because the
 pairs are inner devices probed by name).
 
-Against a conventional SCL latch of the same devices (control pair removed, one tail, benches/compare/,
-outside the product), compared on the schematic at 4.2 GHz and equal worst in-band sensitivity:
+#### Against a conventional latch at equal speed
 
-| Equal worst in-band sensitivity | Pinqo | Conventional divider | Pinqo's saving |
-|---|---|---|---|
-| tt, conventional loads as Pinqo's | 70.1 mV, 1.294 mA | no tail reaches it; best 150.0 mV at 1.825 mA (19 fingers) | no equal point |
-| tt, conventional loads sized for Pinqo's swing | 70.1 mV, 1.294 mA | 63.2–91.3 mV at 1.218–1.125 mA (12 and 11 fingers) | −6 to −15 % (Pinqo draws more) |
-| worst over the four corners, loads for Pinqo's swing | 85.2 mV, 1.294 mA | 69.6–100.8 mV at 1.402–1.310 mA (14 and 13 fingers) | 1 to 8 % |
+![Fronts at equal speed](plots/compare_fronts.png)
 
-The control pair's saving is small. At tt a conventional latch with loads resized for the same swing
-matches Pinqo's worst input on 6–15 % less current. Pinqo's worst input moves less across the corners
-(51.9–85.2 mV against 27.2–141.4 mV for 12 fingers), so at equal worst input over the four corners it saves
-1–8 %. None of this includes layout (only Pinqo's core is drawn), and the resized loads' mismatch was not
-simulated (doc/sweeps.md, `make sweep-compare`, 2026-12-25).
+Each topology at four tails, every device width following its current at pinqo_latch's densities, each
+with the load (and for Pinqo's topology the I_X split) that gives the least worst input over 3.4–4.6 GHz
+and the four corners. The conventional latch is pinqo_latch without its control pair, both pairs on one
+tail (benches/compare/, outside the product). Worst input over the band and the corners; core current
+(VDD_DIV and the divider's reference) at tt, 4.2 GHz, 200 mV at the pins:
+
+| Tail a latch (fingers of 50 µA) | Pinqo's topology, I_M / I_X | Worst input (mV) | Core current (mA) | Hold / sample | Conventional latch, worst input (mV) | Core current (mA) | Pinqo's topology needs |
+|---|---|---|---|---|---|---|---|
+| 10 | 5 / 5 | 58.0 | 1.015 | 0.34–0.35 | 219.1 | 1.032 | 74 % less input |
+| 14 | 10 / 4 | 54.4 | 1.390 | 0.57 | 78.3 | 1.406 | 31 % less |
+| 19 | 13 / 6 | 59.4 | 1.846 | 0.53–0.55 | 66.4 | 1.867 | 10 % less |
+| 25 | 21 / 4 | 62.8 | 2.409 | 0.74–0.75 | 63.7 | 2.421 | the same, within 3.1 mV |
+| pinqo_div as sized (13) | 7 / 6 | 85.2 | 1.294 | 0.37–0.38 | | | |
+
+The control pair pays below about 2 mA of core current. At 1.0 mA the conventional latch needs 219 mV at
+ss_hot, 4.6 GHz, almost four times the 58 mV of Pinqo's topology; at 1.4 mA it needs 44 % more input, at
+1.85 mA 12 % more. At equal worst input it costs current: the conventional latch's best, 63.7 mV, takes
+2.42 mA, and Pinqo's topology does better from 1.0 mA on, a saving of at least 58 %. It does not pay at
+2.4 mA, where the fronts meet, and there the best split puts only 4 of 25 fingers on the control pair. Large
+splits do not pay at any tail above 10 fingers (I_X of 11 in 19 fingers: 123 mV). Pinqo's front is flat,
+54–63 mV from 1.0 to 2.4 mA, so more current than about 1.4 mA buys nothing at the worst corner.
+
+The product's divider sits above the front (85.2 mV at 1.294 mA), because its loads (26.5 µm) centre its
+curve in the band on the extracted core, not on the schematic; run as 6 in 14 fingers at its best load,
+its split reads 57.6 mV at 1.378 mA. All figures are of schematics (`make sweep-fronts`, 2026-12-25, runs and
+commits in doc/sweeps.md); layout, which moves the curve, and the mismatch of the conventional latch's short
+loads (4.95–9.04 µm) are in none of them. The first comparison, at the product's loads, is in doc/sweeps.md.
 
 ### I/Q phase error
 

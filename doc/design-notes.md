@@ -415,6 +415,13 @@ high edge worse, went shorter, and every shorter length was worse at both edges,
 make it faster, so the rule that a worse high edge wants a shorter load does not hold there. Fix: a local
 check after each search (1.15 times above and below the choice, then on the better way while it improves,
 at most four more lengths; fronts.tcl refine, tests descend-*). Its results are in doc/sweeps.md.
+
+**The search gave up on the smallest split at its first length.** Symptom: Pinqo's topology at 14 fingers
+with I_X of 2 divided at neither band edge at the first length, 31.57 um, and the search stopped there with
+no figure. Cause: the first guess scales Pinqo's own split (34 um at 13 fingers) with the tail alone, and a
+smaller I_X wants a much shorter load (19.60 um at I_X of 4); with no length that had divided, the search
+had no side to turn to. Fix: while no length has divided, the search goes shorter (test bisect-none-first);
+no earlier configuration had met this case, so their searches are unchanged.
 ## Phase measurement, band switch and pushing
 
 **Fundamental of the plain test records off by hundredths of a degree.** Symptom: meas/iq_phase.tcl read the

@@ -1,12 +1,13 @@
 # Pinqo review table
 
 The findings of the plan's design review (doc/design_review.rst, R1–R8 and C1–C4) and of the review of the
-first cut (D1–D8), the test or run that covers each, and its result now. Rows R1–R8 and C2–C3 give the
+first cut (D1–D8) and finding E8 of the later review, the test or run that covers each, and its result now. Rows R1–R8 and C2–C3 give the
 schematic figures of 2026-12-24 (`signoff sim signoff/pinqo.toml BENCH --corner C --samples 0`, hand-written
 cells with junction areas and estimated wire loads), unless a line says otherwise. Rows C1, D1–D3 and D7–D8
 give figures of the CI run `.ci/run` on a clean clone of commit 305172b, 2026-12-25 (build/signoff/pinqo/spec
 of that run), in which every bench simulates the extracted divider core. Rows D4–D6 give figures of the runs
-named in doc/sweeps.md (2026-12-25, extracted divider core, schematic rest).
+named in doc/sweeps.md (2026-12-25, extracted divider core, schematic rest). Row E8 gives the schematic
+runs of `make sweep-fronts` named in doc/sweeps.md.
 
 | # | Finding | Test or run | Result now |
 |---|---|---|---|
@@ -30,3 +31,4 @@ named in doc/sweeps.md (2026-12-25, extracted divider core, schematic rest).
 | D6 | Supply pushing is not stated | benches/pushing.sp in benches/sweep.toml (`make sweep-pushing`), band 1 at VTUNE 1.12 V, each supply alone and all three 90 mV low, at the four corners (deck of commit a683a0d) | f_LO pushing with all three supplies low: 114.4 MHz/V (tt), 88.9 (ss_cold), 125.9 (ss_hot), 85.5 (ff_cold), almost all of it from VDD_VCO (80.5–123.6 MHz/V); VDD_DIV and VDD_BUF alone within ±5.8 MHz/V. I/Q error moved by at most 0.021°. |
 | D7 | K_VCO is very uneven inside a band | the model fitted at each corner and swept at 10 mV steps in every band (`make sweep-model`, doc/sweeps.md, doc/plots/kvco.png) | Steepest K_VCO 605–1099 MHz/V at VTUNE 1.22–1.39 V (band 3 lowest, band 0 highest); 19–142 MHz/V at 0.6 V. The cause, the varactor gate held near 0.28 V so that the C–V step sits inside the range with the magnitude of V_GS at most 1.95 V, is stated in the datasheet. |
 | D8 | The decks repeated their control code | benches/control/division.ctl, tank_phase.ctl and tank_restart.ctl, included by every deck that uses them; before and after runs of each deck at tt | Same figures at tt except where the new lock test moves them: chain div_ratio 1.99999 to 1.99998, drive icore_ma 1.51669 to 1.51688, sensitivity at 4.2 GHz 93.3694 to 93.3682 mV, and the div block bench's window figures (table in doc/design-notes.md). A missing fragment stops the run (SIGNOFF ERROR). One documentation folder, doc/. |
+| E8 | The control pair's comparison is not at equal speed | `make sweep-fronts` (benches/compare/fronts.tcl, tests/test_fronts.tcl): Pinqo's topology (ctrl_div, pinqo_div with sizes as parameters) at 10, 14, 19 and 25 fingers a latch with three or four I_X splits, and the conventional latch with its pairs scaled, each at the load length that gives the least worst input over 3.4–4.6 GHz and the four corners (bisection and local check at the band edges, the choice checked at 3.8 and 4.2 GHz); both on the schematic, 2026-12-25, commits d1fdcce to f8b2d64 (doc/sweeps.md); the copy at the product's sizes gave sensitivity_pinqo's figures at tt to the digit; doc/plots/compare_fronts.png | Fronts, worst input and core current at tt, 4.2 GHz: Pinqo's topology 58.0 mV at 1.015 mA, 54.4 at 1.390, 59.4 at 1.846, 62.8 at 2.409; conventional 219.1 mV at 1.032 mA, 78.3 at 1.406, 66.4 at 1.867, 63.7 at 2.421. The control pair pays below about 2 mA (74, 31 and 10 % less input at 1.0, 1.4 and 1.85 mA; at the conventional latch's best, 63.7 mV, at least 58 % less current) and not at 2.4 mA (equal within the 3.1 mV resolution; best split 4 of 25 fingers). Hold / sample at the front points 0.34, 0.57, 0.53–0.55, 0.74. pinqo_div as sized: 85.2 mV at 1.294 mA on the schematic, above the front, its loads set for the extracted core. Layout not included. |

@@ -15,6 +15,9 @@ the rest):
 - sweep-iq: the 30 mismatch samples miss the row iq_mismatch (−3.31 to 2.95 deg on the rising edges),
   which is pending in signoff/pending; the run's figures are complete.
 
+sweep-fronts and plot-fronts were added after that run and are not part of it (section "The fronts at equal
+speed").
+
 ## Tuning curves and K_VCO from the model
 
 `make sweep-model` runs the model bench (benches/model.tcl with --sweep, through benches/sweep.toml) at
@@ -58,7 +61,9 @@ band_bits_swap.patch) read 5.31 % at tt in a scratch run of the patched copy, ag
 
 You find here Pinqo's divider beside a conventional SCL divider of the same devices, at equal worst in-band
 sensitivity, and the hold and sample pair currents of Pinqo's latch. `make sweep-compare` runs it all;
-`make plot-compare` draws doc/plots/compare_sensitivity.png from its tt runs.
+`make plot-compare` draws doc/plots/compare_sensitivity.png from its tt runs. That comparison sets curves
+centred at different frequencies side by side; the fronts at equal speed at the end of this section
+(`make sweep-fronts`) replace it as the datasheet's figure.
 
 **Netlist.** Both dividers are schematics: Pinqo's pinqo_div and pinqo_latch as in cells/, the comparison
 divider as in benches/compare/, each with the schematic bias block (pinqo_bias fed 100 uA), both schematic
@@ -189,6 +194,150 @@ sum of both pairs over the latch's tails prints 1.0001 to 1.0002 at every corner
 The ratio is near the tails' 7 / 19 = 0.368. At ss_hot the known answer gives no figure, because the
 conventional divider with Pinqo's loads does not divide there (see the sensitivity table); the case stays
 in as a listed miss.
+
+### The fronts at equal speed
+
+The comparison above kept each divider's loads from elsewhere, so it set a divider whose sensitivity minimum
+lies above 4.6 GHz (Pinqo on the schematic) beside ones whose minima lie below 3.4 GHz (finding E8 of
+doc/review.md). Here each topology gets, at each tail, the load (and for Pinqo's topology the I_X split)
+that gives the least worst input over 3.4–4.6 GHz and the four corners, and the two fronts are set side by
+side. `make sweep-fronts` runs it; `make plot-fronts` draws doc/plots/compare_fronts.png from its table
+(FRONTS_DIR/fronts.txt, FRONTS_DIR being build/sweep/fronts unless set).
+
+**Netlist.** Schematics of both topologies, each with the schematic bias block fed 100 uA, both schematic
+buffers and their 100 fF loads, driven from the 50 ohm generator, as the decks above:
+benches/compare/sensitivity_ctrl.sp and pair_currents_ctrl.sp for Pinqo's topology (ctrl_div and
+ctrl_latch, copies of pinqo_div and pinqo_latch with their sizes as parameters, outside the product), and
+benches/compare/sensitivity_scl_scaled.sp for the conventional one (scl_div with its pairs scaled).
+
+**Sizes.** Every width follows the current that its device carries, at the density of the same device in
+pinqo_latch:
+
+| Device | Pinqo's topology (I_M, I_X in 50 uA fingers) | Conventional (N fingers) |
+|---|---|---|
+| Tails (L 0.5) | 5 um a finger: I_M and I_X fingers | 5 um a finger: N fingers |
+| Sample pair | 20/19 um a finger of I_M + 2·I_X (20 um at 7 and 6) | 20/19 um a finger of N |
+| Hold pair | 2 um a finger of I_M | 2 um a finger of N |
+| Clock pair | 2 um a finger of I_M | 2 um a finger of N |
+| Control pair | 2 um a finger of I_X | none |
+| Loads (res_high_po, 5.73 um wide) | length searched | length searched |
+
+Every pair keeps four fingers at L 0.15. The clock coupling capacitors and their bias resistors, the VCK
+replica, the tail reference finger and its capacitor, the buffers and the wire estimates are pinqo_div's in
+both, at every tail. The tails are 10, 14, 19 and 25 fingers a latch (I_M + I_X for Pinqo's topology),
+about 1.0, 1.4, 1.85 and 2.4 mA of core current. Pinqo's I_X is 3, 5 or 6 fingers at 10; 2, 4, 6 or 8 at 14;
+3, 6, 9 or 11 at 19; 4, 8, 12 or 15 at 25. The smallest split at 14, 19 and 25 fingers was added after the
+first pass, where the next one up had come out best.
+
+**Search** (benches/compare/fronts.tcl, tests in tests/test_fronts.tcl). For each configuration the load
+length is bisected on a log scale between half and twice a first guess that scales as 1/tail: 34 um at 13
+fingers for Pinqo's topology and 8 um for the conventional one, from trial runs at tt, ss_hot and ff_cold
+(34 um is also near the best length at Pinqo's own tail and split). Each length is run at 3.4 and 4.6 GHz at
+the four corners (eight runs); where the worst input at 3.4 GHz is the larger, the divider is too fast and
+the next length is longer, else shorter. A length that divides at neither edge sends the search toward the
+best length so far, or shorter while none has divided. Five steps; if every step went the same way, four
+more beyond that end. Then a local check: 1.15 times above and below the best length, then on the better
+way while each step improves, at most four more. The length with the least worst input over both edges and
+the four corners is the choice. Only the band edges are simulated in the search, because the V-shaped curve
+has its worst there; the chosen length is then run at 3.8 and 4.2 GHz at the four corners too, and the
+figure is the worst over all sixteen points. At every chosen length that worst lies at 3.4 or 4.6 GHz. The
+least input is read to 3.1 mV (400 mV bracket top, seven bisection steps), the length to about 4.4 % (9 %
+in the four steps beyond the first bracket, 15 % in the local check). Core current is VDD_DIV plus the
+divider's reference at tt, 4.2 GHz, 200 mV at the pins, over the last 20 LO periods, as above; the hold /
+sample ratio is pair_currents_ctrl's at the chosen size (benches/compare/pair_currents.ctl).
+
+**The copy at Pinqo's own sizes.** `signoff sim benches/sweep.toml sensitivity_ctrl --schematic --samples 0
+-j 3 --corner tt --at fin=3.4e9,3.8e9,4.2e9,4.6e9` (ctrl_div at its defaults, I_M 7, I_X 6, loads 26.5 um),
+2026-12-25 07:32 UTC, read 70.146, 54.736, 45.834 and 33.542 mV and 1.2941 mA at 4.2 GHz: the digits of
+sensitivity_pinqo at tt (its run beside it for 3.8 and 4.2 GHz, and the same sweep's product run below for
+all four). With the pair widths of scl_latch now parameters, sensitivity_scl at 19 fingers with Pinqo's
+loads read 66.257 mV at 3.4 GHz, tt, as in the table above (66.3).
+
+**Runs.** On this machine, 2026-12-25, with other simulations sharing the cores, FRONTS_DIR set to a folder
+outside the clone. The whole target in its final form was not run end to end; its stages ran as follows,
+each with the search steps that fronts.tcl now has (the later changes only add the local check and the case
+in which no length has divided yet, which no configuration of the first pass met).
+
+| Stage | Command | Commit | Time (UTC) | Exit |
+|---|---|---|---|---|
+| searches of the first 16 configurations, pinqo_div's point, table | `make sweep-fronts FRONTS_DIR=...` (the target without its local check then) | d1fdcce | 07:52–09:11 | 0 |
+| local check of those 16, table | `tclsh benches/compare/fronts.tcl refine CONFIG DIR`, three at a time, then `summary DIR` | eb6d94b | 09:12–09:35 | 0; the table stopped on the three new configurations' missing results |
+| the smaller splits at 19 and 25 fingers | `search` then `refine` of ctrl_T19_ix3 and ctrl_T25_ix4, two at a time | e448148 (search), f8b2d64 (local check) | 09:36–10:00 | 0 |
+| the smallest split at 14 fingers, after the fix for a first length that divides nowhere | `search` then `refine` of ctrl_T14_ix2 | f8b2d64 | 09:40–10:03 | 0 |
+| table, plot | `tclsh benches/compare/fronts.tcl summary DIR`, `python3 doc/plots/compare_fronts.py DIR doc/plots/compare_fronts.png` | f8b2d64 | 10:03 | 0 |
+
+Two earlier launches of the target were stopped by hand: the first after two minutes, to move the
+bisection into a procedure of its own with tests, and the second after eleven minutes, when the search had
+stopped at a length that divided at neither edge (doc/design-notes.md). A first pass of ctrl_T14_ix2 at
+commit e448148 stopped with no figure at its first length, 31.57 um, for the same reason (design notes);
+its second pass is the one in the table.
+
+#### Every configuration
+
+The worst least input over 3.4–4.6 GHz and the four corners at the chosen load, where it lies, the least
+input at 3.4 / 3.8 / 4.2 / 4.6 GHz at each corner (mV), the core current at 4.2 GHz, 200 mV at the pins,
+the hold / sample pair current ratio over the four corners (Pinqo's topology), and how many lengths were
+run (eight runs each). The configuration's name gives the topology, the tail a latch in fingers and, for
+Pinqo's, I_X. pinqo_div as sized is the product's own divider (sensitivity_pinqo, the same sweep).
+
+| Configuration | Tail | I_M / I_X | Load (um) | Worst in band (mV) | At | tt | ss_cold | ss_hot | ff_cold | Core current, tt (mA) | Over the corners (mA) | Hold / sample | Lengths run |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ctrl_T10_ix3 | 10 | 7 / 3 | 20.27 | 64.8 | ff_cold, 3.4 GHz | 49.4 / 37.1 / 21.7 / 15.8 | 33.8 / 21.6 / 12.6 / 19.2 | 31.0 / 15.7 / 28.4 / 56.5 | 64.8 / 52.4 / 40.0 / 30.8 | 1.024 | 0.962–1.060 | 0.550–0.554 | 11 |
+| ctrl_T10_ix5 | 10 | 5 / 5 | 40.53 | 58.0 | ff_cold, 3.4 GHz | 42.9 / 30.6 / 21.6 / 12.6 | 30.6 / 21.6 / 12.6 / 10.1 | 24.7 / 16.0 / 22.5 / 44.3 | 58.0 / 45.7 / 39.7 / 33.7 | 1.015 | 0.931–1.055 | 0.336–0.349 | 7 |
+| ctrl_T10_ix6 | 10 | 4 / 6 | 48.20 | 70.2 | ff_cold, 3.4 GHz | 58.3 / 49.2 / 43.3 / 37.3 | 46.4 / 37.3 / 31.5 / 47.8 | 46.7 / 34.6 / 22.4 / 66.3 | 70.2 / 61.0 / 55.1 / 49.0 | 1.009 | 0.903–1.053 | 0.250–0.268 | 7 |
+| ctrl_T14_ix2 | 14 | 12 / 2 | 12.17 | 69.4 | ss_hot, 4.6 GHz | 43.0 / 27.6 / 15.8 / 22.6 | 24.3 / 12.4 / 16.5 / 29.1 | 18.5 / 19.5 / 41.4 / 69.4 | 61.4 / 49.0 / 39.8 / 27.4 | 1.399 | 1.325–1.442 | 0.770–0.777 | 11 |
+| ctrl_T14_ix4 | 14 | 10 / 4 | 19.60 | 54.4 | ff_cold, 3.4 GHz | 39.4 / 24.2 / 12.6 / 16.8 | 23.8 / 15.4 / 10.6 / 20.2 | 18.3 / 13.6 / 29.3 / 51.0 | 54.4 / 42.0 / 33.0 / 20.7 | 1.39 | 1.303–1.439 | 0.567–0.571 | 7 |
+| ctrl_T14_ix6 | 14 | 8 / 6 | 31.57 | 57.6 | ss_hot, 4.6 GHz | 39.1 / 27.3 / 15.5 / 10.7 | 27.5 / 16.3 / 17.7 / 27.1 | 22.6 / 23.7 / 36.0 / 57.6 | 57.1 / 44.9 / 36.0 / 27.1 | 1.378 | 1.258–1.430 | 0.406–0.427 | 7 |
+| ctrl_T14_ix8 | 14 | 6 / 8 | 35.95 | 94.0 | ff_cold, 3.4 GHz | 76.0 / 63.9 / 55.1 / 46.1 | 58.5 / 47.1 / 38.8 / 55.5 | 62.2 / 47.3 / 35.6 / 33.0 | 94.0 / 81.8 / 69.6 / 60.5 | 1.373 | 1.232–1.428 | 0.272–0.290 | 7 |
+| ctrl_T19_ix3 | 19 | 16 / 3 | 10.67 | 60.7 | ff_cold, 3.4 GHz | 48.5 / 33.3 / 18.5 / 20.0 | 29.7 / 18.0 / 13.6 / 23.6 | 27.4 / 16.6 / 29.6 / 54.5 | 60.7 / 48.2 / 35.9 / 27.0 | 1.859 | 1.769–1.906 | 0.739–0.752 | 11 |
+| ctrl_T19_ix6 | 19 | 13 / 6 | 19.56 | 59.4 | ff_cold, 3.4 GHz | 41.8 / 27.3 / 16.6 / 21.0 | 29.8 / 15.4 / 15.0 / 24.6 | 21.9 / 18.0 / 36.7 / 58.2 | 59.4 / 44.1 / 32.1 / 23.7 | 1.846 | 1.730–1.901 | 0.532–0.545 | 7 |
+| ctrl_T19_ix9 | 19 | 10 / 9 | 26.49 | 83.5 | ff_cold, 3.4 GHz | 69.2 / 54.3 / 42.8 / 31.2 | 47.7 / 44.1 / 47.9 / 60.0 | 47.5 / 40.3 / 40.9 / 52.9 | 83.5 / 68.2 / 56.2 / 47.7 | 1.827 | 1.644–1.902 | 0.365–0.382 | 7 |
+| ctrl_T19_ix11 | 19 | 8 / 11 | 27.66 | 123.4 | ff_cold, 3.4 GHz | 109.2 / 94.3 / 79.0 / 70.8 | 83.9 / 70.4 / 56.3 / 72.8 | 89.9 / 72.6 / 58.2 / 53.0 | 123.4 / 108.0 / 96.0 / 84.0 | 1.83 | 1.644–1.899 | 0.270–0.280 | 7 |
+| ctrl_T25_ix4 | 25 | 21 / 4 | 9.23 | 62.8 | ff_cold, 3.4 GHz | 50.9 / 32.9 / 18.8 / 21.0 | 32.0 / 21.0 / 14.3 / 24.7 | 26.9 / 17.1 / 33.7 / 58.5 | 62.8 / 50.2 / 38.0 / 26.0 | 2.409 | 2.293–2.466 | 0.738–0.747 | 7 |
+| ctrl_T25_ix8 | 25 | 17 / 8 | 16.21 | 70.5 | ff_cold, 3.4 GHz | 53.1 / 35.4 / 21.8 / 18.6 | 37.9 / 24.6 / 18.9 / 26.2 | 30.8 / 21.9 / 35.0 / 59.4 | 70.5 / 55.1 / 43.5 / 32.0 | 2.389 | 2.232–2.461 | 0.524–0.544 | 7 |
+| ctrl_T25_ix12 | 25 | 13 / 12 | 21.02 | 109.8 | ff_cold, 3.4 GHz | 96.3 / 78.7 / 60.8 / 46.4 | 65.1 / 71.3 / 77.5 / 92.5 | 72.3 / 70.7 / 76.6 / 91.5 | 109.8 / 91.5 / 76.4 / 64.8 | 2.376 | 2.133–2.458 | 0.359–0.386 | 7 |
+| ctrl_T25_ix15 | 25 | 10 / 15 | 21.95 | 148.9 | ff_cold, 3.4 GHz | 148.7 / 127.3 / 112.9 / 98.2 | 112.6 / 93.6 / 83.5 / 93.4 | 128.1 / 105.2 / 88.1 / 108.0 | 148.9 / 130.5 / 115.4 / 103.8 | 2.369 | 2.127–2.454 | 0.254–0.265 | 7 |
+| scl_T10 | 10 | – | 9.04 | 219.1 | ss_hot, 4.6 GHz | 31.2 / 18.8 / 46.9 / 90.7 | 15.5 / 18.9 / 40.8 / 65.8 | 28.1 / 68.8 / 122.0 / 219.1 | 40.5 / 24.9 / 12.5 / 22.0 | 1.032 | 0.975–1.068 | – | 12 |
+| scl_T14 | 14 | – | 6.81 | 78.3 | ss_hot, 4.6 GHz | 74.8 / 53.0 / 34.3 / 25.0 | 40.3 / 24.8 / 15.7 / 25.3 | 37.3 / 18.8 / 37.7 / 78.3 | 68.4 / 56.0 / 43.5 / 31.1 | 1.405 | 1.342–1.441 | – | 7 |
+| scl_T19 | 19 | – | 6.23 | 66.4 | ss_hot, 4.6 GHz | 55.5 / 40.1 / 21.7 / 19.3 | 30.4 / 18.4 / 13.3 / 29.1 | 27.7 / 19.3 / 38.3 / 66.4 | 61.6 / 52.2 / 39.8 / 30.6 | 1.867 | 1.787–1.910 | – | 7 |
+| scl_T25 | 25 | – | 4.95 | 63.7 | ss_hot, 4.6 GHz | 58.3 / 36.6 / 21.7 / 22.8 | 33.2 / 18.0 / 13.5 / 26.6 | 30.4 / 19.2 / 32.5 / 63.7 | 61.4 / 51.8 / 39.4 / 27.0 | 2.421 | 2.321–2.472 | – | 7 |
+| pinqo_div as sized | 13 | 7 / 6 | 26.5 | 85.2 | ff_cold, 3.4 GHz | 70.1 / 54.7 / 45.8 / 33.5 | 54.7 / 42.5 / 33.5 / 24.5 | 51.9 / 40.0 / 28.0 / 16.1 | 85.2 / 72.9 / 63.8 / 54.7 | 1.294 | 1.212–1.332 | – | 1 |
+
+Every configuration divided at its chosen length at every corner and frequency; the failures met on the
+way (lengths that divided at one edge or neither) are in each search's record, FRONTS_DIR/CONFIG/search.txt.
+No search ended at the end of its bracket. The local check moved one choice: the conventional divider at
+10 fingers, from 10.40 um (234.9 mV) to 9.04 um (219.1 mV); every other choice stayed.
+
+#### The fronts
+
+Each topology's least worst input at each tail, and the difference at about equal current (a negative
+difference means Pinqo's topology needs less input):
+
+| Tail (fingers) | Pinqo's topology: I_M / I_X, load | Worst in band (mV) | Core current (mA) | Hold / sample | Conventional: load | Worst in band (mV) | Core current (mA) | Difference in worst input |
+|---|---|---|---|---|---|---|---|---|
+| 10 | 5 / 5, 40.53 um | 58.0 (ff_cold, 3.4 GHz) | 1.015 | 0.336–0.349 | 9.04 um | 219.1 (ss_hot, 4.6 GHz) | 1.032 | −74 % |
+| 14 | 10 / 4, 19.60 um | 54.4 (ff_cold, 3.4 GHz) | 1.390 | 0.567–0.571 | 6.81 um | 78.3 (ss_hot, 4.6 GHz) | 1.406 | −31 % |
+| 19 | 13 / 6, 19.56 um | 59.4 (ff_cold, 3.4 GHz) | 1.846 | 0.532–0.545 | 6.23 um | 66.4 (ss_hot, 4.6 GHz) | 1.867 | −10 % |
+| 25 | 21 / 4, 9.23 um | 62.8 (ff_cold, 3.4 GHz) | 2.409 | 0.738–0.747 | 4.95 um | 63.7 (ss_hot, 4.6 GHz) | 2.421 | −1.5 %, inside the 3.1 mV resolution |
+
+At equal worst input: the conventional divider's least, 63.7 mV at 2.421 mA, is beaten by Pinqo's
+topology at every tail run, down to 58.0 mV at 1.015 mA, so there the control pair saves at least 58 % of
+the core current; at the conventional 66.4 mV (1.867 mA) at least 45 %, and at its 78.3 mV (1.406 mA) at
+least 27 %. "At least", because Pinqo's topology was not run below 10 fingers. No conventional tail up to
+25 fingers reaches Pinqo's least, 54.4 mV at 1.390 mA.
+
+Pinqo's front is flat: 54.4 to 62.8 mV from 1.0 to 2.4 mA, its worst always at ff_cold, 3.4 GHz. The
+conventional front falls with current and meets it at 2.4 mA, its worst always at ss_hot, 4.6 GHz. The best
+split moves from I_X = I_M at 10 fingers to I_X of 4 in 25 at 25 fingers; large splits lose at every tail
+above 10 fingers (I_X of 11 in 19: 123.4 mV; 15 in 25: 148.9 mV). Pinqo's own split, 6 in 13, run as 6 in
+14, gives 57.6 mV at 1.378 mA, 3.2 mV above that tail's best. The product's divider, with the loads that
+centre its extracted curve in the band (26.5 um), reads 85.2 mV at 1.294 mA on the schematic: above both
+fronts at that current, since on the schematic its curve sits above the band (section above).
+
+None of this includes layout: only Pinqo's core is drawn, and its wiring moves the curve (Pinqo's worst
+point is at 3.4 GHz on the schematic and at 4.6 GHz, ss_hot, extracted). The loads chosen here are short
+for the conventional divider (4.95 to 9.04 um, against Pinqo's 9.23 to 48.20 um); their mismatch, which
+sets much of the I/Q phase error, was not simulated.
 
 ## I/Q phase figures, band switch and supply pushing
 
