@@ -21,31 +21,31 @@ proc failsWith {script pattern} {
 
 # reading a sensitivity run
 check read-divides "a run that divides gives its least input and core current" -body {
-    fronts::readSensitivity [file join $cases run_divides.log]
+    fronts::readSensitivity [file join $cases run_divides.txt]
 } -result {vin 70.1464 icore 1.29603}
 
 check read-bracket "a failed bracket gives no figure" -body {
-    fronts::readSensitivity [file join $cases run_bracket_failed.log]
+    fronts::readSensitivity [file join $cases run_bracket_failed.txt]
 } -result {vin none icore none}
 
 check read-no-current "no division at 200 mV gives the input but no current" -body {
-    fronts::readSensitivity [file join $cases run_no_current.log]
+    fronts::readSensitivity [file join $cases run_no_current.txt]
 } -result {vin 301.25 icore none}
 
 check read-crashed "a run that stopped without its figures fails" -body {
-    failsWith {fronts::readSensitivity [file join $cases run_crashed.log]} {neither vin_min_mv nor}
+    failsWith {fronts::readSensitivity [file join $cases run_crashed.txt]} {neither vin_min_mv nor}
 } -result ok
 
 check read-garbled "a garbled figure fails" -body {
-    failsWith {fronts::readSensitivity [file join $cases run_garbled_vin.log]} {not a number}
+    failsWith {fronts::readSensitivity [file join $cases run_garbled_vin.txt]} {not a number}
 } -result ok
 
 check read-twice "a figure printed twice fails" -body {
-    failsWith {fronts::readSensitivity [file join $cases run_twice.log]} {twice}
+    failsWith {fronts::readSensitivity [file join $cases run_twice.txt]} {twice}
 } -result ok
 
 check read-no-icore "a divided run without its current or a reason fails" -body {
-    failsWith {fronts::readSensitivity [file join $cases run_no_icore.log]} {no icore_ma}
+    failsWith {fronts::readSensitivity [file join $cases run_no_icore.txt]} {no icore_ma}
 } -result ok
 
 check read-missing "a missing log fails" -body {
@@ -54,15 +54,15 @@ check read-missing "a missing log fails" -body {
 
 # reading a pair-current run
 check pairs-divides "the hold / sample ratio of a run that divides" -body {
-    fronts::readPairs [file join $cases pairs_divides.log]
+    fronts::readPairs [file join $cases pairs_divides.txt]
 } -result 0.375476
 
 check pairs-stalled "no ratio when the divider does not divide" -body {
-    fronts::readPairs [file join $cases pairs_stalled.log]
+    fronts::readPairs [file join $cases pairs_stalled.txt]
 } -result none
 
 check pairs-garbled "a ratio that is not a number fails" -body {
-    failsWith {fronts::readPairs [file join $cases pairs_garbled.log]} {not a ratio}
+    failsWith {fronts::readPairs [file join $cases pairs_garbled.txt]} {not a ratio}
 } -result ok
 
 check pairs-missing "a missing pair-current log fails" -body {
