@@ -260,8 +260,8 @@ in which no length has divided yet, which no configuration of the first pass met
 
 | Stage | Command | Commit | Time (UTC) | Exit |
 |---|---|---|---|---|
-| searches of the first 16 configurations, pinqo_div's point, table | `make sweep-fronts FRONTS_DIR=...` (the target without its local check then) | d1fdcce | 07:52–09:11 | 0 |
-| local check of those 16, table | `tclsh benches/compare/fronts.tcl refine CONFIG DIR`, three at a time, then `summary DIR` | eb6d94b | 09:12–09:35 | 0; the table stopped on the three new configurations' missing results |
+| searches of the first 16 configurations, pinqo_div's point, table | `make sweep-fronts FRONTS_DIR=...` (the target without its local check then) | d1fdcce; scl_T19 and scl_T25 started on the working copy of eb6d94b, the same search steps | 07:52–09:11 | 0 |
+| local check of those 16, table | `tclsh benches/compare/fronts.tcl refine CONFIG DIR`, three at a time, then `summary DIR` | eb6d94b, and e448148 for those started after 09:17 (the same local check) | 09:12–09:35 | 0; the table stopped on the three new configurations' missing results |
 | the smaller splits at 19 and 25 fingers | `search` then `refine` of ctrl_T19_ix3 and ctrl_T25_ix4, two at a time | e448148 (search), f8b2d64 (local check) | 09:36–10:00 | 0 |
 | the smallest split at 14 fingers, after the fix for a first length that divides nowhere | `search` then `refine` of ctrl_T14_ix2 | f8b2d64 | 09:40–10:03 | 0 |
 | table, plot | `tclsh benches/compare/fronts.tcl summary DIR`, `python3 doc/plots/compare_fronts.py DIR doc/plots/compare_fronts.png` | f8b2d64 | 10:03 | 0 |
