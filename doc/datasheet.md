@@ -220,8 +220,9 @@ tail (benches/compare/, outside the product). Worst input over the band and the 
 
 The control pair pays below about 2 mA of core current. At 1.0 mA the conventional latch needs 219 mV at
 ss_hot, 4.6 GHz, almost four times the 58 mV of Pinqo's topology; at 1.4 mA it needs 44 % more input, at
-1.85 mA 12 % more. At equal worst input it costs current: the conventional latch's best, 63.7 mV, takes
-2.42 mA, and Pinqo's topology does better from 1.0 mA on, a saving of at least 58 %. It does not pay at
+1.85 mA 12 % more. At equal worst input the conventional latch costs current: its best, 63.7 mV, takes
+2.42 mA, and Pinqo's topology does better from 1.0 mA on, so the control pair saves at least 58 % of the
+core current there. It does not pay at
 2.4 mA, where the fronts meet, and there the best split puts only 4 of 25 fingers on the control pair. Large
 splits do not pay at any tail above 10 fingers (I_X of 11 in 19 fingers: 123 mV). Pinqo's front is flat,
 54–63 mV from 1.0 to 2.4 mA, so more current than about 1.4 mA buys nothing at the worst corner.
