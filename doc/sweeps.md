@@ -272,6 +272,11 @@ stopped at a length that divided at neither edge (doc/design-notes.md). A first 
 commit e448148 stopped with no figure at its first length, 31.57 um, for the same reason (design notes);
 its second pass is the one in the table.
 
+To see that the final code gives the same figures, `search` then `refine` of ctrl_T14_ix4, scl_T10 and
+ctrl_T10_ix6 ran again at commit 0d801c0 into a fresh folder (10:04–10:37 UTC, three at a time, exit 0):
+every length, every figure and every result.txt came out identical, including scl_T10's move by the local
+check and ctrl_T10_ix6's turn at a length that divided at neither edge.
+
 #### Every configuration
 
 The worst least input over 3.4–4.6 GHz and the four corners at the chosen load, where it lies, the least
