@@ -273,7 +273,7 @@ commit e448148 stopped with no figure at its first length, 31.57 um, for the sam
 its second pass is the one in the table.
 
 To see that the final code gives the same figures, `search` then `refine` of ctrl_T14_ix4, scl_T10 and
-ctrl_T10_ix6 ran again at commit 0d801c0 into a fresh folder (10:04–10:37 UTC, three at a time, exit 0):
+ctrl_T10_ix6 ran again at commit 0d801c0 into a fresh folder (10:04–10:20 UTC, three at a time, exit 0):
 every length, every figure and every result.txt came out identical, including scl_T10's move by the local
 check and ctrl_T10_ix6's turn at a length that divided at neither edge.
 
