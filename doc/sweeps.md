@@ -266,6 +266,10 @@ in which no length has divided yet, which no configuration of the first pass met
 | the smallest split at 14 fingers, after the fix for a first length that divides nowhere | `search` then `refine` of ctrl_T14_ix2 | f8b2d64 | 09:40–10:03 | 0 |
 | table, plot | `tclsh benches/compare/fronts.tcl summary DIR`, `python3 doc/plots/compare_fronts.py DIR doc/plots/compare_fronts.png` | f8b2d64 | 10:03 | 0 |
 
+Run as one target, this is about two hours on this machine with other work on the cores: 79 minutes for
+the first 16 searches, 23 for their local checks, about 25 for the three added splits, three ngspice jobs
+at a time.
+
 Two earlier launches of the target were stopped by hand: the first after two minutes, to move the
 bisection into a procedure of its own with tests, and the second after eleven minutes, when the search had
 stopped at a length that divided at neither edge (doc/design-notes.md). A first pass of ctrl_T14_ix2 at
