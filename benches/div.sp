@@ -31,6 +31,9 @@ xloadqn loqn 0 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 
 * defined start of both latches
 .ic v(ip)={vdd-0.1} v(in)={vdd-0.4} v(qp)={vdd-0.1} v(qn)={vdd-0.4}
+* the buffers' gates start with the coupling's share of the latch kick, so that the coupling capacitors hold
+* no differential charge to decay through the judged window
+.ic v(xbufi.gp)={0.712*vdd+0.13} v(xbufi.gn)={0.712*vdd-0.13} v(xbufq.gp)={0.712*vdd+0.13} v(xbufq.gn)={0.712*vdd-0.13}
 
 .csparam fin={fin}
 .csparam vin={vin}

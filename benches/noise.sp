@@ -57,6 +57,9 @@ iac xtop.tn xtop.tp dc 0 ac 1
 * swing run only: start-up kick on the tank, defined start of both latches
 .ic v(xtop.tp)=1.0 v(xtop.tn)=0.95
 .ic v(xtop.ip)={vdd-0.1} v(xtop.in)={vdd-0.4} v(xtop.qp)={vdd-0.1} v(xtop.qn)={vdd-0.4}
+* the buffers' gates start with the coupling's share of the latch kick, so that the coupling capacitors hold
+* no differential charge to decay through the judged window
+.ic v(xtop.xbufi.gp)={0.712*vdd+0.13} v(xtop.xbufi.gn)={0.712*vdd-0.13} v(xtop.xbufq.gp)={0.712*vdd+0.13} v(xtop.xbufq.gn)={0.712*vdd-0.13}
 
 .control
 set num_threads=1

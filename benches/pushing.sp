@@ -40,6 +40,9 @@ xloadqn loqn 0 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 * start-up kick on the tank, defined start of both latches
 .ic v(xtop.tp)={cm0+0.025} v(xtop.tn)={cm0-0.025}
 .ic v(xtop.ip)={vdd-0.1} v(xtop.in)={vdd-0.4} v(xtop.qp)={vdd-0.1} v(xtop.qn)={vdd-0.4}
+* the buffers' gates start with the coupling's share of the latch kick, so that the coupling capacitors hold
+* no differential charge to decay through the judged window
+.ic v(xtop.xbufi.gp)={0.712*vdd+0.13} v(xtop.xbufi.gn)={0.712*vdd-0.13} v(xtop.xbufq.gp)={0.712*vdd+0.13} v(xtop.xbufq.gn)={0.712*vdd-0.13}
 
 .save v(xtop.tp) v(xtop.tn) v(loip) v(loin) v(loqp) v(loqn)
 

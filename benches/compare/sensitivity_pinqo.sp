@@ -49,6 +49,9 @@ Cw_loqn loqn 0 10f
 
 * defined start of both latches
 .ic v(ip)={vdd-0.1} v(in)={vdd-0.4} v(qp)={vdd-0.1} v(qn)={vdd-0.4}
+* the buffers' gates start with the coupling's share of the latch kick, so that the coupling capacitors hold
+* no differential charge to decay through the judged window
+.ic v(xbufi.gp)={0.712*vdd+0.13} v(xbufi.gn)={0.712*vdd-0.13} v(xbufq.gp)={0.712*vdd+0.13} v(xbufq.gn)={0.712*vdd-0.13}
 
 .save v(ckp) v(ckn) v(loip) v(loin) v(loqp) v(loqn) v(genstep) i(vdddiv)
 .save @m.xbias.xpc2.msky130_fd_pr__pfet_01v8_lvt[id]
