@@ -8,12 +8,12 @@ set mirror_unit {4 0.4 2}
 set tail_units  41
 set diode_units 1
 # res_high_po: width and length; the vcm divider's upper and lower resistors in columns of one length
-set load_res    {5.73 4.5}
-set gate_res    {0.69 20}
+set load_res    {5.73 11}
+set gate_res    {0.69 7}
 set cm_res      {0.69 60 150}
 set cm_column   15
 # MIM capacitors: width and length
-set coupling_cap {10 10}
+set coupling_cap {20 20}
 set cm_cap       {15 15}
 # dummy fingers at each row end
 set dummy_fingers 2
@@ -25,9 +25,9 @@ set gate_pitch  1.2
 set trunk_width 0.4
 set trunk_pitch 0.7
 set row_gap     1.0
-# the output jogs above the mirror's last gate track: nearer, OUTP's metal 2 jog couples more to it
-# than OUTN's metal 4 one
-set jog_gap     3.0
+# the output buses above the mirror's last gate track: nearer, OUTN's metal 4 bus couples more to the
+# tail than OUTP's metal 2 one (0.13 fF apart at 2 um, 0.065 fF at 4 um)
+set bus_gap     4.0
 set load_space  0.48
 set res_space   0.48
 # between the coupling capacitors; metal 3 keeps 1.34 um from a MIM's top plate (capm.11)
@@ -165,21 +165,23 @@ set right [mos_row pr $pw $pl $right_units 0 1]
 set right [shift_row pr $right $half_gap]
 set right [mirror_row pr $right]
 
-# verticals on metal 3: each output's near riser under its load and far riser, the tail trunks,
-# the gate trunks beyond the pair's last contacts; the left ones at minus these
+# verticals on metal 3: each output's near and far riser up to the buses below the loads, the tail
+# trunks, the VDD straps into the outer load dummies, the gate trunks outside them; the left ones
+# at minus these
 lassign $load_res load_w load_l
 set load_pitch [expr {$load_w + $load_space}]
 set near_x [expr {$load_pitch / 2.0}]
 set far_x  [expr {$near_x + 2 * $trunk_pitch}]
 set tail_x [expr {$far_x + 2 * $trunk_pitch}]
-# gate trunks outside the straps, each over its coupling capacitor's strip
+set strap_x [expr {3 * $load_pitch}]
+if {$strap_x < $strap_min} { error "the VDD straps would stand beside the gate resistors or the vcm capacitor" }
+# gate trunks, each over its coupling capacitor's strip
 set last [high [lmap c [dict get $right contacts] { if {[lindex $c 1] eq "DUMMY"} continue; lindex $c 0 }]]
-set input_x [expr {max($tail_x + 2 * $trunk_pitch, $last + $trunk_pitch, $strap_min + $trunk_pitch,
+set input_x [expr {max($tail_x + 2 * $trunk_pitch, $last + $trunk_pitch, $strap_x + $trunk_pitch,
   $cap_width + $cap_gap / 2.0 - $trunk_pitch)}]
-set strap_x [expr {max($strap_min, min(($gate_x + $input_x) / 2.0, $input_x - $trunk_pitch))}]
 
-# drains: on each half, the output whose load stands above that half on the near track and the
-# other on the far one; the tail across both halves
+# drains: on each half one output on the near track and the other on the far one, the right half
+# the left one's mirror image with OUTP and OUTN swapped; the tail across both halves
 set pair_mid [expr {([dict get $left dy1] + [dict get $left dy2]) / 2.0}]
 set near_y [expr {$pair_mid + $sd_pitch}]
 set far_y  [expr {$pair_mid - $sd_pitch}]
@@ -323,36 +325,54 @@ foreach {name row} $mirror {
 set rref_low [dict get [lindex $mirror 1] track_gate]
 
 # ---------------------------------------------------------------------------------------------
-# Loads side by side, a dummy at each end; each output's far riser joins its near riser across
-# the axis, OUTP on metal 2 and OUTN on metal 4 at the same height
-set jog_y [expr {[dict get [lindex $mirror end] track_gate] + $jog_gap}]
-foreach sign {-1 1} {
-  vwire m3 [expr {$sign * $near_x}] [expr {$near_y - 0.2}] [expr {$jog_y + 0.2}] $trunk_width
-  vwire m3 [expr {$sign * $far_x}] [expr {$far_y - 0.2}] [expr {$jog_y + 0.2}] $trunk_width
-}
-via2 [expr {-$near_x}] $jog_y
-via2 $far_x $jog_y
-hwire m2 [expr {-$near_x}] $far_x $jog_y $track_width
-via3 $near_x $jog_y
-via3 [expr {-$far_x}] $jog_y
-hwire m4 [expr {-$far_x}] $near_x $jog_y $trunk_width
-
-set load_y [expr {$jog_y + $row_gap}]
+# Loads in one row, P N dummy N P with a dummy at each end: both outputs' loads have their centroid
+# on the axis, and each load has a dummy on one side and the other output's load on the other. The
+# risers join on two buses at one height below the row, over the same span out to the P loads:
+# OUTP on metal 2 under OUTN on metal 4. From its bus a riser goes up into the middle of each load.
+# OUTP's loads stand outside, nearer the ring, and OUTN's inside, nearer RREF; the buses' layers
+# even out what that does to their couplings (with the layers the other way round they differ by
+# 0.49 fF to VSS and 0.33 fF to RREF).
+set bus_y [expr {[dict get [lindex $mirror end] track_gate] + $bus_gap}]
+set load_y [expr {$bus_y + $row_gap}]
 set loads {}
-foreach name {RLDL RLP RLN RLDR} k {-1.5 -0.5 0.5 1.5} {
-  set bb [place $name [res_device $load_w] [expr {$k * $load_pitch - $load_w / 2.0}] $load_y l $load_l]
+foreach name {RLDL RLP1 RLN1 RLDM RLN2 RLP2 RLDR} k {-3 -2 -1 0 1 2 3} {
+  # centred on its place: the generator's box is wider than the resistor
+  set bb [place $name [res_device $load_w] 0 $load_y l $load_l]
+  select cell $name
+  move e [gr [expr {$k * $load_pitch - ([lindex $bb 0] + [lindex $bb 2]) / 2.0}]]
+  set bb [select bbox]
+  select clear
   lappend loads $name $bb
+}
+set bus_x [expr {2 * $load_pitch + 0.2}]
+hwire m2 [expr {-$bus_x}] $bus_x $bus_y $track_width
+hwire m4 [expr {-$bus_x}] $bus_x $bus_y $trunk_width
+# a metal 3 riser at x joined to its output's bus
+proc to_bus {net x} {
+  global bus_y
+  if {$net eq "OUTP"} { via2 $x $bus_y } else { via3 $x $bus_y }
+}
+foreach sign {-1 1} near_net {OUTP OUTN} far_net {OUTN OUTP} {
+  vwire m3 [expr {$sign * $near_x}] [expr {$near_y - 0.2}] [expr {$bus_y + 0.2}] $trunk_width
+  vwire m3 [expr {$sign * $far_x}] [expr {$far_y - 0.2}] [expr {$bus_y + 0.2}] $trunk_width
+  to_bus $near_net [expr {$sign * $near_x}]
+  to_bus $far_net [expr {$sign * $far_x}]
 }
 foreach {name bb} $loads {
   lassign [terminal $bb $load_l bottom] xb yb
   lassign [terminal $bb $load_l top] xt load_top
-  if {$name in {RLP RLN}} {
-    stack12 $xb $yb
-    vwire m3 $xb $jog_y $yb $trunk_width
-  } else {
-    # dummy: both ends on the supply
-    rect m1 [expr {[lindex $bb 0] + 0.1}] $yb [expr {[lindex $bb 2] - 0.1}] $load_top
-    set dummy_yb $yb
+  switch -glob $name {
+    RLP? - RLN? {
+      to_bus [expr {[string match RLP? $name] ? "OUTP" : "OUTN"}] $xb
+      stack12 $xb $yb
+      vwire m3 $xb [expr {$bus_y - 0.2}] $yb $trunk_width
+    }
+    default {
+      # dummy: both ends on the supply
+      rect m1 [expr {[lindex $bb 0] + 0.1}] $yb [expr {[lindex $bb 2] - 0.1}] $load_top
+      set dummy_yb $yb
+      set dummy_box($name) $bb
+    }
   }
 }
 set rail_x1 [expr {[lindex [dict get $loads RLDL] 0] + 0.1}]
@@ -384,6 +404,7 @@ set col_x {}
 for {set k 0} {$k < $columns} {incr k} {
   set x [expr {($k - ($columns - 1) / 2.0) * $col_pitch}]
   set bb [column XRCM$k $cw $cm_column $x $col_top]
+  set col_bottom [lindex $bb 1]
   lappend col_x $x
   lappend col_ends [terminal $bb $cm_column top] [terminal $bb $cm_column bottom]
 }
@@ -417,6 +438,8 @@ foreach sign {-1 1} {
 }
 
 # VDD: a strap on metal 3 down each side from the load dummies to the VDD line
+lassign $dummy_box(RLDR) dx1 dy1 dx2 dy2
+if {$strap_x - $trunk_width < $dx1 || $strap_x + $trunk_width > $dx2} { error "the VDD straps miss the load dummies" }
 foreach sign {-1 1} {
   set x [expr {$sign * $strap_x}]
   stack12 $x $dummy_yb
@@ -425,10 +448,10 @@ foreach sign {-1 1} {
 }
 hwire m2 [expr {-$strap_x - 0.2}] [expr {$strap_x + 0.2}] $vdd_y $track_width
 
-# coupling capacitors under the gate resistors, clear of their stubs to the trunks, each strip under
-# its trunk
+# coupling capacitors under the resistor row, clear of the gate resistors' stubs to the trunks, each
+# strip under its trunk
 set stub_y [lindex [terminal $rgp $gl bottom] 1]
-set cc_top [expr {$stub_y - $mim_clear}]
+set cc_top [expr {min($stub_y, $col_bottom) - $mim_clear}]
 set cc_outer [expr {$input_x + $trunk_pitch}]
 foreach name {XCCP XCCN} x [list [expr {-$cc_outer}] [expr {$cc_outer - $cap_width}]] {
   select cell $name
@@ -474,6 +497,15 @@ foreach {name row} $mirror {
 }
 dummy_to_ring pl_0 $ring_left
 dummy_to_ring pr_0 $ring_right
+# a tap column beside the pair and the mirror on each side, on the dummies' ground straps: the ring
+# stands too far out for every N diffusion to lie within 15 um of a tap (LU.2)
+set tap_x [expr {[high [lmap {name row} $mirror { dict get $row x2 }]] + $ring_space + $ring_width / 2.0}]
+set tap_y1 [expr {[dict get $gate_outer bottom] - $track_width}]
+set tap_y2 [dict get [lindex $mirror end] y2]
+foreach sign {-1 1} {
+  set x [expr {$sign * $tap_x}]
+  ring_side [expr {$x - $ring_width / 2.0}] $tap_y1 [expr {$x + $ring_width / 2.0}] $tap_y2
+}
 track $vss_y {} $ring_left $ring_right
 via1 $ring_left $vss_y
 via1 $ring_right $vss_y
@@ -486,9 +518,11 @@ foreach name {XCCP XCCN} net {INP INN} {
   vwire m4 $x $ry1 [expr {$y1 + 2.0}] $trunk_width
   port_label $net m4 $x [expr {$ry1 + 0.2}]
 }
+# the outputs leave between each side's N and P loads, each from its bus
 foreach sign {-1 1} net {OUTP OUTN} {
-  set x [expr {$sign * $near_x}]
-  vwire m3 $x $jog_y $ry2 $trunk_width
+  set x [expr {$sign * 1.5 * $load_pitch}]
+  to_bus $net $x
+  vwire m3 $x [expr {$bus_y - 0.2}] $ry2 $trunk_width
   port_label $net m3 $x [expr {$ry2 - 0.2}]
 }
 vwire m3 0 [expr {$rref_low - 0.2}] $ry2 $trunk_width
