@@ -21,7 +21,7 @@ rrefsource refsupply rref 1meg
 * the latch's own load resistor, res_high_po 5.73 x 17.7 um as in cells/pinqo_latch.spice. That resistor
 * and the buffer's input capacitance take part of the swing at 2.1 GHz, so the trapezoids swing 600 mV
 * peak differential, as they did behind the latch's earlier 26.5 um load. The deck prints the swing and
-* edge time at the buffer's inputs (in_mv, in_edge_ps: 363 mV and 146 ps at tt, extracted buffer) and
+* edge time at the buffer's inputs (in_mv, in_edge_ps: 267 mV and 145 ps at tt, extracted buffer) and
 * the swing at its gates (gate_mv).
 .param ramp={tedge/0.8} width={0.5/flo - tedge/0.8}
 vsourcep sourcep 0 pulse({vdd-vcmdrop-vpk} {vdd-vcmdrop+vpk} 0 {ramp} {ramp} {width} {1/flo})
@@ -30,14 +30,21 @@ xrsourcep sourcep inp 0 sky130_fd_pr__res_high_po w=5.73 l=17.7
 xrsourcen sourcen inn 0 sky130_fd_pr__res_high_po w=5.73 l=17.7
 
 * start of the coupling capacitors
-* The gates start at the buffer's own bias vcm plus the coupling ratio (gate swing over input swing)
-* times half the source's initial differential, so that the gate nodes hold no differential charge.
-* Started at the full differential instead, they hold the charge of the gates' own capacitance, which
-* decays with 3.4 ns through the judged window (schematic at tt). The deck finds vcm from an operating
-* point and the ratio from a first run of 20 periods begun at 0.67; the mean gate differential left over
-* the judged window is 0.2 mV (extracted buffer at tt, a copy of this deck that writes the gates out).
-.param vcmic=1.28 couple=0.67
-.ic v(xbuf.gp)={vcmic-couple*vpk} v(xbuf.gn)={vcmic+couple*vpk}
+* A first run of 20 periods starts the gates at the buffer's own bias vcm plus the coupling ratio
+* (gate swing over input swing, taken as 0.9) times half the source's initial differential, so that
+* the gate nodes hold little differential charge, and the other nodes at the operating point. Started
+* at the full differential instead, the gates hold the charge of their own capacitance, which decays
+* with 3.4 ns and more through the judged window. The final run starts the gates, inputs, outputs,
+* tail and vcm where the first one ended, a whole number of periods on. Begun from the ratio alone,
+* the gates kept a mean differential of -5 mV three periods in and -1.1 to -0.2 mV through the judged
+* window; begun from the first run's end, 0.9 mV in the first period and 0.23 to 0.11 mV through the
+* judged window (extracted buffer at ss_hot, a copy of this deck that writes each period's mean gate
+* differential, doc/design-notes.md).
+.param vcmic=1.28 couple=0.9
+.param gpic={vcmic-couple*vpk} gnic={vcmic+couple*vpk} inpic={vdd-vcmdrop-vpk} innic={vdd-vcmdrop+vpk}
+.param outpic=1.5 outnic=1.5 tailic=0.5 vcmnic=1.28
+.ic v(xbuf.gp)={gpic} v(xbuf.gn)={gnic} v(inp)={inpic} v(inn)={innic}
+.ic v(outp)={outpic} v(outn)={outnic} v(xbuf.tail)={tailic} v(xbuf.vcm)={vcmnic}
 
 * device under test
 xbuf vdd 0 inp inn outp outn rref pinqo_buf
@@ -46,19 +53,27 @@ xbuf vdd 0 inp inn outp outn rref pinqo_buf
 xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 
-.save v(outp) v(outn) v(inp) v(inn) v(sourcep) v(sourcen) i(vdd) v(xbuf.gp) v(xbuf.gn) v(xbuf.vcm)
+.save v(outp) v(outn) v(inp) v(inn) v(sourcep) v(sourcen) i(vdd) v(xbuf.gp) v(xbuf.gn) v(xbuf.vcm) v(xbuf.tail)
 
 .control
 set num_threads=1
 
-* bias of the gates from an operating point, which takes no .ic
+* bias of the gates, outputs and tail from an operating point, which takes no .ic
 op
 let vcmop = v(xbuf.vcm)
 echo "vcm_v = $&vcmop"
 alterparam vcmic = $&vcmop
+alterparam vcmnic = $&vcmop
+let outop = v(outp)
+alterparam outpic = $&outop
+let outop = v(outn)
+alterparam outnic = $&outop
+let tailop = v(xbuf.tail)
+alterparam tailic = $&tailop
 reset
 
-* coupling ratio over the last 10 periods of a first run of 20
+* first run of 20 periods: the coupling ratio over its last 10, for the record, and every start
+* node at its end
 let tfirst = 20*period
 tran 1p $&tfirst 0 1p
 linearize
@@ -68,7 +83,22 @@ let gates = (v(xbuf.gp)-v(xbuf.gn))[from,last]
 let inputs = (v(inp)-v(inn))[from,last]
 let ratio = (vecmax(gates)-vecmin(gates))/(vecmax(inputs)-vecmin(inputs))
 echo "couple = $&ratio"
-alterparam couple = $&ratio
+let node_end = v(xbuf.gp)[last]
+alterparam gpic = $&node_end
+let node_end = v(xbuf.gn)[last]
+alterparam gnic = $&node_end
+let node_end = v(inp)[last]
+alterparam inpic = $&node_end
+let node_end = v(inn)[last]
+alterparam innic = $&node_end
+let node_end = v(outp)[last]
+alterparam outpic = $&node_end
+let node_end = v(outn)[last]
+alterparam outnic = $&node_end
+let node_end = v(xbuf.tail)[last]
+alterparam tailic = $&node_end
+let node_end = v(xbuf.vcm)[last]
+alterparam vcmnic = $&node_end
 reset
 
 * run 40 periods on a uniform 1 ps grid, judge the last 20
