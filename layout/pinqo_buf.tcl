@@ -336,12 +336,7 @@ set bus_y [expr {[dict get [lindex $mirror end] track_gate] + $bus_gap}]
 set load_y [expr {$bus_y + $row_gap}]
 set loads {}
 foreach name {RLDL RLP1 RLN1 RLDM RLN2 RLP2 RLDR} k {-3 -2 -1 0 1 2 3} {
-  # centred on its place: the generator's box is wider than the resistor
-  set bb [place $name [res_device $load_w] 0 $load_y l $load_l]
-  select cell $name
-  move e [gr [expr {$k * $load_pitch - ([lindex $bb 0] + [lindex $bb 2]) / 2.0}]]
-  set bb [select bbox]
-  select clear
+  set bb [place $name [res_device $load_w] [expr {$k * $load_pitch - $load_w / 2.0}] $load_y l $load_l]
   lappend loads $name $bb
 }
 set bus_x [expr {2 * $load_pitch + 0.2}]
