@@ -126,37 +126,45 @@ tail row, between the latches and at their outer edges, surrounds the core. The 
 | core_current | 1.201–1.336 mA over tt, ss_cold, ss_hot, ff_cold (limit 2.5 mA) |
 
 The output buffer is drawn by layout/pinqo_buf.tcl; both scripts take their drawing helpers (grid, wires,
-vias, generator cells, the MOS row) from layout/draw.tcl. One layout serves the I and the Q buffer. Its two
-halves are mirror images about the buffer's vertical axis with P and N swapped. Each input is AC-coupled:
-a MIM capacitor from the input (its top plate) to the gate (gp, gn), 10 kohm from each gate to vcm, and vcm
-from a divider on the supply (0.71 VDD) held by a 0.46 pF capacitor. From the bottom edge up: the two
-coupling capacitors side by side, mirror images with their bottom plate's contact strips outside, each
-under its gate's metal 3 trunk; a row of 0.69 um poly columns, the divider's 14 columns of 15 um in
-series with a gate resistor at each end of the row; three bias lines across the block (VDD, vcm, VSS);
-the vcm capacitor on the axis; the input pair; the tail mirror; the loads. The input pair is one row of
-8 um two-finger units, A and B in turn with MN's unit next to the axis on the left half, and a dummy at
-each end; each half stands on its own diffusion, so that the gate contacts, which the generator alternates
-above and below the row at L = 0.25 um, mirror as well. On each half one gate takes the inner gate track and
-the other the outer one, and the two change tracks at the axis in one crossover above the row (gp on
-metal 3) and one below it (gn on metal 3). Each output collects the drains of the half below its own load
-directly and those of the other half through a riser and a jog across the axis above the tail mirror (OUTP
-on metal 2, OUTN on metal 4, at the same height). The tail mirror is three rows, common-centroid about the
-diode unit at the middle row's centre; 41 units cannot stand symmetric about one diode unit, so one tail
-unit's two fingers sit at the two ends of the middle row, and the schematic keeps its 41 units (LVS merges
-the fingers). The loads stand side by side above the mirror with a dummy at each end; a metal 3 strap down
-each side brings VDD from the load dummies to the VDD line, and one substrate ring surrounds the block. The
-MIM capacitors keep off every resistor (capm.10) and keep unrelated metal 3 1.34 um away (capm.11). The
-inputs enter at the bottom edge on metal 4, each up the middle of its capacitor's top plate (INP at
-x = −5.9 um, INN at +5.9 um); OUTP, OUTN (x = ∓3.105 um) and RREF (x = 0) leave at the top edge on metal 3.
-The labels gp, gn and vcm name the inner nets, so that benches can start them (v(xbuf.gp)). Every P/N pair
-of extracted couplings agrees within 0.1 fF (largest: gn and gp to VSS, 12.070 and 11.979 fF; OUTP and
-OUTN to RREF, 1.819 and 1.737 fF); each input carries 10.9 fF of wiring, 9.6 fF of it to its own gate, and
-each output 19.5 fF.
+vias, generator cells, the MOS row) from layout/draw.tcl. One layout serves the I and the Q buffer. Below
+the loads its two halves are mirror images about the buffer's vertical axis with P and N swapped. Each
+input is AC-coupled: a 20 x 20 um MIM capacitor from the input (its top plate) to the gate (gp, gn),
+3.7 kohm (7 um of 0.69 um poly) from each gate to vcm, and vcm from a divider on the supply (0.71 VDD)
+held by a 0.46 pF capacitor. From the bottom edge up: the two coupling capacitors side by side, mirror
+images with their bottom plate's contact strips outside, each under its gate's metal 3 trunk; a row of
+0.69 um poly columns, the divider's 14 columns of 15 um in series with a gate resistor at each end of the
+row; three bias lines across the block (VDD, vcm, VSS); the vcm capacitor on the axis; the input pair;
+the tail mirror; the two output buses; the loads. The input pair is one row of 8 um two-finger units, A
+and B in turn with MN's unit next to the axis on the left half, and a dummy at each end; each half
+stands on its own diffusion, so that the gate contacts, which the generator alternates above and below
+the row at L = 0.25 um, mirror as well. On each half one gate takes the inner gate track and the other
+the outer one, and the two change tracks at the axis in one crossover above the row (gp on metal 3) and
+one below it (gn on metal 3). The tail mirror is three rows, common-centroid about the diode unit at the
+middle row's centre; 41 units cannot stand symmetric about one diode unit, so one tail unit's two fingers
+sit at the two ends of the middle row, and the schematic keeps its 41 units (LVS merges the fingers).
+
+Each side's load is two 5.73 x 11 um resistors in parallel. The four stand in one row, P N dummy N P with
+a dummy at each end, so that both outputs' loads have their centroid on the axis and each load stands
+between a dummy and a load of the other output. Each output's drains on both halves rise on metal 3 to
+its bus, 4 um above the tail mirror, and from the bus a riser goes up into the middle of each of its
+loads; the buses run at one height over the same span, OUTP's on metal 2 under OUTN's on metal 4. In one
+row the P and N wiring cannot be mirror images (mirrored, OUTP's outer loads stay OUTP's): OUTP's loads
+stand outside, nearer the ring, and OUTN's inside, nearer RREF, and the buses' layers even out what that
+does to the couplings (doc/design-notes.md). A metal 3 strap down each side brings VDD from the outer
+load dummies to the VDD line. One substrate ring surrounds the block, and a tap column on each side of
+the pair and the mirror keeps every N diffusion within 15 um of a tap. The MIM capacitors keep off every
+resistor (capm.10) and keep unrelated metal 3 1.34 um away (capm.11). The inputs enter at the bottom edge
+on metal 4, each up the middle of its capacitor's top plate (INP at x = −10.9 um, INN at +10.9 um); OUTP
+and OUTN (x = ∓9.315 um, each between its side's N and P loads) and RREF (x = 0) leave at the top edge on
+metal 3. The labels gp, gn and vcm name the inner nets, so that benches can start them (v(xbuf.gp)). Every
+P/N pair of extracted couplings agrees within 0.1 fF (largest: gn and gp to VSS, 20.942 and 20.851 fF;
+OUTN and OUTP to the tail, 8.914 and 8.849 fF; OUTP and OUTN to VSS, 6.770 and 6.706 fF); each input
+carries 38.4 fF of wiring, 35.9 fF of it to its own gate, and each output 24.4 fF.
 
 A top level places the I buffer left of the core and the Q buffer right of it, as its mirror image about
 the core's axis. The I buffer is turned a quarter turn counterclockwise, so that its input edge faces the
 core's left edge, with its axis halfway between the core's IP and IN ports (band tracks 1 and 5, 3.2 um
-apart); IP then runs to INP and IN to INN (11.8 um apart on metal 4) over wires that are mirror images
+apart); IP then runs to INP and IN to INN (21.8 um apart on metal 4) over wires that are mirror images
 about that axis. The Q buffer
 faces the core's right edge in the same way, with its axis halfway between QP and QN (tracks 3 and 7),
 which lies 1.6 um higher. The Q path from the core's outputs to the buffer's outputs is then the I path
@@ -165,29 +173,34 @@ drawn yet.
 
 ![Output buffer layout](doc/plots/pinqo_buf_layout.png)
 
-| Item | Result (`signoff run signoff/pinqo_buf.toml` on commit 5d57085, 2026-12-25) |
+| Item | Result (`signoff run signoff/pinqo_buf.toml` on commit 239b059, 2026-12-25) |
 |---|---|
-| Size | 29.6 um x 96.1 um (GDS bounding box), pinqo_buf.area_um2 = 2842.7 um² |
+| Size | 49.6 um x 109.7 um (GDS bounding box), pinqo_buf.area_um2 = 5436.6 um² |
 | DRC | Magic full rules and the kit's KLayout deck: no errors |
-| LVS | match, 13 devices and 7 ports |
-| Extraction | capacitance only, pinqo_buf.wiring_fF = 211.8 fF |
-| buffer_swing, tt | 478.4 mV (inputs 363.2 mV peak differential, gates 227.1 mV) |
-| buffer_swing, ss_cold | 500.2 mV (inputs 324.2 mV, gates 211.4 mV) |
-| buffer_swing, ss_hot | 433.7 mV (inputs 317.1 mV, gates 209.7 mV), the worst (limit 300 mV) |
-| buffer_swing, ff_cold | 495.1 mV (inputs 419.5 mV, gates 247.1 mV) |
+| LVS | match, 15 devices and 7 ports |
+| Extraction | capacitance only, pinqo_buf.wiring_fF = 303.1 fF |
+| buffer_swing, tt | 492.0 mV (inputs 267.4 mV peak differential, gates 230.3 mV) |
+| buffer_swing, ss_cold | 502.5 mV (inputs 241.1 mV, gates 210.6 mV) |
+| buffer_swing, ss_hot | 433.2 mV (inputs 236.8 mV, gates 208.0 mV), the worst (limit 300 mV) |
+| buffer_swing, ff_cold | 520.9 mV (inputs 309.5 mV, gates 261.1 mV) |
 | Layout fault | layout_pair_finger caught by LVS (xmn W = 40 um against 48 um) |
 | Verdict | SIGNOFF PASS |
 
 The swing figures come from the buffer's extracted netlist and the bench benches/buf.sp, which drives
 each input through the latch's load resistor (5.73 x 17.7 um) with trapezoids at the divider's common
-mode, period and edge time (its comment gives the figures and their run), and starts the gates with no
-differential charge on them. Before the AC coupling, with both buffers drawn, the chain bench at tt read
-an I/Q phase error of −0.0185 deg and the drive bench a weaker-buffer swing of 610.1 mV (`signoff sim
-signoff/pinqo.toml chain` and `drive`, `--corner tt --samples 0`, commit 0a105a8, extracted core and
-buffers); doc/design-notes.md compares them with the schematic buffers. The chain's benches do not start
-the AC-coupled buffers' gates yet: a drive run at ss_hot on them fails the division test, and a copy of it
-that starts the gates reads 457.9 mV (doc/design-notes.md, Output buffer layout). No other bench of
-signoff/pinqo.toml was run on the AC-coupled buffers.
+mode, period and edge time (its comment gives the figures and their run); a first run of 20 periods
+starts the gates at vcm plus the coupling ratio's share of the source's differential, and the judged run
+starts the gates, inputs, outputs, tail and vcm where the first one ended, so that the gates' mean
+differential in each period of the judged window is at most 0.23 mV (ss_hot). The gates see 0.85 to 0.88 of the input
+swing. Before the AC coupling, with both buffers drawn, the chain bench at tt read an I/Q phase error of
+−0.0185 deg and the drive bench a weaker-buffer swing of 610.1 mV (`signoff sim signoff/pinqo.toml chain`
+and `drive`, `--corner tt --samples 0`, commit 0a105a8, extracted core and buffers); doc/design-notes.md
+compares them with the schematic buffers. The chain's benches do not start the AC-coupled buffers' gates
+yet: on the buffers as drawn now, the drive bench (`signoff sim signoff/pinqo.toml drive --corner C
+--samples 0` on commit 239b059, extracted core and buffers) fails the division test at tt and ss_hot and
+prints swing_mv = 0, and a copy of it that starts the gates (vcm ± 0.13 V) reads 565.8 mV at tt and
+459.4 mV at ss_hot, 9 mV over the 450 mV target of buffer_swing_target (doc/design-notes.md, Output buffer
+layout). No other bench of signoff/pinqo.toml was run on these buffers.
 
 ## Commands
 

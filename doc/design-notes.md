@@ -564,6 +564,103 @@ against 548.6, 551.2, 497.5 and 550.3 mV before the coupling behind the latch's 
 (`signoff run signoff/pinqo_buf.toml` on commits 1132762 and 5d57085, SIGNOFF PASS, the same figures).
 The gates see 0.59 to 0.66 of the input swing.
 
+**Larger coupling, faster gate bias, paralleled loads.** The coupling capacitors grew to 20 x 20 um, so
+that more of the latch swing reaches the gates and the pair's offset moves the output crossings less; the
+gate resistors shrank to 7 um (3.74 kohm at tt, a scratch operating point), which keeps the coupling's
+time constant near 3.4 ns at tt by the values (with about 0.8 pF and the gate); each load became two
+resistors in parallel, so that the loads' mismatch moves the crossings less. Scratch copies of the chain bench (30 mismatch samples at tt, extracted core,
+schematic buffers) gave the reason: the I/Q phase error's sigma fell from 0.61 to 0.51 deg with the
+paralleled loads and to 0.46 deg with the larger capacitors as well. Those runs were not kept, and the
+chain was not rerun on the drawn buffer. Figures below are from `signoff extract signoff/pinqo_buf.toml
+pinqo_buf`, `signoff run signoff/pinqo_buf.toml` and `signoff sim` on scratch states of the script and on
+commit 239b059, 2026-12-25, with --out in a scratch folder; every figure is from the extracted buffer.
+
+**A dummy's terminal beside each P load.** Symptom: with the loads in one row P N N P, a dummy at each
+end, OUTP coupled 0.96 fF to VDD against OUTN's 0.26 fF. Cause: each resistor's terminal is 2 um of poly,
+local interconnect and metal 1 across the resistor's width; a terminal couples 0.30 fF to its neighbour's
+0.48 um away (the row extracted alone), and both P loads had a dummy's terminal, on VDD, beside them while
+the N loads had each other. Cutting the dummies' metal 1 cover to a strip moved the figures by 0.02 fF.
+Fix: a third dummy on the axis, P N dummy N P, so that each load stands between a dummy and a load of the
+other output; both centroids stay on the axis.
+
+**P and N wiring to the loads.** In one row the P and N wiring cannot be mirror images: mirrored about
+the axis, OUTP's outer loads stay OUTP's. OUTP's loads stand outside, nearer the ring, and OUTN's inside,
+nearer RREF's riser on the axis; each arrangement tried left its mark on the couplings (largest P/N
+difference, loads 9.25 um long, buses 3 um above the mirror):
+
+| Output wiring | Largest P/N difference (fF) |
+|---|---|
+| buses OUTP on metal 2 under OUTN on metal 4, outputs leaving beside the middle dummy | 0.149, VSS |
+| two metal 2 buses changing sides at the axis (OUTP across on metal 4), outputs as above | 0.448, VSS |
+| the same, outputs leaving between each side's N and P loads | 0.349, VSS; 0.157, RREF |
+| stacked buses as in the first row, outputs between the N and P loads | 0.095, VSS |
+| the same with OUTP on metal 4 over OUTN on metal 2 | 0.454, VSS; 0.407, RREF |
+
+Cutting the layout above the mirror and at the axis and extracting the pieces alone showed that the
+outputs' metal 3 beside the middle dummy ran next to the N loads' terminals only and shielded them from
+the substrate (each OUTP piece about 0.09 fF above its mirrored OUTN piece); letting OUTN cross on metal 4
+instead moved the VSS difference by about 0.2 fF, so the crossover gave the net on metal 4 about 0.1 fF
+more to VSS. Kept: the stacked buses, OUTP on metal 2 under
+OUTN on metal 4, the outputs leaving between each side's N and P loads; the two layers' difference evens
+out that of the loads' places.
+
+**OUTN's bus coupled to the tail.** Symptom: with the buses 3 um above the mirror's last gate track,
+OUTN coupled 8.944 fF to the tail against OUTP's 8.850 fF. Cause: the difference falls as the buses
+move away from the tail trunks' ends and the mirror's last row below, so OUTN's bus on metal 4 couples
+more to them than OUTP's on metal 2 (with both buses 0.3 um wide it stayed 0.089 fF). Scanned (bus_gap): 2,
+2.5, 3, 3.5, 4 and 5 um gave a tail difference of 0.135, 0.112, 0.095, 0.081, 0.065 and 0.051 fF (at
+5 um VSS's was the largest, 0.072). Fix: 4 um.
+
+**No tap within 15 um of the pair and the mirror.** Symptom: `signoff run signoff/pinqo_buf.toml --only
+drc,lvs,pex` failed DRC with 101 of "N-diff distance to P-tap must be < 15.0um (LU.2)" from Magic's full
+rules, on all four rows of the pair and the mirror; the script's own Magic count read 0. Cause: the
+20 x 20 um capacitors side by side set the block's width, and the ring moved out to x = ±24.5 um, more
+than 15 um from the rows' middle. Fix: a tap column on each side of the pair and the mirror, 1.5 um
+outside the mirror rows, on the dummies' ground straps.
+
+**The paralleled loads at 9.25 um fell short of the swing target.** Symptom: two 9.25 um resistors a
+side (292 Ohm at tt, against 321 Ohm for the single 4.5 um load before) gave 425.7 mV at ss_hot in a copy
+of the drive bench that starts the buffers' gates (.ic on xbufi and xbufq's gp and gn at 0.712 VDD
+± 0.13 V, run through a scratch configuration), under the 450 mV target of buffer_swing_target; the buf
+bench read 448.6 mV at tt and 403.1 mV at ss_hot. Lengths of 9.75, 10.25, 11 and 12 um gave 436.2, 446.0,
+459.4 and 475.2 mV there. At the same resistance the coupled buffer swings less than before at ss_hot
+(446.0 mV at 10.25 um against 476.8 mV for the buffer before the change, the same copy of the bench on the
+same core): the larger coupling capacitors load the latch, and the buf bench's inputs fall from 363 to
+267 mV at tt, while the gates' swing stays near 230 mV; this was not traced further. Fix: 11 um, 340 Ohm
+a side at tt; the copy reads 565.8 mV at tt and 459.4 mV at ss_hot, and the one before the change 531.9
+and 476.8 mV.
+
+**The larger coupling left a decaying gate offset in the buf bench.** Symptom: with the gates started at
+vcm plus the measured coupling ratio (0.89 to 0.92) times half the source's differential, the mean gate
+differential in each period of the judged run was -5.0 mV three periods in and -1.1 to -0.2 mV through
+the judged window at ss_hot, decaying with about 5.6 ns (at tt -0.4 mV three periods in); a copy of the
+deck wrote each period's mean. Cause: presumably the ratio start sets the gates' charge right only to
+first order, and the slower gate time constant at ss_hot carries what is left into the window. Starting
+the judged run with the gates and inputs where the first run ended gave -2 mV three periods in at both
+corners, since the outputs, the tail and vcm then started at the operating point. Fix: the judged run starts the gates,
+inputs, outputs, tail and vcm where the first run ended; the periods' means in the judged window then
+run from 0.23 to 0.11 mV at ss_hot, 0.19 to 0.10 mV at ss_cold, 0.07 to 0.08 mV at tt and 0.07 to
+0.09 mV at ff_cold, and the window's mean is -0.056, 0.021, 0.047 and -0.066 mV at tt, ss_cold, ss_hot
+and ff_cold. (The periods are cut on the 1 ps grid, and about every fifth one takes one sample more,
+which lowers that period's mean by about 0.4 mV; those periods are left out of the ranges above.)
+
+**The drive bench on the larger coupling.** `signoff sim signoff/pinqo.toml drive --corner tt,ss_hot
+--samples 0` on commit 239b059 printed swing_mv = 0 at both corners: the division test read an I spread
+of 0.121 input cycles at tt and 0.216 at ss_hot against 0.05. Cause: as before, the bench starts the
+latch outputs apart and not the buffers' gates. The copy that starts the gates divides (spread 0.013 at
+tt, 0.016 at ss_hot) and reads the swings above. Not fixed here: signoff/pinqo.toml's benches are left
+as they are.
+
+**Swing and couplings as kept.** `signoff run signoff/pinqo_buf.toml` on commit 239b059: SIGNOFF PASS;
+the buf bench reads 492.0 mV at tt, 502.5 at ss_cold, 433.2 at ss_hot and 520.9 at ff_cold (inputs
+267.4, 241.1, 236.8 and 309.5 mV; gates 230.3, 210.6, 208.0 and 261.1 mV; coupling ratio 0.85 to 0.88).
+The block is 49.6 x 109.7 um (5436.6 um², against 2842.7 before). Every P/N pair of extracted couplings
+agrees within 0.1 fF; the largest differences are gn and gp to VSS, 20.942 and 20.851 fF, OUTN and OUTP
+to the tail, 8.914 and 8.849 fF, OUTP and OUTN to VSS, 6.770 and 6.706 fF, and to VDD, 1.103 and
+1.045 fF. Each gate also couples 0.042 fF to each of the three divider columns on its own side, the
+mirror images of the other gate's. Each input carries 38.4 fF of wiring (35.9 fF of it to its own gate),
+each output 24.4 fF.
+
 ## I/Q matching on the extracted core
 
 **The first drawn core doubled the I/Q phase error's spread.** Symptom: with the core drawn as the
