@@ -3,8 +3,8 @@
 .subckt pinqo_latch VDD VSS CKP CKN DP DN QP QN NB SX XO
 
 * loads
-XRLP VDD QP VSS sky130_fd_pr__res_high_po w=5.73 l=17.7 ; about 1.05 kohm: the tails' 1.5 times current at the earlier latch's swing; free-running x 2 near 4.5 GHz at tt, extracted
-XRLN VDD QN VSS sky130_fd_pr__res_high_po w=5.73 l=17.7 ; about 1.05 kohm: the tails' 1.5 times current at the earlier latch's swing; free-running x 2 near 4.5 GHz at tt, extracted
+XRLP VDD QP VSS sky130_fd_pr__res_high_po w=5.73 l=14 ; about 0.83 kohm: free-running x 2 near 4.48 GHz at tt with the drawn buffers, so that 4.6 GHz still divides at ss_hot; hold swing 0.42 V at tt
+XRLN VDD QN VSS sky130_fd_pr__res_high_po w=5.73 l=14 ; about 0.83 kohm: free-running x 2 near 4.48 GHz at tt with the drawn buffers, so that 4.6 GHz still divides at ss_hot; hold swing 0.42 V at tt
 
 * sample pair
 XMSP QN DP SX VSS sky130_fd_pr__nfet_01v8 w=30 l=0.2 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 ; L = 0.2 um: twice the 20/0.15 pair's area and a smaller short-channel mismatch term, 0.65 times its offset; its gate load holds the free-running frequency in the band
@@ -23,7 +23,7 @@ XMXP SX CKP TX VSS sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=6 ad=2.61 as=3.48 pd=1
 XMXN XO CKN TX VSS sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=6 ad=2.61 as=3.48 pd=19.74 ps=26.32 ; near the clock pair's density, so its tail sees the same V_DS
 
 * tails
-XMTM TM NB VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48 ; I_M = 0.5 mA, ten 50 uA reference fingers: 0.53 V of hold swing at tt
+XMTM TM NB VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48 ; I_M = 0.5 mA, ten 50 uA reference fingers: 0.42 V of hold swing at tt
 XMTX TX NB VSS VSS sky130_fd_pr__nfet_01v8 w=45 l=0.5 nf=9 ad=7.25 as=7.25 pd=52.9 ps=52.9 ; I_X = 0.45 mA, nine fingers: the sample pair runs on 1.4 mA, hold/sample 0.36 as before
 
 .ends pinqo_latch

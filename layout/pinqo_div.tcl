@@ -11,7 +11,7 @@ set tail_ctrl {45 0.5 9}
 set reference {5 0.5 1}
 set replica   {7 0.15 1}
 # res_high_po: width and length
-set load_res    {5.73 17.7}
+set load_res    {5.73 14}
 set bias_res    {0.69 20}
 set replica_res {0.69 26}
 set tail_res    {0.69 9}
