@@ -705,8 +705,89 @@ then 4.6 GHz at ss_hot no longer divided); loads of 25.5 and 24 um (free-running
 The 50 ohm deck and the chain draw their samples in another order, so their spreads differ by more than
 their 13 % sampling error would suggest; the chain's 30 samples are what the row judges.
 
-Kept: attempt 3. The row iq_mismatch stays unmet on the extracted core (-3.31 deg against -3) and is
-listed in signoff/pending with these records. The nominal error is -0.03 deg at tt (chain).
+Kept at the time: attempt 3, with the row iq_mismatch unmet on the extracted core (-3.31 deg against -3).
+The next section finds the cause and closes the row.
+
+## The I/Q path closed on the drawn divider and buffers
+
+**Why extraction doubled the spread (review finding E1).** Symptom: with the core of commit b2a5aab, the
+chain's 30 mismatch samples at tt read -3.31 to 2.95 deg (mean ± 3 sigma, sigma 1.04) on the extracted
+core and -1.60 to 1.87 deg (sigma 0.58) on its schematic; the duty cycles' sigma was 0.33 and 0.37 % against
+0.21 and 0.18 %. The runs below split the two netlists' differences apart. Each is `signoff sim` at tt
+through a scratch configuration on a copy of that commit (2026-12-25), with the buffers, VCO and bias
+block as schematics. "50 ohm" is a scratch deck that drives the core and both loaded buffers from the
+50 ohm generator at 4.0 GHz and 1.1 V peak differential at the pins, 60 samples, and also prints the
+latch outputs' slope at the crossing and their swing; "chain" is the sign-off's chain bench, 30 samples.
+The extracted core's devices are one instance per finger; "merged" joins each device's fingers into one
+instance as on the schematic (same sizes and junction areas); "no wiring" drops every capacitor that
+extraction added.
+
+| Core netlist | chain: sigma (deg) | 50 ohm: sigma (deg) | latch slope (V/ns) | latch swing (mV) |
+|---|---|---|---|---|
+| per finger, wiring (the extracted core) | 1.04 | 0.709 | 7.0 | 383 |
+| merged, wiring | 0.731 | 0.846 | 7.0 | 382 |
+| per finger, no wiring | 0.662 | 0.466 | 9.1 | 485 |
+| merged, no wiring (the schematic) | 0.577 | 0.543 | 9.1 | 484 |
+| extracted core, no mismatch in VCO and bias block | 1.04 | not run | | |
+
+Cause: the wiring. Extraction adds 31 fF to each of IP, IN, QP and QN (13.4 fF to ground, 6.35 fF across
+each output pair, about 3 fF to each SX node). It lowers the latch outputs' slope at the crossing from 9.1
+to 7.0 V/ns and their swing from 485 to 383 mV, and every offset of the latch and of the buffers' input
+pairs reaches the zero crossings divided by that slope. On the 50 ohm deck the wiring multiplies sigma by
+1.5 (both pairs of rows pooled); on the chain by 1.3 (merged) and 1.6 (per finger). The per-finger
+instances are not a consistent cause: they raise sigma on the chain and lower it on the 50 ohm deck, within
+the runs' sampling error (about 13 % on a sigma from 30 samples, 9 % from 60, and each netlist draws other
+samples for the same seeds). The kit's width term does make a 5 um finger's threshold mismatch about 9 %
+larger than that of one 20 um instance. The chain's 30 samples on the extracted core sit at the high end of
+that sampling error: the same netlist gives 0.709 on the 50 ohm deck. The VCO and the bias block add nothing.
+
+Which groups grow. Each group alone with its mismatch (every other device with `mult=1e6`, which divides
+the kit's mismatch term by 1000), 50 ohm deck, 60 samples, sigma in deg, extracted against schematic:
+sample pairs 0.447 against 0.264, hold pairs 0.269 against 0.078, load resistors 0.209 against 0.136,
+buffer input pairs 0.478 against 0.326, clock, control and tail devices with the clock bias 0.127 against
+0.109, buffer loads and tails with the bias block and VCO 0.245 against 0.224. The groups whose offsets
+act on the latch outputs grow by the slopes' ratio (1.3) or more: sample pairs 1.7 times, loads 1.5, buffer
+pairs 1.5, and hold pairs 3.4 times, because their offset acts on a held signal that the wiring has made
+21 % smaller. The clock and bias groups grow by 1.1 to 1.2.
+
+Which netlist gives the true estimate: the extracted one. It carries the wiring that the silicon will
+have, and its per-finger instances give the kit's width terms the width that each finger is drawn with.
+The row is judged on it, now with both buffers extracted as well.
+
+**The fix: a larger sample pair, AC-coupled buffers, a larger buffer pair and loads.** The attempts below
+are the chain's 30 samples at tt (`signoff sim CONFIG chain --corner tt --samples 30`, 2026-12-25) on copies
+of the project; "drawn" buffers are extracted from layout/pinqo_buf.tcl as it stood, "schematic" buffers
+are cells/pinqo_buf.spice with the input pair written one instance per finger, so that the kit's per-finger
+mismatch counts as it will once drawn. The core is extracted in every row. Free-running frequency x 2 at
+tt from the freerun bench on the same copy.
+
+| Attempt | Change | Buffers | Free-running x 2, tt (GHz) | iq_mismatch (deg) | sigma |
+|---|---|---|---|---|---|
+| 4 | latch scaled 1.5 times (tails 10 and 9 fingers, pairs 1.5 times wider, loads 5.73 x 17.7 um) | schematic, DC | 5.57 | -1.35 to 1.77 | 0.52 |
+| 4a | as 4, loads 23 um to bring the free-running frequency back | | 4.46 | not run: 4.6 GHz no longer divides at ss_hot (free-running 3.50 GHz there) | |
+| 5 | as 4, sample pair 30/0.2 um (twice the area, the kit's short-channel term 8 % lower) | drawn, DC, pair 32/0.15 in 16 fingers | 4.50 | -2.00 to 2.46 | 0.74 |
+| 6 | as 5, buffers AC-coupled (0.2 pF, 10 kohm) | schematic | 5.11 | -1.79 to 1.99 | 0.63 |
+| 7 | as 6, buffer pair 48/0.25 um in 8 um fingers | schematic | 4.42 | -1.88 to 1.80 | 0.61 |
+| 7a | as 7, coupling 15 x 15 um | schematic | 4.26 | -1.57 to 1.81 | 0.56 |
+| 7b | as 7, buffer loads two in parallel (four times the area) | schematic | 4.39 | -1.51 to 1.56 | 0.51 |
+| 7c | as 7b, coupling 15 x 15 um | schematic | 4.21 | -1.22 to 1.54 | 0.46 |
+| 7d | as 7b, coupling 20 x 20 um, gate resistors 3.6 kohm, chain run 48 ns | schematic | 4.42 | -1.29 to 1.37 | 0.44 |
+| 8 | as 7d, loads 11 um, drawn buffers, latch loads 14 um | drawn | 4.48 | -1.71 to 1.73 | 0.57 |
+
+Where the spread sat after attempt 6 (each group alone, chain, 30 samples): buffer input pairs 0.476, buffer
+loads 0.238, the whole divider core 0.189, the rest (buffer tails, bias block, VCO) 0.109 deg. The coupling
+took the latch's DC offset out, so the buffers' own pair and loads were the next levers; attempts 7 to 7d
+took them in turn. The larger buffer pair and coupling load the latch outputs, so the free-running frequency
+fell to 4.00 GHz at tt and 3.42 GHz at ss_hot with the drawn buffers and 17.7 um latch loads, and 4.6 GHz no
+longer divided at ss_hot; 16 um loads gave 210 mV there, 15 um 169 mV and 14 um 153 mV (sensitivity bench,
+ss_hot, 4.6 GHz). Kept: attempt 8, 14 um. Its CI figures are in the README.
+
+**The control-pair fault moved to the large-input row.** Symptom: with the resized latch, the control pair's
+gates swapped (tests/faults/latch_control_swap.patch on a copy) no longer fail the sensitivity row: 112.6
+and 59.4 mV at 3.8 and 4.2 GHz at tt, 84.5 and 46.9 mV at ss_cold, 197.1 and 125.1 mV at ff_cold. Cause:
+the resized sample pair holds a weakened hold better at the rows' two frequencies. What the slip breaks is
+division of the VCO's full swing at the band's low end: at ff_cold, 3.4 GHz, 1.42 V at the pins no longer
+divides. Fix: the fault entry names the row large_input.
 
 **Mirror devices with m= drew one small device's mismatch.** Symptom: pinqo_bias gave its m=4 mirror
 devices the mismatch of a single 8 um finger. Cause: the kit scales the mismatch by the instance's `mult`,
