@@ -64,7 +64,7 @@ CROSSINGS := ff_hot_lowv tt_passives_high tt_passives_low ss_passives_low ff_pas
 BAND_POINTS := fin=3.4e9,3.8e9,4.2e9,4.6e9
 crossings: layout
 	@for corner in $(CROSSINGS); do \
-	  for bench in vco drive startup freerun; do \
+	  for bench in vco drive startup freerun buf; do \
 	    signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 --out build/crossings/$$bench.$$corner || exit 1; \
 	  done; \
 	  signoff sim benches/crossings.toml sensitivity --corner $$corner --samples 0 --at $(BAND_POINTS) \

@@ -63,6 +63,7 @@ let vt = 0.9
 let cmguess = 1.1
 let tstop = 12n
 let tcm = 8n
+let tmax = 2e-12
 .include benches/control/tank_restart.ctl
 let cmstart = cmnow
 echo "bandswitch: band 1 at VTUNE 0.9 V, tank CM $&cmstart V"

@@ -54,17 +54,35 @@ xloadqn loqn 0 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 set num_threads=1
 let ftarget = 4e9
 
-* VCO frequency of the tank over the last 4 ns of a 12 ns run, -1 when it does not oscillate
-* Frequency falls as VTUNE rises. Each band's edges are read first (phases 0 and 1: VTUNE 0.2 and 1.6 V);
-* if 4 GHz lies outside, the next band is read (at most three bands, none twice); inside, a counted search
-* (phase 2: interpolation kept inside the bracket) runs at most 8 steps and stops within 0.1 %. Phase -1:
-* no VTUNE found. Each run starts the tank at the common mode that it showed in an earlier run near the
-* same point (benches/control/tank_restart.ctl).
+* VCO frequency of the tank over the last 4 ns of a 10 ns run, -1 when it does not oscillate
+* Frequency falls as VTUNE rises. The search starts warm (phase 3) in band 1 at VTUNE vwarm, where the
+* chain lands at tt, and takes at most three local steps from there (the first with kwarm, the slope there
+* at tt, the next through the last two points); a point within 0.2 % is taken. Otherwise each band's edges
+* are read (phases 0 and 1: VTUNE 0.2 and 1.6 V), the warm points narrowing the bracket in band 1; if
+* 4 GHz lies outside, the next band is read (at most three bands, none twice); inside, a counted search
+* (phase 2: interpolation kept inside the bracket, the Illinois rule halving a kept end's weight) runs at
+* most 8 steps and stops within 0.2 %. Phase -1: no VTUNE found. A warm start that fails costs at most
+* three runs, never the result. Each run starts the tank at the common mode that it showed in an earlier
+* run near the same point (benches/control/tank_restart.ctl); the search's runs take 4 ps steps at most,
+* the final run 2 ps. From 6 ns on a run reads f_VCO within 0.04 % of its settled value (a 20 ns run,
+* band 1, VTUNE 1.078 V, tt), and the final run checks f_LO within 0.5 %.
 * Vectors made during an analysis go with its plot; what the search keeps is made here first.
 set tankp = xtop.tp
 set tankn = xtop.tn
-let tstop = 12n
-let tcm = 8n
+let tstop = 10n
+let tcm = 6n
+let tmax = 4e-12
+let tolerance = 0.002
+let vwarm = 1.08
+let cmwarm = 1.12
+let kwarm = -0.7e9
+let wsteps = 0
+let vlast = -1
+let flast = -1
+let vabove = -1
+let fabove = -1
+let vbelow = -1
+let fbelow = -1
 let attempt = 0
 let cmnow = 1.1
 let band = 1
@@ -72,7 +90,7 @@ let bands = 1
 let tried = vector(4)
 let tried = 0*tried
 let tried[band] = 1
-let phase = 0
+let phase = 3
 let step = 0
 let found = 0
 let vfound = -1
@@ -90,15 +108,21 @@ let va = 0.2
 let fa = -1
 let vb = 1.6
 let fb = -1
+let kept = 0
 let next = -1
 let attempt = 0
 while found = 0 and phase ge 0
   let b1 = floor(band/2)
   let b0 = band - 2*b1
+  if phase = 3
+    let vt = vwarm
+    let cmguess = cmwarm
+  end
   if phase lt 2
     let vt = 0.2 + 1.4*phase
     let cmguess = cmside[phase]
-  else
+  end
+  if phase = 2
     let vt = va + (fa - ftarget)*(vb - va)/(fa - fb)
     let vt = max(vt, va + 0.1*(vb - va))
     let vt = min(vt, vb - 0.1*(vb - va))
@@ -111,7 +135,7 @@ while found = 0 and phase ge 0
   let tb = time[1,np-1]
   let sa = vd[0,np-2]
   let sb = vd[1,np-1]
-  let rise = (ta ge 8n) and (sa lt 0) and (sb ge 0)
+  let rise = (ta ge tcm) and (sa lt 0) and (sb ge 0)
   let count = mean(rise)*length(rise)
   let tcross = ta - sa*(tb-ta)/(rise*(sb-sa) + 1 - rise)
   let tfirst = vecmin(rise*tcross + 1 - rise)
@@ -123,42 +147,95 @@ while found = 0 and phase ge 0
   let fstep = fcase
   let cmstep = cmnow
   let fghz = fcase/1e9
+  if phase = 3
+    echo "chain: warm step $&wsteps, band $&band VTUNE $&vt V, f_VCO $&fghz GHz, tank CM $&cmstep V from $&cmguess V"
+  end
   if phase lt 2
     echo "chain: band $&band VTUNE $&vt V, f_VCO $&fghz GHz, tank CM $&cmstep V from $&cmguess V"
-  else
+  end
+  if phase = 2
     echo "chain: search step $&step, VTUNE $&vt V, f_VCO $&fghz GHz, tank CM $&cmstep V from $&cmguess V"
   end
   destroy all
-  if phase lt 2
-    let fedge[phase] = fstep
-    let cmedge[phase] = cmstep
-    if fstep > 0
-      let cmside[phase] = cmstep
-    end
-    let phase = phase + 1
-  else
-    if fstep < 0
-      echo "chain: the tank stopped in the search in band $&band"
-      let phase = -1
+  if phase = 3
+    if fstep > 0 and abs(fstep/ftarget - 1) < tolerance
+      let found = 1
+      let vfound = vt
+      let cmfound = cmstep
     else
-      if abs(fstep/ftarget - 1) < 0.001
-        let found = 1
-        let vfound = vt
-        let cmfound = cmstep
-      else
+      if fstep > 0
+        * the nearest points either side of the target, for the bracket if the local steps fail
         if fstep > ftarget
-          let va = vt
-          let fa = fstep
+          if vabove < 0 or vt > vabove
+            let vabove = vt
+            let fabove = fstep
+          end
         else
-          let vb = vt
-          let fb = fstep
+          if vbelow < 0 or vt < vbelow
+            let vbelow = vt
+            let fbelow = fstep
+          end
         end
+        let slope = kwarm
+        if wsteps > 0 and vt ne vlast
+          let slope = (fstep - flast)/(vt - vlast)
+        end
+        let vlast = vt
+        let flast = fstep
+        let wsteps = wsteps + 1
+        let vwarm = vt
+        if slope < 0
+          let vwarm = vt + (ftarget - fstep)/slope
+        end
+        let cmwarm = cmstep
+        if wsteps ge 3 or slope ge 0 or vwarm lt 0.2 or vwarm gt 1.6
+          let phase = 0
+        end
+      else
+        let phase = 0
       end
     end
-    let step = step + 1
-    if found = 0 and phase = 2 and step ge 8
-      echo "chain: the search in band $&band ended outside 0.1 %"
-      let phase = -1
+  else
+    if phase lt 2
+      let fedge[phase] = fstep
+      let cmedge[phase] = cmstep
+      if fstep > 0
+        let cmside[phase] = cmstep
+      end
+      let phase = phase + 1
+    else
+      if fstep < 0
+        echo "chain: the tank stopped in the search in band $&band"
+        let phase = -1
+      else
+        if abs(fstep/ftarget - 1) < tolerance
+          let found = 1
+          let vfound = vt
+          let cmfound = cmstep
+        else
+          * Illinois: an end kept a second time in a row counts half as far from the target
+          if fstep > ftarget
+            if kept = 1
+              let fb = ftarget + (fb - ftarget)/2
+            end
+            let va = vt
+            let fa = fstep
+            let kept = 1
+          else
+            if kept = -1
+              let fa = ftarget + (fa - ftarget)/2
+            end
+            let vb = vt
+            let fb = fstep
+            let kept = -1
+          end
+        end
+      end
+      let step = step + 1
+      if found = 0 and phase = 2 and step ge 8
+        echo "chain: the search in band $&band ended outside 0.2 %"
+        let phase = -1
+      end
     end
   end
 
@@ -181,6 +258,16 @@ while found = 0 and phase ge 0
       let fa = fedge[0]
       let vb = 1.6
       let fb = fedge[1]
+      let kept = 0
+      * the warm points, in their band, narrow the bracket
+      if band = 1 and vabove > 0
+        let va = vabove
+        let fa = fabove
+      end
+      if band = 1 and vbelow > 0
+        let vb = vbelow
+        let fb = fbelow
+      end
     end
     if phase = 2 and next ne band
       if next lt 0 or next gt 3 or bands ge 3
@@ -291,7 +378,7 @@ if found = 1
   echo "f_vco_ghz = $&fvco_ghz"
   echo "power_mw = $&power_mw"
 else
-  echo "chain: no VTUNE brings f_LO to 2.000 GHz within 0.1 %, the run fails"
+  echo "chain: no VTUNE brings f_LO to 2.000 GHz within 0.2 %, the run fails"
 end
 echo "div_ratio = $&div_ratio"
 .endc

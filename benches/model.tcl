@@ -180,8 +180,9 @@ if {$V_CENTRE <= 0.6 || $V_CENTRE >= 2.2} {
     progress "note: the step's centre $V_CENTRE V lies on the fit's search edge"
 }
 
-# phase error of the transistors at the record point (meas/iq_phase.tcl)
-if {[catch {exec tclsh meas/iq_phase.tcl [file join $runDir iq_low.txt] 2>@1} phaseText]} {
+# phase error of the transistors at the record point (meas/iq_phase.tcl), over its last 10 LO periods:
+# the 16 ns run holds about 32, and the script also needs the 10 before them for its drift figure
+if {[catch {exec tclsh meas/iq_phase.tcl [file join $runDir iq_low.txt] 10 2>@1} phaseText]} {
     fail "meas/iq_phase.tcl failed: $phaseText"
 }
 if {![regexp -line {^phase_err_deg = (\S+)$} $phaseText -> iqError] || ![string is double -strict $iqError]} {

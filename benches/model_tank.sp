@@ -68,6 +68,8 @@ set tankn = xtop.tn
 * come from the last 10 ns, the 20 LO periods that the division test judges.
 let tstop = 16n
 let tcm = 6n
+* 4 ps steps at most (benches/control/tank_restart.ctl)
+let tmax = 4e-12
 let point = 0
 while point < points
   let code = pointband[point]

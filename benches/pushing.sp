@@ -60,6 +60,7 @@ let b0 = 1
 let vt = 1.12
 let tstop = 24n
 let tcm = 16n
+let tmax = 2e-12
 let step = 0.09
 let cases = 5
 let stepvco = vector(5)

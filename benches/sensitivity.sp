@@ -104,8 +104,11 @@ while $step < 10
   reset
 
   * run the case from a defined start, judge the last 20 LO periods
+  * 4 ps steps at most: against 2 ps the least input read the same at ss_hot 4.6 GHz (153.44 mV) and ff_cold
+  * 3.4 GHz (70.66 mV), one bisection step apart at tt 3.4 GHz (58.73 against 55.40 mV), in half the time
+  * (signoff sim signoff/pinqo.toml sensitivity at those points, extracted core and buffers).
   let tend = 4e-9 + 40/fin
-  tran 2p $&tend 0 2p
+  tran 2p $&tend 0 4p
   let vi = v(loip)-v(loin)
   let vq = v(loqp)-v(loqn)
 

@@ -2,8 +2,8 @@
 
 * Band 3 (B1 = B0 = VDD) at VTUNE = 1.6 V is the lowest frequency of the whole tuning range, where the
 * tank's parallel resistance (omega*L)^2/R is smallest: the hardest start, so the case shown at every corner.
-* The vco_starts and vco_startup rows are specified on transistors; this deck runs the hand-written
-* schematics of every block.
+* The vco_starts and vco_startup rows are specified on transistors; this deck runs the divider core and
+* the buffers as extracted from their layouts (signoff/pinqo.toml) and the other blocks' schematics.
 
 * ib0: the reference source's value at t = 0. The transient runs at 0 (bias off, then stepped on);
 * the bias-on small-signal run sets it to 100 uA. refon: the reference's supply on (1), or off (0) for
@@ -169,8 +169,10 @@ echo "startup: S_v $&sv V^2/Hz, |Z| $&zoff ohm, S_i $&si A^2/Hz (input-referred 
 let seedrms_uv = seedrms*1e6
 echo "startup: seed current sigma $&sigma_ua uA every 10 ps, expected tank noise $&seedrms_uv uV rms"
 
-* 5. Start-up: bias stepped on at t = 0, seeded by the tank noise alone, 100 ns.
-let tstop = 100e-9
+* 5. Start-up: bias stepped on at t = 0, seeded by the tank noise alone, 70 ns: the envelope reaches 90 %
+* by 13 to 18 ns at the four corners (CI of 2049b16), and the run still judges a start up to the 50 ns limit
+* with 20 ns to settle.
+let tstop = 70e-9
 let final_swing_v = sentinel
 let previous_swing = sentinel
 let f_vco_ghz = sentinel
@@ -183,7 +185,7 @@ if sigma gt 0
   reset
   * Saving only the tank is set here: a .save line would also leave the .noise run without its output.
   save v(xtop.tp) v(xtop.tn)
-  tran 2p 100n 0 2p
+  tran 2p $&tstop 0 2p
 
   let vd = v(xtop.tp) - v(xtop.tn)
   let np = length(time)

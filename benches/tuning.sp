@@ -59,6 +59,8 @@ let cmguess = 1.1
 let attempt = 0
 let tstop = 30n
 let tcm = tstop - 8n
+* 4 ps steps at most (benches/control/tank_restart.ctl)
+let tmax = 4e-12
 * Cases are ordered band 0 high, band 0 low, band 1 high, ... Band 0 is the highest frequency.
 let flo = vector(8)
 let flo = 0*flo - 1
@@ -192,9 +194,11 @@ echo "vgs_var_max_v = $&vgsworst"
 
 * tuning curve of band 1, VTUNE 0.2 to 1.6 V in 0.1 V steps, each started from the common mode before it
 let cmnow = cmside[0]
-* Only the tank is read, so 15 ns runs with the frequency over the last 5 ns are enough.
-let tstop = 15n
-let tcm = tstop - 5n
+* Only the tank is read, so 10 ns runs with the frequency over the last 4 ns are enough: from 6 ns on it
+* reads within 0.04 % of its settled value, nearly alike at neighbouring points (a 20 ns run at band 1,
+* VTUNE 1.078 V, tt).
+let tstop = 10n
+let tcm = tstop - 4n
 let steps = 15
 let fsweep = vector(steps)
 let fsweep = 0*fsweep - 1
@@ -212,7 +216,7 @@ while m < steps
   let tb = time[1,np-1]
   let sa = vd[0,np-2]
   let sb = vd[1,np-1]
-  let rise = (ta ge tend - 5n) and (sa lt 0) and (sb ge 0)
+  let rise = (ta ge tend - 4n) and (sa lt 0) and (sb ge 0)
   let count = mean(rise)*length(rise)
   let tcross = ta - sa*(tb-ta)/(rise*(sb-sa) + 1 - rise)
   let tfirst = vecmin(rise*tcross + 1 - rise)
