@@ -52,6 +52,7 @@ let cmguess = 1.1
 let attempt = 0
 let tstop = 30n
 let tcm = 22n
+let tmax = 2e-12
 let k = 0
 while k < 4
   let b1 = floor(k/2)

@@ -787,7 +787,28 @@ gates swapped (tests/faults/latch_control_swap.patch on a copy) no longer fail t
 and 59.4 mV at 3.8 and 4.2 GHz at tt, 84.5 and 46.9 mV at ss_cold, 197.1 and 125.1 mV at ff_cold. Cause:
 the resized sample pair holds a weakened hold better at the rows' two frequencies. What the slip breaks is
 division of the VCO's full swing at the band's low end: at ff_cold, 3.4 GHz, 1.42 V at the pins no longer
-divides. Fix: the fault entry names the row large_input.
+divides. Fix: the fault entry named the row large_input; it now names sensitivity_band_edges, which fails
+at the same point (a point whose large input fails prints no least input) in 8 runs of the sensitivity
+bench instead of 16. The patched copy, 4 ps steps, ff_cold, 3.4 GHz: large_input_divides 0 and no
+vin_min_mv (`signoff sim signoff/pinqo.toml sensitivity --corner ff_cold --at fin=3.4e9`, 2026-12-25).
+
+**The model bench failed in CI on the settled phase measurement.** Symptom: the CI run of 2049b16 gave
+model_tuning no value at any corner: "meas/iq_phase.tcl failed". Cause: since the settled-window check,
+meas/iq_phase.tcl needs two windows of 20 LO periods, and the model's record run is 16 ns, about 32 LO
+periods. Fix: the model bench asks for windows of 10 periods (the script's PERIODS argument); its phase
+figure is a parameter of the model, not a row.
+
+**CI took 57 minutes with both buffers extracted.** Symptom: the CI run of 2049b16 took 57 min on this
+machine (2714 s in the CI on record), against the 30-minute aim. Cause: the extracted buffers (112 MOSFET
+instances each, one per finger, 82 of them the tail mirror's) and the core (189) made every whole-chain run
+about 1.1 s per simulated ns at tt, three quarters of it device evaluation; the chain's VTUNE search took
+nine 12 ns runs before its 48 ns final run, in each of the 34 chain runs; every run took 2 ps steps. Fix
+(benches only, no device changed): the chain's search starts warm at the VTUNE where the chain lands at tt
+and steps locally (two or three 10 ns runs for the mismatch samples and the corners), runs that read only
+the tank's frequency, swing and division take 4 ps steps at most (f_VCO 0.04 % lower; the least input the
+same at two of three points checked and one bisection step apart at the third), the start-up run is 70 ns,
+and the control-pair fault runs the 8-point band-edge row. The chain's final run keeps 2 ps steps and 48 ns.
+Times in doc/ci-time.md.
 
 **Mirror devices with m= drew one small device's mismatch.** Symptom: pinqo_bias gave its m=4 mirror
 devices the mismatch of a single 8 um finger. Cause: the kit scales the mismatch by the instance's `mult`,

@@ -1,15 +1,19 @@
 # Pinqo review table
 
-The findings of the plan's design review (doc/design_review.rst, R1–R8 and C1–C4) and of the review of the
-first cut (D1–D8) and finding E8 of the later review, the test or run that covers each, and its result now. Rows R1–R8 and C2–C3 give the
-schematic figures of 2026-12-24 (`signoff sim signoff/pinqo.toml BENCH --corner C --samples 0`, hand-written
-cells with junction areas and estimated wire loads), unless a line says otherwise. Rows C1, D1–D3 and D7–D8
-give figures of the CI run `.ci/run` on a clean clone of commit 305172b, 2026-12-25 (build/signoff/pinqo/spec
-of that run), in which every bench simulates the extracted divider core. Rows D4–D6 give figures of the runs
-named in doc/sweeps.md (2026-12-25, extracted divider core, schematic rest). Rows E7 and E9, from the review
-of the drawn core, give the `signoff sim` runs named in them (2026-12-25, extracted divider core, schematic
-rest; doc/design-notes.md, section on large inputs and a settled phase figure).
-Row E8 gives the schematic runs of `make sweep-fronts` named in doc/sweeps.md.
+The findings of the plan's design review (doc/design_review.rst, R1–R8 and C1–C4), of the review of the
+first cut (D1–D8), of the review of the drawn divider core and the model (E1–E9) and of the review of the
+plan's later steps (F1–F5), the test or run that covers each, and its result now. Rows R1–R8 and C2–C3 give
+the schematic figures of 2026-12-24 (`signoff sim signoff/pinqo.toml BENCH --corner C --samples 0`,
+hand-written cells with junction areas and estimated wire loads), unless a line says otherwise. Rows C1,
+D1–D3 and D7–D8 give figures of the CI run `.ci/run` on a clean clone of commit 305172b, 2026-12-25
+(build/signoff/pinqo/spec of that run), in which every bench simulates the extracted divider core. Rows D4–D6
+give figures of the runs named in doc/sweeps.md (2026-12-25, extracted divider core, schematic rest). Those
+rows describe the design as it was then: since then the latch was resized and the buffers drawn and
+AC-coupled (doc/design-notes.md, "The I/Q path closed on the drawn divider and buffers"). Rows E1, E7 and E9
+give the CI run named in the README (TODO_CIRUN), in which every bench simulates the divider core and both
+buffers extracted from their layouts, and the `signoff sim` runs named in them. Row E8 gives the schematic
+runs of `make sweep-fronts` named in doc/sweeps.md. Rows E2–E6 and F1–F5 belong to steps not built yet; they
+stand open in signoff/pending.
 
 | # | Finding | Test or run | Result now |
 |---|---|---|---|
@@ -33,6 +37,17 @@ Row E8 gives the schematic runs of `make sweep-fronts` named in doc/sweeps.md.
 | D6 | Supply pushing is not stated | benches/pushing.sp in benches/sweep.toml (`make sweep-pushing`), band 1 at VTUNE 1.12 V, each supply alone and all three 90 mV low, at the four corners (deck of commit a683a0d) | f_LO pushing with all three supplies low: 114.4 MHz/V (tt), 88.9 (ss_cold), 125.9 (ss_hot), 85.5 (ff_cold), almost all of it from VDD_VCO (80.5–123.6 MHz/V); VDD_DIV and VDD_BUF alone within ±5.8 MHz/V. I/Q error moved by at most 0.021°. |
 | D7 | K_VCO is very uneven inside a band | the model fitted at each corner and swept at 10 mV steps in every band (`make sweep-model`, doc/sweeps.md, doc/plots/kvco.png) | Steepest K_VCO 605–1099 MHz/V at VTUNE 1.22–1.39 V (band 3 lowest, band 0 highest); 19–142 MHz/V at 0.6 V. The cause, the varactor gate held near 0.28 V so that the C–V step sits inside the range with the magnitude of V_GS at most 1.95 V, is stated in the datasheet. |
 | D8 | The decks repeated their control code | benches/control/division.ctl, tank_phase.ctl and tank_restart.ctl, included by every deck that uses them; before and after runs of each deck at tt | Same figures at tt except where the new lock test moves them: chain div_ratio 1.99999 to 1.99998, drive icore_ma 1.51669 to 1.51688, sensitivity at 4.2 GHz 93.3694 to 93.3682 mV, and the div block bench's window figures (table in doc/design-notes.md). A missing fragment stops the run (SIGNOFF ERROR). One documentation folder, doc/. |
-| E7 | The sensitivity search trusts that division is monotonic in amplitude | benches/sensitivity.sp also runs 1.4 V peak differential at the pins (the largest tank swing over the corners, 1.370 V at ss_cold in the tuning bench, rounded up) at each frequency, prints large_input_divides and no vin_min_mv where it fails; project row large_input at 3.4, 3.8, 4.2 and 4.6 GHz; a scratch copy of the extracted core with 2.5 fF more across QP-QN and IP-IN | `signoff sim signoff/pinqo.toml sensitivity --corner C --samples 0` at the four corners: the 1.4 V case divides at 15 of 16 points (1411–1418 mV at the pins) and fails at ss_hot, 4.6 GHz (I spread 0.067 input cycles against 0.05), so large_input and sensitivity_band_edges miss there and are listed in signoff/pending; the other 15 vin_min_mv figures are unchanged. The scratch core passed the old deck (150.55 mV at ss_hot, 4.6 GHz) and fails the new one (large_input_divides 0, no vin_min_mv). |
-| E8 | The control pair's comparison is not at equal speed | `make sweep-fronts` (benches/compare/fronts.tcl, tests/test_fronts.tcl): Pinqo's topology (ctrl_div, pinqo_div with sizes as parameters) at 10, 14, 19 and 25 fingers a latch with three or four I_X splits, and the conventional latch with its pairs scaled, each at the load length that gives the least worst input over 3.4–4.6 GHz and the four corners (bisection and local check at the band edges, the choice checked at 3.8 and 4.2 GHz); both on the schematic, 2026-12-25, commits d1fdcce to f8b2d64 (doc/sweeps.md); the copy at the product's sizes gave sensitivity_pinqo's figures at tt to the digit; doc/plots/compare_fronts.png | Fronts, worst input and core current at tt, 4.2 GHz: Pinqo's topology 58.0 mV at 1.015 mA, 54.4 at 1.390, 59.4 at 1.846, 62.8 at 2.409; conventional 219.1 mV at 1.032 mA, 78.3 at 1.406, 66.4 at 1.867, 63.7 at 2.421. The control pair pays below about 2 mA (74, 31 and 10 % less input at 1.0, 1.4 and 1.85 mA; at the conventional latch's best, 63.7 mV, at least 58 % less current) and not at 2.4 mA (equal within the 3.1 mV resolution; best split 4 of 25 fingers). Hold / sample at the front points 0.34, 0.57, 0.53–0.55, 0.74. pinqo_div as sized: 85.2 mV at 1.294 mA on the schematic, above the front, its loads set for the extracted core. Layout not included. |
-| E9 | The nominal I/Q figure still drifts at the end of the record | meas/iq_phase.tcl prints phase_drift_deg (last 20 LO periods less the 20 before them) and fails a record too short for both; tests/test_iq_phase.tcl with generated drifts of +0.2 and −0.2 deg, a step inside the earlier window, a falling-edge drift, a one-window record; the chain's final run 48 ns; project rows iq_settled (every corner) and iq_settled_mismatch (30 samples) within ±0.05 deg | Tests: 57 of 57 pass, no listed miss (`tclsh tests/test_iq_phase.tcl`). Drift at 24 ns: 0.22–0.37 deg; at 48 ns: −0.0002 (tt), −0.0022 (ss_cold), 0.0100 (ss_hot), 0.0023 deg (ff_cold) (`signoff sim signoff/pinqo.toml chain --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 2`), −0.0025 to 0.0011 deg over the 30 samples (`--corner tt --samples 30 -j 2`, iq_mismatch −3.27 to 2.98 deg there). |
+| E1 | The I/Q spread doubles on extraction, and the last binding row fails there | The split of the two netlists in doc/design-notes.md ("The I/Q path closed on the drawn divider and buffers"): chain, 30 samples, and a 50 ohm deck, 60 samples, at tt on the extracted core, on it with fingers merged, with its wiring dropped, and on the schematic; each group of devices alone with its mismatch on both; the latch outputs' slope and swing. Then attempts 4 to 8 there; project rows duty_i_mismatch and duty_q_mismatch print each sample's duty cycles beside its phase figures | Cause: the wiring that extraction adds (31 fF on each latch output, 6.35 fF across each pair) lowers the latch outputs' slope at the crossing from 9.1 to 7.0 V/ns and their swing from 485 to 383 mV, and every offset reaching the crossings grows by that ratio or more (hold pairs 3.4 times); the per-finger instances are not a consistent cause; the extracted netlist gives the true estimate. Fix: sample pair 30/0.2 um, latches with 0.95 mA each, the buffers AC-coupled with a 48/0.25 um pair and paralleled loads, both buffers drawn. iq_mismatch on the extracted core and buffers in CI: TODO_IQMM (target ±2.4 deg, limit ±3 deg). |
+| E2 | The phase-noise estimate leaves out the varactor bias network's FM noise | Not built: the VCO's retune (architecture step 5). The noise bench still prints the Leeson estimate alone; the stretch row phase_noise is judged on it. | Open; listed in signoff/pending (vco_fm_noise). |
+| E3 | The kit's fixed-width poly resistor models make no noise in ngspice | Not built with its test: the noise bench runs the VCO's schematic, whose resistors are the generic res_high_po (they make noise), but the deck does not yet show a resistor's noise in its log. | Open; listed in signoff/pending (vco_fm_noise). |
+| E4 | The tuning law is nearly flat over half of VTUNE, and its sign is not stated | Not built: the VCO's retune. The tuning bench prints the steepest 0.1 V step of band 1 only, unsigned. | Open; listed in signoff/pending (vco_tuning_law). |
+| E5 | Supply pushing on a running chain is 2.5 times the static figure | Not built: no supply-step bench yet; the static pushing figures are in the datasheet (D6). | Open; listed in signoff/pending (vco_supply_step). |
+| E6 | The model's K_VCO is off where a loop needs it, and bad band inputs pass silently | Not built: the model is unchanged (one tanh for every band, X or Z band bits give a valid band). | Open; listed in signoff/pending (model_kvco). |
+| E7 | The sensitivity search trusts that division is monotonic in amplitude | benches/sensitivity.sp also runs 1.4 V peak differential at the pins (the largest tank swing over the corners, 1.370 V at ss_cold in the tuning bench, rounded up) at each frequency, prints large_input_divides and no vin_min_mv where it fails; project row large_input at 3.4, 3.8, 4.2 and 4.6 GHz; a scratch copy of the extracted core with 2.5 fF more across QP-QN and IP-IN; the planted fault latch_control_swap | With the first drawn core the 1.4 V case failed at ss_hot, 4.6 GHz (I spread 0.067 input cycles against 0.05); the scratch core passed the old deck (150.55 mV) and failed the new one. With the resized latch and the drawn buffers, CI (TODO_CIRUN): the 1.4 V case divides at all 16 points (TODO_VLARGE mV at the pins), worst least input over 3.4–4.6 GHz TODO_SENSEDGE. The control-pair slip fails it at ff_cold, 3.4 GHz, and the fault entry names the band-edge row, which fails with it (doc/design-notes.md). |
+| E8 | The control pair's comparison is not at equal speed | `make sweep-fronts` (benches/compare/fronts.tcl, tests/test_fronts.tcl): Pinqo's topology (ctrl_div, pinqo_div with sizes as parameters) at 10, 14, 19 and 25 fingers a latch with three or four I_X splits, and the conventional latch with its pairs scaled, each at the load length that gives the least worst input over 3.4–4.6 GHz and the four corners (bisection and local check at the band edges, the choice checked at 3.8 and 4.2 GHz); both on the schematic, 2026-12-25, commits d1fdcce to f8b2d64 (doc/sweeps.md); the copy at the product's sizes gave sensitivity_pinqo's figures at tt to the digit; doc/plots/compare_fronts.png | Fronts, worst input and core current at tt, 4.2 GHz: Pinqo's topology 58.0 mV at 1.015 mA, 54.4 at 1.390, 59.4 at 1.846, 62.8 at 2.409; conventional 219.1 mV at 1.032 mA, 78.3 at 1.406, 66.4 at 1.867, 63.7 at 2.421. The control pair pays below about 2 mA (74, 31 and 10 % less input at 1.0, 1.4 and 1.85 mA; at the conventional latch's best, 63.7 mV, at least 58 % less current) and not at 2.4 mA (equal within the 3.1 mV resolution; best split 4 of 25 fingers). Hold / sample at the front points 0.34, 0.57, 0.53–0.55, 0.74. pinqo_div as sized: 85.2 mV at 1.294 mA on the schematic, above the front, its loads set for the extracted core. Layout not included. The fronts were run before the latch was resized and the buffers AC-coupled: both topologies drive the DC-coupled schematic buffers of that time, and pinqo_div's point is the latch of that time (1.294 mA); the resized latch (about 1.9 mA, sized for the I/Q row, not for sensitivity) has not been put on the plot. |
+| E9 | The nominal I/Q figure still drifts at the end of the record | meas/iq_phase.tcl prints phase_drift_deg (last 20 LO periods less the 20 before them) and fails a record too short for both; tests/test_iq_phase.tcl with generated drifts of +0.2 and −0.2 deg, a step inside the earlier window, a falling-edge drift, a one-window record; the chain's final run 48 ns; project rows iq_settled (every corner) and iq_settled_mismatch (30 samples) within ±0.05 deg | Tests: 57 of 57 pass, no listed miss (`tclsh tests/test_iq_phase.tcl`). Drift at 24 ns: 0.22–0.37 deg with the first drawn core. CI (TODO_CIRUN): iq_settled TODO_SETTLED, iq_settled_mismatch TODO_SETTLEDMM. |
+| F1 | A 3:1 tuning law over 0.4–1.4 V cannot be met within the oxide limit, and counting at a middle VTUNE picks a band that cannot reach the target | Not built: the VCO's retune (step 5) and the calibration (step 6). | Open; listed in signoff/pending (vco_tuning_law, band_select_calibration). |
+| F2 | The count window, resolution, reference range and decision time do not fit together | Not built: the calibration (step 6). | Open; listed in signoff/pending (band_select_calibration). |
+| F3 | Wake-up drives the varactors past the oxide limit and leaves f wrong for the bias's time constant | Not built: there is no EN pin and no power-down yet (step 5). | Open; listed in signoff/pending (power_down). |
+| F4 | The logic's sign-off as planned is short of the check | Not built: Pinqo has no logic yet (step 6). | Open; listed in signoff/pending (band_select_calibration). |
+| F5 | The power-down budget leaves out the clocked logic | Not built (steps 5 and 6). | Open; listed in signoff/pending (power_down, band_select_calibration). |
