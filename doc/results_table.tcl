@@ -11,14 +11,16 @@ set end "<!-- end of results -->"
 set corners {tt ss_cold ss_hot ff_cold}
 
 # what each row's bench simulates; the sign-off's values.csv words every row of a configuration of kind
-# models "schematic", also where the bench holds the extracted core
+# models "schematic", also where the bench holds the extracted core and buffers. A key LIMITSFILE:ROW
+# names a row of one limits file where two files have a row of the same name.
 set netlists [dict create \
-    model_tuning "model against the whole chain's transistors, extracted core" \
+    model_tuning "model against the whole chain's transistors, extracted core and buffers" \
     phase_noise "schematic VCO (Leeson estimate from .noise)" \
     startup_loop_gain "schematic VCO" \
-    bias_reference "schematic bias block, extracted core" \
-    core_current "extracted core, schematic buffers as its load"]
-set defaultNetlist "extracted core, schematic rest"
+    bias_reference "schematic bias block, extracted core and buffers" \
+    core_current "extracted core, schematic buffers as its load" \
+    pinqo_buf.limits.toml:buffer_swing "extracted buffer alone, driven as by the divider"]
+set defaultNetlist "extracted core and buffers, schematic VCO and bias"
 
 proc fail {message} {
     puts stderr "results_table: error: $message"
@@ -164,7 +166,9 @@ foreach {limits valuesFile} [lrange $argv 2 end] {
             puts stderr "results_table: row $name has no value in $valuesFile"
         }
         set netlist $defaultNetlist
-        if {[dict exists $netlists $name]} {
+        if {[dict exists $netlists [file tail $limits]:$name]} {
+            set netlist [dict get $netlists [file tail $limits]:$name]
+        } elseif {[dict exists $netlists $name]} {
             set netlist [dict get $netlists $name]
         }
         lappend table "| $label | [limitText $row] | [join $cells { | }] | $netlist |"
