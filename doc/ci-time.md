@@ -67,3 +67,39 @@ figures:
 At two jobs the mismatch run takes longer than its 10-minute budget; CI's `signoff run` was not timed with the
 longer chain. Its 31 chain runs of about 67 s each come to about 4.5 min on 8 cores (four rounds of eight), an
 estimate, not a measurement: the next whole CI run should time it and replace this line.
+
+## Whole CI run with the drawn buffers, and what it took to come back under 30 minutes
+
+`.ci/run` on a clean clone of commit 2049b16 with an empty HOME, 2026-12-25, on this machine (8 cores, no
+other simulation running): 57 min wall, exit 2 (model_tuning gave no value; doc/design-notes.md). The
+pinqo_div and pinqo_buf sign-offs took well under a minute each; in `signoff run signoff/pinqo.toml` the
+spec check took 2133 s and the faults check 842 s. The CI on record for the same commit took 2714 s. With
+eight runs side by side each run took (the run folders' file times):
+
+| Bench | Runs | Each, with eight side by side |
+|---|---|---|
+| chain | 4 corners, 30 samples | 263–276 s at the corners, 174–280 s a sample |
+| tuning | 4 | 720–732 s |
+| model (two decks side by side) | 4 | 517–613 s |
+| sensitivity | 16 | 124–235 s |
+| startup | 4 | 239–283 s |
+| noise, freerun, drive | 4 each | 47–64, 46–59, 14–19 s |
+
+Cause: both buffers are extracted now, and the whole chain runs at about 1.1 s per simulated ns at tt
+with the machine idle (14 ns of the chain: 16.0 s, of which 75 % loading the devices' equations; ngspice's
+KLU solver saved 8 %, so it was left out). The chain's VTUNE search took nine 12 ns runs before its 48 ns
+final run.
+
+What changed, benches only (doc/design-notes.md, "CI took 57 minutes with both buffers extracted"):
+
+| Change | Effect, one run alone at tt (`signoff sim signoff/pinqo.toml BENCH --corner tt --samples 0`) |
+|---|---|
+| runs that read only the tank's frequency, swing and division (search, tuning, model, sensitivity) take 4 ps steps at most instead of 2 ps | 14 ns of the chain: 10.9 s against 16.0 s |
+| the chain's search starts warm at band 1, VTUNE 1.08 V, and steps locally, in 10 ns runs | chain at tt: 60 s against 152 s; a mismatch sample takes two or three 10 ns runs before its final run |
+| the tuning sweep's 15 points run 10 ns instead of 15 | tuning at tt: 241 s |
+| the start-up run is 70 ns instead of 100 | startup at ss_cold: t90 14.12 ns against 14.26 ns |
+| the control-pair fault runs the 8-point band-edge row instead of the 16-point large-input row | half the fault's runs |
+
+The model bench at tt took 182 s, the sensitivity bench 54–70 s a point. A shorter final chain run was
+tried and not kept: at 36 ns (`--at tfinal=36e-9`) the drift between the two windows read −0.0181 deg at tt
+and −0.0466 deg at ss_hot, too near the 0.05 deg bound; the final run stays 48 ns with 2 ps steps.
