@@ -5,15 +5,15 @@ Pinqo is the quadrature LO generator of a direct-conversion receiver's PLL on SK
 the divider's two latches carries a clock-driven control pair in its tail: while a latch holds, its share of
 that current serves the other latch, which samples, so the hold pair runs on less current than the sample
 pair and the supply current stays constant. Two CML buffers deliver I and Q at 1.90–2.10 GHz, Q lagging I by
-90°, into 100 fF per side of mixer gates. The divider core is drawn; the VCO, bias block and buffers are
-schematics.
+90°, into 100 fF per side of mixer gates. The divider core and the output buffer are drawn; the VCO and the
+bias block are schematics.
 
 ```
  IBIAS ─► pinqo_bias ──refs──┬──────────────┬──────────────┬────────────┐
                              ▼              ▼              ▼            ▼
  VTUNE ─► ┌───────────┐ TP  ┌─────────────────────────┐ I ┌────────┐ ┌────────┐
  B1 B0 ─► │ pinqo_vco │────►│ pinqo_div (drawn)       │──►│buf I   │►│LOI P/N │ 100 fF/side
-          │ pinqo_band│ TN  │ AC coupling, VCK, NB     │ Q ├────────┤ ├────────┤
+          │ pinqo_band│ TN  │ AC coupling, VCK, NB     │ Q ├────────┤ ├────────┤  buffers drawn
           │ pinqo_ind │────►│ master latch ◄► slave    │──►│buf Q   │►│LOQ P/N │ 100 fF/side
           └───────────┘     └─────────────────────────┘   └────────┘ └────────┘
 ```
