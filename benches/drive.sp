@@ -53,7 +53,7 @@ Cw_loqn loqn 0 10f
 * no differential charge to decay through the judged window
 .ic v(xbufi.gp)={0.712*vdd+0.13} v(xbufi.gn)={0.712*vdd-0.13} v(xbufq.gp)={0.712*vdd+0.13} v(xbufq.gn)={0.712*vdd-0.13}
 
-.save v(ckp) v(ckn) v(loip) v(loin) v(loqp) v(loqn) v(genstep) i(vdddiv)
+.save v(ckp) v(ckn) v(loip) v(loin) v(loqp) v(loqn) v(genstep) i(vdddiv) i(vddbuf)
 .save @m.xbias.xpc2.msky130_fd_pr__pfet_01v8_lvt[id]
 
 .control
@@ -98,6 +98,10 @@ echo "drive: pins $&vin_mv mV peak differential"
 * the divider's reference from the real bias block (plan: within 5 % of 50 uA at every corner)
 echo "ref_div_ua = $&iref_ua"
 echo "icore_ma = $&icore_ma"
+* both buffers' supply current over the same window
+let ibuf = -i(vddbuf)
+let ibuf_ma = 1000*mean(width*(ibuf[0,np-2] + ibuf[1,np-1])/2)/mean(width)
+echo "drive: VDD_BUF $&ibuf_ma mA"
 .endc
 
 .end
