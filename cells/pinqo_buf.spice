@@ -31,14 +31,10 @@ xmp OUTN gp tail VSS sky130_fd_pr__nfet_01v8 w=48 l=0.25 nf=6 ad=6.96 as=9.28 pd
 xmn OUTP gn tail VSS sky130_fd_pr__nfet_01v8 w=48 l=0.25 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32 ; 48/0.25 um for a small offset: with the latch's offset coupled out, the pair's own offset moves the output crossings; 8 um fingers, as the kit draws mismatch per finger once extracted
 
 * tail mirror
-* Unit of two 2/0.4 um fingers, so the kit's width-dependent threshold term is equal in diode and tail.
-* The tail is 41 units, not 40: at 0.3-0.55 V of V_DS against the diode's 0.85 V a unit carries 3-8 % less
-* (the kit's output conductance, nearly the same at L = 0.8 um).
-* L = 0.4 um gives 0.14 V of V_DSAT, half the tail's V_DS at ss_cold with the input at 1.25 V.
-* mult gives the kit's mismatch the whole tail area, as m copies share one draw.
-* Drawn in three rows common-centroid about the diode; an odd tail cannot stand symmetric about one
-* diode unit, so one tail unit's two fingers sit at the two ends of the middle row (layout/pinqo_buf.tcl).
-xmtail tail RREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 mult=41 m=41
-xmdiode RREF RREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+* Drawn in three rows of 14 fingers, common-centroid about the diode finger; 41 cannot stand symmetric
+* about one finger, so the middle row has 6 tail fingers left of the diode and 7 right of it
+* (layout/pinqo_buf.tcl). mult gives the kit's mismatch the whole tail area, as m copies share one draw.
+xmtail tail RREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=41 m=41 ; 41 one-finger units of 4/0.4 um, not 40: at 0.3-0.55 V of V_DS against the diode's 0.85 V a unit carries 3-8 % less (the kit's output conductance, nearly the same at L = 0.8 um); L = 0.4 um gives 0.14 V of V_DSAT, half the tail's V_DS at ss_cold with the input at 1.25 V
+xmdiode RREF RREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; one finger of the tail's 4 um, so the kit's width-dependent threshold term is equal in diode and tail
 
 .ends pinqo_buf

@@ -3,10 +3,9 @@
 # Device sizes, as in cells/pinqo_buf.spice.
 # MOSFET: total width, length and fingers (the schematic's w, l, nf).
 set pair        {48 0.25 6}
-set mirror_unit {4 0.4 2}
-# units of the tail and of the diode
+set mirror_unit {4 0.4 1}
+# fingers of the tail; the diode is one
 set tail_units  41
-set diode_units 1
 # res_high_po: width and length; the vcm divider's upper and lower resistors in columns of one length
 set load_res    {5.73 11}
 set gate_res    {0.69 7}
@@ -15,8 +14,9 @@ set cm_column   15
 # MIM capacitors: width and length
 set coupling_cap {20 20}
 set cm_cap       {15 15}
-# dummy fingers at each row end
+# dummy fingers at each row end, the pair's and the mirror's
 set dummy_fingers 2
+set mirror_dummy_fingers 1
 
 # routing grid (um)
 set track_width 0.3
@@ -262,41 +262,51 @@ if {$pin_left ne "gp"} { error "gp must take the left trunk" }
 set pair_top [expr {[dict get $left pad_top] + $gate_pitch + $track_width / 2.0}]
 
 # ---------------------------------------------------------------------------------------------
-# Tail mirror: three rows, common-centroid about the diode at the middle row's centre; the outer
-# rows alike. An odd tail has one unit's two fingers at the two ends of the middle row.
+# Tail mirror: three rows of one-finger units, common-centroid about the diode finger on the axis; the
+# outer rows alike, centred on it. The middle row holds the odd tail, half the rest left of the diode and
+# one finger more right of it. The diode's drain shares no contact with a tail finger, so a diffusion
+# break stands on its left and moves the left fingers out; that nearly evens out the odd finger.
 lassign [finger $mirror_unit] mw ml mnf
-if {$mnf % 2} { error "the mirror unit needs an even finger count" }
-set odd [expr {$tail_units % 2}]
-set even [expr {$tail_units - $odd}]
-set outer_units [expr {round(($even + $diode_units + $odd) / 3.0)}]
-set middle_units [expr {($even - 2 * $outer_units) / 2}]
-if {$middle_units < 0} { error "the tail is too small for three rows" }
-set tail_unit [list MT $mnf RREF tail VSS]
-set diode_unit [list MD $mnf RREF RREF VSS]
-set split_unit [list MT [expr {$mnf / 2}] RREF tail VSS]
-set mdummy [list dummy $dummy_fingers DUMMY DUMMY DUMMY]
+if {$mnf != 1} { error "the mirror is drawn in one-finger units" }
+set outer_units [expr {round(($tail_units + 1) / 3.0)}]
+set middle_units [expr {$tail_units - 2 * $outer_units}]
+set middle_left [expr {$middle_units / 2}]
+set middle_right [expr {$middle_units - $middle_left}]
+if {$middle_left % 2} { error "the diode's left neighbours must end on a tail contact" }
+set tail_unit [list MT 1 RREF tail VSS]
+set diode_unit [list MD 1 RREF RREF VSS]
+set mdummy [list dummy $mirror_dummy_fingers DUMMY DUMMY DUMMY]
 set outer_row [concat [list $mdummy] [lrepeat $outer_units $tail_unit] [list $mdummy]]
-set middle_row [list $mdummy]
-if {$odd} { lappend middle_row $split_unit }
-set middle_row [concat $middle_row [lrepeat $middle_units $tail_unit] [lrepeat $diode_units $diode_unit] \
-  [lrepeat $middle_units $tail_unit]]
-if {$odd} { lappend middle_row $split_unit }
-lappend middle_row $mdummy
+set middle_row [concat [list $mdummy] [lrepeat $middle_left $tail_unit] [list $diode_unit] \
+  [lrepeat $middle_right $tail_unit] [list $mdummy]]
 
-# rows from the bottom, centred; tail, ground and the diode's drain over the diffusion, the gate
-# track above
+# rows from the bottom, the outer ones centred and the middle one with the diode on the axis; tail,
+# ground and the diode's drain over the diffusion, the gate track above; the tail tracks reach the
+# trunks, the diode's drain the axis
 set y [expr {$pair_top + $row_gap}]
 set mirror {}
 foreach name {tb tm tt} units [list $outer_row $middle_row $outer_row] {
   set row [mos_row $name $mw $ml $units 0 $y]
-  set row [shift_row $name $row [expr {-([dict get $row x1] + [dict get $row x2]) / 2.0}]]
+  set centre [expr {([dict get $row x1] + [dict get $row x2]) / 2.0}]
+  set drain [contacts_of $row RREF]
+  if {$drain ne ""} {
+    set source ""
+    foreach x [contacts_of $row VSS] {
+      if {$source eq "" || abs($x - $drain) < abs($source - $drain)} { set source $x }
+    }
+    set centre [expr {($drain + $source) / 2.0}]
+  }
+  set row [shift_row $name $row [expr {-$centre}]]
   set mid [expr {([dict get $row dy1] + [dict get $row dy2]) / 2.0}]
   foreach net {tail VSS RREF} yt [list [expr {$mid + $sd_pitch}] $mid [expr {$mid - $sd_pitch}]] {
     set xs [contacts_of $row $net]
     if {$xs eq ""} continue
     foreach x $xs { via1 $x $yt }
     dict set row track_$net $yt
-    if {$net ne "VSS"} { track $yt $xs }
+    switch $net {
+      tail { track $yt $xs [expr {-$tail_x}] $tail_x }
+      RREF { track $yt $xs 0 }
+    }
   }
   # the gate pads below, left open, widened to metal 1's least area
   set yb [dict get $row pad_bottom]
@@ -494,7 +504,9 @@ dummy_to_ring pl_0 $ring_left
 dummy_to_ring pr_0 $ring_right
 # a tap column beside the pair and the mirror on each side, on the dummies' ground straps: the ring
 # stands too far out for every N diffusion to lie within 15 um of a tap (LU.2)
-set tap_x [expr {[high [lmap {name row} $mirror { dict get $row x2 }]] + $ring_space + $ring_width / 2.0}]
+set row_ends [list [expr {-[dict get $left x1]}] [dict get $right x2]]
+foreach {name row} $mirror { lappend row_ends [expr {-[dict get $row x1]}] [dict get $row x2] }
+set tap_x [expr {[high $row_ends] + $ring_space + $ring_width / 2.0}]
 set tap_y1 [expr {[dict get $gate_outer bottom] - $track_width}]
 set tap_y2 [dict get [lindex $mirror end] y2]
 foreach sign {-1 1} {
