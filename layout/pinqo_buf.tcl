@@ -265,7 +265,8 @@ set pair_top [expr {[dict get $left pad_top] + $gate_pitch + $track_width / 2.0}
 # Tail mirror: three rows of one-finger units, common-centroid about the diode finger on the axis; the
 # outer rows alike, centred on it. The middle row holds the odd tail, half the rest left of the diode and
 # one finger more right of it. The diode's drain shares no contact with a tail finger, so a diffusion
-# break stands on its left and moves the left fingers out; that nearly evens out the odd finger.
+# break stands on its left and moves the left fingers out, which nearly evens out the odd finger: the
+# tail's centroid lies 0.034 um right of the diode's.
 lassign [finger $mirror_unit] mw ml mnf
 if {$mnf != 1} { error "the mirror is drawn in one-finger units" }
 set outer_units [expr {round(($tail_units + 1) / 3.0)}]
