@@ -139,9 +139,13 @@ and B in turn with MN's unit next to the axis on the left half, and a dummy at e
 stands on its own diffusion, so that the gate contacts, which the generator alternates above and below
 the row at L = 0.25 um, mirror as well. On each half one gate takes the inner gate track and the other
 the outer one, and the two change tracks at the axis in one crossover above the row (gp on metal 3) and
-one below it (gn on metal 3). The tail mirror is three rows, common-centroid about the diode unit at the
-middle row's centre; 41 units cannot stand symmetric about one diode unit, so one tail unit's two fingers
-sit at the two ends of the middle row, and the schematic keeps its 41 units (LVS merges the fingers).
+one below it (gn on metal 3). The tail mirror is three rows of one-finger 4/0.4 um units, common-centroid
+about the diode finger at the middle row's centre, with a one-finger dummy at each row end: 14 tail fingers
+in each outer row, and in the middle row 6 left of the diode and 7 right of it, since 41 cannot stand
+symmetric about one finger. The diode's drain shares no contact with a tail finger, so a diffusion break
+on its left moves the left six 0.57 um outward, which nearly evens out the odd finger: the tail's centroid
+lies 0.034 um right of the diode's and at its height. LVS merges the 41 fingers into the
+schematic's one instance.
 
 Each side's load is two 5.73 x 11 um resistors in parallel. The four stand in one row, P N dummy N P with
 a dummy at each end, so that both outputs' loads have their centroid on the axis and each load stands
@@ -157,9 +161,9 @@ resistor (capm.10) and keep unrelated metal 3 1.34 um away (capm.11). The inputs
 on metal 4, each up the middle of its capacitor's top plate (INP at x = −10.9 um, INN at +10.9 um); OUTP
 and OUTN (x = ∓9.315 um, each between its side's N and P loads) and RREF (x = 0) leave at the top edge on
 metal 3. The labels gp, gn and vcm name the inner nets, so that benches can start them (v(xbuf.gp)). Every
-P/N pair of extracted couplings agrees within 0.1 fF (largest: gn and gp to VSS, 20.942 and 20.851 fF;
-OUTN and OUTP to the tail, 8.914 and 8.849 fF; OUTP and OUTN to VSS, 6.770 and 6.706 fF); each input
-carries 38.4 fF of wiring, 35.9 fF of it to its own gate, and each output 24.4 fF.
+P/N pair of extracted couplings agrees within 0.1 fF (largest: gn and gp to VSS, 20.930 and 20.836 fF;
+OUTP and OUTN to VDD, 1.103 and 1.045 fF; OUTN to gp and OUTP to gn, 1.358 and 1.315 fF); each input
+carries 38.4 fF of wiring, 35.9 fF of it to its own gate, and each output 26.3 fF.
 
 A top level places the I buffer left of the core and the Q buffer right of it, as its mirror image about
 the core's axis. The I buffer is turned a quarter turn counterclockwise, so that its input edge faces the
@@ -173,16 +177,16 @@ drawn yet.
 
 ![Output buffer layout](doc/plots/pinqo_buf_layout.png)
 
-| Item | Result (`signoff run signoff/pinqo_buf.toml` on commit 239b059, 2026-12-25) |
+| Item | Result (`signoff run signoff/pinqo_buf.toml` on commit f68cfe7, 2026-12-25) |
 |---|---|
-| Size | 49.6 um x 109.7 um (GDS bounding box), pinqo_buf.area_um2 = 5436.6 um² |
+| Size | 49.6 um x 115.7 um (GDS bounding box), pinqo_buf.area_um2 = 5734.0 um² |
 | DRC | Magic full rules and the kit's KLayout deck: no errors |
 | LVS | match, 15 devices and 7 ports |
-| Extraction | capacitance only, pinqo_buf.wiring_fF = 303.1 fF |
-| buffer_swing, tt | 492.0 mV (inputs 267.4 mV peak differential, gates 230.3 mV) |
-| buffer_swing, ss_cold | 502.5 mV (inputs 241.1 mV, gates 210.6 mV) |
-| buffer_swing, ss_hot | 433.2 mV (inputs 236.8 mV, gates 208.0 mV), the worst (limit 300 mV) |
-| buffer_swing, ff_cold | 520.9 mV (inputs 309.5 mV, gates 261.1 mV) |
+| Extraction | capacitance only, pinqo_buf.wiring_fF = 297.7 fF; 64 MOSFET instances, one per finger |
+| buffer_swing, tt | 490.2 mV (inputs 267.5 mV peak differential, gates 230.5 mV) |
+| buffer_swing, ss_cold | 500.5 mV (inputs 241.3 mV, gates 210.8 mV) |
+| buffer_swing, ss_hot | 431.4 mV (inputs 237.0 mV, gates 208.2 mV), the worst (limit 300 mV) |
+| buffer_swing, ff_cold | 519.1 mV (inputs 309.6 mV, gates 261.2 mV) |
 | Layout fault | layout_pair_finger caught by LVS (xmn W = 40 um against 48 um) |
 | Verdict | SIGNOFF PASS |
 
@@ -195,12 +199,11 @@ differential in each period of the judged window is at most 0.23 mV (ss_hot). Th
 swing. Before the AC coupling, with both buffers drawn, the chain bench at tt read an I/Q phase error of
 −0.0185 deg and the drive bench a weaker-buffer swing of 610.1 mV (`signoff sim signoff/pinqo.toml chain`
 and `drive`, `--corner tt --samples 0`, commit 0a105a8, extracted core and buffers); doc/design-notes.md
-compares them with the schematic buffers. The chain's benches do not start the AC-coupled buffers' gates
-yet: on the buffers as drawn now, the drive bench (`signoff sim signoff/pinqo.toml drive --corner C
---samples 0` on commit 239b059, extracted core and buffers) fails the division test at tt and ss_hot and
-prints swing_mv = 0, and a copy of it that starts the gates (vcm ± 0.13 V) reads 565.8 mV at tt and
-459.4 mV at ss_hot, 9 mV over the 450 mV target of buffer_swing_target (doc/design-notes.md, Output buffer
-layout). No other bench of signoff/pinqo.toml was run on these buffers.
+compares them with the schematic buffers. On commit 239b059 the benches of signoff/pinqo.toml did not
+yet start the AC-coupled buffers' gates, and the drive bench failed the division test at tt and ss_hot;
+they now start them at vcm ± 0.13 V. With the tail mirror in one-finger units the drive bench reads
+559.7 mV at tt and 485.5 mV at ss_hot (`signoff sim signoff/pinqo.toml drive --corner C --samples 0` on
+commit f68cfe7, extracted core and buffers; doc/design-notes.md, Output buffer layout).
 
 ## Commands
 
