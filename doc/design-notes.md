@@ -661,6 +661,68 @@ to the tail, 8.914 and 8.849 fF, OUTP and OUTN to VSS, 6.770 and 6.706 fF, and t
 mirror images of the other gate's. Each input carries 38.4 fF of wiring (35.9 fF of it to its own gate),
 each output 24.4 fF.
 
+**The tail mirror in one-finger units.** Every whole-chain bench simulates both buffers as extracted, one
+MOSFET instance per finger, and device evaluation is about three quarters of ngspice's time on the chain
+("CI took 57 minutes with both buffers extracted", below). The mirror's units of two 2/0.4 um fingers
+made 96 of each buffer's 112 instances: 82 tail fingers, two diode fingers and 12 dummy fingers. The
+mirror is now drawn in one-finger 4/0.4 um units: 41 tail fingers and one diode finger, the same total
+width and area, the same 41:1 and the same reason for 41, and every finger 4 um wide in diode and tail,
+so the kit's width-dependent threshold term stays equal in both. The schematic writes the junctions of a
+one-finger 4 um device as the generator draws it alone (1.16 um² and 8.58 um a side), as the extracted
+row shows them at a diffusion end. layout/pinqo_buf.tcl draws three rows of 14 fingers with a one-finger
+dummy at each end: 14 tail fingers in each outer row, and in the middle row 6 left of the diode and 7
+right of it. The diode's drain shares no contact with a tail finger, so a diffusion break stands on its
+left and the six left fingers stand 0.57 um further out (gates at a 0.69 um pitch). The odd finger and
+the break nearly cancel: summed over the 41 tail gates in the GDS, the tail's centroid lies 0.034 um
+right of the diode's, and at its height, since the outer rows are alike. layout/draw.tcl did not change.
+
+Figures before (a copy of commit 26d522d in a scratch folder, with the drive bench's VDD_BUF line of
+commit 41d2a6e added) and after (commit f68cfe7), 2026-12-25, every one on the extracted core and
+buffers. The two chain runs of each pair ran side by side with nothing else of this work running.
+
+| Figure | Command | Before | After |
+|---|---|---|---|
+| MOSFET instances, extracted buffer | `signoff extract signoff/pinqo_buf.toml pinqo_buf` | 112 | 64 |
+| Size | `signoff run signoff/pinqo_buf.toml` | 49.6 x 109.7 um, 5436.6 um² | 49.6 x 115.7 um, 5734.0 um² |
+| Wiring | the same | 303.1 fF | 297.7 fF |
+| buf: itail_ma, tt / ss_cold / ss_hot / ff_cold | the same | 1.9601 / 1.8951 / 1.9159 / 1.9882 | 1.9623 / 1.8992 / 1.9201 / 1.9888 |
+| buf: swing_mv, the same corners | the same | 492.0 / 502.5 / 433.2 / 520.9 | 490.2 / 500.5 / 431.4 / 519.1 |
+| drive: VDD_BUF (both buffers), tt / ss_hot | `signoff sim signoff/pinqo.toml drive --corner tt,ss_hot --samples 0` | 3.8406 / 3.5922 mA | 3.8443 / 3.6030 mA |
+| drive: swing_mv, tt / ss_hot | the same | 561.04 / 486.96 | 559.68 / 485.54 |
+| chain, tt: wall time of one run, two pairs | `signoff sim signoff/pinqo.toml chain --corner tt --samples 0 -j 1` | 63.8 s, 56.2 s | 49.1 s, 43.4 s |
+| chain: iq_nominal | the same | −0.0100 deg | −0.0097 deg |
+| chain: power | the same | 15.399 mW | 15.406 mW |
+| chain: VDD_BUF | the same | 3.8852 mA | 3.8889 mA |
+| chain, 30 samples: iq_mismatch (mean ± 3 sigma) | `... chain --corner tt --samples 30 -j 3` | −1.706 to 1.729 deg (sigma 0.572) | −1.841 to 2.043 deg (sigma 0.647) |
+| duty_i_mismatch | the same | 49.472 to 50.523 % (sigma 0.262), 2 outside 49.5–50.5 | 49.371 to 50.403 % (sigma 0.241), 1 outside |
+| duty_q_mismatch | the same | 49.622 to 50.382 % (sigma 0.177) | 49.682 to 50.524 % (sigma 0.182), 1 outside |
+| iq_settled_mismatch | the same | −0.0074 to 0.0067 deg | −0.0036 to 0.0088 deg |
+| chain, another 30 samples: iq_mismatch | `... chain --corner tt --samples 30 -j 3 --seed 2` | −1.332 to 1.377 deg (sigma 0.452) | −1.325 to 1.461 deg (sigma 0.464) |
+| duty_i_mismatch, duty_q_mismatch | the same | 49.661 to 50.331 %, 49.657 to 50.194 % (sigma 0.152, 0.146) | 49.647 to 50.264 %, 49.503 to 50.464 % (sigma 0.140, 0.180) |
+| iq_settled_mismatch | the same | −0.0083 to 0.0072 deg | −0.0062 to 0.0064 deg |
+
+The buffer's current moved by 0.3 % at most. A chain run takes 23 % less time. Each output's wiring grew
+from 24.4 to 26.3 fF: the outputs' metal 3 risers pass the mirror on their way to the buses and run about
+6 um further now that the rows are 4 um tall (OUTN to OUTP 4.53 to 5.19 fF, each output about 0.5 fF more
+to the tail and to VSS); the swings fell by 1.4 to 1.9 mV. Every P/N pair of couplings still agrees
+within 0.1 fF (largest: gn and gp to VSS, 20.930 and 20.836 fF).
+
+The first 30 samples read a sigma 13 % higher after the change, as large as the sampling error of a sigma
+from 30 samples. The two netlists draw other samples for the same seeds (the samples' phase errors before
+and after correlate 0.14, and −0.17 with seed 2), so the two sigmas are independent estimates. Another 30
+samples (seed 2) read 0.452 deg before and 0.464 after, and the 60 together 0.511 before and 0.559 after
+(9 %, the sampling error of a sigma from 60 samples). The duty cycles' sigma over the 60 samples is 0.213
+and 0.196 % for I, 0.163 and 0.180 % for Q; the first runs before and after both have samples outside
+49.5–50.5 % on these stretch rows.
+
+The models hold the kit's length-of-diffusion stress terms, but the extracted netlist gives no sa or sb,
+so no bench sees where a finger stands in its diffusion. The diode's drain now ends its diffusion, while
+before the diode's two fingers stood inside the middle row's diffusion. Scratch decks of the mirror alone
+(ngspice at tt, the diode fed 46.8 uA, the tail fingers held at 0.37 V, each finger with the sa and sb
+read from its GDS; not committed) put the kit's stress terms at −0.85 % of tail current before and
+−0.94 % after, against the same decks without sa and sb, so the break beside the diode moves the ratio
+by about 0.1 %.
+
 ## I/Q matching on the extracted core
 
 **The first drawn core doubled the I/Q phase error's spread.** Symptom: with the core drawn as the
