@@ -99,6 +99,7 @@ What changed, benches only (doc/design-notes.md, "CI took 57 minutes with both b
 | the tuning sweep's 15 points run 10 ns instead of 15 | tuning at tt: 241 s |
 | the start-up run is 70 ns instead of 100 | startup at ss_cold: t90 14.12 ns against 14.26 ns |
 | the control-pair fault runs the 8-point band-edge row instead of the 16-point large-input row | half the fault's runs |
+| the buffer's tail mirror in one-finger units: 64 MOSFET instances a buffer instead of 112 (doc/design-notes.md, Output buffer layout) | chain at tt: 49.1 and 43.4 s against 63.8 and 56.2 s, two pairs side by side; 30 samples: 21 min of processor time against 31.5 |
 
 The model bench at tt took 182 s, the sensitivity bench 54–70 s a point. A shorter final chain run was
 tried and not kept: at 36 ns (`--at tfinal=36e-9`) the drift between the two windows read −0.0181 deg at tt

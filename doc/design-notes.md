@@ -870,7 +870,8 @@ and steps locally (two or three 10 ns runs for the mismatch samples and the corn
 the tank's frequency, swing and division take 4 ps steps at most (f_VCO 0.04 % lower; the least input the
 same at two of three points checked and one bisection step apart at the third), the start-up run is 70 ns,
 and the control-pair fault runs the 8-point band-edge row. The chain's final run keeps 2 ps steps and 48 ns.
-Times in doc/ci-time.md.
+One device change came with it: the buffer's tail mirror in one-finger units, 64 instances a buffer instead
+of 112 (section "Output buffer layout"), a chain run 23 % shorter. Times in doc/ci-time.md.
 
 **Mirror devices with m= drew one small device's mismatch.** Symptom: pinqo_bias gave its m=4 mirror
 devices the mismatch of a single 8 um finger. Cause: the kit scales the mismatch by the instance's `mult`,
