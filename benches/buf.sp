@@ -1,6 +1,6 @@
 * buf: one output buffer driven as by the divider at 2.1 GHz
 
-.param flo=2.1e9 vcmdrop=0.479 vpk=0.3 tedge=139p
+.param flo=2.1e9 vcmdrop=0.384 vpk=0.255 tedge=126p
 .csparam period={1/flo}
 
 * supplies
@@ -12,22 +12,24 @@ iref refsupply rref 50u
 rrefsource refsupply rref 1meg
 
 * divider-like drive
-* The divider's outputs as the drive bench shows them at tt (a copy of benches/drive.sp saving v(ip) and
-* v(in), signoff sim at tt on the extracted core and buffers, 2026-12-25): common mode 1.321 V, which is
-* VDD - 0.479 V; 319 mV peak differential; differential edges of 139 ps from 10 to 90 %, nearly a sine's;
-* period 473 ps in that window, whose phase step shortens it, against 476 ps at 2.1 GHz. The common mode
-* there also ripples by 0.14 V peak to peak at twice the frequency, which the trapezoids below leave out.
-* Each side is a trapezoid of that common mode, period and edge time (ramps of 139/0.8 ps), fed through
-* the latch's own load resistor, res_high_po 5.73 x 17.7 um as in cells/pinqo_latch.spice. That resistor
-* and the buffer's input capacitance take part of the swing at 2.1 GHz, so the trapezoids swing 600 mV
-* peak differential, as they did behind the latch's earlier 26.5 um load. The deck prints the swing and
-* edge time at the buffer's inputs (in_mv, in_edge_ps: 267 mV and 145 ps at tt, extracted buffer) and
-* the swing at its gates (gate_mv).
+* The divider's outputs as the drive bench shows them at tt (a copy of benches/drive.sp writing v(ip) and
+* v(in), signoff sim at tt on the extracted core and buffers of commit 7ac395b, 2026-12-25, over the judged
+* window): common mode 1.416 V, which is VDD - 0.384 V; 279 mV peak differential; differential edges of
+* 126 ps from 10 to 90 %; period 473 ps in that window, whose phase step shortens it, against 476 ps at
+* 2.1 GHz. The common mode there also ripples by 0.14 V peak to peak at twice the frequency, which the
+* trapezoids below leave out.
+* Each side is a trapezoid of that common mode, period and edge time (ramps of 126/0.8 ps), fed through
+* the latch's own load resistor, res_high_po 5.73 x 14 um as in cells/pinqo_latch.spice. That resistor
+* and the buffer's input capacitance take part of the swing at 2.1 GHz, so the trapezoids swing 510 mV
+* peak differential, which gives the divider's 279 mV at the buffer's inputs (279.7 mV at tt, extracted
+* buffer); the inputs' edges then read about 148 ps, slower than the divider's, which only lowers the swing.
+* The deck prints the swing and edge time at the buffer's inputs (in_mv, in_edge_ps) and the swing at its
+* gates (gate_mv).
 .param ramp={tedge/0.8} width={0.5/flo - tedge/0.8}
 vsourcep sourcep 0 pulse({vdd-vcmdrop-vpk} {vdd-vcmdrop+vpk} 0 {ramp} {ramp} {width} {1/flo})
 vsourcen sourcen 0 pulse({vdd-vcmdrop+vpk} {vdd-vcmdrop-vpk} 0 {ramp} {ramp} {width} {1/flo})
-xrsourcep sourcep inp 0 sky130_fd_pr__res_high_po w=5.73 l=17.7
-xrsourcen sourcen inn 0 sky130_fd_pr__res_high_po w=5.73 l=17.7
+xrsourcep sourcep inp 0 sky130_fd_pr__res_high_po w=5.73 l=14
+xrsourcen sourcen inn 0 sky130_fd_pr__res_high_po w=5.73 l=14
 
 * start of the coupling capacitors
 * A first run of 20 periods starts the gates at the buffer's own bias vcm plus the coupling ratio

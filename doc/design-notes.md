@@ -723,6 +723,16 @@ read from its GDS; not committed) put the kit's stress terms at −0.85 % of tai
 −0.94 % after, against the same decks without sa and sb, so the break beside the diode moves the ratio
 by about 0.1 %.
 
+**The buffer bench drove the buffer as an earlier latch did.** Symptom: benches/buf.sp stated the divider's
+outputs of the latch with 17.7 um loads (common mode VDD − 0.479 V, 319 mV peak differential, 139 ps edges)
+and fed them through a 17.7 um load, while the latch's loads are 14 um now. Cause: the deck's drive was
+measured once, before the loads were shortened. Fix: the drive bench at tt on commit 7ac395b (extracted core
+and buffers, a copy writing v(ip) and v(in)) reads VDD − 0.384 V, 279 mV and 126 ps; the deck now feeds
+trapezoids of that common mode and edge through a 14 um load, 510 mV peak differential at the source for
+279.7 mV at the inputs at tt (their edges read 147 ps, slower than the divider's). buffer_swing of
+pinqo_buf: 505.3 (tt), 519.0 (ss_cold), 451.5 (ss_hot), 525.4 mV (ff_cold), against 490.2, 500.5, 431.4
+and 519.1 mV with the old drive (`signoff run signoff/pinqo_buf.toml`, 2026-12-25).
+
 ## I/Q matching on the extracted core
 
 **The first drawn core doubled the I/Q phase error's spread.** Symptom: with the core drawn as the
