@@ -112,8 +112,9 @@ each between two ground shields, and a ground shield runs in every gap between r
 latches and the reference finger share one mirror row, its far half the mirror image of the near one with
 master and slave swapped; the clock feeds join each clock link at its midpoint, so both latches see equal
 paths; the loads stand side by side with a dummy at each end; one substrate ring, with tap straps above the
-tail row, between the latches and at their outer edges, surrounds the core. The loads are large
-(5.73 x 26.5 um each) because their mismatch sets much of the I/Q phase error (doc/design-notes.md).
+tail row, between the latches and at their outer edges, surrounds the core. The loads are 5.73 um wide
+poly resistors, 14 um long, so that twice the latch's free-running frequency lies near 4.48 GHz at tt with
+the drawn buffers as its load and 4.6 GHz still divides at ss_hot (doc/design-notes.md).
 
 ![Divider core layout](doc/plots/pinqo_div_layout.png)
 
@@ -191,19 +192,14 @@ drawn yet.
 | Verdict | SIGNOFF PASS |
 
 The swing figures come from the buffer's extracted netlist and the bench benches/buf.sp, which drives
-each input through the latch's load resistor (5.73 x 17.7 um) with trapezoids at the divider's common
-mode, period and edge time (its comment gives the figures and their run); a first run of 20 periods
-starts the gates at vcm plus the coupling ratio's share of the source's differential, and the judged run
-starts the gates, inputs, outputs, tail and vcm where the first one ended, so that the gates' mean
-differential in each period of the judged window is at most 0.23 mV (ss_hot). The gates see 0.85 to 0.88 of the input
-swing. Before the AC coupling, with both buffers drawn, the chain bench at tt read an I/Q phase error of
-−0.0185 deg and the drive bench a weaker-buffer swing of 610.1 mV (`signoff sim signoff/pinqo.toml chain`
-and `drive`, `--corner tt --samples 0`, commit 0a105a8, extracted core and buffers); doc/design-notes.md
-compares them with the schematic buffers. On commit 239b059 the benches of signoff/pinqo.toml did not
-yet start the AC-coupled buffers' gates, and the drive bench failed the division test at tt and ss_hot;
-they now start them at vcm ± 0.13 V. With the tail mirror in one-finger units the drive bench reads
-559.7 mV at tt and 485.5 mV at ss_hot (`signoff sim signoff/pinqo.toml drive --corner C --samples 0` on
-commit f68cfe7, extracted core and buffers; doc/design-notes.md, Output buffer layout).
+each input through the latch's load resistor (5.73 x 14 um) with trapezoids at the divider's common mode,
+swing, period and edge time as the drive bench shows them on the extracted core and buffers (its comment
+gives the figures and their run); a first run of 20 periods starts the gates at vcm plus the coupling
+ratio's share of the source's differential, and the judged run starts the gates, inputs, outputs, tail and
+vcm where the first one ended, so that the gates' mean differential in each period of the judged window
+stays well under 1 mV. The gates see 0.85 to 0.88 of the input swing. Every bench of signoff/pinqo.toml
+simulates both buffers as extracted from this layout and starts their gates at vcm ± 0.13 V, the coupling's
+share of the latches' start.
 
 ## Commands
 
@@ -225,8 +221,10 @@ faults), then the pending list. `make sim` and `make crossings` build the layout
 
 Benches (benches/, plain ngspice decks): chain, tuning, startup, sensitivity, drive, freerun and noise run in
 the sign-off (the sensitivity bench also checks division at 1.4 V peak differential, large_input_divides; the
-chain's 48 ns final run gives meas/iq_phase.tcl two windows of 20 LO periods, whose difference is
-phase_drift_deg), with model, a command bench (benches/model.tcl) that simulates the whole chain at 24 fit and
+chain finds the VTUNE for f_LO = 2.000 GHz within 0.2 % by a search that starts at the VTUNE where it lands at
+tt and steps locally, falling back to reading the band edges; its 48 ns final run gives meas/iq_phase.tcl two
+windows of 20 LO periods, whose difference is phase_drift_deg; runs that read only the tank's frequency,
+swing and division take 4 ps steps at most, the final chain run 2 ps), with model, a command bench (benches/model.tcl) that simulates the whole chain at 24 fit and
 12 check points in every band (benches/model_tank.sp, two decks side by side), fits the model, runs
 model/pinqo_lo.sv in Icarus (benches/model_tb.sv) at every point and prints the model's largest LO
 frequency error at the check points (freq_err_pct); core is the drawn divider core's own bench (configuration signoff/pinqo_div.toml; the buffers
