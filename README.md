@@ -29,74 +29,76 @@ is [doc/datasheet.md](doc/datasheet.md).
 
 ## Results
 
-Every row of the specification (signoff/pinqo.limits.toml, locked), the drawn core's row
-(signoff/pinqo_div.limits.toml, locked) and the project's own rows. The figures come from the CI run
-`.ci/run` on a clean clone of commit 1213753 with an empty HOME, 2026-12-25 04:06 UTC, on this machine
-(exit 0 in 14 min 46 s; build/signoff/pinqo/spec/table.md and build/signoff/pinqo_div/spec/table.md of that
-run; verdicts SIGNOFF OPEN for pinqo and SIGNOFF PASS for pinqo_div). The datasheet gives every row at each
-corner from the same run. Each figure is the worst over the
-corners the row names. Every bench simulates the divider core extracted from its layout in the same run
-(capacitance only); the VCO, bias block and buffers are hand-written schematics with junction areas and
-estimated wire loads. The buffers have been drawn and AC-coupled since that run; the Layout section gives
-their own sign-off and the chain's figures at tt on the drawn buffers before the coupling. Note that signoff's report words every row "met on the schematic" in this
-configuration of kind models, also where the bench's netlist holds the extracted core (the run folders'
-cells.spice show it); the Netlist column below says what was simulated.
+Every row of the specification (signoff/pinqo.limits.toml, locked), the drawn blocks' rows
+(signoff/pinqo_div.limits.toml and signoff/pinqo_buf.limits.toml, locked) and the project's own rows. The
+figures come from the CI run `.ci/run` on a clean clone of commit d5ec0dd with an empty HOME, 2026-12-25
+15:01 UTC, on this machine (exit 0 in 17 min 33 s; build/signoff/NAME/spec/table.md of that run; verdicts
+SIGNOFF PASS for pinqo, pinqo_div and pinqo_buf). The datasheet gives every row at each corner from the same
+run. Each figure is the worst over the corners the row names. Every bench of the chain simulates the divider
+core and both buffers extracted from their layouts in the same run (capacitance only); the VCO and the bias
+block are hand-written schematics with junction areas and estimated wire loads. Note that signoff's report
+words every row "met on the schematic" in this configuration of kind models, also where the bench's netlist
+holds the extracted core and buffers (the run folders' cells.spice show them); the Netlist column below
+says what was simulated.
 
 | Row | Limit | Worst figure | Corner | Netlist | Status |
 |---|---|---|---|---|---|
-| main_typical | div_ratio 1.99–2.01 | 2.0000 | tt | extracted core, schematic rest | met |
-| main | div_ratio 1.99–2.01 | 2.0000 (1.99998) | ss_hot | extracted core, schematic rest | met |
-| lo_low | ≤ 1.90 GHz | 1.744 GHz | ff_cold | extracted core, schematic rest | met |
-| lo_high | ≥ 2.10 GHz | 2.197 GHz | ss_hot | extracted core, schematic rest | met |
-| band_overlap | ≥ 0 MHz | 107.8 MHz | ss_cold | extracted core, schematic rest | met |
-| sensitivity | ≤ 200 mV at 3.8 and 4.2 GHz | 52.1 mV at 3.8 GHz | ff_cold | extracted core, schematic buffers and bias | met |
-| iq_mismatch | −3 to 3 deg, mean ± 3σ of 30 | −3.31 to 2.95 deg | tt | extracted core, schematic rest | missed, listed with three recorded attempts |
-| iq_nominal | −1 to 1 deg | −0.113 deg | ss_hot | extracted core, schematic rest | met |
-| buffer_swing | ≥ 300 mV | 601.2 mV | ss_hot | schematic buffers, extracted core | met |
-| vco_startup | ≤ 50 ns | 13.5 ns | ss_cold | schematic VCO, extracted core | met |
-| vco_starts | ≤ 50 ns | 17.8 ns | ss_hot | schematic VCO, extracted core | met |
-| divider_current | ≤ 2.5 mA | 1.371 mA | ff_cold | extracted core | met |
-| power | ≤ 30 mW | 14.44 mW | tt | extracted core, schematic rest | met |
-| model_tuning | ≤ 2 % | 0.551 % | ss_cold | model against the whole chain's transistors, extracted core | met |
-| phase_noise (stretch) | ≤ −110 dBc/Hz | −115.5 dBc/Hz (Leeson estimate from .noise) | ss_hot | schematic VCO | met; stretch, gates nothing |
-| core_current (pinqo_div.toml) | ≤ 2.5 mA | 1.336 mA | ff_cold | extracted core, schematic buffers as its load | met |
-| bias_reference (project) | 47.5–52.5 uA | 51.45 uA | ff_cold | schematic | met |
-| buffer_swing_target (project, the plan's target) | ≥ 450 mV | 601.2 mV | ss_hot | schematic buffers, extracted core | met |
-| startup_loop_gain (project) | ≥ 3 | 3.14 | ss_hot | schematic VCO | met |
-| divider_free_running (project, tt) | 3.4–4.6 GHz | 4.451 GHz | tt | extracted core | met |
-| lock_test_free_runner (project) | zero_input_divides ≤ 0 | 0 | every corner | extracted core | met |
-| sensitivity_band_edges (project) | ≤ 200 mV at 3.4 and 4.6 GHz | 106.8 mV at 4.6 GHz | ss_hot | extracted core, schematic buffers and bias | met in that run; since the large-input check, no figure at ss_hot, 4.6 GHz (below) |
-| large_input (project, since that run) | large_input_divides ≥ 1 at 3.4–4.6 GHz | 0 at 4.6 GHz (1.418 V at the pins) | ss_hot | extracted core, schematic buffers and bias | missed, listed |
-| iq_settled (project, since that run) | phase_drift_deg −0.05 to 0.05 | 0.0100 deg | ss_hot | extracted core, schematic rest | met |
-| iq_settled_mismatch (project, since that run) | phase_drift_deg −0.05 to 0.05 in each of 30 samples | −0.0025 deg | tt | extracted core, schematic rest | met |
+| main_typical | div_ratio 1.99–2.01 | 2.0000 (1.99999) | tt | extracted core and buffers, schematic rest | met |
+| main | div_ratio 1.99–2.01 | 2.0000 (1.99998) | ss_cold | extracted core and buffers, schematic rest | met |
+| lo_low | ≤ 1.90 GHz | 1.735 GHz | ff_cold | extracted core and buffers, schematic rest | met |
+| lo_high | ≥ 2.10 GHz | 2.179 GHz | ss_hot | extracted core and buffers, schematic rest | met |
+| band_overlap | ≥ 0 MHz | 106.4 MHz | ss_cold | extracted core and buffers, schematic rest | met |
+| sensitivity | ≤ 200 mV at 3.8 and 4.2 GHz | 66.0 mV at 4.2 GHz | ss_hot | extracted core and buffers, schematic bias | met |
+| iq_mismatch | −3 to 3 deg, mean ± 3σ of 30 | −1.84 to 2.04 deg | tt | extracted core and buffers, schematic rest | met (target ±2.4 deg) |
+| iq_nominal | −1 to 1 deg | −0.0192 deg | ss_hot | extracted core and buffers, schematic rest | met |
+| buffer_swing | ≥ 300 mV | 485.5 mV | ss_hot | extracted core and buffers, schematic rest | met |
+| vco_startup | ≤ 50 ns | 13.6 ns | ss_cold | schematic VCO, extracted core and buffers | met |
+| vco_starts | ≤ 50 ns | 18.3 ns | ss_hot | schematic VCO, extracted core and buffers | met |
+| divider_current | ≤ 2.5 mA | 1.939 mA | ff_cold | extracted core and buffers | met |
+| power | ≤ 30 mW | 15.41 mW | tt | extracted core and buffers, schematic rest | met |
+| model_tuning | ≤ 2 % | 0.564 % | ss_cold | model against the whole chain's transistors, extracted core and buffers | met |
+| phase_noise (stretch) | ≤ −110 dBc/Hz | −115.6 dBc/Hz (Leeson estimate from .noise) | ss_hot | schematic VCO | met; stretch, gates nothing; the FM term of the varactor bias is not in it (pending vco_fm_noise) |
+| core_current (pinqo_div.toml) | ≤ 2.5 mA | 1.890 mA | ff_cold | extracted core, schematic buffers as its load | met |
+| buffer_swing (pinqo_buf.toml) | ≥ 300 mV | 451.5 mV | ss_hot | extracted buffer alone, driven as by the divider | met |
+| bias_reference (project) | 47.5–52.5 uA | 51.45 uA | ff_cold | schematic bias block, extracted core and buffers | met |
+| buffer_swing_target (project, the plan's target) | ≥ 450 mV | 485.5 mV | ss_hot | extracted core and buffers, schematic rest | met |
+| startup_loop_gain (project) | ≥ 3 | 3.12 | ss_hot | schematic VCO | met |
+| divider_free_running (project, tt) | 3.4–4.6 GHz | 4.485 GHz | tt | extracted core and buffers | met |
+| lock_test_free_runner (project) | zero_input_divides ≤ 0 | 0 | every corner | extracted core and buffers | met |
+| sensitivity_band_edges (project) | ≤ 200 mV at 3.4 and 4.6 GHz | 153.4 mV at 4.6 GHz | ss_hot | extracted core and buffers, schematic bias | met |
+| large_input (project) | large_input_divides ≥ 1 at 3.4–4.6 GHz | 1 at all 16 points (1413–1421 mV at the pins) | every corner | extracted core and buffers, schematic bias | met |
+| iq_settled (project) | phase_drift_deg −0.05 to 0.05 | −0.0047 deg | ss_cold | extracted core and buffers, schematic rest | met |
+| iq_settled_mismatch (project) | phase_drift_deg −0.05 to 0.05 in each of 30 samples | 0.0088 deg | tt, sample 18 | extracted core and buffers, schematic rest | met |
+| duty_i_mismatch (project, stretch) | 49.5–50.5 % in each of 30 samples | 49.37 % | tt, sample 3 | extracted core and buffers, schematic rest | missed in 1 of 30; stretch, gates nothing; listed |
+| duty_q_mismatch (project, stretch) | 49.5–50.5 % in each of 30 samples | 50.52 % | tt, sample 14 | extracted core and buffers, schematic rest | missed in 1 of 30; stretch, gates nothing; listed |
 
-The rows marked "since that run" come from `signoff sim` runs of the sensitivity and chain benches on
-2026-12-25 (doc/design-notes.md, section on large inputs and a settled phase figure), not from a whole CI run:
-the sensitivity bench now also drives the divider with 1.4 V peak differential, above the VCO's largest tank
-swing, and prints no vin_min_mv where that does not divide; the chain's final run is 48 ns and its I/Q figure
-must agree within 0.05 deg with that of the 20 LO periods before. With the 48 ns run the 30 samples read
-−3.27 to 2.98 deg for iq_mismatch.
+Over the 30 mismatch samples the rising-edge I/Q error reads 0.101 ± 0.647 deg (1σ), the falling-edge
+error 0.084 ± 0.596 deg (of opposite sign in 23 of 30) and the fundamental's 0.113 ± 0.231 deg; the duty
+cycles 49.98 ± 0.24 % (I) and 49.98 ± 0.18 % (Q). The same 30 seeds drew −1.71 to 1.73 deg with the tail
+mirror of two-finger units, and 30 other seeds −1.33 to 1.46 deg (doc/design-notes.md, Output buffer
+layout): each netlist draws its own samples, and a sigma from 30 samples is uncertain by about 13 %.
 
-The free-running frequency x 2 of the extracted core is 4.451 GHz at tt, 3.677 at ss_hot, 4.253 at
-ss_cold and 5.870 at ff_cold (freerun bench, same run). The model bench's check points read 0.370 % (tt), 0.551 % (ss_cold), 0.413 %
-(ss_hot) and 0.458 % (ff_cold). The least input over 3.4–4.6 GHz is at most
-106.8 mV at the four corners; the design's aim of 100 mV is missed at ss_hot, 4.6 GHz. The crossings of the
-ranges are in doc/crossings.md.
+The free-running frequency x 2 of the extracted core, loaded by the extracted buffers, is 4.485 GHz at tt,
+3.847 at ss_hot, 4.393 at ss_cold and 5.134 at ff_cold (freerun bench, same run). The model bench's check
+points read 0.373 % (tt), 0.564 % (ss_cold), 0.402 % (ss_hot) and 0.467 % (ff_cold). The least input over
+3.4–4.6 GHz is at most 153.4 mV at the four corners (ss_hot, 4.6 GHz): the design's aim of 100 mV, which the
+plan let yield to the I/Q row, is missed there. The crossings of the ranges are in doc/crossings.md.
 
-Planted faults (tests/faults/, each a patch applied to a copy by the sign-off): the VCO tail mirror's gate
-tied to VSS fails vco_starts; the latch control pair's clock gates swapped (in the schematic and the layout
-script alike) fails the sensitivity row, because the holding latch's sample pair then outruns its hold pair
-and small inputs at the low end of the band no longer divide; one finger of a sample pair dropped in the
-layout script fails LVS (signoff/pinqo_div.toml); the band bank's bits swapped in the VCO (the single cell on
-B1, the pair on B0) fails model_tuning, because no binary-weighted model follows it (4.75–6.19 % over the
-four corners). All four were caught in the CI run above. The buffer's layout fault, one finger of the input
-pair dropped in layout/pinqo_buf.tcl, fails LVS in signoff/pinqo_buf.toml; it was caught in the buffer's
-sign-off run named in the Layout section, not yet in a CI run.
+Planted faults (tests/faults/, each a patch applied to a copy by the sign-off), all caught in the CI run
+above: the VCO tail mirror's gate tied to VSS fails vco_starts (t90_ns reads the run length, 70 ns); the latch control pair's clock gates swapped
+(in the schematic and the layout script alike) fails sensitivity_band_edges, because the holding latch's
+sample pair then outruns its hold pair and at ff_cold the VCO's full swing no longer divides at 3.4 GHz
+(the large-input check, which leaves that point without a least input); the band bank's bits swapped in
+the VCO (the single cell on B1, the pair on B0) fails model_tuning, because no binary-weighted model follows
+it (4.68–6.10 % over the four corners); one finger of a sample pair dropped in layout/pinqo_div.tcl fails LVS (signoff/pinqo_div.toml); one
+finger of the buffer's input pair dropped in layout/pinqo_buf.tcl fails LVS (signoff/pinqo_buf.toml).
 
-Open items are in signoff/pending, which CI prints: iq_mismatch on the extracted core, large_input and
-sensitivity_band_edges at ss_hot, 4.6 GHz, and the report's netlist wording (a tool row). Design notes (failures met, with cause and fix, and the sizing
-attempts): doc/design-notes.md. Review findings and the runs that cover them: doc/design_review.rst and
-doc/review.md. Crossings of the ranges: doc/crossings.md. CI time: doc/ci-time.md.
+Open items are in signoff/pending, which CI prints: the report's netlist wording (a tool row), the duty-cycle
+stretch rows' misses, and the parts of the plan not built yet (the VCO's layout, its tuning law, its FM noise
+term, supply steps, power-down, the model's K_VCO, the band-select calibration). Design notes (failures met,
+with cause and fix, and the sizing attempts): doc/design-notes.md. Review findings and the runs that cover
+them: doc/design_review.rst and doc/review.md. Crossings of the ranges: doc/crossings.md. CI time:
+doc/ci-time.md.
 
 ## Layout
 
@@ -118,13 +120,15 @@ the drawn buffers as its load and 4.6 GHz still divides at ss_hot (doc/design-no
 
 ![Divider core layout](doc/plots/pinqo_div_layout.png)
 
-| Item | Result (CI run of 1213753, signoff/pinqo_div.toml) |
+| Item | Result (CI run of d5ec0dd, signoff/pinqo_div.toml) |
 |---|---|
-| Size | 81.8 um x 116.8 um (GDS bounding box), pinqo_div.area_um2 = 9557.3 um² |
+| Size | 81.8 um x 104.3 um (GDS bounding box), pinqo_div.area_um2 = 8534.7 um² |
 | DRC | Magic full rules and the kit's KLayout deck: no errors |
 | LVS | match |
-| Extraction | capacitance only |
-| core_current | 1.201–1.336 mA over tt, ss_cold, ss_hot, ff_cold (limit 2.5 mA) |
+| Extraction | capacitance only, pinqo_div.wiring_fF = 453.0 fF |
+| core_current | 1.719–1.890 mA over tt, ss_cold, ss_hot, ff_cold (limit 2.5 mA) |
+| Layout fault | one finger of a sample pair dropped: caught by LVS |
+| Verdict | SIGNOFF PASS |
 
 The output buffer is drawn by layout/pinqo_buf.tcl; both scripts take their drawing helpers (grid, wires,
 vias, generator cells, the MOS row) from layout/draw.tcl. One layout serves the I and the Q buffer. Below
@@ -178,16 +182,16 @@ drawn yet.
 
 ![Output buffer layout](doc/plots/pinqo_buf_layout.png)
 
-| Item | Result (`signoff run signoff/pinqo_buf.toml` on commit f68cfe7, 2026-12-25) |
+| Item | Result (CI run of d5ec0dd, signoff/pinqo_buf.toml) |
 |---|---|
 | Size | 49.6 um x 115.7 um (GDS bounding box), pinqo_buf.area_um2 = 5734.0 um² |
 | DRC | Magic full rules and the kit's KLayout deck: no errors |
 | LVS | match, 15 devices and 7 ports |
 | Extraction | capacitance only, pinqo_buf.wiring_fF = 297.7 fF; 64 MOSFET instances, one per finger |
-| buffer_swing, tt | 490.2 mV (inputs 267.5 mV peak differential, gates 230.5 mV) |
-| buffer_swing, ss_cold | 500.5 mV (inputs 241.3 mV, gates 210.8 mV) |
-| buffer_swing, ss_hot | 431.4 mV (inputs 237.0 mV, gates 208.2 mV), the worst (limit 300 mV) |
-| buffer_swing, ff_cold | 519.1 mV (inputs 309.6 mV, gates 261.2 mV) |
+| buffer_swing, tt | 505.3 mV (inputs 279.7 mV peak differential, gates 240.7 mV) |
+| buffer_swing, ss_cold | 519.0 mV (inputs 255.3 mV, gates 222.9 mV) |
+| buffer_swing, ss_hot | 451.5 mV (inputs 251.1 mV, gates 220.3 mV), the worst (limit 300 mV) |
+| buffer_swing, ff_cold | 525.4 mV (inputs 317.6 mV, gates 267.6 mV) |
 | Layout fault | layout_pair_finger caught by LVS (xmn W = 40 um against 48 um) |
 | Verdict | SIGNOFF PASS |
 

@@ -104,3 +104,22 @@ What changed, benches only (doc/design-notes.md, "CI took 57 minutes with both b
 The model bench at tt took 182 s, the sensitivity bench 54–70 s a point. A shorter final chain run was
 tried and not kept: at 36 ns (`--at tfinal=36e-9`) the drift between the two windows read −0.0181 deg at tt
 and −0.0466 deg at ss_hot, too near the 0.05 deg bound; the final run stays 48 ns with 2 ps steps.
+
+## Whole CI run after the cut
+
+`.ci/run` on a clean clone of commit d5ec0dd with an empty HOME, 2026-12-25 15:01 UTC, on this machine
+(8 cores, no other simulation running): 17 min 33 s wall in all (1053 s), exit 0, SIGNOFF PASS for
+pinqo_div, pinqo_buf and pinqo. The Tcl, model and fragment tests and the two block sign-offs took about a
+minute together; in `signoff run signoff/pinqo.toml` the spec check took 728 s and the faults check 292 s.
+With eight runs side by side each run took (the run folders' file times):
+
+| Bench | Runs | Each, with eight side by side |
+|---|---|---|
+| chain | 4 corners, 30 samples | 57–72 s at the corners, 44–68 s a sample |
+| tuning | 4 | 217–241 s |
+| model (two decks side by side) | 4 | 235–269 s |
+| sensitivity | 16 | 42–91 s |
+| startup | 4 | 132–164 s |
+| noise, freerun, drive | 4 each | 21–25, 23–35, 10–14 s |
+
+The longest single runs are the model's and the tuning bench's, about four minutes each.
