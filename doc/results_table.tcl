@@ -17,6 +17,8 @@ set netlists [dict create \
     model_tuning "model against the whole chain's transistors, extracted core and buffers" \
     phase_noise "schematic VCO (Leeson estimate from .noise)" \
     startup_loop_gain "schematic VCO" \
+    vco_startup "schematic VCO, extracted core and buffers loading it" \
+    vco_starts "schematic VCO, extracted core and buffers loading it" \
     bias_reference "schematic bias block, extracted core and buffers" \
     core_current "extracted core, schematic buffers as its load" \
     pinqo_buf.limits.toml:buffer_swing "extracted buffer alone, driven as by the divider"]

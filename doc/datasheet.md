@@ -58,39 +58,46 @@ Every row of the specification and of the project, worst figure at each corner, 
 SIGNOFF PASS is a sign-off; the open items are in signoff/pending.
 
 <!-- results: written by doc/results_table.tcl; do not edit by hand -->
-Figures from the CI run `.ci/run` on a clean clone of commit 1213753 with an empty HOME, 2026-12-25 04:06 UTC (exit 0 in 14 min 46 s; verdicts SIGNOFF OPEN for pinqo, SIGNOFF PASS for pinqo_div). Where a row names points (input frequency, mismatch statistic), each is given. A dash is a corner the row does not judge.
+Figures from the CI run `.ci/run` on a clean clone of commit d5ec0dd with an empty HOME, 2026-12-25 15:01 UTC (exit 0 in 17 min 33 s; verdicts SIGNOFF PASS for pinqo, pinqo_div and pinqo_buf). Where a row names points (input frequency, mismatch statistic), each is given. A dash is a corner the row does not judge.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Netlist |
 |---|---|---|---|---|---|---|
-| main_typical | 1.99 to 2.01  | 2.000 | – | – | – | extracted core, schematic rest |
-| main | 1.99 to 2.01  | 2.000 | 2.000 | 2.000 | 2.000 | extracted core, schematic rest |
-| lo_low | ≤ 1.90 GHz | 1.684 | 1.693 | 1.640 | 1.744 | extracted core, schematic rest |
-| lo_high | ≥ 2.10 GHz | 2.204 | 2.255 | 2.197 | 2.218 | extracted core, schematic rest |
-| band_overlap | ≥ 0 MHz | 131.6 | 107.8 | 134.0 | 114.1 | extracted core, schematic rest |
-| sensitivity | ≤ 200 mV | 27.929 (3.8 GHz); 15.991 (4.2 GHz) | 18.908 (3.8 GHz); 13.356 (4.2 GHz) | 19.488 (3.8 GHz); 41.171 (4.2 GHz) | 52.088 (3.8 GHz); 43.069 (4.2 GHz) | extracted core, schematic rest |
-| iq_mismatch | -3 to 3 deg | -3.311 (3sigma of 30 samples); 2.950 (3sigma of 30 samples) | – | – | – | extracted core, schematic rest |
-| iq_nominal | -1 to 1 deg | -0.0327 | 0.026 | -0.1134 | -0.0375 | extracted core, schematic rest |
-| buffer_swing | ≥ 300 mV | 643.4 | 658.3 | 601.1 | 606.6 | extracted core, schematic rest |
-| vco_startup | ≤ 50 ns | – | 13.452 | – | – | extracted core, schematic rest |
-| vco_starts | ≤ 50 ns | 15.634 | 13.452 | 17.810 | 13.045 | extracted core, schematic rest |
-| divider_current | ≤ 2.5 mA | 1.328 | 1.255 | 1.244 | 1.371 | extracted core, schematic rest |
-| power | ≤ 30 mW | 14.442 | – | – | – | extracted core, schematic rest |
-| model_tuning | ≤ 2 % | 0.3696 | 0.5509 | 0.4128 | 0.4578 | model against the whole chain's transistors, extracted core |
-| phase_noise (stretch) | ≤ -110 dBc/Hz | -115.6 | -117.1 | -115.5 | -115.8 | schematic VCO (Leeson estimate from .noise) |
-| bias_reference | 47.5 to 52.5 uA | 50.915 | 49.511 | 50.410 | 51.446 | schematic bias block, extracted core |
-| buffer_swing_target | ≥ 450 mV | 643.4 | 658.3 | 601.1 | 606.6 | extracted core, schematic rest |
-| startup_loop_gain | ≥ 3  | 3.876 | 3.968 | 3.141 | 4.850 | schematic VCO |
-| divider_free_running | 3.4 to 4.6 GHz | 4.451 | – | – | – | extracted core, schematic rest |
-| lock_test_free_runner | ≤ 0  | 0 | 0 | 0 | 0 | extracted core, schematic rest |
-| sensitivity_band_edges | ≤ 200 mV | 43.198 (3.4 GHz); 19.466 (4.6 GHz) | 30.927 (3.4 GHz); 19.592 (4.6 GHz) | 18.996 (3.4 GHz); 106.8 (4.6 GHz) | 64.318 (3.4 GHz); 30.691 (4.6 GHz) | extracted core, schematic rest |
-| core_current | ≤ 2.5 mA | 1.292 | 1.244 | 1.201 | 1.336 | extracted core, schematic buffers as its load |
+| main_typical | 1.99 to 2.01  | 2.000 | – | – | – | extracted core and buffers, schematic VCO and bias |
+| main | 1.99 to 2.01  | 2.000 | 2.000 | 2.000 | 2.000 | extracted core and buffers, schematic VCO and bias |
+| lo_low | ≤ 1.90 GHz | 1.675 | 1.684 | 1.632 | 1.735 | extracted core and buffers, schematic VCO and bias |
+| lo_high | ≥ 2.10 GHz | 2.186 | 2.236 | 2.179 | 2.200 | extracted core and buffers, schematic VCO and bias |
+| band_overlap | ≥ 0 MHz | 129.6 | 106.4 | 131.9 | 112.6 | extracted core and buffers, schematic VCO and bias |
+| sensitivity | ≤ 200 mV | 40.361 (3.8 GHz); 25.200 (4.2 GHz) | 27.914 (3.8 GHz); 19.199 (4.2 GHz) | 34.746 (3.8 GHz); 65.951 (4.2 GHz) | 55.378 (3.8 GHz); 40.088 (4.2 GHz) | extracted core and buffers, schematic VCO and bias |
+| iq_mismatch | -3 to 3 deg | -1.841 (3sigma of 30 samples); 2.043 (3sigma of 30 samples) | – | – | – | extracted core and buffers, schematic VCO and bias |
+| iq_nominal | -1 to 1 deg | -0.0097 | 0.0191 | -0.0192 | -0.0075 | extracted core and buffers, schematic VCO and bias |
+| buffer_swing | ≥ 300 mV | 559.7 | 594.7 | 485.5 | 559.1 | extracted core and buffers, schematic VCO and bias |
+| vco_startup | ≤ 50 ns | – | 13.633 | – | – | schematic VCO, extracted core and buffers loading it |
+| vco_starts | ≤ 50 ns | 15.669 | 13.633 | 18.337 | 13.094 | schematic VCO, extracted core and buffers loading it |
+| divider_current | ≤ 2.5 mA | 1.886 | 1.795 | 1.792 | 1.939 | extracted core and buffers, schematic VCO and bias |
+| power | ≤ 30 mW | 15.406 | – | – | – | extracted core and buffers, schematic VCO and bias |
+| model_tuning | ≤ 2 % | 0.3733 | 0.5642 | 0.4019 | 0.4671 | model against the whole chain's transistors, extracted core and buffers |
+| phase_noise (stretch) | ≤ -110 dBc/Hz | -115.7 | -117.2 | -115.6 | -115.9 | schematic VCO (Leeson estimate from .noise) |
+| bias_reference | 47.5 to 52.5 uA | 50.915 | 49.512 | 50.411 | 51.446 | schematic bias block, extracted core and buffers |
+| buffer_swing_target | ≥ 450 mV | 559.7 | 594.7 | 485.5 | 559.1 | extracted core and buffers, schematic VCO and bias |
+| startup_loop_gain | ≥ 3  | 3.851 | 3.931 | 3.120 | 4.805 | schematic VCO |
+| divider_free_running | 3.4 to 4.6 GHz | 4.485 | – | – | – | extracted core and buffers, schematic VCO and bias |
+| lock_test_free_runner | ≤ 0  | 0 | 0 | 0 | 0 | extracted core and buffers, schematic VCO and bias |
+| sensitivity_band_edges | ≤ 200 mV | 58.727 (3.4 GHz); 31.697 (4.6 GHz) | 43.120 (3.4 GHz); 28.769 (4.6 GHz) | 34.252 (3.4 GHz); 153.4 (4.6 GHz) | 70.656 (3.4 GHz); 28.068 (4.6 GHz) | extracted core and buffers, schematic VCO and bias |
+| large_input | ≥ 1  | 1.000 (3.4 GHz); 1.000 (3.8 GHz); 1.000 (4.2 GHz); 1.000 (4.6 GHz) | 1.000 (3.4 GHz); 1.000 (3.8 GHz); 1.000 (4.2 GHz); 1.000 (4.6 GHz) | 1.000 (3.4 GHz); 1.000 (3.8 GHz); 1.000 (4.2 GHz); 1.000 (4.6 GHz) | 1.000 (3.4 GHz); 1.000 (3.8 GHz); 1.000 (4.2 GHz); 1.000 (4.6 GHz) | extracted core and buffers, schematic VCO and bias |
+| iq_settled | -0.05 to 0.05 deg | 0.0019 | -0.0047 | 0.0039 | 0.0009 | extracted core and buffers, schematic VCO and bias |
+| iq_settled_mismatch | -0.05 to 0.05 deg | 0.0048 (sample 1); 0.0008 (sample 2); 0.0012 (sample 3); 0.0015 (sample 4); 0.0002 (sample 5); 0.0066 (sample 6); 0.0043 (sample 7); 0.0045 (sample 8); 0.0008 (sample 9); 0.0008 (sample 10); 0.0026 (sample 11); 0.0021 (sample 12); 0.0006 (sample 13); -0.0031 (sample 14); 0.003 (sample 15); -0.0016 (sample 16); -0.0011 (sample 17); 0.0088 (sample 18); 0.0001 (sample 19); 0.0057 (sample 20); -0.0033 (sample 21); 0.0005 (sample 22); 0.0012 (sample 23); -0.0012 (sample 24); -0.0036 (sample 25); 0.0027 (sample 26); 0.0036 (sample 27); -0.0008 (sample 28); -0.0032 (sample 29); 0.0003 (sample 30) | – | – | – | extracted core and buffers, schematic VCO and bias |
+| duty_i_mismatch (stretch) | 49.5 to 50.5 % | 49.803 (sample 1); 50.020 (sample 2); 49.371 (sample 3); 49.832 (sample 4); 49.809 (sample 5); 49.775 (sample 6); 50.201 (sample 7); 50.261 (sample 8); 50.397 (sample 9); 49.993 (sample 10); 49.880 (sample 11); 50.181 (sample 12); 49.819 (sample 13); 50.245 (sample 14); 49.825 (sample 15); 50.147 (sample 16); 50.399 (sample 17); 50.033 (sample 18); 49.953 (sample 19); 49.777 (sample 20); 49.675 (sample 21); 49.909 (sample 22); 49.785 (sample 23); 49.746 (sample 24); 50.403 (sample 25); 50.140 (sample 26); 49.979 (sample 27); 49.842 (sample 28); 49.994 (sample 29); 50.221 (sample 30) | – | – | – | extracted core and buffers, schematic VCO and bias |
+| duty_q_mismatch (stretch) | 49.5 to 50.5 % | 49.907 (sample 1); 49.911 (sample 2); 50.107 (sample 3); 50.056 (sample 4); 49.812 (sample 5); 49.960 (sample 6); 49.875 (sample 7); 49.914 (sample 8); 49.682 (sample 9); 49.752 (sample 10); 49.959 (sample 11); 49.942 (sample 12); 50.002 (sample 13); 50.523 (sample 14); 50.225 (sample 15); 50.045 (sample 16); 49.853 (sample 17); 50.242 (sample 18); 50.081 (sample 19); 49.911 (sample 20); 50.142 (sample 21); 50.205 (sample 22); 49.771 (sample 23); 50.000 (sample 24); 49.777 (sample 25); 49.683 (sample 26); 49.964 (sample 27); 49.840 (sample 28); 50.060 (sample 29); 50.068 (sample 30) | – | – | – | extracted core and buffers, schematic VCO and bias |
+| core_current | ≤ 2.5 mA | 1.836 | 1.776 | 1.719 | 1.890 | extracted core, schematic buffers as its load |
+| buffer_swing | ≥ 300 mV | 505.3 | 519.0 | 451.5 | 525.4 | extracted buffer alone, driven as by the divider |
 <!-- end of results -->
 
-The row iq_mismatch gives mean − 3σ and mean + 3σ of its 30 samples. It is missed on the extracted core and stands in signoff/pending with three recorded
-attempts (doc/design-notes.md, "I/Q matching on the extracted core"); on the schematic core it was met
-(−1.86 to 2.16°). The row main is the correct-division test of the chain bench (ratio 2, every crossing
-at one phase of the tank, no drift); divider_current and core_current are the core's supply current with
-its reference at 4.2 GHz.
+The row iq_mismatch gives mean − 3σ and mean + 3σ of its 30 samples, on the extracted core and buffers;
+the design aims at ±2.4° against the limit's ±3°. The rows iq_settled_mismatch, duty_i_mismatch and
+duty_q_mismatch give each sample; the duty rows are stretch rows, missed in one sample each. The row main is
+the correct-division test of the chain bench (ratio 2, every crossing at one phase of the tank, no drift);
+divider_current and core_current are the core's supply current with its reference at 4.2 GHz. The second
+buffer_swing row is the drawn buffer's own (signoff/pinqo_buf.toml), driven at its inputs as by the divider.
 
 ## Tuning
 
@@ -236,17 +243,20 @@ loads (4.95–9.04 µm) are in none of them. The first comparison, at the produc
 ### I/Q phase error
 
 Over the 30 fixed-seed mismatch samples at tt, 2.0 GHz, the rising-edge error (the rows' figure) reads
-−0.181 ± 1.043° (1σ) and the falling-edge error 0.121 ± 1.003°, of opposite sign in 25 of 30 samples.
-The phase error of the fundamental reads −0.064 ± 0.332°. Each output's duty cycle lies within 49.2–50.8 %.
-The edge errors are mostly the duty cycles: in every sample the falling error is the rising error plus
-3.6° for each percent by which Q's duty cycle exceeds I's. A mixer driven hard by these outputs switches
-near their zero crossings, so the rows keep the edge figure, the stricter one.
+0.101 ± 0.647° (1σ; mean ± 3σ −1.84 to 2.04°) and the falling-edge error 0.084 ± 0.596°, of opposite sign
+in 23 of 30 samples. The phase error of the fundamental reads 0.113 ± 0.231°. The duty cycles read
+49.98 ± 0.24 % (I) and 49.98 ± 0.18 % (Q), within 49.37–50.52 %. The edge errors are mostly the duty
+cycles and the offsets that move the zero crossings: the latches' outputs are AC-coupled into the buffers,
+so the latches' DC offset stays out, and what remains is mostly the buffers' input pairs and loads. A mixer
+driven hard by these outputs switches near their zero crossings, so the rows keep the edge figure, the
+stricter one. Between the last two windows of 20 LO periods the figure moves by at most 0.0088°.
 
 ![I/Q phase error](plots/iq_phase_hist.png)
 
-`make sweep-iq` (the chain bench with 30 samples), commit cbf0cbf, 2026-12-25; extracted core, schematic
-rest. meas/iq_phase.tcl prints phase_err_deg (rising), phase_err_fall_deg, phase_err_fund_deg,
-duty_i_pct and duty_q_pct.
+The chain bench's 30 samples in the CI run of d5ec0dd (the same runs as iq_mismatch; extracted core and
+buffers, schematic VCO and bias), each sample's post.log from meas/iq_phase.tcl, which prints
+phase_err_deg (rising), phase_err_fall_deg, phase_err_fund_deg, phase_drift_deg, duty_i_pct and
+duty_q_pct. `make sweep-iq` runs the same 30 samples outside CI.
 
 ## Outputs and start-up
 
@@ -266,15 +276,14 @@ in 15.6 ns (tt), 13.5 ns (ss_cold), 17.8 ns (ss_hot) and 13.0 ns (ff_cold).
 
 | Supply | Current at tt (mA) | Power at tt (mW) |
 |---|---|---|
-| VDD_VCO (VCO and bias block) | 2.689 | 4.84 |
-| VDD_DIV (divider core) | 1.305 | 2.35 |
-| VDD_BUF (both buffers) | 3.929 | 7.07 |
+| VDD_VCO (VCO and bias block) | 2.690 | 4.84 |
+| VDD_DIV (divider core) | 1.879 | 3.38 |
+| VDD_BUF (both buffers) | 3.889 | 7.00 |
 | IBIAS reference | 0.100 | 0.18 |
-| Total | | 14.44 |
+| Total | | 15.41 |
 
-From the chain bench at tt, 1.8 V, tuned to f_LO = 2.000 GHz (`make sweep-waveforms`, commit dd76666,
-2026-12-25; extracted core, schematic rest); the row power in the results table is the same figure from the
-sign-off.
+From the chain bench at tt, 1.8 V, tuned to f_LO = 2.0006 GHz, in the CI run of d5ec0dd (extracted core
+and buffers, schematic VCO and bias); the row power in the results table is the same figure.
 
 ## Layout of the divider core
 
