@@ -262,9 +262,9 @@ duty_q_pct. `make sweep-iq` runs the same 30 samples outside CI.
 
 ![LO outputs](plots/lo_waveforms.png)
 
-I and Q at tt with the chain tuned to f_LO = 2.0015 GHz, 100 fF per side (`make sweep-waveforms`, commit
-dd76666, 2026-12-25; extracted core, schematic rest): about 670 mV peak differential, I/Q error −0.033°.
-The swing of the weaker buffer at 2.1 GHz is in the results table (buffer_swing).
+I and Q at tt with the chain tuned to f_LO = 2.0006 GHz, 100 fF per side: 608 mV peak differential, I/Q
+error −0.010° (the chain bench's record at tt in the CI run of d5ec0dd; extracted core and buffers,
+schematic VCO and bias). The swing of the weaker buffer at 2.1 GHz is in the results table (buffer_swing).
 
 ![Start-up](plots/startup.png)
 
