@@ -18,10 +18,13 @@ bias block are schematics.
           └───────────┘     └─────────────────────────┘   └────────┘ └────────┘
 ```
 
-Every figure below names the netlist that made it: the extracted divider core (capacitance only) with the
-other blocks as schematics, the schematic alone, or the real-number model; and the run that made it. The
-figures outside the results table come from `make sweep`; a whole `make sweep` on a clean clone of commit
-1213753 (2026-12-25 04:27 UTC) reproduced each of them and every plot (doc/sweeps.md).
+Every figure below names the netlist that made it: the extracted divider core and buffers (capacitance
+only) with the VCO and bias block as schematics, the schematic alone, or the real-number model; and the run
+that made it. The results table, the I/Q phase error, the LO waveforms and the power come from the CI run
+of commit d5ec0dd; the tuning curves, K_VCO, sensitivity, control-pair currents, start-up, band switching
+and supply pushing from the sweeps' commands run on the benches and cells of that commit (doc/sweeps.md,
+"The set on the drawn buffers"). The comparison with a conventional latch (fronts at equal speed) is older
+and on schematics of the latch and buffers of that time, as its section says.
 
 ## Pins
 
@@ -109,16 +112,17 @@ tuning bench's band edges on transistors).
 ![Tuning curves](plots/tuning.png)
 
 The lines are the real-number model (model/pinqo_lo.sv) fitted at each corner, the circles its fit points
-and the crosses its check points, both simulated on transistors with the extracted core
-(`make sweep-model`, 2026-12-25 03:44 UTC, model and cells of commit 04c2b55). The model follows the
-transistors within 0.55 % at every check point of every corner (doc/sweeps.md).
+and the crosses its check points, both simulated on transistors with the extracted core and buffers
+(`signoff sim benches/sweep.toml model_sweep --corner C --samples 0`, the commands of `make sweep-model`,
+2026-12-25 15:26 to 15:29 UTC, benches, model and cells of commit d5ec0dd). The model follows the
+transistors within 0.57 % at every check point of every corner (doc/sweeps.md).
 
 | Corner | Band 0 (GHz) | Band 1 (GHz) | Band 2 (GHz) | Band 3 (GHz) |
 |---|---|---|---|---|
-| tt | 1.908–2.206 | 1.826–2.081 | 1.753–1.975 | 1.688–1.884 |
-| ss_cold | 1.962–2.257 | 1.862–2.109 | 1.776–1.987 | 1.701–1.883 |
-| ss_hot | 1.880–2.201 | 1.791–2.061 | 1.713–1.945 | 1.644–1.847 |
-| ff_cold | 1.960–2.218 | 1.881–2.106 | 1.811–2.009 | 1.748–1.924 |
+| tt | 1.896–2.189 | 1.815–2.066 | 1.743–1.962 | 1.680–1.873 |
+| ss_cold | 1.948–2.238 | 1.850–2.093 | 1.766–1.973 | 1.692–1.871 |
+| ss_hot | 1.868–2.183 | 1.780–2.046 | 1.704–1.932 | 1.636–1.835 |
+| ff_cold | 1.947–2.201 | 1.870–2.091 | 1.801–1.996 | 1.739–1.913 |
 
 LO frequency of each band over VTUNE 0.2–1.6 V, from the model sweep above.
 
@@ -126,19 +130,20 @@ LO frequency of each band over VTUNE 0.2–1.6 V, from the model sweep above.
 
 K_VCO is very uneven inside a band, and the loop around Pinqo must allow for it. The varactors' gates are
 AC-coupled to the tank and held near 0.28 V, so that the magnitude of their V_GS stays at most 1.95 V at
-VTUNE = 1.6 V with full swing. Their C–V step then sits at VTUNE 1.27–1.42 V: below 0.6 V the gain is tens of
-MHz/V, and near the step it reaches about 1 GHz/V.
+VTUNE = 1.6 V with full swing. Their C–V step then sits at VTUNE 1.27–1.41 V: below 0.6 V the gain is tens of
+MHz/V, and near the step it reaches about 1 GHz/V. Evening this law is the VCO's next step (signoff/pending,
+vco_tuning_law).
 
 ![K_VCO](plots/kvco.png)
 
 | Corner | Steepest K_VCO, bands 0 / 1 / 2 / 3 (MHz/V of f_VCO) | At VTUNE (V) | K_VCO at 0.6 V, bands 0 / 1 / 2 / 3 (MHz/V) |
 |---|---|---|---|
-| tt | 983 / 847 / 740 / 654 | 1.32 | 78 / 66 / 56 / 49 |
-| ss_cold | 1099 / 923 / 790 / 686 | 1.35 | 44 / 36 / 30 / 26 |
-| ss_hot | 953 / 806 / 694 / 605 | 1.22 | 142 / 117 / 99 / 84 |
-| ff_cold | 1023 / 894 / 790 / 705 | 1.39 | 29 / 25 / 21 / 19 |
+| tt | 968 / 835 / 731 / 646 | 1.32–1.33 | 73 / 62 / 53 / 46 |
+| ss_cold | 1082 / 911 / 781 / 679 | 1.35–1.36 | 41 / 33 / 28 / 24 |
+| ss_hot | 932 / 790 / 681 / 595 | 1.22–1.23 | 137 / 113 / 96 / 82 |
+| ff_cold | 1012 / 885 / 783 / 700 | 1.38–1.39 | 26 / 22 / 19 / 17 |
 
-Model sweep at 10 mV steps, same run as the tuning curves.
+Model sweep at 10 mV steps, same run as the tuning curves. Magnitudes: f falls as VTUNE rises.
 
 ### Band switching
 
@@ -149,26 +154,31 @@ open, and allow the settling time below before closing it.
 
 | Corner | Peak excursion (% of final) | To 1 % (ns) | To 0.1 % (ns) |
 |---|---|---|---|
-| tt | +14.2 | 9.75 | 19.25 |
-| ss_cold | +18.0 | 13.5 | 27.0 |
-| ss_hot | +15.5 | 15.0 | 33.25 |
-| ff_cold | +12.1 | 6.25 | 11.25 |
+| tt | +13.9 | 9.5 | 19.0 |
+| ss_cold | +17.6 | 13.5 | 26.75 |
+| ss_hot | +15.2 | 15.0 | 32.75 |
+| ff_cold | +11.8 | 6.25 | 11.0 |
 
-Band 1 to band 2 at VTUNE 0.9 V with 100 ps edges through 1 kΩ (benches/bandswitch.sp, `make
-sweep-bandswitch`, deck of commit a683a0d, 2026-12-25; extracted core, schematic rest).
+Band 1 to band 2 at VTUNE 0.9 V with 100 ps edges through 1 kΩ (benches/bandswitch.sp, `signoff sim
+benches/sweep.toml bandswitch --corner C --samples 0`, the commands of `make sweep-bandswitch`, 2026-12-25
+15:30 to 15:34 UTC, benches and cells of commit d5ec0dd; extracted core and buffers, schematic VCO and bias).
 
 ### Supply pushing
 
 | Corner | VDD_VCO (MHz/V) | VDD_DIV (MHz/V) | VDD_BUF (MHz/V) | All three (MHz/V) | I/Q error change, all three −90 mV (deg) |
 |---|---|---|---|---|---|
-| tt | 110.2 | 2.5 | 1.3 | 114.4 | +0.021 |
-| ss_cold | 85.5 | 4.3 | 0.6 | 88.9 | +0.019 |
-| ss_hot | 123.6 | −4.4 | −3.6 | 125.9 | +0.004 |
-| ff_cold | 80.5 | 5.8 | 3.0 | 85.5 | +0.006 |
+| tt | 109.3 | 3.0 | 0.9 | 114.1 | +0.018 |
+| ss_cold | 86.2 | 5.4 | 1.3 | 90.2 | +0.019 |
+| ss_hot | 121.8 | −3.2 | −3.1 | 125.2 | +0.039 |
+| ff_cold | 80.0 | 6.4 | 3.3 | 85.3 | +0.004 |
 
 Pushing of f_LO (twice these figures in f_VCO) for each supply alone and all three 90 mV low, band 1 at
-VTUNE 1.12 V (benches/pushing.sp, `make sweep-pushing`, deck of commit a683a0d, 2026-12-25; extracted
-core, schematic rest). The VCO's supply carries nearly all of it: keep VDD_VCO quiet.
+VTUNE 1.12 V (benches/pushing.sp, `signoff sim benches/sweep.toml pushing --corner C --samples 0`, the
+commands of `make sweep-pushing`, 2026-12-25 15:30 to 15:34 UTC, benches and cells of commit d5ec0dd; extracted core
+and buffers, schematic VCO and bias). The VCO's supply carries nearly all of it: keep VDD_VCO quiet. The
+pushing bench's runs are 24 ns, so its I/Q figures are not settled (0.23–0.87° between its two windows);
+the change in the last column compares two runs of the same length. A supply step on the running chain
+moves f_LO by more than these static figures (review E5, pending vco_supply_step).
 
 ## Divider
 
@@ -176,36 +186,42 @@ core, schematic rest). The VCO's supply carries nearly all of it: keep VDD_VCO q
 
 The least peak differential input at the divider's pins, from a 50 Ω source, for correct division. The
 sensitivity curve's minimum lies near twice the divider's free-running frequency, which is sized to fall
-inside the VCO's band at tt (4.451 GHz on the extracted core, row divider_free_running).
+inside the VCO's band at tt (4.485 GHz on the extracted core with the extracted buffers as its load, row
+divider_free_running). At every point the divider also divides 1.4 V peak differential, above the VCO's
+largest swing (row large_input).
 
 ![Sensitivity](plots/sensitivity.png)
 
 | Corner | Worst over 3.4–4.6 GHz (mV) | At (GHz) | Outside the band |
 |---|---|---|---|
-| tt | 43.2 | 3.4 | divides from 3.0 to 5.0 GHz |
-| ss_cold | 30.9 | 3.4 | divides from 3.0 to 5.0 GHz |
-| ss_hot | 106.8 | 4.6 | 169.3 mV at 4.8 GHz; no division at 5.0 GHz |
-| ff_cold | 64.3 | 3.4 | divides from 3.0 to 5.0 GHz |
+| tt | 58.7 | 3.4 | divides from 3.0 to 5.0 GHz (77.1 mV at 3.0 GHz) |
+| ss_cold | 43.1 | 3.4 | divides from 3.0 to 5.0 GHz |
+| ss_hot | 153.4 | 4.6 | 209.7 mV at 4.8 GHz, 375.7 mV at 5.0 GHz |
+| ff_cold | 70.7 | 3.4 | divides from 3.0 to 5.0 GHz (89.1 mV at 3.0 GHz) |
 
-`make sweep-sensitivity`, 0.2 GHz steps, 2026-12-25 03:42 UTC, commit dd76666; extracted core, schematic
-bias block and buffers. At ss_hot the divider cannot follow 5.0 GHz at any amplitude tried (up to 1.2 V at
-the pins); the VCO reaches at most 4.40 GHz there.
+`signoff sim benches/sweep.toml sensitivity --corner C --samples 0 -j 2 --at fin=3.0e9,...,5.0e9`, the
+commands of `make sweep-sensitivity`, 0.2 GHz steps, 2026-12-25 15:20 to 15:26 UTC, benches and cells of
+commit d5ec0dd; extracted core and buffers, schematic bias block. At ss_hot the VCO reaches at most
+4.36 GHz (lo_high). The resized latch, sized for the I/Q row, needs more input at the top of the band at
+ss_hot than the earlier latch (106.8 mV there), still within the 200 mV limit; the design's 100 mV aim is
+missed at that one point.
 
 ### The control pair
 
 While one latch holds, the control pair lends its tail current I_X to the other latch, which samples. The
-hold pair runs on I_M and the sample pair on I_M + 2·I_X, with I_M of 7 and I_X of 6 fingers of 50 µA.
+hold pair runs on I_M and the sample pair on I_M + 2·I_X, with I_M of 10 and I_X of 9 fingers of 50 µA.
 
 | Corner | Sample pair (µA) | Hold pair (µA) | Hold / sample |
 |---|---|---|---|
-| tt | 430.9 | 161.8 | 0.375 |
-| ss_cold | 414.8 | 156.0 | 0.376 |
-| ss_hot | 404.8 | 153.6 | 0.379 |
-| ff_cold | 439.9 | 163.2 | 0.371 |
+| tt | 631.9 | 235.3 | 0.372 |
+| ss_cold | 612.0 | 225.4 | 0.368 |
+| ss_hot | 599.7 | 222.6 | 0.371 |
+| ff_cold | 638.3 | 241.8 | 0.379 |
 
 One latch's pair currents over 8 clock periods at 4.2 GHz, 200 mV at the pins (benches/compare/
-pair_currents.sp, `make sweep-compare`, 2026-12-25, decks of commit 6998a09; schematic core, because the
-pairs are inner devices probed by name).
+pair_currents.sp, `signoff sim benches/sweep.toml --schematic pair_currents --corner C --samples 0`,
+2026-12-25 15:29 UTC, decks and cells of commit d5ec0dd; schematic core and buffers, because the pairs are
+inner devices probed by name).
 
 #### Against a conventional latch at equal speed
 
@@ -223,7 +239,7 @@ tail (benches/compare/, outside the product). Worst input over the band and the 
 | 14 | 10 / 4 | 54.4 | 1.390 | 0.57 | 78.3 | 1.406 | 31 % less |
 | 19 | 13 / 6 | 59.4 | 1.846 | 0.53–0.55 | 66.4 | 1.867 | 10 % less |
 | 25 | 21 / 4 | 62.8 | 2.409 | 0.74–0.75 | 63.7 | 2.421 | the same, within 3.1 mV |
-| pinqo_div as sized (13) | 7 / 6 | 85.2 | 1.294 | 0.37–0.38 | | | |
+| pinqo_div as sized then (13) | 7 / 6 | 85.2 | 1.294 | 0.37–0.38 | | | |
 
 The control pair pays below about 2 mA of core current. At 1.0 mA the conventional latch needs 219 mV at
 ss_hot, 4.6 GHz, almost four times the 58 mV of Pinqo's topology; at 1.4 mA it needs 44 % more input, at
@@ -234,11 +250,16 @@ core current there. It does not pay at
 splits do not pay at any tail above 10 fingers (I_X of 11 in 19 fingers: 123 mV). Pinqo's front is flat,
 54–63 mV from 1.0 to 2.4 mA, so more current than about 1.4 mA buys nothing at the worst corner.
 
-The product's divider sits above the front (85.2 mV at 1.294 mA), because its loads (26.5 µm) centre its
-curve in the band on the extracted core, not on the schematic; run as 6 in 14 fingers at its best load,
-its split reads 57.6 mV at 1.378 mA. All figures are of schematics (`make sweep-fronts`, 2026-12-25, runs and
-commits in doc/sweeps.md); layout, which moves the curve, and the mismatch of the conventional latch's short
-loads (4.95–9.04 µm) are in none of them. The first comparison, at the product's loads, is in doc/sweeps.md.
+The fronts were run before the latch was resized for the I/Q row: the "as sized then" point is the latch
+of 7 and 6 fingers with 26.5 µm loads, which sat above the front (85.2 mV at 1.294 mA) because its loads
+centred its curve in the band on the extracted core, not on the schematic; run as 6 in 14 fingers at its
+best load, its split read 57.6 mV at 1.378 mA. Today's latch (10 and 9 fingers, a 30/0.2 µm sample pair,
+14 µm loads, about 1.9 mA of core current) is sized by the I/Q row and the band edges with the drawn buffers
+as its load, not by the worst input, and is not on the plot. Both topologies in the fronts drive the
+DC-coupled schematic buffers of that time. All figures are of schematics (`make sweep-fronts`, 2026-12-25,
+runs and commits in doc/sweeps.md); layout, which moves the curve, and the mismatch of the conventional
+latch's short loads (4.95–9.04 µm) are in none of them. The first comparison, at the product's loads of that
+time, is in doc/sweeps.md.
 
 ### I/Q phase error
 
@@ -268,9 +289,11 @@ schematic VCO and bias). The swing of the weaker buffer at 2.1 GHz is in the res
 
 ![Start-up](plots/startup.png)
 
-The VCO from its bias step, band 3 at VTUNE 1.6 V, seeded by the tank's own noise (`make sweep-startup`,
-commit dd76666, 2026-12-25; schematic VCO, extracted core loading the tank): 90 % of the final amplitude
-in 15.6 ns (tt), 13.5 ns (ss_cold), 17.8 ns (ss_hot) and 13.0 ns (ff_cold).
+The VCO from its bias step, band 3 at VTUNE 1.6 V, seeded by the tank's own noise (`signoff sim
+benches/sweep.toml startup --corner C --samples 0 --at tankrecord=1`, the commands of `make sweep-startup`,
+2026-12-25 15:29 UTC, benches and cells of commit d5ec0dd; schematic VCO, extracted core and buffers loading
+the tank): 90 % of the final amplitude in 15.7 ns (tt), 13.6 ns (ss_cold), 18.3 ns (ss_hot) and 13.1 ns
+(ff_cold), the same figures as the CI run's rows.
 
 ## Power
 
@@ -285,15 +308,24 @@ in 15.6 ns (tt), 13.5 ns (ss_cold), 17.8 ns (ss_hot) and 13.0 ns (ff_cold).
 From the chain bench at tt, 1.8 V, tuned to f_LO = 2.0006 GHz, in the CI run of d5ec0dd (extracted core
 and buffers, schematic VCO and bias); the row power in the results table is the same figure.
 
-## Layout of the divider core
+## Layout of the divider core and the output buffer
 
 ![Divider core layout](plots/pinqo_div_layout.png)
 
 The core (both latches with their control pairs, the shared tail mirror row, the clock coupling and its
-bias, the VCK replica) is 81.8 × 116.8 µm, drawn by layout/pinqo_div.tcl from the kit's device generators:
+bias, the VCK replica) is 81.8 × 104.3 µm, drawn by layout/pinqo_div.tcl from the kit's device generators:
 pairs interdigitated with dummies, master and slave mirrored about the core's axis, one common-centroid tail
-row, ground shields between rows. It is clean in DRC (Magic and KLayout) and matches in LVS; its extraction
-(capacitance only) is what every bench above simulates.
+row, ground shields between rows.
+
+![Output buffer layout](plots/pinqo_buf_layout.png)
+
+The output buffer (coupling capacitors, gate and bias resistors, the input pair, the tail mirror, the loads)
+is 49.6 × 115.7 µm, drawn by layout/pinqo_buf.tcl: the input pair interdigitated with dummies, the tail
+mirror common-centroid about its diode, the loads side by side with dummies, the two halves mirror images
+about the block's axis; one layout serves both buffers, and the README's Layout section gives how the I and
+Q buffers stand against the core as mirror images. Both blocks are clean in DRC (Magic and the kit's
+KLayout deck) and match in LVS; their extraction (capacitance only) is what every bench above simulates
+(CI run of d5ec0dd: SIGNOFF PASS for pinqo_div and pinqo_buf).
 
 ## Model
 

@@ -2,6 +2,30 @@
 
 Long runs for the datasheet through benches/sweep.toml, outside CI. Each section names its runs.
 
+## The set on the drawn buffers
+
+The sweeps' commands (the `signoff sim` lines of the Makefile's sweep targets, a few corners side by side),
+run on this machine on 2026-12-25 from 15:20 to 15:34 UTC on the benches, model and cells of commit
+d5ec0dd, with the divider core and both buffers extracted from their layouts (capacitance only) and the VCO
+and bias block as schematics, except the control pair's currents (schematic core and buffers). Their
+figures are in the datasheet, beside the plots that `make plots`' plot targets drew from them:
+
+| Sweep | Commands | Wall time | Figures |
+|---|---|---|---|
+| sensitivity, 3.0–5.0 GHz | `signoff sim benches/sweep.toml sensitivity --corner C --samples 0 -j 2 --at fin=3.0e9,...,5.0e9`, four corners side by side | 5 min 10 s | worst in the band 58.7 (tt), 43.1 (ss_cold), 153.4 (ss_hot, 4.6 GHz), 70.7 mV (ff_cold); at ss_hot 209.7 mV at 4.8 GHz and 375.7 mV at 5.0 GHz, the only misses of 200 mV, both above the VCO's 4.36 GHz there |
+| model | `signoff sim benches/sweep.toml model_sweep --corner C --samples 0`, four side by side | 2 min 48 s | model_tuning 0.373 (tt), 0.564 (ss_cold), 0.402 (ss_hot), 0.467 % (ff_cold); fit C_0 660.5 / 632.3 / 663.5 / 653.7 fF, C_unit 80.6 / 90.6 / 91.8 / 70.6 fF, C_varactor 279.7 / 256.7 / 287.0 / 235.7 fF, step centre 1.362 / 1.389 / 1.268 / 1.413 V, width 0.365 / 0.323 / 0.385 / 0.310 V |
+| start-up | `signoff sim benches/sweep.toml startup --corner C --samples 0 -j 1 --at tankrecord=1` | with the next | t90 15.67 / 13.63 / 18.34 / 13.09 ns |
+| control pair's currents | `signoff sim benches/sweep.toml --schematic pair_currents --corner C --samples 0` | 1 min 29 s with the start-up | hold / sample 0.372 / 0.368 / 0.371 / 0.379 |
+| band switch | `signoff sim benches/sweep.toml bandswitch --corner C --samples 0` | 3 min 39 s with the pushing | to 0.1 %: 19.0 / 26.75 / 32.75 / 11.0 ns; divided throughout |
+| supply pushing | `signoff sim benches/sweep.toml pushing --corner C --samples 0` | as above | all three supplies: 114.1 / 90.2 / 125.2 / 85.3 MHz/V of f_LO |
+
+The I/Q histogram and the LO waveforms were drawn from the chain runs of the CI run of d5ec0dd (its 30
+samples and its tt run, copied into build/sweep/chain_mc and build/sweep/chain.tt), not from separate
+sweep-iq and sweep-waveforms runs. sweep-compare and sweep-fronts were not run again: the comparison with a
+conventional latch stands on the schematics of the latch and buffers of its time (below). The sections below
+describe the earlier runs, on the latch and buffers of their time; where a datasheet figure came from them
+it has been replaced by the figures above.
+
 ## The whole set from a clean clone
 
 `make sweep` on a clean clone of commit 1213753, 2026-12-25 04:27 to 05:28 UTC (61 min 21 s wall, this
