@@ -1,5 +1,5 @@
 # I/Q phase error over the mismatch samples
-# Data: `make sweep-iq` (the chain bench, 30 fixed-seed samples at tt, extracted core) writes
+# Data: `make sweep-iq` (the chain bench, 30 fixed-seed samples at tt, extracted core and buffers) writes
 # build/sweep/chain_mc; this script reads each sample's post.log from meas/iq_phase.tcl.
 import glob
 import math
@@ -77,7 +77,7 @@ for axis, (name, title) in zip(axes, FIGURES):
     axis.grid(alpha=0.3)
 axes[0].set_ylabel(f"samples of {len(samples)}")
 axes[0].legend(loc="upper left", fontsize=7)
-figure.suptitle("I/Q phase error, 30 mismatch samples at tt, 2.0 GHz (extracted core)", fontsize=10)
+figure.suptitle("I/Q phase error, 30 mismatch samples at tt, 2.0 GHz (extracted core and buffers)", fontsize=10)
 figure.tight_layout()
 figure.savefig(OUTPUT, dpi=100)
 print(f"iq_phase_hist: wrote {OUTPUT}")

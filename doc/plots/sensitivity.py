@@ -80,7 +80,7 @@ def main():
             marked_large = True
     axes.set_xlabel("Input frequency (GHz)")
     axes.set_ylabel("Least input that divides (mV peak differential)")
-    axes.set_title("Divider sensitivity from 50 ohm, extracted core")
+    axes.set_title("Divider sensitivity from 50 ohm, extracted core and buffers")
     axes.set_xlim(POINTS_GHZ[0] - 0.05, POINTS_GHZ[-1] + 0.05)
     axes.set_ylim(0, LIMIT_MV * 1.15)
     axes.grid(True, alpha=0.3)
