@@ -852,7 +852,10 @@ took the latch's DC offset out, so the buffers' own pair and loads were the next
 took them in turn. The larger buffer pair and coupling load the latch outputs, so the free-running frequency
 fell to 4.00 GHz at tt and 3.42 GHz at ss_hot with the drawn buffers and 17.7 um latch loads, and 4.6 GHz no
 longer divided at ss_hot; 16 um loads gave 210 mV there, 15 um 169 mV and 14 um 153 mV (sensitivity bench,
-ss_hot, 4.6 GHz). Kept: attempt 8, 14 um. Its CI figures are in the README.
+ss_hot, 4.6 GHz). Kept: attempt 8, 14 um. In the CI run of d5ec0dd, with the buffer's tail mirror since
+redrawn in one-finger units (section "Output buffer layout"), the row reads −1.84 to 2.04 deg (σ 0.647):
+the same seeds draw other samples on that netlist, and 30 other seeds read −1.33 to 1.46 deg. Its other CI
+figures are in the README.
 
 **The control-pair fault moved to the large-input row.** Symptom: with the resized latch, the control pair's
 gates swapped (tests/faults/latch_control_swap.patch on a copy) no longer fail the sensitivity row: 112.6
