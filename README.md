@@ -207,7 +207,7 @@ share of the latches' start.
 
 ## Commands
 
-    make sim      # the main job: the whole chain at typical (tuned to f_LO = 2.000 GHz) on the extracted core
+    make sim      # the main job: the whole chain at typical (tuned to f_LO = 2.000 GHz) on the extracted core and buffers
     make test     # the tests: layout, Tcl and fragment tests, the three sign-offs, the open items
     make layout   # the core and the buffer: build/layout/pinqo_div.gds and pinqo_buf.gds from layout/*.tcl
     make sweep    # the long sweeps behind the datasheet, at the four corners (outside CI; doc/sweeps.md)
