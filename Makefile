@@ -96,7 +96,7 @@ plot-tuning:
 # layout, which must not happen under a running simulation; a sweep that fails is reported and the rest run
 SWEEP_CORNERS := tt ss_cold ss_hot ff_cold
 SWEEPS := sweep-model sweep-sensitivity sweep-startup sweep-waveforms sweep-iq sweep-bandswitch sweep-pushing \
-  sweep-compare sweep-fronts
+  sweep-supplystep sweep-compare sweep-fronts
 sweep:
 	@failed=""; for target in $(SWEEPS); do \
 	  $(MAKE) --no-print-directory $$target || failed="$$failed $$target"; \
@@ -154,7 +154,7 @@ plot-fronts:
 	python3 doc/plots/compare_fronts.py $(FRONTS_DIR) doc/plots/compare_fronts.png
 
 # I/Q phase figures, band-switch settling and supply pushing, on the extracted core (doc/sweeps.md)
-.PHONY: sweep-iq sweep-bandswitch sweep-pushing plot-iq
+.PHONY: sweep-iq sweep-bandswitch sweep-pushing sweep-supplystep plot-iq
 
 # the chain's 30 mismatch samples at tt, measured by meas/iq_phase.tcl
 sweep-iq: layout
@@ -170,6 +170,15 @@ sweep-bandswitch: layout
 sweep-pushing: layout
 	@for corner in $(SWEEP_CORNERS); do \
 	  signoff sim benches/sweep.toml pushing --corner $$corner --samples 0 --out build/sweep/pushing.$$corner || exit 1; \
+	done
+
+# all three supplies stepped 90 mV low on the running chain, band 1 at VTUNE 1.12 V, at the four corners;
+# each run's log must print both step figures
+sweep-supplystep: layout
+	@for corner in $(SWEEP_CORNERS); do \
+	  signoff sim benches/sweep.toml supplystep --corner $$corner --samples 0 --out build/sweep/supplystep.$$corner || exit 1; \
+	  grep -q '^shift_late_mhz = ' build/sweep/supplystep.$$corner/spec/supplystep/$$corner/run.log || \
+	    { echo "make: the supply-step bench printed no shift_late_mhz at $$corner"; exit 1; }; \
 	done
 
 # histograms of the three phase figures from sweep-iq
