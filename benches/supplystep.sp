@@ -94,6 +94,16 @@ let wends = vector(4)
 let wdrift = vector(4)
 let spanok = 0
 let fvcostep = -1
+let reffs = vector(4)
+let reffs = 0*reffs - 1
+let tstopstep = tsteprun + tlength
+let nw = floor((tstopstep - 5n)/2.5n) + 1
+let reftrace = vector(nw)
+let reftrace = 0*reftrace - 1
+let wcentres[0] = tsteprun - 2.5n
+let wcentres[1] = tsteprun + 30n
+let wcentres[2] = tsteprun + tlength - 5n
+let wcentres[3] = tsteprun - 12.5n
 
 * 1. static: every supply at vdd, then all three 90 mV low, 24 ns from the tank's own common mode
 let k = 0
@@ -130,11 +140,46 @@ while k < 2
   let k = k + 1
 end
 
-* 2. the step run from the nominal common mode
-let tstopstep = tsteprun + tlength
+* 2. the same run with no step, from the nominal common mode: the start's own drift at each window
 alterparam dlow = 0
+alterparam dstep = 0
 alterparam tstep = $&tsteprun
 alterparam cm0 = $&cmnominal
+reset
+tran 4p $&tstopstep 0 4p
+let vi = v(loip) - v(loin)
+let np = length(time)
+let tend = vecmax(time)
+let ta = time[0,np-2]
+let tb = time[1,np-1]
+let sa = vi[0,np-2]
+let sb = vi[1,np-1]
+let rise = (sa lt 0) and (sb ge 0)
+let tcross = ta - sa*(tb-ta)/(rise*(sb-sa) + 1 - rise)
+let w = 0
+while w < 4
+  let wc = wcentres[w]
+  let inw = rise*(tcross ge wc - 2.5n)*(tcross lt wc + 2.5n)
+  let count = mean(inw)*length(inw)
+  if count >= 5
+    let reffs[w] = (count - 1)/(vecmax(inw*tcross) - vecmin(inw*tcross + (1 - inw)*tend))
+  end
+  let w = w + 1
+end
+let w = 0
+while w < nw
+  let ws = w*2.5n
+  let inw = rise*(tcross ge ws)*(tcross lt ws + 5n)
+  let count = mean(inw)*length(inw)
+  if count >= 5
+    let reftrace[w] = (count - 1)/(vecmax(inw*tcross) - vecmin(inw*tcross + (1 - inw)*tend))
+  end
+  let w = w + 1
+end
+destroy all
+
+* 3. the step run from the nominal common mode
+alterparam dstep = $&step
 reset
 tran 4p $&tstopstep 0 4p
 
@@ -154,10 +199,6 @@ let sa = vi[0,np-2]
 let sb = vi[1,np-1]
 let rise = (sa lt 0) and (sb ge 0)
 let tcross = ta - sa*(tb-ta)/(rise*(sb-sa) + 1 - rise)
-let wcentres[0] = tsteprun - 2.5n
-let wcentres[1] = tsteprun + 30n
-let wcentres[2] = tsteprun + tlength - 5n
-let wcentres[3] = tsteprun - 12.5n
 let w = 0
 while w < 4
   let wc = wcentres[w]
@@ -271,10 +312,15 @@ let f_lo_start_drift_mhz = (windowfs[0] - windowfs[3])/1e6
 let shift_30ns_mhz = (windowfs[1] - windowfs[0])/1e6
 let shift_late_mhz = (windowfs[2] - windowfs[0])/1e6
 let late_after_ns = (wcentres[2] - tsteprun)*1e9
+let shift_30ns_ref_mhz = (windowfs[1] - reffs[1])/1e6
+let shift_late_ref_mhz = (windowfs[2] - reffs[2])/1e6
+let ref_drift_late_mhz = (reffs[2] - reffs[0])/1e6
 let static_shift_mhz = (fstatic[1] - fstatic[0])/1e6
 let static_push_mhz_per_v = static_shift_mhz/(-step)
 let ratio_30ns = shift_30ns_mhz/static_shift_mhz
 let ratio_late = shift_late_mhz/static_shift_mhz
+let ratio_30ns_ref = shift_30ns_ref_mhz/static_shift_mhz
+let ratio_late_ref = shift_late_ref_mhz/static_shift_mhz
 let gate_before_v = windowgates[0]
 let gate_30ns_mv = 1000*(windowgates[1] - windowgates[0])
 let gate_late_mv = 1000*(windowgates[2] - windowgates[0])
@@ -287,7 +333,7 @@ let lag_max_deg = vecmax(wlags)
 let windows_divide = vecmin(wverdicts) gt 0.5
 let kept_dividing = windows_divide and spanok
 let kept_lagging = (lag_min_deg gt 45) and (lag_max_deg lt 135) and (qworst lt 0)
-if fstatic[0] < 0 or fstatic[1] < 0 or vecmin(windowfs) < 0
+if fstatic[0] < 0 or fstatic[1] < 0 or vecmin(windowfs) < 0 or vecmin(reffs) < 0
   echo "supplystep: a window holds fewer crossings of I than it needs, its figures read as failing"
   let kept_dividing = 0
 end
@@ -303,17 +349,21 @@ echo "late_after_ns = $&late_after_ns"
 echo "shift_late_mhz = $&shift_late_mhz"
 echo "ratio_30ns = $&ratio_30ns"
 echo "ratio_late = $&ratio_late"
+echo "ref_drift_late_mhz = $&ref_drift_late_mhz"
+echo "shift_30ns_ref_mhz = $&shift_30ns_ref_mhz"
+echo "shift_late_ref_mhz = $&shift_late_ref_mhz"
+echo "ratio_30ns_ref = $&ratio_30ns_ref"
+echo "ratio_late_ref = $&ratio_late_ref"
 echo "lag_min_deg = $&lag_min_deg"
 echo "lag_max_deg = $&lag_max_deg"
 echo "kept_dividing = $&kept_dividing"
 echo "kept_lagging = $&kept_lagging"
 
-* f_LO in 5 ns windows stepped by 2.5 ns over the run, for the datasheet's plot
+* f_LO in 5 ns windows stepped by 2.5 ns over both runs, for the datasheet's plot
 let sa = vi[0,np-2]
 let sb = vi[1,np-1]
 let rise = (sa lt 0) and (sb ge 0)
 let tcross = ta - sa*(tb-ta)/(rise*(sb-sa) + 1 - rise)
-let nw = floor((tend - 5n)/2.5n) + 1
 let tw = vector(nw)
 let fw = vector(nw)
 let fw = 0*fw - 1
@@ -330,14 +380,16 @@ while w < nw
 end
 let tw = tw*1e9
 let fw = fw/1e9
+let fr = reftrace/1e9
 set src = $curplot
 setplot new
 let t_after_step_ns = {$src}.tw
 let f_lo_ghz = {$src}.fw
+let f_lo_nostep_ghz = {$src}.fr
 setscale t_after_step_ns
 set wr_singlescale
 set wr_vecnames
-wrdata flo.txt f_lo_ghz
+wrdata flo.txt f_lo_ghz f_lo_nostep_ghz
 .endc
 
 .end
