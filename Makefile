@@ -81,7 +81,7 @@ layout:
 	@test -s $(BUF_LAYOUT) || { echo "make: layout/pinqo_buf.tcl wrote no $(BUF_LAYOUT)"; exit 1; }
 
 # the committed plots: the layouts just built, and the datasheet's curves from the runs of make sweep
-PLOTS := plot-tuning plot-sensitivity plot-startup plot-waveforms plot-iq plot-compare plot-fronts
+PLOTS := plot-tuning plot-sensitivity plot-startup plot-waveforms plot-iq plot-compare plot-fronts plot-supplystep
 plots: layout
 	@mkdir -p doc/plots
 	$(PYTHON_EXE) layout/plot_layout.py $(LAYOUT) doc/plots/pinqo_div_layout.png
@@ -154,7 +154,7 @@ plot-fronts:
 	python3 doc/plots/compare_fronts.py $(FRONTS_DIR) doc/plots/compare_fronts.png
 
 # I/Q phase figures, band-switch settling and supply pushing, on the extracted core (doc/sweeps.md)
-.PHONY: sweep-iq sweep-bandswitch sweep-pushing sweep-supplystep plot-iq
+.PHONY: sweep-iq sweep-bandswitch sweep-pushing sweep-supplystep plot-iq plot-supplystep
 
 # the chain's 30 mismatch samples at tt, measured by meas/iq_phase.tcl
 sweep-iq: layout
@@ -215,6 +215,10 @@ plot-sensitivity:
 # doc/plots/startup.png from sweep-startup
 plot-startup:
 	python3 doc/plots/startup.py build/sweep doc/plots/startup.png
+
+# doc/plots/supplystep.png from sweep-supplystep
+plot-supplystep:
+	python3 doc/plots/supplystep.py build/sweep doc/plots/supplystep.png
 
 # doc/plots/lo_waveforms.png from sweep-waveforms
 plot-waveforms:

@@ -240,9 +240,10 @@ and one netlist fragment, the 50 ohm generator (generator.sp), whose phase steps
 inside the judged window, so that a divider running free near fin/2 fails the division test
 (doc/design-notes.md). The long sweeps run through benches/sweep.toml, a configuration outside the sign-off:
 the model sweep, sensitivity from 3.0 to 5.0 GHz, start-up envelopes, LO waveforms, the mismatch run's
-phase figures, band switching (benches/bandswitch.sp), supply pushing (benches/pushing.sp) and the
-comparison with a conventional latch (benches/compare/, comparison dividers outside the product; the fronts
-at equal speed, `make sweep-fronts`, searched by benches/compare/fronts.tcl).
+phase figures, band switching (benches/bandswitch.sp), supply pushing (benches/pushing.sp), a supply step
+on the running chain (benches/supplystep.sp) and the comparison with a conventional latch (benches/compare/,
+comparison dividers outside the product; the fronts at equal speed, `make sweep-fronts`, searched by
+benches/compare/fronts.tcl).
 
 ## Needs
 

@@ -178,7 +178,28 @@ commands of `make sweep-pushing`, 2026-12-25 15:30 to 15:34 UTC, benches and cel
 and buffers, schematic VCO and bias). The VCO's supply carries nearly all of it: keep VDD_VCO quiet. The
 pushing bench's runs are 24 ns, so its I/Q figures are not settled (0.23–0.87° between its two windows);
 the change in the last column compares two runs of the same length. A supply step on the running chain
-moves f_LO by more than these static figures (review E5, pending vco_supply_step).
+moves f_LO by more than these static figures (below).
+
+### Supply step
+
+| Corner | Static, all three −90 mV (MHz) | Step, 30 ns after (MHz) | Step, 300 ns after (MHz) | Step / static, 30 / 300 ns |
+|---|---|---|---|---|
+| tt | −10.6 | −25.5 | −20.1 | 2.40 / 1.89 |
+| ss_cold | −7.9 | −23.4 | −16.0 | 2.95 / 2.02 |
+| ss_hot | −11.1 | −26.3 | −17.5 | 2.36 / 1.57 |
+| ff_cold | −7.5 | −19.7 | −11.7 | 2.62 / 1.56 |
+
+All three supplies 90 mV low, band 1 at VTUNE 1.12 V. The static column is two 24 ns runs, every supply at
+vdd and all three low; the step columns are a 1 ns step on the running chain, read over 5 ns windows of I
+against a run of the same length with no step (benches/supplystep.sp, `signoff sim benches/sweep.toml
+supplystep --corner C --samples 0`, the commands of `make sweep-supplystep`, 2026-12-25 15:47 to 15:59 UTC,
+deck of commit 5272c7b; extracted core and buffers, schematic VCO and bias). The static figures come from
+the same deck, not from the pushing runs above, and lie within 0.4 MHz of them. The aim of 1.5 times the
+static figure is missed at every corner: the varactor gates take the tank's common-mode step through their
+coupling capacitors and release it over hundreds of ns and more, so a loop sees 2.4 to 3.0 times the static shift at
+30 ns. Division and Q's lag held through every step.
+
+![f_LO after the supply step](plots/supplystep.png)
 
 ## Divider
 

@@ -983,6 +983,17 @@ K_VCO is left for the PLL design to judge and is not yet traded against the V_GS
 tuning runs before the common-mode start above; after it the steepest step is at 1.35 V at tt, 1.45 V at
 ss_cold, 1.25 V at ss_hot and 1.45 V at ff_cold, and the worst |V_GS| is 1.80 V.)
 
+**Supply steps reach the varactor gates.** Symptom: with all three supplies stepped 90 mV low in 1 ns on
+the running chain, f_LO moves by 2.36 to 2.95 times the static pushing figure 30 ns after the step and still
+1.56 to 2.02 times 300 ns after it, against an aim of 1.5 times (benches/supplystep.sp, `make
+sweep-supplystep`, doc/sweeps.md "Supply step on the running chain"; extracted core and buffers, schematic
+VCO and bias). Cause: the tank's common mode follows VDD_VCO (−82 to −84 mV), and the 3.9 pF coupling
+capacitors carry it onto the varactor gates (−65 to −70 mV at 30 ns), which relax through about 23 kohm and
+the gate-bias node over microseconds; at DC the gates sit at VDD/6.3 and move by only −14 to −16 mV. Not
+fixed: the VCO is not redesigned here. A fix makes the gate bias follow the tank's common mode, so that a
+step and a static change agree, or holds the gates on a bias that ignores it; either must keep the gates'
+noise low (review E2).
+
 **Supply ripple of the divider core.** The div block bench prints a VDD_DIV ripple of about 400 uA
 peak-to-peak at tt (signoff sim div, tt) against a core current of 1.52 mA, although the control pair keeps
 the tail currents constant; the ripple is presumably the capacitive current of the loads and gates at the

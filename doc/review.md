@@ -41,7 +41,7 @@ stand open in signoff/pending.
 | E2 | The phase-noise estimate leaves out the varactor bias network's FM noise | Not built: the VCO's retune (architecture step 5). The noise bench still prints the Leeson estimate alone; the stretch row phase_noise is judged on it. | Open; listed in signoff/pending (vco_fm_noise). |
 | E3 | The kit's fixed-width poly resistor models make no noise in ngspice | Not built with its test: the noise bench runs the VCO's schematic, whose resistors are the generic res_high_po (they make noise), but the deck does not yet show a resistor's noise in its log. | Open; listed in signoff/pending (vco_fm_noise). |
 | E4 | The tuning law is nearly flat over half of VTUNE, and its sign is not stated | Not built: the VCO's retune. The tuning bench prints the steepest 0.1 V step of band 1 only, unsigned. | Open; listed in signoff/pending (vco_tuning_law). |
-| E5 | Supply pushing on a running chain is 2.5 times the static figure | Not built: no supply-step bench yet; the static pushing figures are in the datasheet (D6). | Open; listed in signoff/pending (vco_supply_step). |
+| E5 | Supply pushing on a running chain is 2.5 times the static figure | benches/supplystep.sp in benches/sweep.toml (`make sweep-supplystep`, outside CI), all three supplies 90 mV low in 1 ns, band 1 at VTUNE 1.12 V, at the four corners (deck of commit 5272c7b, extracted core and buffers, schematic VCO and bias; doc/sweeps.md) | f_LO against an unstepped run: −25.5 / −20.1 MHz at 30 / 300 ns (tt), −23.4 / −16.0 (ss_cold), −26.3 / −17.5 (ss_hot), −19.7 / −11.7 (ff_cold), against static −10.6, −7.9, −11.1, −7.5 MHz: 2.36–2.95 times at 30 ns and 1.56–2.02 times at 300 ns, missing the aim of 1.5 times. Division and Q's lag held. Open; listed in signoff/pending (vco_supply_step); the VCO is not redesigned. |
 | E6 | The model's K_VCO is off where a loop needs it, and bad band inputs pass silently | Not built: the model is unchanged (one tanh for every band, X or Z band bits give a valid band). | Open; listed in signoff/pending (model_kvco). |
 | E7 | The sensitivity search trusts that division is monotonic in amplitude | benches/sensitivity.sp also runs 1.4 V peak differential at the pins (the largest tank swing over the corners, 1.370 V at ss_cold in the tuning bench, rounded up) at each frequency, prints large_input_divides and no vin_min_mv where it fails; project row large_input at 3.4, 3.8, 4.2 and 4.6 GHz; a scratch copy of the extracted core with 2.5 fF more across QP-QN and IP-IN; the planted fault latch_control_swap | With the first drawn core the 1.4 V case failed at ss_hot, 4.6 GHz (I spread 0.067 input cycles against 0.05); the scratch core passed the old deck (150.55 mV) and failed the new one. With the resized latch and the drawn buffers, CI (d5ec0dd): the 1.4 V case divides at all 16 points (1413–1421 mV at the pins), worst least input over 3.4–4.6 GHz 153.4 mV (ss_hot, 4.6 GHz). The control-pair slip fails it at ff_cold, 3.4 GHz, and the fault entry names the band-edge row, which fails with it (doc/design-notes.md). |
 | E8 | The control pair's comparison is not at equal speed | `make sweep-fronts` (benches/compare/fronts.tcl, tests/test_fronts.tcl): Pinqo's topology (ctrl_div, pinqo_div with sizes as parameters) at 10, 14, 19 and 25 fingers a latch with three or four I_X splits, and the conventional latch with its pairs scaled, each at the load length that gives the least worst input over 3.4–4.6 GHz and the four corners (bisection and local check at the band edges, the choice checked at 3.8 and 4.2 GHz); both on the schematic, 2026-12-25, commits d1fdcce to f8b2d64 (doc/sweeps.md); the copy at the product's sizes gave sensitivity_pinqo's figures at tt to the digit; doc/plots/compare_fronts.png | Fronts, worst input and core current at tt, 4.2 GHz: Pinqo's topology 58.0 mV at 1.015 mA, 54.4 at 1.390, 59.4 at 1.846, 62.8 at 2.409; conventional 219.1 mV at 1.032 mA, 78.3 at 1.406, 66.4 at 1.867, 63.7 at 2.421. The control pair pays below about 2 mA (74, 31 and 10 % less input at 1.0, 1.4 and 1.85 mA; at the conventional latch's best, 63.7 mV, at least 58 % less current) and not at 2.4 mA (equal within the 3.1 mV resolution; best split 4 of 25 fingers). Hold / sample at the front points 0.34, 0.57, 0.53–0.55, 0.74. pinqo_div as sized: 85.2 mV at 1.294 mA on the schematic, above the front, its loads set for the extracted core. Layout not included. The fronts were run before the latch was resized and the buffers AC-coupled: both topologies drive the DC-coupled schematic buffers of that time, and pinqo_div's point is the latch of that time (1.294 mA); the resized latch (about 1.9 mA, sized for the I/Q row, not for sensitivity) has not been put on the plot. |

@@ -473,6 +473,54 @@ lower in every case, the slow drift of the varactor gates noted in doc/design-no
 review read −28.9 MHz at tt for all three supplies 90 mV low, from supply steps on a running chain of
 schematics; these runs read −10.3 MHz (24 ns) and −10.1 MHz (100 ns), and the difference was not traced.
 
+## Supply step on the running chain
+
+Run: `signoff sim benches/sweep.toml supplystep --corner C --samples 0 --out ...` for C in tt, ss_cold,
+ss_hot, ff_cold (the commands of `make sweep-supplystep`, three at a time), deck of commit 5272c7b,
+2026-12-25 15:47 to 15:59 UTC, about 5.5 min a corner. The divider core and both buffers are extracted
+from `make layout` in the same worktree (capacitance only); the VCO and bias block are schematics.
+
+benches/supplystep.sp runs the whole chain in band 1 at VTUNE 1.12 V, as the pushing bench does. Two
+24 ns kicked runs give the static figure: every supply at vdd, then all three 90 mV low, each from its own
+tank common mode. Then two runs of 335 ns start from the nominal common mode: one with no step, and one in
+which all three supplies fall by 90 mV at 30 ns with a 1 ns edge. The supplies are ideal sources, as in
+every other bench of the chain. f_LO is read from I's rising zero crossings over 5 ns windows: the last
+5 ns before the step, and windows centred 30 ns and 300 ns after it. The step is judged two ways: against
+f_LO just before the step, as the review read it, and against the unstepped run in the same window, which
+takes out the start's own slow drift. Division is judged by benches/control/division.ctl against the
+tank's phase over 20 LO periods before the step, across the edge, around the 30 ns window and at the end,
+and over the whole record from 5 ns before the step.
+
+| Corner | f_LO before (GHz) | Static, all three −90 mV (MHz) | At 30 ns, against the unstepped run (MHz) | At 300 ns, against the unstepped run (MHz) | Ratio to static, 30 / 300 ns | At 30 / 300 ns, against f_LO before the step (MHz) | Unstepped run's drift over 300 ns (MHz) |
+|---|---|---|---|---|---|---|---|
+| tt | 1.9873 | −10.6 | −25.5 | −20.1 | 2.40 / 1.89 | −26.3 / −25.5 | −5.4 |
+| ss_cold | 2.0353 | −7.9 | −23.4 | −16.0 | 2.95 / 2.02 | −23.6 / −17.7 | −1.7 |
+| ss_hot | 1.9329 | −11.1 | −26.3 | −17.5 | 2.36 / 1.57 | −27.7 / −26.5 | −9.1 |
+| ff_cold | 2.0459 | −7.5 | −19.7 | −11.7 | 2.62 / 1.56 | −19.9 / −13.1 | −1.4 |
+
+The aim is a step figure within 1.5 times the static one. It is missed at every corner: 30 ns after the
+step f_LO has moved 2.36 to 2.95 times the static figure, and 300 ns after it still 1.56 to 2.02 times. Every run
+divided in all four windows and over the whole record (one I and one Q crossing for every two tank cycles,
+spread at most 0.0092 tank cycles), and Q lagged I by 89.97 to 90.08 deg in every window, with Q below
+−0.48 V at every rising crossing of I.
+
+The cause is the varactor gates. The tank's common mode follows VDD_VCO: it moves by −82 to −84 mV both
+after the step and in the static runs. In the static runs the gates sit at the bias divider's VDD/6.3 and
+move by −14 to −16 mV. After the step the 3.9 pF coupling capacitors carry the tank's −82 mV onto the gates,
+which moved by −65 (ff_cold) to −70 mV (tt) at 30 ns and were still −38 (ff_cold) to −67 mV (tt) at 300 ns.
+They relax through about 23 kohm each and the gate-bias node, over microseconds. The loop around Pinqo sees
+the step figure, not the static one (doc/design-notes.md, "Supply steps reach the varactor gates").
+
+The unstepped run is not settled either: f_LO drifts by −1.7 (ss_cold) to −9.1 MHz (ss_hot) over its
+300 ns, the residue of the varactors' rectification noted in doc/design-notes.md ("Kicked frequencies were
+not the settled ones"). Read against f_LO before the step, that drift adds to the 300 ns figure, which is
+why the figures against f_LO before the step are larger. The datasheet gives the figures against the
+unstepped run.
+
+![f_LO after the supply step against the unstepped run](plots/supplystep.png)
+
+The plot is drawn by doc/plots/supplystep.py (`make plot-supplystep`) from these runs' flo.txt.
+
 ## Sensitivity, start-up and LO waveforms
 
 The sweeps below are too long for CI. They run through benches/sweep.toml, a configuration outside the
