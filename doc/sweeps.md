@@ -519,7 +519,9 @@ unstepped run.
 
 ![f_LO after the supply step against the unstepped run](plots/supplystep.png)
 
-The plot is drawn by doc/plots/supplystep.py (`make plot-supplystep`) from these runs' flo.txt.
+The plot is drawn by doc/plots/supplystep.py (`make plot-supplystep`) from these runs' flo.txt. The targets
+sweep-supplystep and plot-supplystep themselves were not run: the runs above wrote to another folder, and
+the script was called on it directly.
 
 ## Sensitivity, start-up and LO waveforms
 
