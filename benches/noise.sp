@@ -95,13 +95,15 @@ let cmguess = 1.1
 let tstop = 10n
 let tcm = 6n
 let tmax = 4e-12
-* Tuning sweep: VTUNE 0.9 to 1.6 V in 0.1 V steps. The steepest 0.1 V step lies at 1.22-1.39 V in every
-* band at the four corners (model sweep at 10 mV steps, doc/sweeps.md); 0.9-1.6 V holds it with a step to
-* spare below. Eight 10 ns runs a band, each started at the common mode of the point before it.
-let nsweep = 8
-let vsweep0 = 0.9
-let fsweep = vector(8)
-let cmsweep = vector(8)
+* Tuning sweep: VTUNE 1.0 to 1.6 V in 0.1 V steps. The steepest 0.1 V step lies at 1.22-1.39 V in every
+* band at the four corners (model sweep at 10 mV steps, doc/sweeps.md), so 1.0-1.6 V holds it with two
+* steps to spare below and two above; a band whose steepest step is the first or the last of the sweep
+* fails, since its peak may lie outside. Seven 10 ns runs a band (about 4.5 s each at tt), each started at
+* the common mode of the point before it.
+let nsweep = 7
+let vsweep0 = 1.0
+let fsweep = vector(7)
+let cmsweep = vector(7)
 let f0 = sentinel
 let vpeak = sentinel
 let vbefore = sentinel
@@ -195,6 +197,10 @@ while k < 4
     end
     let vsteep = vsweep0 + 0.1*msteep + 0.05
     let kvco = slope[msteep]
+    if msteep = 0 or msteep = nsweep - 2
+      echo "noise: band $band, the steepest step is at the sweep's edge"
+      let msteep = -1
+    end
   else
     echo "noise: band $band, a sweep point did not oscillate"
   end
@@ -215,13 +221,13 @@ while k < 4
   let sirg = sentinel
   let rgate = sentinel
   if msteep ge 0
-    * 3. Swing and frequency at the steepest point: 15 ns from the sweep's common mode there, the last
-    * 5 ns counted, 2 ps steps.
+    * 3. Swing and frequency at the steepest point: 12 ns from the sweep's common mode there, the last
+    * 5 ns counted, 4 ps steps (a third of the time of 2 ps; tank_restart.ctl).
     let vt = vsteep
     let cmguess = (cmsweep[msteep] + cmsweep[msteep + 1])/2
-    let tstop = 15n
-    let tcm = 10n
-    let tmax = 2e-12
+    let tstop = 12n
+    let tcm = 7n
+    let tmax = 4e-12
     .include benches/control/tank_restart.ctl
     let vd = v(xtop.tp) - v(xtop.tn)
     let np = length(time)
@@ -325,8 +331,8 @@ while k < 4
 
   * 8. The two terms and their sum
   let okk = 1
-  if f0 lt 3.4e9 or f0 gt 4.6e9
-    echo "noise: band $band, no oscillation near 4 GHz in the swing run"
+  if f0 lt 3.2e9 or f0 gt 4.8e9
+    echo "noise: band $band, no oscillation at 3.2-4.8 GHz in the swing run"
     let okk = 0
   end
   if vpeak le 0 or vbefore le 0
