@@ -21,7 +21,7 @@
 
 * ib and refon (the reference's supply on) are set to 0 for the run that reads the tank's loss with no
 * current anywhere; acz and acg switch the two small-signal probes.
-.param ib=100u refon=1 vtune=1.25 band0=1 band1=0 cm0=1.1 acz=1 acg=0
+.param ib=100u refon=1 vtune=1.25 band0=1 band1=0 cm0=1.1 acz=1 acg=0 igdc=0
 
 .include cells/pinqo.spice
 
@@ -61,8 +61,10 @@ xloadqn loqn 0 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 iac xtop.tn xtop.tp dc 0 ac {acz}
 
 * Gate resistor probe, a bench instrument: 1 A across xrgp (gp to the gate bias) in the gate run only, so
-* that the input-referred density there is the noise current across that resistor.
-igate xtop.xvco.vgate xtop.xvco.gp dc 0 ac {acg}
+* that the input-referred density there is the noise current across that resistor; 1 uA DC in one
+* operating point only, which flows through xrgp alone (gp's other paths are a capacitor and a gate), so
+* that the step of v(gp) - v(vgate) gives its resistance at the corner's temperature.
+igate xtop.xvco.vgate xtop.xvco.gp dc {igdc} ac {acg}
 
 * Common-mode probe, a bench instrument loading nothing: two 0.5-gain controlled sources in series,
 * v(gcm) = (v(gp) + v(gn))/2.
@@ -118,6 +120,10 @@ let svgate = sentinel
 let sirg = sentinel
 let rgate = sentinel
 let hgate = sentinel
+let vrnoise = sentinel
+let vr4ktr = sentinel
+let rstep0 = sentinel
+let rstep1 = sentinel
 * per band: steepest VTUNE, signed K_VCO, S_v, the two terms and their sum
 let bandvt = vector(4)
 let bandk = vector(4)
@@ -137,6 +143,20 @@ let vt = 1.25
 let vsteep = sentinel
 let kvco = 0
 let msteep = -1
+
+* Resistance of the gate resistor xrgp at the corner's temperature: its voltage step at 1 uA
+op
+let rstep0 = v(xtop.xvco.gp) - v(xtop.xvco.vgate)
+destroy all
+alterparam igdc = 1u
+reset
+op
+let rstep1 = v(xtop.xvco.gp) - v(xtop.xvco.vgate)
+destroy all
+alterparam igdc = 0
+reset
+let rgate = (rstep1 - rstep0)/1e-6
+echo "noise: gate resistor xrgp $&rgate ohm at $&tkelvin K, from its voltage step at 1 uA"
 
 let k = 0
 while k < 4
@@ -219,7 +239,7 @@ while k < 4
   let goff = sentinel
   let svgate = sentinel
   let sirg = sentinel
-  let rgate = sentinel
+  let rescheck = 0
   if msteep ge 0
     * 3. Swing and frequency at the steepest point: 12 ns from the sweep's common mode there, the last
     * 5 ns counted, 4 ps steps (a third of the time of 2 ps; tank_restart.ctl).
@@ -301,16 +321,21 @@ while k < 4
     setplot noise1
     let svgate = onoise_spectrum[1]^2
     let hgate = (onoise_spectrum[1]/inoise_spectrum[1])^2
+    * xrgp is the kit's generic res_high_po, whose two parts are rhead and rbody; a netlist without them
+    * (the fixed-width models of an extraction) leaves sirg unset, and the band fails.
     let sirg = (onoise_r.xtop.xvco.xrgp.rhead[1]^2 + onoise_r.xtop.xvco.xrgp.rbody[1]^2)/hgate
-    let rgate = @r.xtop.xvco.xrgp.rhead[resistance] + @r.xtop.xvco.xrgp.rbody[resistance]
     destroy all
     let svnv = sqrt(svgate)*1e9
     echo "noise: band $band varactor gate common mode $&svnv nV/rtHz at 1 MHz"
-    * 4kTR of xrgp: from its noise current in .noise, and from its resistance
-    let vrnoise = sqrt(sirg)*rgate*1e9
-    let vr4ktr = sqrt(4*kboltz*tkelvin*rgate)*1e9
-    let rescheck = vrnoise/vr4ktr
-    echo "noise: band $band gate resistor xrgp $&rgate ohm: $&vrnoise nV/rtHz in .noise, 4kTR gives $&vr4ktr nV/rtHz"
+    * 4kTR of xrgp: from its noise current in .noise times its resistance, and from its resistance
+    if sirg ge 0 and rgate gt 0
+      let vrnoise = sqrt(sirg)*rgate*1e9
+      let vr4ktr = sqrt(4*kboltz*tkelvin*rgate)*1e9
+      let rescheck = vrnoise/vr4ktr
+      echo "noise: band $band gate resistor xrgp $&rgate ohm: $&vrnoise nV/rtHz in .noise, 4kTR gives $&vr4ktr nV/rtHz"
+    else
+      echo "noise: band $band, no noise density or resistance of the gate resistor xrgp"
+    end
 
     * 7. Reference off (source at 0 A, its supply at 0 V, so its 1 Mohm holds IBIAS at VSS): the tank's
     * loss conductance at the same frequency with no current in the pairs. R_p = 1/G_off holds the
@@ -351,7 +376,7 @@ while k < 4
     echo "noise: band $band, the varactor gate resistors make no noise in .noise at the resonance"
     let okk = 0
   end
-  if rescheck lt 0.9 or rescheck gt 1.1
+  if rescheck lt 0.95 or rescheck gt 1.05
     echo "noise: band $band, xrgp's noise in .noise is not its 4kTR (ratio $&rescheck)"
     let okk = 0
   end
