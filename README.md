@@ -57,7 +57,7 @@ says what was simulated.
 | divider_current | ≤ 2.5 mA | 1.939 mA | ff_cold | extracted core and buffers | met |
 | power | ≤ 30 mW | 15.41 mW | tt | extracted core and buffers, schematic rest | met |
 | model_tuning | ≤ 2 % | 0.564 % | ss_cold | model against the whole chain's transistors, extracted core and buffers | met |
-| phase_noise (stretch) | ≤ −110 dBc/Hz | −115.6 dBc/Hz (Leeson estimate from .noise) | ss_hot | schematic VCO | met; stretch, gates nothing; the FM term of the varactor bias is not in it (pending vco_fm_noise) |
+| phase_noise (stretch) | ≤ −110 dBc/Hz | −91.66 dBc/Hz (Leeson term −115.72 plus the varactors' FM term −91.68, band 0 at its steepest step, VTUNE 1.35 V; `signoff sim` noise at the four corners on the deck of 2d7a30c, doc/design-notes.md) | tt | schematic VCO, extracted core and buffers | missed; stretch, gates nothing |
 | core_current (pinqo_div.toml) | ≤ 2.5 mA | 1.890 mA | ff_cold | extracted core, schematic buffers as its load | met |
 | buffer_swing (pinqo_buf.toml) | ≥ 300 mV | 451.5 mV | ss_hot | extracted buffer alone, driven as by the divider | met |
 | bias_reference (project) | 47.5–52.5 uA | 51.45 uA | ff_cold | schematic bias block, extracted core and buffers | met |
@@ -94,8 +94,7 @@ it (4.68–6.10 % over the four corners); one finger of a sample pair dropped in
 finger of the buffer's input pair dropped in layout/pinqo_buf.tcl fails LVS (signoff/pinqo_buf.toml).
 
 Open items are in signoff/pending, which CI prints: the report's netlist wording (a tool row), the duty-cycle
-stretch rows' misses, and the parts of the plan not built yet (the VCO's layout, its tuning law, its FM noise
-term, supply steps, power-down, the model's K_VCO, the band-select calibration). Design notes (failures met,
+stretch rows' misses, and the parts of the plan not built yet (the VCO's layout, its tuning law, supply steps, power-down, the model's K_VCO, the band-select calibration). Design notes (failures met,
 with cause and fix, and the sizing attempts): doc/design-notes.md. Review findings and the runs that cover
 them: doc/design_review.rst and doc/review.md. Crossings of the ranges: doc/crossings.md. CI time:
 doc/ci-time.md.
@@ -228,7 +227,9 @@ the sign-off (the sensitivity bench also checks division at 1.4 V peak different
 chain finds the VTUNE for f_LO = 2.000 GHz within 0.2 % by a search that starts at the VTUNE where it lands at
 tt and steps locally, falling back to reading the band edges; its 48 ns final run gives meas/iq_phase.tcl two
 windows of 20 LO periods, whose difference is phase_drift_deg; runs that read only the tank's frequency,
-swing and division take 4 ps steps at most, the final chain run 2 ps), with model, a command bench (benches/model.tcl) that simulates the whole chain at 24 fit and
+swing and division take 4 ps steps at most, the final chain run 2 ps; the noise bench adds, in each band at
+the steepest 0.1 V step of its tuning law, the varactors' FM term K_VCO² S_v / (2 f_m²) to the Leeson term,
+shows the gate resistor's 4kTR in its log and prints no pn_1mhz_dbc when that resistor is silent), with model, a command bench (benches/model.tcl) that simulates the whole chain at 24 fit and
 12 check points in every band (benches/model_tank.sp, two decks side by side), fits the model, runs
 model/pinqo_lo.sv in Icarus (benches/model_tb.sv) at every point and prints the model's largest LO
 frequency error at the check points (freq_err_pct); core is the drawn divider core's own bench (configuration signoff/pinqo_div.toml; the buffers

@@ -10,7 +10,7 @@ shared the cores during most of these, so they are upper figures for a bench alo
 | chain, 30 mismatch samples | the row iq_mismatch, samples side by side | 132 s for all 30 |
 | tuning | 8 band-edge cases of 30 ns (a case runs again when the tank common mode misses its start by 20 mV), 15 tuning points of 15 ns | 92 s (121–127 s at the other corners with six runs side by side) |
 | startup | three AC runs, one .noise, 100 ns from the bias step | 33 s |
-| noise | AC, .noise and a short kicked transient | 5 s |
+| noise | per band seven 10 ns tuning points, a 12 ns swing run, two AC runs and two .noise runs; two operating points | 150 s alone at tt (2d7a30c, 2026-12-25; 156–167 s at the other corners with three runs side by side) |
 | sensitivity | counted amplitude bisection at 3.8 and 4.2 GHz (two runs) | 24 s for both |
 | drive | AC set-up and one 13.5 ns run at 4.2 GHz | 4 s |
 | vco | 8 band-edge cases of 30 ns | 28 s |

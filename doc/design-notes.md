@@ -953,6 +953,45 @@ line 'alterparam cm0='" (signoff sim benches/sweep.toml bandswitch, tt). Cause: 
 common mode was made while the restart's transient plot was current, and `destroy all` removed it, as in
 the chain search before. Fix: the vector is made before the first analysis and assigned afterwards.
 
+## Phase noise
+
+**The noise bench could not see the varactors' FM noise (review findings E2, E3).** Symptom: benches/noise.sp
+printed −115.6 dBc/Hz at 1 MHz (band 1, VTUNE 1.25 V), while the varactor gates carry about 43 nV/√Hz of
+common-mode noise at 1 MHz at tt, which at the steep part of the tuning law alone gives about −92 dBc/Hz.
+Cause: the Leeson estimate takes its excess-noise factor from .noise across the tank at f0. Noise at
+baseband on the gates, which the varactors turn into FM, never shows there in a small-signal run. Fix: for each band the bench finds the steepest 0.1 V step of f_VCO from seven 10 ns runs over
+VTUNE 1.0–1.6 V. The model sweep puts the step at 1.22–1.39 V in every band and corner, and a band whose
+steepest step is the sweep's first or last fails. The bench reads the signed K_VCO there. It reads S_v,
+the half-sum of xtop.xvco.gp and gn through two 0.5-gain controlled sources (a bench instrument), from
+.noise at 1 MHz at the middle of that step. It prints L_FM = K_VCO² S_v / (2 f_m²) beside the Leeson term
+at the same band and VTUNE. pn_1mhz_dbc is the largest sum over the bands. The deck also reads the gate
+resistor xrgp's noise current from .noise (input-referred to a probe across it) and its resistance at the
+corner's temperature (from its voltage step at 1 µA DC). It prints both as voltage densities, and fails
+a band when they differ by 5 % or more, or when the gate resistors' share at f0 is zero. In the runs below
+the two agree to the printed digits (19.98 nV/√Hz for 24.07 kΩ at tt).
+
+Two scratch copies showed that the deck fails when the resistors are silent (`signoff sim ... noise
+--corner tt`, 2d7a30c's deck; not kept as planted faults). In the first copy xrgp and xrgn were the kit's
+fixed-width res_high_po_0p69 (l = 50), as an extraction would emit. In the second they were a local
+subcircuit whose rhead and rbody carry noisy=0. In both, ngspice gave the resistors no noise vectors, every
+band failed, and the run printed no pn_1mhz_dbc: "not measured" for the row.
+
+The stretch row phase_noise (at most −110 dBc/Hz) is now missed at every corner; the FM term is some 24 dB
+above the Leeson term. Band 0, the steepest, is the worst everywhere. The VCO's quieter gate bias and evened
+tuning law are its next step (architecture step 5). Schematic VCO, bias and inductor with the generic res_high_po; extracted divider core
+and buffers loading the tank; `signoff sim signoff/pinqo.toml noise --corner C --samples 0` on the deck of
+2d7a30c (runs of 2026-12-25, one a corner):
+
+| Corner | Band | Steepest step at VTUNE (V) | K_VCO (MHz/V) | S_v (nV/√Hz) | Leeson (dBc/Hz) | FM (dBc/Hz) | Sum (dBc/Hz) | Sum, bands 1 / 2 / 3 |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 1.35 | −856.1 | 43.08 | −115.72 | −91.68 | −91.66 | −92.50 / −93.30 / −94.00 |
+| ss_cold | 0 | 1.45 | −910.1 | 31.06 | −117.69 | −93.99 | −93.97 | −94.93 / −95.80 / −96.61 |
+| ss_hot | 0 | 1.25 | −835.8 | 43.23 | −115.34 | −91.85 | −91.83 | −92.72 / −93.54 / −94.36 |
+| ff_cold | 0 | 1.45 | −884.1 | 40.15 | −116.38 | −92.01 | −91.99 | −92.77 / −93.54 / −94.22 |
+
+Both terms are estimates from the balanced operating point. Neither the gates' bias shift with the swing
+nor the cyclostationary noise of the switching pairs is in them, and both hold only in the 1/f² region.
+
 ## Model
 
 The model (model/pinqo_lo.sv) is fitted at each corner by benches/model.tcl: C = C_0 + (2·B1 + B0)·C_unit +

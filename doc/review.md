@@ -38,8 +38,8 @@ stand open in signoff/pending.
 | D7 | K_VCO is very uneven inside a band | the model fitted at each corner and swept at 10 mV steps in every band (`make sweep-model`, doc/sweeps.md, doc/plots/kvco.png) | Steepest K_VCO 605–1099 MHz/V at VTUNE 1.22–1.39 V (band 3 lowest, band 0 highest); 19–142 MHz/V at 0.6 V. The cause, the varactor gate held near 0.28 V so that the C–V step sits inside the range with the magnitude of V_GS at most 1.95 V, is stated in the datasheet. |
 | D8 | The decks repeated their control code | benches/control/division.ctl, tank_phase.ctl and tank_restart.ctl, included by every deck that uses them; before and after runs of each deck at tt | Same figures at tt except where the new lock test moves them: chain div_ratio 1.99999 to 1.99998, drive icore_ma 1.51669 to 1.51688, sensitivity at 4.2 GHz 93.3694 to 93.3682 mV, and the div block bench's window figures (table in doc/design-notes.md). A missing fragment stops the run (SIGNOFF ERROR). One documentation folder, doc/. |
 | E1 | The I/Q spread doubles on extraction, and the last binding row fails there | The split of the two netlists in doc/design-notes.md ("The I/Q path closed on the drawn divider and buffers"): chain, 30 samples, and a 50 ohm deck, 60 samples, at tt on the extracted core, on it with fingers merged, with its wiring dropped, and on the schematic; each group of devices alone with its mismatch on both; the latch outputs' slope and swing. Then attempts 4 to 8 there; project rows duty_i_mismatch and duty_q_mismatch print each sample's duty cycles beside its phase figures | Cause: the wiring that extraction adds (31 fF on each latch output, 6.35 fF across each pair) lowers the latch outputs' slope at the crossing from 9.1 to 7.0 V/ns and their swing from 485 to 383 mV, and every offset reaching the crossings grows by that ratio or more (hold pairs 3.4 times); the per-finger instances are not a consistent cause; the extracted netlist gives the true estimate. Fix: sample pair 30/0.2 um, latches with 0.95 mA each, the buffers AC-coupled with a 48/0.25 um pair and paralleled loads, both buffers drawn. iq_mismatch on the extracted core and buffers in CI: −1.84 to 2.04 deg (σ 0.647, 30 samples at tt; the same seeds drew −1.71 to 1.73 deg before the buffer's tail mirror went to one-finger units, and 30 other seeds −1.33 to 1.46 deg); iq_nominal −0.0192 to 0.0191 deg over the corners; duty cycles 49.37–50.40 % (I) and 49.68–50.52 % (Q), printed beside each sample's phase figures (target ±2.4 deg, limit ±3 deg). |
-| E2 | The phase-noise estimate leaves out the varactor bias network's FM noise | Not built: the VCO's retune (architecture step 5). The noise bench still prints the Leeson estimate alone; the stretch row phase_noise is judged on it. | Open; listed in signoff/pending (vco_fm_noise). |
-| E3 | The kit's fixed-width poly resistor models make no noise in ngspice | Not built with its test: the noise bench runs the VCO's schematic, whose resistors are the generic res_high_po (they make noise), but the deck does not yet show a resistor's noise in its log. | Open; listed in signoff/pending (vco_fm_noise). |
+| E2 | The phase-noise estimate leaves out the varactor bias network's FM noise | The noise bench adds the FM term at each band's steepest 0.1 V step (signed K_VCO, S_v from .noise at 1 MHz) to the Leeson term; pn_1mhz_dbc is the worst sum over the bands (`signoff sim` noise at the four corners, deck of 2d7a30c, doc/design-notes.md). | Bench built. The stretch row phase_noise is missed at every corner (worst −91.66 dBc/Hz, tt, band 0); the VCO's quieter gate bias is not built (architecture step 5). |
+| E3 | The kit's fixed-width poly resistor models make no noise in ngspice | The noise bench prints the gate resistor xrgp's noise from .noise against 4kTR from its resistance at the corner's temperature, and fails when they differ by 5 % or the gate resistors' share is zero; two scratch copies with silent gate resistors (the fixed-width model, and noisy=0) printed no pn_1mhz_dbc (doc/design-notes.md). | Built; the silent-resistor copies were scratch runs, not planted faults. |
 | E4 | The tuning law is nearly flat over half of VTUNE, and its sign is not stated | Not built: the VCO's retune. The tuning bench prints the steepest 0.1 V step of band 1 only, unsigned. | Open; listed in signoff/pending (vco_tuning_law). |
 | E5 | Supply pushing on a running chain is 2.5 times the static figure | Not built: no supply-step bench yet; the static pushing figures are in the datasheet (D6). | Open; listed in signoff/pending (vco_supply_step). |
 | E6 | The model's K_VCO is off where a loop needs it, and bad band inputs pass silently | Not built: the model is unchanged (one tanh for every band, X or Z band bits give a valid band). | Open; listed in signoff/pending (model_kvco). |
