@@ -94,7 +94,10 @@ it (4.68–6.10 % over the four corners); one finger of a sample pair dropped in
 finger of the buffer's input pair dropped in layout/pinqo_buf.tcl fails LVS (signoff/pinqo_buf.toml).
 
 Open items are in signoff/pending, which CI prints: the report's netlist wording (a tool row), the duty-cycle
-stretch rows' misses, and the parts of the plan not built yet (the VCO's layout, its tuning law, supply steps, power-down, the model's K_VCO, the band-select calibration). Design notes (failures met,
+stretch rows' misses, the phase-noise stretch row's miss once the varactors' FM term is counted, the supply
+step's miss of its aim (outside CI), the decks' inline frequency readings without a known-answer test, and
+the parts of the plan not built yet (the VCO's layout, its tuning law, power-down, the model's K_VCO, the
+band-select calibration). Design notes (failures met,
 with cause and fix, and the sizing attempts): doc/design-notes.md. Review findings and the runs that cover
 them: doc/design_review.rst and doc/review.md. Crossings of the ranges: doc/crossings.md. CI time:
 doc/ci-time.md.
