@@ -15,7 +15,7 @@ set corners {tt ss_cold ss_hot ff_cold}
 # names a row of one limits file where two files have a row of the same name.
 set netlists [dict create \
     model_tuning "model against the whole chain's transistors, extracted core and buffers" \
-    phase_noise "schematic VCO (Leeson estimate from .noise)" \
+    phase_noise "schematic VCO, extracted core and buffers loading it (Leeson term plus the varactors' FM term)" \
     startup_loop_gain "schematic VCO" \
     vco_startup "schematic VCO, extracted core and buffers loading it" \
     vco_starts "schematic VCO, extracted core and buffers loading it" \

@@ -31,9 +31,10 @@ is [doc/datasheet.md](doc/datasheet.md).
 
 Every row of the specification (signoff/pinqo.limits.toml, locked), the drawn blocks' rows
 (signoff/pinqo_div.limits.toml and signoff/pinqo_buf.limits.toml, locked) and the project's own rows. The
-figures come from the CI run `.ci/run` on a clean clone of commit d5ec0dd with an empty HOME, 2026-12-25
-15:01 UTC, on this machine (exit 0 in 17 min 33 s; build/signoff/NAME/spec/table.md of that run; verdicts
-SIGNOFF PASS for pinqo, pinqo_div and pinqo_buf). The datasheet gives every row at each corner from the same
+figures come from the CI run `.ci/run` on a clean clone of commit ff7ae2f with an empty HOME, 2026-12-25
+16:00 UTC, on this machine (exit 0 in 19 min 36 s; build/signoff/NAME/spec/table.md of that run; verdicts
+SIGNOFF PASS for pinqo, pinqo_div and pinqo_buf). The CI run of d5ec0dd, 15:01 UTC, before the noise bench
+counted the varactors' FM term, gave every other figure the same to the digit. The datasheet gives every row at each corner from the same
 run. Each figure is the worst over the corners the row names. Every bench of the chain simulates the divider
 core and both buffers extracted from their layouts in the same run (capacitance only); the VCO and the bias
 block are hand-written schematics with junction areas and estimated wire loads. Note that signoff's report
@@ -57,7 +58,7 @@ says what was simulated.
 | divider_current | ≤ 2.5 mA | 1.939 mA | ff_cold | extracted core and buffers | met |
 | power | ≤ 30 mW | 15.41 mW | tt | extracted core and buffers, schematic rest | met |
 | model_tuning | ≤ 2 % | 0.564 % | ss_cold | model against the whole chain's transistors, extracted core and buffers | met |
-| phase_noise (stretch) | ≤ −110 dBc/Hz | −91.66 dBc/Hz (Leeson term −115.72 plus the varactors' FM term −91.68, band 0 at its steepest step, VTUNE 1.35 V; `signoff sim` noise at the four corners on the deck of 2d7a30c, doc/design-notes.md) | tt | schematic VCO, extracted core and buffers | missed; stretch, gates nothing |
+| phase_noise (stretch) | ≤ −110 dBc/Hz | −91.66 dBc/Hz (Leeson term −115.72 plus the varactors' FM term −91.68, band 0 at its steepest step, VTUNE 1.35 V) | tt | schematic VCO, extracted core and buffers loading it | missed at every corner (−93.97 to −91.66); stretch, gates nothing; listed |
 | core_current (pinqo_div.toml) | ≤ 2.5 mA | 1.890 mA | ff_cold | extracted core, schematic buffers as its load | met |
 | buffer_swing (pinqo_buf.toml) | ≥ 300 mV | 451.5 mV | ss_hot | extracted buffer alone, driven as by the divider | met |
 | bias_reference (project) | 47.5–52.5 uA | 51.45 uA | ff_cold | schematic bias block, extracted core and buffers | met |
@@ -122,7 +123,7 @@ the drawn buffers as its load and 4.6 GHz still divides at ss_hot (doc/design-no
 
 ![Divider core layout](doc/plots/pinqo_div_layout.png)
 
-| Item | Result (CI run of d5ec0dd, signoff/pinqo_div.toml) |
+| Item | Result (CI run of ff7ae2f, signoff/pinqo_div.toml) |
 |---|---|
 | Size | 81.8 um x 104.3 um (GDS bounding box), pinqo_div.area_um2 = 8534.7 um² |
 | DRC | Magic full rules and the kit's KLayout deck: no errors |
@@ -184,7 +185,7 @@ drawn yet.
 
 ![Output buffer layout](doc/plots/pinqo_buf_layout.png)
 
-| Item | Result (CI run of d5ec0dd, signoff/pinqo_buf.toml) |
+| Item | Result (CI run of ff7ae2f, signoff/pinqo_buf.toml) |
 |---|---|
 | Size | 49.6 um x 115.7 um (GDS bounding box), pinqo_buf.area_um2 = 5734.0 um² |
 | DRC | Magic full rules and the kit's KLayout deck: no errors |

@@ -123,3 +123,12 @@ With eight runs side by side each run took (the run folders' file times):
 | noise, freerun, drive | 4 each | 21–25, 23–35, 10–14 s |
 
 The longest single runs are the model's and the tuning bench's, about four minutes each.
+
+## Whole CI run with the FM term in the noise bench
+
+`.ci/run` on a clean clone of commit ff7ae2f with an empty HOME, 2026-12-25 16:00 UTC, on this machine
+(8 cores, no other simulation running): 19 min 36 s wall in all (1176 s), exit 0, SIGNOFF PASS for
+pinqo_div, pinqo_buf and pinqo. The spec check took 816 s and the faults check 328 s. The noise bench now
+sweeps each band's tuning law and runs .noise at its steepest step: 228–254 s a run with eight side by side,
+as long as the tuning and model benches (228–238 and 248–259 s); chain runs took 55–66 s at the corners and
+43–69 s a sample, sensitivity 48–64 s, start-up 116–143 s, freerun 20–25 s, drive 11–12 s.

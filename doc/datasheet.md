@@ -20,8 +20,9 @@ bias block are schematics.
 
 Every figure below names the netlist that made it: the extracted divider core and buffers (capacitance
 only) with the VCO and bias block as schematics, the schematic alone, or the real-number model; and the run
-that made it. The results table, the I/Q phase error, the LO waveforms and the power come from the CI run
-of commit d5ec0dd; the tuning curves, K_VCO, sensitivity, control-pair currents, start-up, band switching
+that made it. The results table comes from the CI run of commit ff7ae2f; the I/Q phase error, the LO
+waveforms and the power from the CI run of commit d5ec0dd, whose figures ff7ae2f's run repeated to the digit
+(only the noise bench changed between them); the tuning curves, K_VCO, sensitivity, control-pair currents, start-up, band switching
 and supply pushing from the sweeps' commands run on the benches and cells of that commit (doc/sweeps.md,
 "The set on the drawn buffers"). The comparison with a conventional latch (fronts at equal speed) is older
 and on schematics of the latch and buffers of that time, as its section says.
@@ -61,7 +62,7 @@ Every row of the specification and of the project, worst figure at each corner, 
 SIGNOFF PASS is a sign-off; the open items are in signoff/pending.
 
 <!-- results: written by doc/results_table.tcl; do not edit by hand -->
-Figures from the CI run `.ci/run` on a clean clone of commit d5ec0dd with an empty HOME, 2026-12-25 15:01 UTC (exit 0 in 17 min 33 s; verdicts SIGNOFF PASS for pinqo, pinqo_div and pinqo_buf). Where a row names points (input frequency, mismatch statistic), each is given. A dash is a corner the row does not judge.
+Figures from the CI run `.ci/run` on a clean clone of commit ff7ae2f with an empty HOME, 2026-12-25 16:00 UTC (exit 0 in 19 min 36 s; verdicts SIGNOFF PASS for pinqo, pinqo_div and pinqo_buf). Where a row names points (input frequency, mismatch statistic), each is given. A dash is a corner the row does not judge.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Netlist |
 |---|---|---|---|---|---|---|
@@ -79,7 +80,7 @@ Figures from the CI run `.ci/run` on a clean clone of commit d5ec0dd with an emp
 | divider_current | ≤ 2.5 mA | 1.886 | 1.795 | 1.792 | 1.939 | extracted core and buffers, schematic VCO and bias |
 | power | ≤ 30 mW | 15.406 | – | – | – | extracted core and buffers, schematic VCO and bias |
 | model_tuning | ≤ 2 % | 0.3733 | 0.5642 | 0.4019 | 0.4671 | model against the whole chain's transistors, extracted core and buffers |
-| phase_noise (stretch) | ≤ -110 dBc/Hz | -115.7 | -117.2 | -115.6 | -115.9 | schematic VCO (Leeson estimate from .noise) |
+| phase_noise (stretch) | ≤ -110 dBc/Hz | -91.658 | -93.968 | -91.834 | -91.990 | schematic VCO, extracted core and buffers loading it (Leeson term plus the varactors' FM term) |
 | bias_reference | 47.5 to 52.5 uA | 50.915 | 49.512 | 50.411 | 51.446 | schematic bias block, extracted core and buffers |
 | buffer_swing_target | ≥ 450 mV | 559.7 | 594.7 | 485.5 | 559.1 | extracted core and buffers, schematic VCO and bias |
 | startup_loop_gain | ≥ 3  | 3.851 | 3.931 | 3.120 | 4.805 | schematic VCO |
@@ -144,6 +145,24 @@ vco_tuning_law).
 | ff_cold | 1012 / 885 / 783 / 700 | 1.38–1.39 | 26 / 22 / 19 / 17 |
 
 Model sweep at 10 mV steps, same run as the tuning curves. Magnitudes: f falls as VTUNE rises.
+
+### Phase noise
+
+| Corner | Worst band | Steepest step at VTUNE (V) | K_VCO (MHz/V) | Gate noise S_v (nV/√Hz) | Leeson term (dBc/Hz) | FM term (dBc/Hz) | At 1 MHz (dBc/Hz) |
+|---|---|---|---|---|---|---|---|
+| tt | 0 | 1.35 | −856 | 43.1 | −115.7 | −91.7 | −91.7 |
+| ss_cold | 0 | 1.45 | −910 | 31.1 | −117.7 | −94.0 | −94.0 |
+| ss_hot | 0 | 1.25 | −836 | 43.2 | −115.3 | −91.9 | −91.8 |
+| ff_cold | 0 | 1.45 | −884 | 40.2 | −116.4 | −92.0 | −92.0 |
+
+Phase noise at 1 MHz from 4 GHz in the 1/f² region, at each band's steepest 0.1 V step of the tuning law
+(the noise bench in the CI run of ff7ae2f; schematic VCO with noisy resistors, extracted core and buffers
+loading the tank). The Leeson term comes from .noise across the tank at its resonance; the FM term is
+K_VCO² S_v / (2 f_m²), with S_v the common-mode noise on the varactor gates from .noise at 1 MHz. The FM
+term of the varactors' gate bias sets the figure, about 24 dB above the Leeson term, and misses the −110
+dBc/Hz stretch row at every corner: the VCO's quieter gate bias and evened tuning law come next
+(signoff/pending). Both terms come from the VCO's balanced operating point, not the oscillating one: an
+estimate.
 
 ### Band switching
 

@@ -12,8 +12,9 @@ rows describe the design as it was then: since then the latch was resized and th
 AC-coupled (doc/design-notes.md, "The I/Q path closed on the drawn divider and buffers"). Rows E1, E7 and E9
 give the CI run named in the README (`.ci/run` on a clean clone of commit d5ec0dd, 2026-12-25 15:01 UTC, exit 0, SIGNOFF PASS for pinqo, pinqo_div and pinqo_buf), in which every bench simulates the divider core and both
 buffers extracted from their layouts, and the `signoff sim` runs named in them. Row E8 gives the schematic
-runs of `make sweep-fronts` named in doc/sweeps.md. Rows E2–E6 and F1–F5 belong to steps not built yet; they
-stand open in signoff/pending.
+runs of `make sweep-fronts` named in doc/sweeps.md. Rows E2, E3 and E5 have their benches (the
+`signoff sim` runs named in them), and the misses they show stand in signoff/pending; rows E4, E6 and F1–F5
+belong to steps not built yet and stand open there.
 
 | # | Finding | Test or run | Result now |
 |---|---|---|---|
