@@ -1,36 +1,16 @@
 # Start-up envelope plot
 # Data: make sweep-startup (build/sweep/startup.CORNER/spec/startup/*/tank.txt and run.log)
-import re
 import sys
-from pathlib import Path
 
 import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
+from sweep_runs import read_figures, run_folder
+
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
 LIMIT_NS = 50
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
-
-
-def run_folder(folder, corner):
-    runs = sorted((Path(folder) / f"startup.{corner}" / "spec" / "startup").glob("*/run.log"))
-    if len(runs) != 1:
-        sys.exit(f"startup.py: {len(runs)} start-up runs for {corner} under {folder}; run make sweep-startup")
-    return runs[0].parent
-
-
-def read_figures(run):
-    figures = {}
-    for line in (run / "run.log").read_text().splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            figures[match.group(1)] = match.group(2)
-    try:
-        return float(figures["t90_ns"]), float(figures["final_swing_v"])
-    except (KeyError, ValueError):
-        sys.exit(f"startup.py: {run}/run.log has no t90_ns or final_swing_v")
 
 
 def read_tank(run):
@@ -77,8 +57,9 @@ def main():
     # draw each corner's envelope with its 90 % point
     figure, axes = plt.subplots(figsize=(7, 4.5), dpi=100)
     for corner in CORNERS:
-        run = run_folder(folder, corner)
-        t90_ns, final_v = read_figures(run)
+        run = run_folder("startup.py", folder, "startup", corner, "sweep-startup")
+        figures = read_figures("startup.py", run, ["t90_ns", "final_swing_v"])
+        t90_ns, final_v = figures["t90_ns"], figures["final_swing_v"]
         times, voltages = read_tank(run)
         peaks_t, peaks_v = envelope(times, voltages)
         line, = axes.plot([t * 1e9 for t in peaks_t], peaks_v, linewidth=1.2,

@@ -1,36 +1,16 @@
 # Supply-step plot
 # Data: make sweep-supplystep (build/sweep/supplystep.CORNER/spec/supplystep/*/flo.txt and run.log)
-import re
 import sys
-from pathlib import Path
 
 import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
+from sweep_runs import read_figures, run_folder
+
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
 NEEDED = ["static_shift_mhz", "shift_30ns_ref_mhz", "shift_late_ref_mhz", "late_after_ns"]
-
-
-def run_folder(folder, corner):
-    runs = sorted((Path(folder) / f"supplystep.{corner}" / "spec" / "supplystep").glob("*/run.log"))
-    if len(runs) != 1:
-        sys.exit(f"supplystep.py: {len(runs)} supply-step runs for {corner} under {folder}; run make sweep-supplystep")
-    return runs[0].parent
-
-
-def read_figures(run):
-    figures = {}
-    for line in (run / "run.log").read_text().splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            figures[match.group(1)] = match.group(2)
-    try:
-        return {name: float(figures[name]) for name in NEEDED}
-    except (KeyError, ValueError):
-        sys.exit(f"supplystep.py: {run}/run.log lacks one of {', '.join(NEEDED)}")
 
 
 def read_trace(run):
@@ -65,8 +45,8 @@ def main():
     # draw each corner's shift against the unstepped run, with its static shift dashed
     figure, axes = plt.subplots(figsize=(7, 4.5), dpi=100)
     for corner in CORNERS:
-        run = run_folder(folder, corner)
-        figures = read_figures(run)
+        run = run_folder("supplystep.py", folder, "supplystep", corner, "sweep-supplystep")
+        figures = read_figures("supplystep.py", run, NEEDED)
         times, shifts = read_trace(run)
         kept = [(t, s) for t, s in zip(times, shifts) if t >= -15]
         line, = axes.plot([t for t, _ in kept], [s for _, s in kept], linewidth=1.2,
