@@ -130,20 +130,10 @@ while found = 0 and phase ge 0
   end
   .include benches/control/tank_restart.ctl
   let vd = v(xtop.tp) - v(xtop.tn)
-  let np = length(time)
-  let ta = time[0,np-2]
-  let tb = time[1,np-1]
-  let sa = vd[0,np-2]
-  let sb = vd[1,np-1]
-  let rise = (ta ge tcm) and (sa lt 0) and (sb ge 0)
-  let count = mean(rise)*length(rise)
-  let tcross = ta - sa*(tb-ta)/(rise*(sb-sa) + 1 - rise)
-  let tfirst = vecmin(rise*tcross + 1 - rise)
-  let tlast = vecmax(rise*tcross)
-  let fcase = -1
-  if count >= 8
-    let fcase = (count - 1)/(tlast - tfirst)
-  end
+  let tfrom = tcm
+  let nmin = 8
+  .include benches/control/frequency.ctl
+  let fcase = fwin
   let fstep = fcase
   let cmstep = cmnow
   let fghz = fcase/1e9

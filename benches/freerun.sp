@@ -65,22 +65,16 @@ let oscillates = 0
 * It oscillates when I crosses 10 or more times with 100 mV or more. Else free_ghz stays 0.
 tran 2p 12n 0 2p
 let vi = v(loip)-v(loin)
-let np = length(time)
-let ta = time[0,np-2]
-let tb = time[1,np-1]
-let sa = vi[0,np-2]
-let sb = vi[1,np-1]
-let rise = (ta ge 4n) and (sa lt 0) and (sb ge 0)
-let count = mean(rise)*length(rise)
-let tcross = ta - sa*(tb-ta)/(rise*(sb-sa) + 1 - rise)
-let tfirst = vecmin(rise*tcross + 1 - rise)
-let tlast = vecmax(rise*tcross)
+let vd = vi
+let tfrom = 4n
+let nmin = 10
+.include benches/control/frequency.ctl
 let vwin = time ge 4n
 let swing = (vecmax(vwin*vi - 10*(1 - vwin)) - vecmin(vwin*vi + 10*(1 - vwin)))/2
 echo "freerun: I crosses $&count times from 4 to 12 ns, swing $&swing V"
-if count >= 10 and swing >= 0.1
+if fwin > 0 and swing >= 0.1
   let oscillates = 1
-  let free_ghz = 2*(count - 1)/(tlast - tfirst)/1e9
+  let free_ghz = 2*fwin/1e9
   let fcase = free_ghz*1e9
 else
   echo "freerun: the divider does not oscillate at zero input; case 2 runs at the deck's fin"

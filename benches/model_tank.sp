@@ -83,23 +83,13 @@ while point < points
   let vd = v(xtop.tp) - v(xtop.tn)
   let vi = v(loip) - v(loin)
   let vq = v(loqp) - v(loqn)
-  let np = length(time)
   let tend = vecmax(time)
-  let ta = time[0,np-2]
-  let tb = time[1,np-1]
 
   * VCO frequency from the tank's rising crossings over the last 10 ns
-  let fvco = -1
-  let sa = vd[0,np-2]
-  let sb = vd[1,np-1]
-  let rise = (ta ge tend - 10n) and (sa lt 0) and (sb ge 0)
-  let count = mean(rise)*length(rise)
-  let tcross = ta - sa*(tb-ta)/(rise*(sb-sa) + 1 - rise)
-  let tfirst = vecmin(rise*tcross + 1 - rise)
-  let tlast = vecmax(rise*tcross)
-  if count >= 10
-    let fvco = (count - 1)/(tlast - tfirst)
-  end
+  let tfrom = tend - 10n
+  let nmin = 10
+  .include @ROOT@/benches/control/frequency.ctl
+  let fvco = fwin
 
   * division against the tank's phase, LO frequency and swings
   let divides = 0

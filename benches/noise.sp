@@ -181,20 +181,10 @@ while k < 4
     .include benches/control/tank_restart.ctl
     let cmsweep[m] = cmnow
     let vd = v(xtop.tp) - v(xtop.tn)
-    let np = length(time)
-    let tend = vecmax(time)
-    let ta = time[0,np-2]
-    let tb = time[1,np-1]
-    let sa = vd[0,np-2]
-    let sb = vd[1,np-1]
-    let rise = (ta ge tend - 4n) and (sa lt 0) and (sb ge 0)
-    let count = mean(rise)*length(rise)
-    let tcross = ta - sa*(tb - ta)/(rise*(sb - sa) + 1 - rise)
-    let tfirst = vecmin(rise*tcross + 1 - rise)
-    let tlast = vecmax(rise*tcross)
-    if count ge 10
-      let fsweep[m] = (count - 1)/(tlast - tfirst)
-    end
+    let tfrom = vecmax(time) - 4n
+    let nmin = 10
+    .include benches/control/frequency.ctl
+    let fsweep[m] = fwin
     let fghz = fsweep[m]/1e9
     echo "noise: band $band VTUNE $&vt V, f_VCO $&fghz GHz"
     destroy all
@@ -250,19 +240,12 @@ while k < 4
     let tmax = 4e-12
     .include benches/control/tank_restart.ctl
     let vd = v(xtop.tp) - v(xtop.tn)
-    let np = length(time)
     let tend = vecmax(time)
-    let ta = time[0,np-2]
-    let tb = time[1,np-1]
-    let sa = vd[0,np-2]
-    let sb = vd[1,np-1]
-    let rise = (ta ge tend - 5n) and (sa lt 0) and (sb ge 0)
-    let count = mean(rise)*length(rise)
-    let tcross = ta - sa*(tb - ta)/(rise*(sb - sa) + 1 - rise)
-    let tfirst = vecmin(rise*tcross + 1 - rise)
-    let tlast = vecmax(rise*tcross)
-    if count ge 8
-      let f0 = (count - 1)/(tlast - tfirst)
+    let tfrom = tend - 5n
+    let nmin = 8
+    .include benches/control/frequency.ctl
+    if fwin gt 0
+      let f0 = fwin
     end
     * V_peak: half the peak-to-peak differential swing over the last ns, and the ns before it
     let w1 = time ge tend - 1n

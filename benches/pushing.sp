@@ -97,21 +97,13 @@ while k < cases
   let vd = v(xtop.tp) - v(xtop.tn)
   let vi = v(loip) - v(loin)
   let vq = v(loqp) - v(loqn)
-  let np = length(time)
   let tend = vecmax(time)
-  let ta = time[0,np-2]
-  let tb = time[1,np-1]
 
   * tank frequency over the last 10 ns
-  let sa = vd[0,np-2]
-  let sb = vd[1,np-1]
-  let rise = (ta ge tend - 10n) and (sa lt 0) and (sb ge 0)
-  let count = mean(rise)*length(rise)
-  let tcross = ta - sa*(tb-ta)/(rise*(sb-sa) + 1 - rise)
-  let fvco = -1
-  if count >= 20
-    let fvco = (count - 1)/(vecmax(rise*tcross) - vecmin(rise*tcross + 1 - rise))
-  end
+  let tfrom = tend - 10n
+  let nmin = 20
+  .include benches/control/frequency.ctl
+  let fvco = fwin
 
   * division, f_LO from I and the I/Q phase from both outputs' rising crossings against the tank
   * phases holds each output's crossing phase in LO radians; Q lags I by the difference.

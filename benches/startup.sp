@@ -212,13 +212,11 @@ if sigma gt 0
   echo "startup: tank noise over 2-6 ns $&noise_uv uV rms"
 
   * frequency from counted rising zero crossings of the tank over the last 4 ns
-  let rise = (ta ge tend - 4n) and (sa lt 0) and (sb ge 0)
-  let count = mean(rise)*length(rise)
-  let tcross = ta - sa*(tb - ta)/(rise*(sb - sa) + 1 - rise)
-  let tfirst = vecmin(rise*tcross + 1 - rise)
-  let tlast = vecmax(rise*tcross)
-  if count ge 8
-    let f_vco_ghz = (count - 1)/(tlast - tfirst)/1e9
+  let tfrom = tend - 4n
+  let nmin = 8
+  .include benches/control/frequency.ctl
+  if fwin gt 0
+    let f_vco_ghz = fwin/1e9
   end
 
   * Envelope: the running peak of |v(tp) - v(tn)| from t = 0. It first reaches 90 % of the final

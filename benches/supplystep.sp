@@ -115,18 +115,12 @@ while k < 2
   .include benches/control/tank_restart.ctl
   let vi = v(loip) - v(loin)
   let vgcm = (v(xtop.xvco.gp) + v(xtop.xvco.gn))/2
-  let np = length(time)
   let tend = vecmax(time)
-  let ta = time[0,np-2]
-  let tb = time[1,np-1]
-  let sa = vi[0,np-2]
-  let sb = vi[1,np-1]
-  let rise = (ta ge tend - 10n) and (sa lt 0) and (sb ge 0)
-  let count = mean(rise)*length(rise)
-  let tcross = ta - sa*(tb-ta)/(rise*(sb-sa) + 1 - rise)
-  if count >= 10
-    let fstatic[k] = (count - 1)/(vecmax(rise*tcross) - vecmin(rise*tcross + 1 - rise))
-  end
+  let vd = vi
+  let tfrom = tend - 10n
+  let nmin = 10
+  .include benches/control/frequency.ctl
+  let fstatic[k] = fwin
   let width = (time[0,np-2] ge tcm)*(time[1,np-1] - time[0,np-2])
   let gatestatic[k] = mean(width*(vgcm[0,np-2] + vgcm[1,np-1])/2)/mean(width)
   let cmstatic[k] = cmnow

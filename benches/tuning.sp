@@ -87,23 +87,13 @@ while k < 4
     let vd = v(xtop.tp) - v(xtop.tn)
     let vi = v(loip) - v(loin)
     let vq = v(loqp) - v(loqn)
-    let np = length(time)
     let tend = vecmax(time)
-    let ta = time[0,np-2]
-    let tb = time[1,np-1]
 
-    * estimate the VCO frequency over the last 8 ns
-    let fvco = -1
-    let sa = vd[0,np-2]
-    let sb = vd[1,np-1]
-    let rise = (ta ge tend - 8n) and (sa lt 0) and (sb ge 0)
-    let count = mean(rise)*length(rise)
-    let tcross = ta - sa*(tb-ta)/(rise*(sb-sa) + 1 - rise)
-    let tfirst = vecmin(rise*tcross + 1 - rise)
-    let tlast = vecmax(rise*tcross)
-    if count >= 3
-      let fvco = (count - 1)/(tlast - tfirst)
-    end
+    * estimate the VCO frequency over the last 8 ns (np, ta and tb serve the window below too)
+    let tfrom = tend - 8n
+    let nmin = 3
+    .include benches/control/frequency.ctl
+    let fvco = fwin
 
     * judge the last 20 LO periods
     let divides = 0
@@ -210,21 +200,10 @@ while m < steps
   let b0 = 1
   .include benches/control/tank_restart.ctl
   let vd = v(xtop.tp) - v(xtop.tn)
-  let np = length(time)
-  let tend = vecmax(time)
-  let ta = time[0,np-2]
-  let tb = time[1,np-1]
-  let sa = vd[0,np-2]
-  let sb = vd[1,np-1]
-  let rise = (ta ge tend - 4n) and (sa lt 0) and (sb ge 0)
-  let count = mean(rise)*length(rise)
-  let tcross = ta - sa*(tb-ta)/(rise*(sb-sa) + 1 - rise)
-  let tfirst = vecmin(rise*tcross + 1 - rise)
-  let tlast = vecmax(rise*tcross)
-  let fcase = -1
-  if count >= 10
-    let fcase = (count - 1)/(tlast - tfirst)
-  end
+  let tfrom = vecmax(time) - 4n
+  let nmin = 10
+  .include benches/control/frequency.ctl
+  let fcase = fwin
   let fsweep[m] = fcase
   let fghz = fcase/1e9
   echo "tuning: band 1 VTUNE $&vt V, tank crossings $&count, f_VCO $&fghz GHz"

@@ -1,4 +1,4 @@
-* test_division: the division and tank phase fragments against signals with known answers
+* test_division: the division, tank phase and frequency fragments against signals with known answers
 
 * Signals made by behavioural sources, each a known function of the input's phase ref(t) = fin*t + step(t).
 * fin is 4 GHz, the run 14 ns, the window its last 10 ns; step is the generator's quarter-cycle phase step.
@@ -24,6 +24,8 @@ bedge edge 0 v = 0.3*sin({pi}*{fin}*1.0003*time)
 vflat flat 0 0
 * a tank at 4 GHz with its third harmonic
 btank tank 0 v = sin(2*{pi}*{fin}*time + 0.3) + 0.1*sin(6*{pi}*{fin}*time)
+* 3 GHz up to 7 ns, then 4 GHz, with no phase step between them
+bchirp chirp 0 v = sin(2*{pi}*(3e9*min(time, 7n) + 4e9*max(time - 7n, 0)))
 .save all
 
 .control
@@ -204,6 +206,65 @@ let cases = cases + 1
 if divides ne 0
   let misses = misses + 1
   echo "test_division: a dead tank reads dividing"
+end
+
+* 9 frequency from rising crossings in a window: the tank at 4 GHz (its harmonic moves no crossing's
+* spacing), an output 0.1 % above half of it, the chirp after its change and over both halves, a flat
+* signal, too few crossings, and a signal of the wrong length
+let vd = v(tank)
+let tfrom = 4n
+let nmin = 10
+.include benches/control/frequency.ctl
+let cases = cases + 1
+if abs(fwin/4e9 - 1) > 1e-5
+  let misses = misses + 1
+  echo "test_division: the 4 GHz tank reads $&fwin Hz"
+end
+let vd = v(fast)
+.include benches/control/frequency.ctl
+let cases = cases + 1
+if abs(fwin/2.002e9 - 1) > 1e-5
+  let misses = misses + 1
+  echo "test_division: 2.002 GHz reads $&fwin Hz"
+end
+let vd = v(chirp)
+let tfrom = 8n
+.include benches/control/frequency.ctl
+let cases = cases + 1
+if abs(fwin/4e9 - 1) > 1e-4
+  let misses = misses + 1
+  echo "test_division: the chirp from 8 ns reads $&fwin Hz, not 4 GHz"
+end
+let tfrom = 1n
+.include benches/control/frequency.ctl
+let cases = cases + 1
+if fwin < 3.3e9 or fwin > 3.7e9
+  let misses = misses + 1
+  echo "test_division: the chirp from 1 ns reads $&fwin Hz, not between 3.3 and 3.7 GHz"
+end
+let vd = v(flat)
+let tfrom = 4n
+.include benches/control/frequency.ctl
+let cases = cases + 1
+if fwin ne -1
+  let misses = misses + 1
+  echo "test_division: a flat signal reads $&fwin Hz"
+end
+let vd = v(tank)
+let tfrom = 13n
+.include benches/control/frequency.ctl
+let cases = cases + 1
+if fwin ne -1 or count < 3
+  let misses = misses + 1
+  echo "test_division: $&count crossings against 10 asked read $&fwin Hz"
+end
+let vd = vector(10)
+let tfrom = 4n
+.include benches/control/frequency.ctl
+let cases = cases + 1
+if fwin ne -1
+  let misses = misses + 1
+  echo "test_division: a signal of the wrong length reads $&fwin Hz"
 end
 
 if misses = 0

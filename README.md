@@ -96,7 +96,7 @@ finger of the buffer's input pair dropped in layout/pinqo_buf.tcl fails LVS (sig
 
 Open items are in signoff/pending, which CI prints: the report's netlist wording (a tool row), the duty-cycle
 stretch rows' misses, the phase-noise stretch row's miss once the varactors' FM term is counted, the supply
-step's miss of its aim (outside CI), the decks' inline frequency readings without a known-answer test, and
+step's miss of its aim (outside CI), and
 the parts of the plan not built yet (the VCO's layout, its tuning law, power-down, the model's K_VCO, the
 band-select calibration). Design notes (failures met,
 with cause and fix, and the sizing attempts): doc/design-notes.md. Review findings and the runs that cover
@@ -220,7 +220,7 @@ share of the latches' start.
 
 `make test` is the test command: it builds both layouts, runs the Tcl tests of meas/iq_phase.tcl
 (tests/test_iq_phase.tcl), of the comparison's load search (tests/test_fronts.tcl), of the model fit and of the model in Icarus (tests/test_model.tcl) and of the
-division fragment (tests/test_division.sp), then `signoff run signoff/pinqo_div.toml` (the drawn
+division, tank-phase and frequency fragments (tests/test_division.sp), then `signoff run signoff/pinqo_div.toml` (the drawn
 core's DRC, LVS, extraction, its current row and its layout fault), then `signoff run signoff/pinqo_buf.toml`
 (the same for the drawn buffer, with its swing row), then `signoff run signoff/pinqo.toml` whole (every bench
 at tt, ss_cold, ss_hot and ff_cold on the extracted core and buffers, 30 mismatch samples, the planted
@@ -239,8 +239,9 @@ model/pinqo_lo.sv in Icarus (benches/model_tb.sv) at every point and prints the 
 frequency error at the check points (freq_err_pct); core is the drawn divider core's own bench (configuration signoff/pinqo_div.toml; the buffers
 it loads the core with are taken from their schematic there); buf is the drawn buffer's own bench
 (configuration signoff/pinqo_buf.toml); vco and div are block benches for design work (vco also in
-`make crossings`) and are not run by CI. The benches share three control fragments in benches/control/: the division test
-(division.ctl), the tank's own phase (tank_phase.ctl) and the tank's common-mode restart (tank_restart.ctl),
+`make crossings`) and are not run by CI. The benches share four control fragments in benches/control/: the division test
+(division.ctl), the tank's own phase (tank_phase.ctl), the tank's common-mode restart (tank_restart.ctl) and
+a signal's frequency from its rising crossings in a window (frequency.ctl),
 and one netlist fragment, the 50 ohm generator (generator.sp), whose phase steps by a quarter input cycle
 inside the judged window, so that a divider running free near fin/2 fails the division test
 (doc/design-notes.md). The long sweeps run through benches/sweep.toml, a configuration outside the sign-off:

@@ -174,7 +174,7 @@ Fix: the count is rounded (nint).
 
 ## Shared control fragments
 
-The decks share three pieces of control code, each written once in benches/control/ and included inside
+The decks share four pieces of control code, each written once in benches/control/ and included inside
 `.control` (signoff inlines it into each run's run.sp; a missing fragment stops the run with SIGNOFF ERROR,
 exit code 2, seen with a scratch deck that named a fragment that does not exist):
 
@@ -183,6 +183,7 @@ exit code 2, seen with a scratch deck that named a fragment that does not exist)
 | division.ctl | lock test of I and Q over the last 20 LO periods | chain, tuning, drive, sensitivity, div, core, freerun |
 | tank_phase.ctl | the tank's own phase, linear between its rising crossings | chain, tuning |
 | tank_restart.ctl | kicked run from the common mode seen before, again from its own when 20 mV off | chain, tuning, vco |
+| frequency.ctl | a signal's frequency from its rising zero crossings from a window's start to the plot's end | chain (search), tuning, model_tank, startup, noise, freerun, pushing, supplystep |
 
 tests/test_division.sp (`make test-division`) checks division.ctl and tank_phase.ctl against signals with
 known answers: a locked pair 100 ps late through the step, Q lagging and with its sign swapped, free
@@ -190,6 +191,19 @@ runners at fin/2 and 0.66 % above it, a third, the whole input, a 40 mV and a fl
 at 0.1, 0.03 and 0.02 % off, a missing reference, the phase of a tank with a third harmonic, and a dead
 tank. Changing the spread limit to 0.5, halving the ratio, widening the drift limit to 0.05 or turning the
 sign of the LO phase each made cases fail.
+
+**The decks read frequency each in its own copy.** Symptom: chain, tuning, model_tank, startup, noise,
+freerun, pushing and supplystep each carried the same dozen lines that count a signal's rising zero
+crossings from a window's start and turn them into a frequency, and none of the copies had a test with a
+known answer. Fix: benches/control/frequency.ctl holds them once (window start tfrom, fewest crossings
+nmin; fwin, or -1 with fewer crossings or a signal not the plot's length), and tests/test_division.sp
+runs it on the 4 GHz tank with its harmonic (within 1e-5), an output 0.1 % above 2 GHz (within 1e-5), a
+3-to-4 GHz chirp from after its change (4 GHz within 1e-4) and over both halves (3.3-3.7 GHz), a flat
+signal, too few crossings and a signal of the wrong length (-1). A window that starts at 0 and a count
+without the minus one each made cases fail. The decks printed every figure the same to the digit at tt
+after the change (chain, tuning, model, startup, noise and freerun against the CI run of ff7ae2f; pushing
+and supplystep against their sweep runs; extracted core and buffers). The two-sided windows of bandswitch
+and supplystep, which count crossings between two times, keep their own lines.
 
 **Lock test of the VCO decks.** The chain and tuning benches have no generator whose phase could step, so
 each output crossing is judged against the tank's own phase, and the mean phase of the window's second
