@@ -34,7 +34,9 @@ Every row of the specification (signoff/pinqo.limits.toml, locked), the drawn bl
 figures come from the CI run `.ci/run` on a clean clone of commit ff7ae2f with an empty HOME, 2026-12-25
 16:00 UTC, on this machine (exit 0 in 19 min 36 s; build/signoff/NAME/spec/table.md of that run; verdicts
 SIGNOFF PASS for pinqo, pinqo_div and pinqo_buf). The CI run of d5ec0dd, 15:01 UTC, before the noise bench
-counted the varactors' FM term, gave every other figure the same to the digit. The datasheet gives every row at each corner from the same
+counted the varactors' FM term, gave every other figure the same to the digit, and so did the CI run of
+ee2300a, 16:37 UTC (exit 0 in 18 min 2 s), after the decks' frequency readings moved into one tested
+fragment. The datasheet gives every row at each corner from the same
 run. Each figure is the worst over the corners the row names. Every bench of the chain simulates the divider
 core and both buffers extracted from their layouts in the same run (capacitance only); the VCO and the bias
 block are hand-written schematics with junction areas and estimated wire loads. Note that signoff's report

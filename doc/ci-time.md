@@ -132,3 +132,10 @@ pinqo_div, pinqo_buf and pinqo. The spec check took 816 s and the faults check 3
 sweeps each band's tuning law and runs .noise at its steepest step: 228–254 s a run with eight side by side,
 as long as the tuning and model benches (228–238 and 248–259 s); chain runs took 55–66 s at the corners and
 43–69 s a sample, sensitivity 48–64 s, start-up 116–143 s, freerun 20–25 s, drive 11–12 s.
+
+## Whole CI run after the shared frequency fragment
+
+`.ci/run` on a clean clone of commit ee2300a with an empty HOME, 2026-12-25 16:37 UTC, on this machine (no
+other simulation running): 18 min 2 s wall in all (1082 s), exit 0, SIGNOFF PASS for pinqo_div, pinqo_buf
+and pinqo; spec check 762 s, faults check 291 s; every figure of the three sign-offs the same as in the run
+of ff7ae2f.
