@@ -5,10 +5,12 @@
 * The vco_starts and vco_startup rows are specified on transistors; this deck runs the divider core and
 * the buffers as extracted from their layouts (signoff/pinqo.toml) and the other blocks' schematics.
 
-* ib0: the reference source's value at t = 0. The transient runs at 0 (bias off, then stepped on);
-* the bias-on small-signal run sets it to 100 uA. refon: the reference's supply on (1), or off (0) for
-* the small-signal run that reads the tank's loss with no current anywhere. seedsigma and tseed: the
-* tank noise seed's standard deviation and step, set from the .noise run below before the transient.
+* ib0: the reference source's value at t = 0. The transient runs at 0 (the source off, then stepped on;
+* before the step its 1 Mohm, returned to VDD, already feeds IBIAS up to VDD/1 Mohm, so the bias block's
+* mirror gates start near threshold); the bias-on small-signal run sets it to 100 uA. refon: the reference's
+* supply on (1), or off (0) for the small-signal run that reads the tank's loss with no current anywhere.
+* seedsigma and tseed: the tank noise seed's standard deviation and step, set from the .noise run below
+* before the transient.
 .param ib0=0 refon=1 seedsigma=0 tseed=10p
 
 * tankrecord: 1 writes the tank's differential voltage of the start-up run to tank.txt in the run folder
@@ -141,14 +143,14 @@ let foff_ghz = foff/1e9
 echo "startup: tank resonance $&foff_ghz GHz at t = 0, |Z| $&zoff ohm"
 
 * 4. Noise seed from .noise of the tank at the t = 0 state.
-* Bias off because that is the state the seed acts in, and the only state where the small-signal circuit
-* is stable: with the bias on the pairs' negative conductance exceeds the tank's loss and .noise of an
-* unstable linear circuit means nothing. Once the bias is on the real pairs add their own channel noise,
-* which this seed leaves out, so the seed is smaller than the real one and the start-up time it gives is
-* conservative. From the output density S_v at the t = 0 resonance and |Z| there, the equivalent
-* current density across the tank is S_i = S_v/|Z|^2 (one-sided, A^2/Hz). A gaussian current held for
-* tseed has the one-sided density 2*sigma^2*tseed near DC (sinc^2, 0.4 % low at 3.5 GHz for 10 ps), so
-* sigma = sqrt(S_i/(2*tseed)). The input-referred density of the same run is printed as a check.
+* Reference source at 0 A because that is the state the seed acts in, and the only state where the
+* small-signal circuit is stable: with the bias on the pairs' negative conductance exceeds the tank's loss
+* and .noise of an unstable linear circuit means nothing. Once the bias is on the real pairs add their own
+* channel noise, which this seed leaves out, so the seed is smaller than the real one and the start-up time
+* it gives is conservative. From the output density S_v at the t = 0 resonance and |Z| there, the equivalent
+* current density across the tank is S_i = S_v/|Z|^2 (one-sided, A^2/Hz). A gaussian current held for tseed
+* has the one-sided density 2*sigma^2*tseed near DC (sinc^2, 0.4 % low at 3.5 GHz for 10 ps), so sigma =
+* sqrt(S_i/(2*tseed)). The input-referred density of the same run is printed as a check.
 if foff gt 0
   let fa = foff - 1e6
   let fb = foff + 1e6

@@ -230,6 +230,16 @@ inside the VCO's band at tt (4.485 GHz on the extracted core with the extracted 
 divider_free_running). At every point the divider also divides 1.4 V peak differential, above the VCO's
 largest swing (row large_input).
 
+Each point starts both latches in a dividing state (the bench's initial condition on the latch outputs and
+the buffers' gates), runs 4 ns plus 40 input periods and judges the last 20 LO periods. From rest, with no
+initial condition, the divider can need more input before it locks. At ff_cold, 3.8 GHz, the results
+table's 55.4 mV at the pins fails to lock from rest: its 56.8 mV from the generator divides for 60 ns from
+the dividing start and does not divide within 60 ns from rest (a scratch copy of the sensitivity deck of
+commit 04167c1 cut to that one amplitude and a 60 ns run, with and without its initial conditions,
+`signoff sim signoff/pinqo.toml sensitivity --corner ff_cold --samples 0 --at fin=3.8e9 --at vtop=0.05628`,
+2026-12-26 02:47 UTC; extracted core and buffers, schematic bias block). The least input from rest was not
+searched.
+
 ![Sensitivity](plots/sensitivity.png)
 
 | Corner | Worst over 3.4–4.6 GHz (mV) | At (GHz) | Outside the band |
@@ -333,7 +343,10 @@ The VCO from its bias step, band 3 at VTUNE 1.6 V, seeded by the tank's own nois
 benches/sweep.toml startup --corner C --samples 0 --at tankrecord=1`, the commands of `make sweep-startup`,
 2026-12-25 15:29 UTC, benches and cells of commit d5ec0dd; schematic VCO, extracted core and buffers loading
 the tank): 90 % of the final amplitude in 15.7 ns (tt), 13.6 ns (ss_cold), 18.3 ns (ss_hot) and 13.1 ns
-(ff_cold), the same figures as the CI run's rows.
+(ff_cold), the same figures as the CI run's rows. The bench's reference source returns its 1 MΩ source
+resistance to VDD, so before the step up to VDD/1 MΩ (1.8 µA at 1.8 V) already flows into IBIAS and the bias
+block's mirror gates start near their threshold. A reference that carries no current before its step adds
+the bias block's own settling to these times; that case was not run for this datasheet.
 
 ## Power
 

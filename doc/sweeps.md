@@ -592,8 +592,9 @@ tank), and the edge between 4.8 and 5.0 GHz was not searched further.
 
 ### VCO start-up envelopes
 
-The startup bench steps the bias on at t = 0 in band 3 at VTUNE 1.6 V and seeds the tank with its own
-noise from a .noise run, as in the sign-off. With `--at tankrecord=1` it also writes the tank's differential
+The startup bench steps the reference source on at t = 0 in band 3 at VTUNE 1.6 V (its 1 MΩ returned to
+VDD: datasheet, "Outputs and start-up") and seeds the tank with its own noise from a .noise run, as in the
+sign-off. With `--at tankrecord=1` it also writes the tank's differential
 voltage of the 100 ns run to tank.txt in the run folder. The record changes none of the printed figures:
 they are those of the CI run of 305172b, where the deck had no record (13.5 ns at ss_cold, 17.8 ns at
 ss_hot). At the default 0, as in the sign-off, the deck skips the record: `signoff sim signoff/pinqo.toml startup
