@@ -21,7 +21,12 @@ set netlists [dict create \
     vco_starts "schematic VCO, extracted core and buffers loading it" \
     bias_reference "schematic bias block, extracted core and buffers" \
     core_current "extracted core, schematic buffers as its load" \
-    pinqo_buf.limits.toml:buffer_swing "extracted buffer alone, driven as by the divider"]
+    pinqo_buf.limits.toml:buffer_swing "extracted buffer alone, driven as by the divider" \
+    cal_bench "not built: no calibration logic yet, no value (signoff/pending)" \
+    cal_reset "not built: no calibration logic yet, no value (signoff/pending)" \
+    cal_route "not built: no calibration logic yet, no value (signoff/pending)" \
+    cal_slack_slow "not built: no calibration logic yet, no value (signoff/pending)" \
+    cal_slack_fast "not built: no calibration logic yet, no value (signoff/pending)"]
 set defaultNetlist "extracted core and buffers, schematic VCO and bias"
 
 proc fail {message} {

@@ -36,8 +36,11 @@ figures come from the CI run `.ci/run` on a clean clone of commit ff7ae2f with a
 SIGNOFF PASS for pinqo, pinqo_div and pinqo_buf). The CI run of d5ec0dd, 15:01 UTC, before the noise bench
 counted the varactors' FM term, gave every other figure the same to the digit, and so did the CI run of
 ee2300a, 16:37 UTC (exit 0 in 18 min 2 s), after the decks' frequency readings moved into one tested
-fragment. The datasheet gives every row at each corner from the same
-run. Each figure is the worst over the corners the row names. Every bench of the chain simulates the divider
+fragment, and so did the CI run of b7b5ebd, 2026-12-26 02:51 UTC (exit 0 in 50 min 47 s, doc/ci-time.md),
+whose verdict for pinqo is SIGNOFF OPEN: the specification now holds five rows of the band-select
+calibration logic (cal_bench, cal_reset, cal_route, cal_slack_slow, cal_slack_fast), which is not built, so
+they have no value and stand in signoff/pending. The datasheet gives every row at each corner from the
+run of b7b5ebd. Each figure is the worst over the corners the row names. Every bench of the chain simulates the divider
 core and both buffers extracted from their layouts in the same run (capacitance only); the VCO and the bias
 block are hand-written schematics with junction areas and estimated wire loads. Note that signoff's report
 words every row "met on the schematic" in this configuration of kind models, also where the bench's netlist
@@ -61,6 +64,11 @@ says what was simulated.
 | power | ≤ 30 mW | 15.41 mW | tt | extracted core and buffers, schematic rest | met |
 | model_tuning | ≤ 2 % | 0.564 % | ss_cold | model against the whole chain's transistors, extracted core and buffers | met |
 | phase_noise (stretch) | ≤ −110 dBc/Hz | −91.66 dBc/Hz (Leeson term −115.72 plus the varactors' FM term −91.68, band 0 at its steepest step, VTUNE 1.35 V) | tt | schematic VCO, extracted core and buffers loading it | missed at every corner (−93.97 to −91.66); stretch, gates nothing; listed |
+| cal_bench | calibration bench failures ≤ 0 | no value | – | not built (the calibration logic) | open; listed |
+| cal_reset | output bits X or Z after reset ≤ 0 | no value | – | not built | open; listed |
+| cal_route | routing DRC and antenna violations ≤ 0 | no value | – | not built | open; listed |
+| cal_slack_slow | ≥ 0 ns | no value | – | not built | open; listed |
+| cal_slack_fast | ≥ 0 ns | no value | – | not built | open; listed |
 | core_current (pinqo_div.toml) | ≤ 2.5 mA | 1.890 mA | ff_cold | extracted core, schematic buffers as its load | met |
 | buffer_swing (pinqo_buf.toml) | ≥ 300 mV | 451.5 mV | ss_hot | extracted buffer alone, driven as by the divider | met |
 | bias_reference (project) | 47.5–52.5 uA | 51.45 uA | ff_cold | schematic bias block, extracted core and buffers | met |
@@ -98,9 +106,9 @@ finger of the buffer's input pair dropped in layout/pinqo_buf.tcl fails LVS (sig
 
 Open items are in signoff/pending, which CI prints: the report's netlist wording (a tool row), the duty-cycle
 stretch rows' misses, the phase-noise stretch row's miss once the varactors' FM term is counted, the supply
-step's miss of its aim (outside CI), and
-the parts of the plan not built yet (the VCO's layout, its tuning law, power-down, the model's K_VCO, the
-band-select calibration). Design notes (failures met,
+step's miss of its aim (outside CI), the CI time's aim of 30 minutes missed in the last run, and the parts of
+the plan not built yet (the VCO's layout, its tuning law, power-down, the model's K_VCO, the band-select
+calibration with its five rows cal_*). Design notes (failures met,
 with cause and fix, and the sizing attempts): doc/design-notes.md. Review findings and the runs that cover
 them: doc/design_review.rst and doc/review.md. Crossings of the ranges: doc/crossings.md. CI time:
 doc/ci-time.md.

@@ -139,3 +139,19 @@ as long as the tuning and model benches (228–238 and 248–259 s); chain runs 
 other simulation running): 18 min 2 s wall in all (1082 s), exit 0, SIGNOFF PASS for pinqo_div, pinqo_buf
 and pinqo; spec check 762 s, faults check 291 s; every figure of the three sign-offs the same as in the run
 of ff7ae2f.
+
+## Whole CI run after the calibration logic's rows were locked
+
+`.ci/run` on a clean clone of commit b7b5ebd with an empty HOME, 2026-12-26 02:51 UTC, on this machine (8
+cores, no other simulation running): 50 min 47 s wall in all (3047 s; 358 min of processor time), exit 0,
+SIGNOFF PASS for pinqo_div and pinqo_buf, SIGNOFF OPEN for pinqo (its only failures are the five rows of
+the calibration logic, not built, on the pending list). The spec check took 2142 s and the faults check 832
+s. Every figure of the three sign-offs is the same as in the runs of ff7ae2f and ee2300a. The benches and
+cells simulated are those of ee2300a (18 min 2 s): between the two commits only comments of
+benches/startup.sp changed. Each run took 2.2 to 2.9 times as long as in the run of ff7ae2f (from the first
+to the last file time in each run folder, eight runs side by side): chain 123–194 s, tuning 617–685 s,
+model 576–644 s, noise 567–596 s, start-up 322–398 s, sensitivity 109–182 s, freerun 64–82 s, drive 31–33
+s. The startup bench alone at tt took 3 min 14 s the same morning, against 116–143 s with eight runs side
+by side in the run of ff7ae2f. The cause was not found: this checkout is on a fresh machine of the same
+kind (8 cores, Intel Xeon at 2.00 GHz), and no bench's circuit or control code changed. The aim of 30
+minutes is missed in this run; it stands in signoff/pending (ci_time).
