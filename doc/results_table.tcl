@@ -21,12 +21,7 @@ set netlists [dict create \
     vco_starts "schematic VCO, extracted core and buffers loading it" \
     bias_reference "schematic bias block, extracted core and buffers" \
     core_current "extracted core, schematic buffers as its load" \
-    pinqo_buf.limits.toml:buffer_swing "extracted buffer alone, driven as by the divider" \
-    cal_bench "not built: no calibration logic yet, no value (signoff/pending)" \
-    cal_reset "not built: no calibration logic yet, no value (signoff/pending)" \
-    cal_route "not built: no calibration logic yet, no value (signoff/pending)" \
-    cal_slack_slow "not built: no calibration logic yet, no value (signoff/pending)" \
-    cal_slack_fast "not built: no calibration logic yet, no value (signoff/pending)"]
+    pinqo_buf.limits.toml:buffer_swing "extracted buffer alone, driven as by the divider"]
 set defaultNetlist "extracted core and buffers, schematic VCO and bias"
 
 proc fail {message} {
@@ -140,7 +135,7 @@ set runName [lindex $argv 1]
 # table
 set table {}
 lappend table "Figures from $runName. Where a row names points (input frequency, mismatch statistic),\
-    each is given. A dash is a corner the row does not judge."
+    each is given. A dash is a corner the row does not judge, or a row with no value in the run."
 lappend table ""
 lappend table "| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Netlist |"
 lappend table "|---|---|---|---|---|---|---|"
@@ -169,11 +164,11 @@ foreach {limits valuesFile} [lrange $argv 2 end] {
             }
             lappend cells [join $parts "; "]
         }
+        set netlist $defaultNetlist
         if {![dict exists $values $name]} {
             puts stderr "results_table: row $name has no value in $valuesFile"
-        }
-        set netlist $defaultNetlist
-        if {[dict exists $netlists [file tail $limits]:$name]} {
+            set netlist "no value in this run (signoff/pending says why)"
+        } elseif {[dict exists $netlists [file tail $limits]:$name]} {
             set netlist [dict get $netlists [file tail $limits]:$name]
         } elseif {[dict exists $netlists $name]} {
             set netlist [dict get $netlists $name]

@@ -23,7 +23,8 @@ only) with the VCO and bias block as schematics, the schematic alone, or the rea
 that made it. The results table comes from the CI run of commit b7b5ebd, whose figures are those of the CI
 run of ff7ae2f to the digit; the I/Q phase error, the LO waveforms and the power from the CI run of commit
 d5ec0dd, whose figures ff7ae2f's run repeated to the digit (only the noise bench changed between them); the
-tuning curves, K_VCO, sensitivity, control-pair currents, start-up, band switching and supply pushing from the sweeps' commands run on the benches and cells of that commit (doc/sweeps.md,
+tuning curves, K_VCO, sensitivity, control-pair currents, start-up, band switching and supply pushing from
+the sweeps' commands run on the benches and cells of that commit (doc/sweeps.md,
 "The set on the drawn buffers"). The comparison with a conventional latch (fronts at equal speed) is older
 and on schematics of the latch and buffers of that time, as its section says.
 
@@ -62,7 +63,7 @@ Every row of the specification and of the project, worst figure at each corner, 
 SIGNOFF PASS is a sign-off; the open items are in signoff/pending.
 
 <!-- results: written by doc/results_table.tcl; do not edit by hand -->
-Figures from the CI run `.ci/run` on a clean clone of commit b7b5ebd with an empty HOME, 2026-12-26 02:51 UTC (exit 0 in 50 min 47 s; verdicts SIGNOFF PASS for pinqo_div and pinqo_buf and SIGNOFF OPEN for pinqo, whose only failures are the five rows of the calibration logic, not built yet). Where a row names points (input frequency, mismatch statistic), each is given. A dash is a corner the row does not judge.
+Figures from the CI run `.ci/run` on a clean clone of commit b7b5ebd with an empty HOME, 2026-12-26 02:51 UTC (exit 0 in 50 min 47 s; verdicts SIGNOFF PASS for pinqo_div and pinqo_buf and SIGNOFF OPEN for pinqo, whose only failures are the five rows of the calibration logic, not built yet). Where a row names points (input frequency, mismatch statistic), each is given. A dash is a corner the row does not judge, or a row with no value in the run.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Netlist |
 |---|---|---|---|---|---|---|
@@ -81,11 +82,11 @@ Figures from the CI run `.ci/run` on a clean clone of commit b7b5ebd with an emp
 | power | ≤ 30 mW | 15.406 | – | – | – | extracted core and buffers, schematic VCO and bias |
 | model_tuning | ≤ 2 % | 0.3733 | 0.5642 | 0.4019 | 0.4671 | model against the whole chain's transistors, extracted core and buffers |
 | phase_noise (stretch) | ≤ -110 dBc/Hz | -91.658 | -93.968 | -91.834 | -91.990 | schematic VCO, extracted core and buffers loading it (Leeson term plus the varactors' FM term) |
-| cal_bench | ≤ 0  | – | – | – | – | not built: no calibration logic yet, no value (signoff/pending) |
-| cal_reset | ≤ 0  | – | – | – | – | not built: no calibration logic yet, no value (signoff/pending) |
-| cal_route | ≤ 0  | – | – | – | – | not built: no calibration logic yet, no value (signoff/pending) |
-| cal_slack_slow | ≥ 0 ns | – | – | – | – | not built: no calibration logic yet, no value (signoff/pending) |
-| cal_slack_fast | ≥ 0 ns | – | – | – | – | not built: no calibration logic yet, no value (signoff/pending) |
+| cal_bench | ≤ 0  | – | – | – | – | no value in this run (signoff/pending says why) |
+| cal_reset | ≤ 0  | – | – | – | – | no value in this run (signoff/pending says why) |
+| cal_route | ≤ 0  | – | – | – | – | no value in this run (signoff/pending says why) |
+| cal_slack_slow | ≥ 0 ns | – | – | – | – | no value in this run (signoff/pending says why) |
+| cal_slack_fast | ≥ 0 ns | – | – | – | – | no value in this run (signoff/pending says why) |
 | bias_reference | 47.5 to 52.5 uA | 50.915 | 49.512 | 50.411 | 51.446 | schematic bias block, extracted core and buffers |
 | buffer_swing_target | ≥ 450 mV | 559.7 | 594.7 | 485.5 | 559.1 | extracted core and buffers, schematic VCO and bias |
 | startup_loop_gain | ≥ 3  | 3.851 | 3.931 | 3.120 | 4.805 | schematic VCO |
